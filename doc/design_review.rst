@@ -1,0 +1,271 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst    review findings, fixes and the runs covering them
+.. ----------------------------------------------------------------------------
+
+=====================
+USTED review findings
+=====================
+
+1. Design review findings
+-------------------------
+
+The findings are those of the USTED design review (Section 1 lists them,
+Section 2 gives the evidence). The fixes are as they now stand in the USTED
+architecture, and section numbers without a document name refer to it. The
+reference paper is "A time-borrowing transition detector latch for timing
+error detection in sub-threshold" (TDTB-sub).
+
+So far the project holds the rule file, the cell generator ``usted-cell``
+with its ctest tests, the cells ``usted_inv_1`` and ``usted_nand2_1``, taken
+through the drc, abutment, lvs, pex, lef, original and logic checks of
+``signoff run``, and the inverter DC bench ``benches/inv_dc.sp`` for row
+inv_vm. A finding whose test belongs to a part not yet built names the row of
+the pending list under which it stays.
+
+The table below gives one row per finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-1
+     - A two-inverter CLK delay is shorter than the four-stage pulse path.
+       An on-time D edge at CLK rise then raises ERROR, and a D edge at CLK
+       fall, the paper's own edge case (TDTB-sub, Section II-C), pulses
+       after CLKd has fallen and is missed.
+     - serious
+     - The CLK delay meets the three conditions of Section 5.1 at every
+       corner and is built from the pulse path's own stages. The blind tail
+       is reported at each supply.
+     - ``usted:spec:detect_late*``, ``usted:spec:no_false_error*``,
+       ``brief:cell:usted_tedl_1``, ``brief:cell:usted_clkdly_1``
+   * - DR-2
+     - The kit's registers launch on rising CLK, and every adder path then
+       reaches the TED latches in the same high phase and raises ERROR.
+     - serious
+     - Section 9 launches the operands on falling CLK and pads short paths.
+       The adder bench requires no ERROR at the nominal period and ERROR
+       with the period cut.
+     - ``brief:block:adder4``, ``brief:block:adder4_sweep``
+   * - DR-3
+     - On the 0.48 um site pitch two contacted gates leave 0.35 um, where
+       Cnt.f, Cnt.a and Cnt.f need 0.38 um. Skipping a column makes nand2
+       five sites wide against the kit's four.
+     - serious
+     - Devices are placed at the rule pitch on the 5 nm grid (0.51 um
+       contacted). Only pins and cell edges keep to the block's grid.
+     - Placer of ``usted-cell`` (ctest). Sign-off drc and abutment checks
+       on ``usted_inv_1`` and ``usted_nand2_1``.
+   * - DR-4
+     - The block's Metal2 tracks (0.42 um pitch) meet a cell in 7 phases.
+       Metal1 tracks next to the rails break M1.b, and Metal2 inside a cell
+       blocks the block's lowest routing layer.
+     - serious
+     - Cells are wired in Metal1 in both directions, on tracks kept M1.b
+       clear of the rails. Metal2 carries only what Metal1 cannot and is an
+       OBS. Pins are reachable in every phase.
+     - Placer and router of ``usted-cell`` (ctest). Sign-off drc and
+       abutment checks on the two cells. The 7-phase routed block is
+       ``usted:routed``.
+   * - DR-5
+     - The kit's LV NMOS shows a reverse short-channel effect. A longer
+       NMOS leaks more and drives more (off current 11 pA at 0.13 um against
+       132 pA at 0.5 um, 0.35 V, tt), the reverse of the length trade first
+       planned.
+     - serious
+     - Length takes the place of the threshold flavour (Section 5.2). An
+       NMOS at minimum length is the high-threshold device, one near 0.5 um
+       the low-threshold device, and a long PMOS the high-threshold PMOS.
+     - ``brief:study:length_trade``. The inverter's NMOS length is chosen
+       by ``benches/inv_dc.sp`` (row inv_vm).
+   * - DR-6
+     - The clock-gated pull-down fault cannot give a leakage-driven false
+       ERROR, because MP1 drives K while MN2 is off and a shorter MN2 leaks
+       less in this kit.
+     - serious
+     - MN2 sits near 0.5 um, and the patch takes it to 0.13 um at the same
+       width. The fault entry names the row that catches it, if any, and the
+       expected false ERROR stays a listed miss.
+     - ``brief:fault:clk_pulldown_short_l``
+   * - DR-7
+     - With the stack gates swapped the stack is still an AND. Charge
+       sharing moved K by about 2% of VDD at 0.35 V in the review run, and
+       no row fails.
+     - serious
+     - The lengths of DR-5 put the leaky 0.5 um device in the blocking
+       position, where hold_low or no_false_error is expected to catch it.
+       Extracted capacitances are measured before the patch is written. K
+       keeps its size, and a miss is listed.
+     - ``brief:fault:stack_gates_swapped``
+   * - DR-8
+     - Below threshold ss at 125 C is faster than tt, so no corner is slow
+       at low supply. The sf corner, with the widest gap from pulse end to
+       CLKd rise, is not simulated.
+     - serious
+     - Already in the locked specification. It adds the sf corner and runs
+       the TED rows detect_strobes to hold_low at -40, 25 and 125 C at
+       every corner.
+     - ``usted:spec:detect_strobes*``, ``usted:spec:detect_late*``,
+       ``usted:spec:no_false_error*``, ``usted:spec:clears_in_low*``,
+       ``usted:spec:q_follows_d*``, ``usted:spec:hold_strobes*``,
+       ``usted:spec:hold_low*``
+   * - DR-9
+     - A misnamed probe, a measure that never triggers or a run that stops
+       early reads zero errors. clears_in_low passes when ERROR never falls.
+     - serious
+     - Already in the locked specification as the strobe rows
+       detect_strobes (at least 16) and hold_strobes (at least 8). The
+       benches sample with find-at measures, a failed measure voids the run,
+       and every sequence starts with an error cycle (Section 7).
+     - ``usted:spec:detect_strobes*``, ``usted:spec:hold_strobes*``,
+       ``usted:spec:clears_in_low*``, ``usted:spec:mc_tt*``,
+       ``usted:spec:mc_skew*``
+   * - DR-10
+     - The first plan cost about 150 to 180 CPU minutes per landing at
+       release 0.2 (review estimate), against 60 minutes on 2 cores.
+     - serious
+     - Section 10 gives each step a budget on 2 cores. One ngspice process
+       sweeps an arc, latch constraints are scalar with at most 8 bisection
+       steps, and the time step follows the clock period.
+     - CI step times printed by ``.ci/run`` for the tools and the first
+       cells. Characterisation and block steps stay under
+       ``usted:liberty`` and ``usted:routed``.
+   * - DR-11
+     - The full Monte Carlo study, 300 samples at 21 supplies and 2 corners,
+       is 12,600 runs or about 23 CPU hours.
+     - serious
+     - Each sample's failing supply is found by bisection on the 50 mV grid
+       (about 3,600 runs). Five samples run at every step to show that
+       failure is monotonic in supply.
+     - ``brief:study:mc_sweep``
+   * - DR-12
+     - The extracted adder (about 800 devices) at six supplies and three
+       corners costs about 80 CPU minutes in CI.
+     - serious
+     - CI runs it at 1.2 V and one sub-threshold supply at tt with a short
+       vector set. ``make adder-sweep`` runs the full sweep outside CI.
+     - ``brief:block:adder4``, ``brief:block:adder4_sweep``
+   * - DR-13
+     - ERROR is set by a D edge inside a window, which neither a
+       combinational function nor a plain latch describes. The logic and
+       liberty checks cannot judge it.
+     - serious
+     - The Verilog model holds a delayed clock and a sticky error state.
+       The Liberty cell uses a statetable with D-to-ERROR and CLK-to-ERROR
+       arcs. What sign-off cannot judge stays in a 'tool:' row, and the
+       detection bench stands in.
+     - ``brief:cell:usted_tedl_1``, ``usted:liberty``, ``usted:arcs``
+   * - DR-14
+     - A fault patch to the stick file alone fails LVS. Extraction stops
+       before any row runs, and the fault shows as a crash, not a catch.
+     - moderate
+     - Every patch changes the stick file and the schematic together
+       (Section 8).
+     - ``brief:fault:keeper_tg_removed``,
+       ``brief:fault:clk_pulldown_short_l``,
+       ``brief:fault:stack_gates_swapped``,
+       ``plan:fault:pulse_pulldown_long_l``
+   * - DR-15
+     - The TG needs CLKd and its complement, and the delay cell used as a
+       subcell brings out only CLKd.
+     - moderate
+     - The latch draws the chain flat from the delay cell's stick source,
+       and the complement becomes a net of the latch (Section 5).
+     - ``brief:cell:usted_tedl_1``, ``brief:cell:usted_clkdly_1``
+
+2. Cases of the second review
+-----------------------------
+
+The five cases come from the review "Cases from a second review of the
+plan", which read the architecture before the design review's fixes together
+with the specification. Nothing has been simulated for any of these cases
+yet, by that review or by this project. Each judgement below comes from
+reading the architecture as it now stands. A part not yet built must meet the
+rule given here when it is built, and the case stays under the pending row
+named until then.
+
+The table below gives the five cases in the review's order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 27 26 18
+
+   * - case
+     - failing case
+     - held for the architecture
+     - rule adopted
+     - pending row
+   * - 1
+     - Input registers launching on rising CLK send a fast sum to its TED
+       latch while CLKd is high, and ERROR rises for a sum that is on time.
+       A slow carry after CLK fall raises none, and a sweep that checks only
+       sums and late flags passes.
+     - In part. The architecture already launches on falling CLK (DR-2),
+       pads short paths and requires no ERROR at the nominal period. The
+       padding is stated against the window's tail with no supply named,
+       and neither the sweep nor the cut-period run fails on an ERROR raised
+       by an on-time sum.
+     - The input registers launch on falling CLK. The shortest path reaches
+       D after CLKd has fallen, at every supply. The adder bench fails on
+       any ERROR for an on-time sum.
+     - ``brief:block:adder4``, ``brief:block:adder4_sweep``
+   * - 2
+     - A D edge just inside the setup to falling CLK is taken by Q, but its
+       pulse starts too late for the stack to pull K down before CLKd
+       falls. ERROR stays low or spikes briefly, and the OR tree can lose
+       the spike.
+     - In part. Section 5.1 requires d > t_start + t_dis, which keeps a D
+       edge at CLK fall flaggable, and detect_late places an edge there.
+       The Liberty setup is not defined by ERROR as well as Q, detect_late
+       names no D edge direction, and adder4 registers no ERROR.
+     - Setup to falling CLK is the latest D arrival giving both correct Q
+       and a captured ERROR. detect_late tests that arrival for rising and
+       falling D. adder4 registers the reduced ERROR on falling CLK.
+     - ``usted:spec:detect_late*``, ``brief:cell:usted_tedl_1``,
+       ``usted:liberty``, ``brief:block:adder4``
+   * - 3
+     - At sf a slow NMOS stack fights a fast PMOS keeper. At 0.35 V the
+       stack-to-keeper ratio can fall about ninefold from tt, K stays high
+       and late data goes unflagged. A keeper enlarged for hold_low at fs
+       makes this worse.
+     - For the rows, only before the design review. The locked
+       specification now has the sf corner (DR-8), and every detection row
+       runs there. The full study still runs at tt and fs only.
+     - Every detection row runs at sf, as the locked specification already
+       requires because those rows name no corner list. mc_skew stays at fs
+       as locked. ``make mc-sweep`` runs at sf as well as fs.
+     - ``usted:spec:detect_late*``, ``usted:spec:no_false_error*``,
+       ``usted:spec:clears_in_low*``, ``brief:study:mc_sweep``
+   * - 4
+     - The boundary between on-time and late D is not placed relative to
+       rising CLK. A short CLKd flags a D edge just before CLK rise, and a
+       long CLKd misses a D edge well after it.
+     - In part. Section 5.1 requires d > t_start + w, so a D edge at CLK
+       rise ends its pulse before CLKd rises. no_false_error places an edge
+       at CLK rise, and the Liberty file gives the no-error setup to rising
+       CLK. Nothing bounds d from above or tests edges between CLK rise and
+       CLKd rise, and the block's D deadline is not tied to that setup.
+     - A bench sweeps D across rising CLK. Limits relative to CLK bound the
+       latest arrival without ERROR and the earliest arrival always flagged.
+       The first is the block's D deadline, without time borrowing.
+     - ``usted:spec:detect_late*``, ``usted:spec:no_false_error*``,
+       ``brief:cell:usted_tedl_1``, ``brief:block:adder4``
+   * - 5
+     - The level shifter's 1.2 V PMOS sit in the row's NWell at the core
+       supply. At 0.35 V core their sources forward-bias the well by 0.85 V,
+       with a latch-up risk, and tying that well to 1.2 V shorts the
+       supplies through abutting wells.
+     - In part. The architecture brings 1.2 V in on its own track and
+       leaves the cell to release 0.4, and no outline is fixed yet. The row
+       template still gives every cell a VDD ntap strip and an NWell that
+       joins its neighbours, and no row covers the cell at 0.35 V core
+       supply.
+     - The cell has its own NWell tied to 1.2 V, at the different-net NWell
+       spacing NW.b1 (1.8 um) from core wells on all sides. A row checks
+       its function and supply current at 0.35 V core supply.
+     - ``brief:cell:usted_lsup_1``

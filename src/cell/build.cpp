@@ -1,0 +1,83 @@
+// ----------------------------------------------------------------------------
+// build.cpp    stick cell to GDS and LEF views
+// ----------------------------------------------------------------------------
+#include "cell/build.h"
+
+#include <algorithm>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <set>
+
+namespace usted {
+
+CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions& options) {
+    CellViews v;
+    v.placement = place(stick, rules);
+    v.routed = route(v.placement, rules, options);
+    const Placement& p = v.placement;
+
+    std::vector<Shape> all = p.shapes;
+    all.insert(all.end(), v.routed.shapes.begin(), v.routed.shapes.end());
+
+    // ------------------------------------------------------------------------
+    // GDS
+    // ------------------------------------------------------------------------
+    v.layout.name = stick.cell;
+    std::set<std::string> pin_nets(p.pin_nets.begin(), p.pin_nets.end());
+    pin_nets.insert("VDD");
+    pin_nets.insert("VSS");
+    for (const auto& s : all) {
+        v.layout.add(s.layer, s.rect);
+        if (s.layer == kit::Metal1 && pin_nets.count(s.net)) v.layout.add(kit::Metal1Pin, s.rect);
+    }
+    v.layout.add(kit::prBoundary, {0, 0, p.width, p.height});
+    for (const auto& pin : stick.pins) {
+        Coord x = (p.xs[pin.slot0] + p.xs[pin.slot1]) / 2;
+        Coord y = (p.ys[p.track_row(pin.track0)] + p.ys[p.track_row(pin.track1)]) / 2;
+        v.layout.label(kit::Metal1Text, x, y, pin.net);
+    }
+    v.layout.label(kit::Metal1Text, p.width / 2, 0, "VSS");
+    v.layout.label(kit::Metal1Text, p.width / 2, p.height, "VDD");
+
+    // ------------------------------------------------------------------------
+    // LEF
+    // ------------------------------------------------------------------------
+    v.lef.name = stick.cell;
+    v.lef.width = p.width;
+    v.lef.height = p.height;
+    auto port = [&](const std::string& net) {
+        std::vector<LefShape> shapes;
+        for (const auto& s : all)
+            if (s.layer == kit::Metal1 && s.net == net) shapes.push_back({"Metal1", s.rect});
+        return shapes;
+    };
+    for (const auto& pin : stick.pins)
+        v.lef.pins.push_back({pin.net, pin.direction == "input" ? "INPUT" : "OUTPUT", "SIGNAL", false, port(pin.net)});
+    v.lef.pins.push_back({"VDD", "INOUT", "POWER", true, port("VDD")});
+    v.lef.pins.push_back({"VSS", "INOUT", "GROUND", true, port("VSS")});
+    for (const auto& s : all) {
+        if (s.layer == kit::Metal1 && !pin_nets.count(s.net)) v.lef.obs.push_back({"Metal1", s.rect});
+        if (s.layer == kit::Metal2) v.lef.obs.push_back({"Metal2", s.rect});
+    }
+    return v;
+}
+
+void write_cell(const std::string& root, const std::string& cell, const std::string& out) {
+    namespace fs = std::filesystem;
+    Rules rules = Rules::load(root + "/rules/sg13g2.rules");
+    Stick stick = load_stick(root + "/cells/" + cell + "/" + cell + ".stk");
+    if (stick.cell != cell) throw std::runtime_error("stick file names cell " + stick.cell + ", not " + cell);
+    CellViews views = build_cell(stick, rules);
+
+    fs::create_directories(out + "/gds");
+    fs::create_directories(out + "/lef");
+    std::string gds = out + "/gds/" + cell + ".gds";
+    std::string lef = out + "/lef/" + cell + ".lef";
+    write_gds(views.layout, gds + ".part");
+    write_lef(views.lef, lef + ".part");
+    fs::rename(gds + ".part", gds);
+    fs::rename(lef + ".part", lef);
+}
+
+}  // namespace usted

@@ -1,0 +1,31 @@
+// ----------------------------------------------------------------------------
+// build.h    stick cell to GDS and LEF views
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+
+#include "gds/gds.h"
+#include "lef/lef.h"
+#include "route/route.h"
+#include "rules/rules.h"
+#include "stick/place.h"
+#include "stick/stick.h"
+
+namespace usted {
+
+struct CellViews {
+    Placement placement;
+    Routed routed;
+    Layout layout;
+    LefMacro lef;
+};
+
+CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions& options = {});
+
+// Reads ROOT/rules/sg13g2.rules and ROOT/cells/CELL/CELL.stk, writes
+// OUT/gds/CELL.gds and OUT/lef/CELL.lef through temporary files, so a
+// failed cell leaves nothing behind.
+void write_cell(const std::string& root, const std::string& cell, const std::string& out);
+
+}  // namespace usted

@@ -1,0 +1,584 @@
+// ----------------------------------------------------------------------------
+// route.cpp    grid router on poly, Metal1 and Metal2
+// ----------------------------------------------------------------------------
+#include "route/route.h"
+
+#include <algorithm>
+#include <cmath>
+#include <deque>
+#include <limits>
+#include <map>
+#include <set>
+
+#include <boost/graph/astar_search.hpp>
+#include <boost/graph/filtered_graph.hpp>
+#include <boost/graph/grid_graph.hpp>
+#include <boost/property_map/function_property_map.hpp>
+
+namespace usted {
+
+RouteError::RouteError(const std::string& net_name, const std::string& what)
+    : std::runtime_error("net " + net_name + ": " + what), net(net_name) {}
+
+double rect_distance(const Rect& a, const Rect& b) {
+    double dx = double(std::max<Coord>({0, b.x0 - a.x1, a.x0 - b.x1}));
+    double dy = double(std::max<Coord>({0, b.y0 - a.y1, a.y0 - b.y1}));
+    return std::sqrt(dx * dx + dy * dy);
+}
+
+namespace {
+
+using Grid = boost::grid_graph<3>;
+using Vertex = boost::graph_traits<Grid>::vertex_descriptor;
+using Edge = boost::graph_traits<Grid>::edge_descriptor;
+
+bool contains(const Rect& outer, const Rect& inner) {
+    return outer.x0 <= inner.x0 && outer.y0 <= inner.y0 && outer.x1 >= inner.x1 && outer.y1 >= inner.y1;
+}
+Rect grow(const Rect& r, Coord dx, Coord dy) { return {r.x0 - dx, r.y0 - dy, r.x1 + dx, r.y1 + dy}; }
+
+struct Placed {
+    Shape shape;
+    bool fixed = true;
+    bool wire = false;  // a wire, which may run inside a fixed shape of its own net
+};
+
+// ----------------------------------------------------------------------------
+// Geometry database and rule checks
+// ----------------------------------------------------------------------------
+class Board {
+public:
+    Board(const Placement& p, const Rules& r) : p_(p), r_(r) {
+        for (const auto& s : p.shapes) placed_.push_back({s, true, false});
+        space_[Poly] = r.nm("Gat.b");
+        space_[Metal1] = r.nm("M1.b");
+        space_[Metal2] = r.nm("M2.b");
+        width_[Poly] = r.nm("Gat.a");
+        width_[Metal1] = r.nm("M1.a");
+        width_[Metal2] = r.nm("M2.a");
+    }
+
+    static GdsLayer layer(int level) {
+        return level == Poly ? kit::GatPoly : level == Metal1 ? kit::Metal1 : kit::Metal2;
+    }
+    Coord x(const Node& n) const { return p_.xs[n.column]; }
+    Coord y(const Node& n) const { return p_.ys[n.row]; }
+    Coord space(int level) const { return space_[level]; }
+
+    // shapes an edge from a to b adds for a net
+    std::vector<Placed> edge_shapes(const Node& a, const Node& b, const std::string& net) const {
+        std::vector<Placed> out;
+        if (a.level == b.level) {
+            Coord half = width_[a.level] / 2;
+            Rect rect{std::min(x(a), x(b)) - half, std::min(y(a), y(b)) - half,
+                      std::max(x(a), x(b)) + half, std::max(y(a), y(b)) + half};
+            out.push_back({{layer(a.level), rect, net}, false, true});
+            return out;
+        }
+        int low = std::min(a.level, b.level);
+        Coord cx = x(a), cy = y(a);
+        if (low == Poly) {
+            Coord h = r_.nm("Cnt.a") / 2;
+            Rect cut{cx - h, cy - h, cx + h, cy + h};
+            out.push_back({{kit::Cont, cut, net}, false, false});
+            out.push_back({{kit::GatPoly, grow(cut, r_.nm("Cnt.d"), r_.nm("Cnt.d")), net}, false, false});
+            out.push_back({{kit::Metal1, grow(cut, r_.nm("M1.c1"), r_.nm("M1.c")), net}, false, false});
+        } else {
+            Coord h = r_.nm("V1.a") / 2;
+            Rect cut{cx - h, cy - h, cx + h, cy + h};
+            out.push_back({{kit::Via1, cut, net}, false, false});
+            out.push_back({{kit::Metal1, grow(cut, r_.nm("V1.c1"), r_.nm("V1.c")), net}, false, false});
+            out.push_back({{kit::Metal2, grow(cut, r_.nm("M2.c"), r_.nm("M2.c1")), net}, false, false});
+        }
+        return out;
+    }
+
+    // Nets of routed shapes that the shape would violate; fixed ones and the
+    // cell's own limits report "" (cannot be ripped up).
+    void conflicts(const Placed& add, bool fixed_only, std::set<std::string>& nets) const {
+        const Shape& s = add.shape;
+        const GdsLayer& l = s.layer;
+        int level = l == kit::GatPoly ? Poly : l == kit::Metal1 ? Metal1 : l == kit::Metal2 ? Metal2 : -1;
+
+        if (level >= 0) {
+            if (add.wire) {
+                for (const auto& other : placed_)
+                    if (other.fixed && other.shape.layer == l && other.shape.net == s.net &&
+                        contains(other.shape.rect, s.rect))
+                        return;
+            }
+            Coord edge = space_[level] / 2;
+            if (s.rect.x0 < edge || s.rect.x1 > p_.width - edge) nets.insert("");
+            if (level == Metal2 && (s.rect.y0 < edge || s.rect.y1 > p_.height - edge)) nets.insert("");
+            for (const auto& other : placed_) {
+                if (other.shape.layer == l && other.shape.net != s.net && (other.fixed || !fixed_only) &&
+                    rect_distance(other.shape.rect, s.rect) < double(space_[level]) - 1e-9)
+                    nets.insert(other.fixed ? "" : other.shape.net);
+                if (level == Poly && other.shape.layer == kit::Activ &&
+                    (rect_distance(other.shape.rect, s.rect) < double(r_.nm("Gat.d")) - 1e-9))
+                    nets.insert("");
+            }
+            return;
+        }
+
+        // cuts
+        bool contact = l == kit::Cont;
+        Coord cut_space = contact ? r_.nm("Cnt.b") : r_.nm("V1.b");
+        for (const auto& other : placed_) {
+            if (other.shape.layer == l && (other.fixed || !fixed_only)) {
+                if (other.shape.rect == s.rect) {
+                    if (other.shape.net != s.net) nets.insert(other.fixed ? "" : other.shape.net);
+                } else if (rect_distance(other.shape.rect, s.rect) < double(cut_space) - 1e-9) {
+                    nets.insert(other.fixed ? "" : other.shape.net);
+                }
+            }
+            if (contact && other.shape.layer == kit::Activ &&
+                rect_distance(other.shape.rect, s.rect) < double(r_.nm("Cnt.e")) - 1e-9)
+                nets.insert("");
+        }
+    }
+
+    bool legal(const Node& a, const Node& b, const std::string& net, bool fixed_only) const {
+        std::set<std::string> nets;
+        for (const auto& s : edge_shapes(a, b, net)) {
+            conflicts(s, fixed_only, nets);
+            if (!nets.empty()) return false;
+        }
+        return true;
+    }
+
+    void commit(const std::vector<Placed>& shapes) {
+        for (const auto& s : shapes) {
+            bool seen = false;
+            for (const auto& other : placed_)
+                if (other.shape.layer == s.shape.layer && other.shape.rect == s.shape.rect &&
+                    other.shape.net == s.shape.net)
+                    seen = true;
+            if (!seen) placed_.push_back(s);
+        }
+    }
+
+    void rip_up(const std::string& net) {
+        placed_.erase(std::remove_if(placed_.begin(), placed_.end(),
+                                     [&](const Placed& s) { return !s.fixed && s.shape.net == net; }),
+                      placed_.end());
+    }
+
+    std::vector<Placed>& placed() { return placed_; }
+
+private:
+    const Placement& p_;
+    const Rules& r_;
+    std::vector<Placed> placed_;
+    Coord space_[3] = {0, 0, 0};
+    Coord width_[3] = {0, 0, 0};
+};
+
+// ----------------------------------------------------------------------------
+// A* search on the grid graph
+// ----------------------------------------------------------------------------
+struct Found {
+    Vertex vertex;
+};
+
+class Search {
+public:
+    Search(const Placement& p, const Rules& r, const Board& board, const RouteOptions& options)
+        : p_(p), board_(board), options_(options),
+          grid_(boost::array<std::size_t, 3>{{p.xs.size(), p.ys.size(), 3}}) {
+        cost_[Poly] = 4;
+        cost_[Metal1] = 1;
+        cost_[Metal2] = 3;
+        contact_cost_ = 3 * r.nm("Cnt.a") + 2 * r.nm("M1.b");
+        via_cost_ = 3 * contact_cost_;
+    }
+
+    static Node node(const Vertex& v) { return {int(v[2]), int(v[0]), int(v[1])}; }
+    static Vertex vertex(const Node& n) {
+        return Vertex{{std::size_t(n.column), std::size_t(n.row), std::size_t(n.level)}};
+    }
+
+    // cheapest path from start to any target node, empty if none
+    std::vector<Node> find(const Node& start, const std::set<std::tuple<int, int, int>>& targets,
+                           const std::string& net, bool fixed_only, double& cost) const {
+        struct Legal {
+            const Search* search = nullptr;
+            const std::string* net = nullptr;
+            bool fixed_only = false;
+            bool operator()(const Edge& e) const {
+                Node a = node(e.first), b = node(e.second);
+                if (!search->options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
+                return search->board_.legal(a, b, *net, fixed_only);
+            }
+        };
+        using Filtered = boost::filtered_graph<Grid, Legal, boost::keep_all>;
+        Filtered graph(grid_, Legal{this, &net, fixed_only}, boost::keep_all());
+
+        auto index = get(boost::vertex_index, grid_);
+        std::size_t count = num_vertices(grid_);
+        std::vector<Vertex> predecessor(count);
+        std::vector<double> distance(count), rank(count);
+        std::vector<boost::default_color_type> color(count);
+
+        auto weight = boost::make_function_property_map<Edge, double>([this](const Edge& e) {
+            Node a = node(e.first), b = node(e.second);
+            if (a.level != b.level) return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_);
+            double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) +
+                                   std::llabs(p_.ys[a.row] - p_.ys[b.row]));
+            return length * cost_[a.level];
+        });
+
+        std::vector<std::pair<Coord, Coord>> goal;
+        for (const auto& t : targets) goal.push_back({p_.xs[std::get<1>(t)], p_.ys[std::get<2>(t)]});
+        struct Heuristic : boost::astar_heuristic<Filtered, double> {
+            const Placement* p = nullptr;
+            const std::vector<std::pair<Coord, Coord>>* goal = nullptr;
+            double operator()(Vertex v) const {
+                double best = std::numeric_limits<double>::max();
+                for (const auto& [gx, gy] : *goal)
+                    best = std::min(best, double(std::llabs(p->xs[v[0]] - gx) + std::llabs(p->ys[v[1]] - gy)));
+                return best;
+            }
+        } heuristic;
+        heuristic.p = &p_;
+        heuristic.goal = &goal;
+
+        struct Visitor : boost::default_astar_visitor {
+            const std::set<std::tuple<int, int, int>>* targets = nullptr;
+            void examine_vertex(Vertex v, const Filtered&) const {
+                if (targets->count({int(v[2]), int(v[0]), int(v[1])})) throw Found{v};
+            }
+        } visitor;
+        visitor.targets = &targets;
+
+        Vertex from = vertex(start);
+        try {
+            boost::astar_search(graph, from, heuristic,
+                                boost::visitor(visitor)
+                                    .predecessor_map(boost::make_iterator_property_map(predecessor.begin(), index))
+                                    .distance_map(boost::make_iterator_property_map(distance.begin(), index))
+                                    .rank_map(boost::make_iterator_property_map(rank.begin(), index))
+                                    .color_map(boost::make_iterator_property_map(color.begin(), index))
+                                    .weight_map(weight)
+                                    .vertex_index_map(index));
+        } catch (const Found& found) {
+            std::vector<Node> path;
+            Vertex v = found.vertex;
+            cost = distance[get(index, v)];
+            while (true) {
+                path.push_back(node(v));
+                Vertex u = predecessor[get(index, v)];
+                if (u == v) break;
+                v = u;
+            }
+            std::reverse(path.begin(), path.end());
+            return path;
+        }
+        return {};
+    }
+
+private:
+    const Placement& p_;
+    const Board& board_;
+    const RouteOptions& options_;
+    Grid grid_;
+    double cost_[3];
+    Coord contact_cost_, via_cost_;
+};
+
+using Key = std::tuple<int, int, int>;
+Key key(const Node& n) { return {n.level, n.column, n.row}; }
+
+// ----------------------------------------------------------------------------
+// One net: grow a tree from its first terminal
+// ----------------------------------------------------------------------------
+struct NetResult {
+    bool ok = false;
+    std::vector<Placed> shapes;
+    std::string failed;  // terminal that could not be reached
+};
+
+NetResult route_net(const std::string& net, const std::vector<const Terminal*>& terminals, const Board& board,
+                    const Search& search, bool fixed_only) {
+    NetResult result;
+    if (terminals.empty()) {
+        result.ok = true;
+        return result;
+    }
+    std::set<Key> tree;
+    std::vector<const Terminal*> left(terminals.begin(), terminals.end());
+    auto first = std::max_element(left.begin(), left.end(),
+                                  [](const Terminal* a, const Terminal* b) { return a->nodes.size() < b->nodes.size(); });
+    for (const auto& n : (*first)->nodes) tree.insert(key(n));
+    left.erase(first);
+
+    while (!left.empty()) {
+        double best_cost = std::numeric_limits<double>::max();
+        std::vector<Node> best_path;
+        size_t best = 0;
+        for (size_t i = 0; i < left.size(); ++i) {
+            for (const auto& start : left[i]->nodes) {
+                if (tree.count(key(start))) {
+                    best_cost = 0;
+                    best_path = {start};
+                    best = i;
+                    break;
+                }
+                double cost = 0;
+                auto path = search.find(start, tree, net, fixed_only, cost);
+                if (!path.empty() && cost < best_cost) {
+                    best_cost = cost;
+                    best_path = path;
+                    best = i;
+                }
+            }
+            if (best_cost == 0) break;
+        }
+        if (best_path.empty()) {
+            result.failed = left.front()->what;
+            return result;
+        }
+        for (size_t k = 0; k + 1 < best_path.size(); ++k) {
+            auto shapes = board.edge_shapes(best_path[k], best_path[k + 1], net);
+            result.shapes.insert(result.shapes.end(), shapes.begin(), shapes.end());
+        }
+        for (const auto& n : best_path) tree.insert(key(n));
+        for (const auto& n : left[best]->nodes) tree.insert(key(n));
+        left.erase(left.begin() + long(best));
+    }
+    result.ok = true;
+    return result;
+}
+
+// ----------------------------------------------------------------------------
+// Clean-up: same-net gaps and minimum areas
+// ----------------------------------------------------------------------------
+double union_area(const std::vector<Rect>& rects) {
+    std::vector<Coord> xs, ys;
+    for (const auto& r : rects) {
+        xs.push_back(r.x0);
+        xs.push_back(r.x1);
+        ys.push_back(r.y0);
+        ys.push_back(r.y1);
+    }
+    std::sort(xs.begin(), xs.end());
+    xs.erase(std::unique(xs.begin(), xs.end()), xs.end());
+    std::sort(ys.begin(), ys.end());
+    ys.erase(std::unique(ys.begin(), ys.end()), ys.end());
+    double area = 0;
+    for (size_t i = 0; i + 1 < xs.size(); ++i)
+        for (size_t j = 0; j + 1 < ys.size(); ++j) {
+            Rect cell{xs[i], ys[j], xs[i + 1], ys[j + 1]};
+            for (const auto& r : rects)
+                if (contains(r, cell)) {
+                    area += double(cell.width()) * double(cell.height());
+                    break;
+                }
+        }
+    return area * 1e-6;  // um2
+}
+
+// Closing with a square: every gap under the spacing rule between shapes of
+// one net is filled, which also removes notches inside one polygon.
+std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coord grid) {
+    Coord x0 = rects[0].x0, y0 = rects[0].y0, x1 = rects[0].x1, y1 = rects[0].y1;
+    for (const auto& r : rects) {
+        x0 = std::min(x0, r.x0);
+        y0 = std::min(y0, r.y0);
+        x1 = std::max(x1, r.x1);
+        y1 = std::max(y1, r.y1);
+    }
+    x0 -= 2 * space;
+    y0 -= 2 * space;
+    x1 += 2 * space;
+    y1 += 2 * space;
+    const long nx = long((x1 - x0) / grid), ny = long((y1 - y0) / grid);
+    const long radius = long((space / 2 + grid - 1) / grid);
+    std::vector<unsigned char> in(size_t(nx * ny), 0);
+    auto at = [&](std::vector<unsigned char>& v, long i, long j) -> unsigned char& { return v[size_t(j * nx + i)]; };
+    for (const auto& r : rects)
+        for (long j = (r.y0 - y0) / grid; j < (r.y1 - y0) / grid; ++j)
+            for (long i = (r.x0 - x0) / grid; i < (r.x1 - x0) / grid; ++i) at(in, i, j) = 1;
+
+    auto filter = [&](const std::vector<unsigned char>& src, bool dilate) {
+        std::vector<unsigned char> across(src.size()), out(src.size());
+        for (long j = 0; j < ny; ++j)
+            for (long i = 0; i < nx; ++i) {
+                unsigned char v = dilate ? 0 : 1;
+                for (long k = i - radius; k <= i + radius; ++k) {
+                    unsigned char s = (k < 0 || k >= nx) ? 0 : src[size_t(j * nx + k)];
+                    v = dilate ? (v | s) : (v & s);
+                }
+                across[size_t(j * nx + i)] = v;
+            }
+        for (long j = 0; j < ny; ++j)
+            for (long i = 0; i < nx; ++i) {
+                unsigned char v = dilate ? 0 : 1;
+                for (long k = j - radius; k <= j + radius; ++k) {
+                    unsigned char s = (k < 0 || k >= ny) ? 0 : across[size_t(k * nx + i)];
+                    v = dilate ? (v | s) : (v & s);
+                }
+                out[size_t(j * nx + i)] = v;
+            }
+        return out;
+    };
+    auto closed = filter(filter(in, true), false);
+
+    // runs per row, merged with the identical run of the row below
+    std::vector<Rect> fill;
+    std::map<std::pair<long, long>, size_t> open;
+    for (long j = 0; j < ny; ++j) {
+        std::map<std::pair<long, long>, size_t> next;
+        long i = 0;
+        while (i < nx) {
+            if (!(at(closed, i, j) && !at(in, i, j))) {
+                ++i;
+                continue;
+            }
+            long start = i;
+            while (i < nx && at(closed, i, j) && !at(in, i, j)) ++i;
+            auto run = std::make_pair(start, i);
+            auto found = open.find(run);
+            if (found != open.end()) {
+                fill[found->second].y1 += grid;
+                next[run] = found->second;
+            } else {
+                fill.push_back({x0 + start * grid, y0 + j * grid, x0 + i * grid, y0 + (j + 1) * grid});
+                next[run] = fill.size() - 1;
+            }
+        }
+        open.swap(next);
+    }
+    return fill;
+}
+
+void fill_gaps(Board& board, const Rules& r) {
+    const GdsLayer layers[3] = {kit::GatPoly, kit::Metal1, kit::Metal2};
+    std::vector<Placed> bridges;
+    for (int level = 0; level < 3; ++level) {
+        std::map<std::string, std::vector<Rect>> by_net;
+        for (const auto& s : board.placed())
+            if (s.shape.layer == layers[level]) by_net[s.shape.net].push_back(s.shape.rect);
+        for (const auto& [net, rects] : by_net)
+            for (const auto& rect : closing_fill(rects, board.space(level), r.grid()))
+                bridges.push_back({{layers[level], rect, net}, false, false});
+    }
+    for (const auto& bridge : bridges) {
+        std::set<std::string> nets;
+        board.conflicts(bridge, false, nets);
+        if (!nets.empty())
+            throw RouteError(bridge.shape.net, "a gap under the spacing rule on layer " +
+                                                   std::to_string(bridge.shape.layer.layer) + " cannot be filled");
+    }
+    board.commit(bridges);
+}
+
+void check_areas(Board& board, const Rules& r) {
+    struct Limit {
+        GdsLayer layer;
+        double area;
+        const char* rule;
+    };
+    const Limit limits[] = {{kit::GatPoly, r.um("Gat.e"), "Gat.e"},
+                            {kit::Metal1, r.um("M1.d"), "M1.d"},
+                            {kit::Metal2, r.um("M2.d"), "M2.d"}};
+    for (const auto& limit : limits) {
+        std::map<std::string, std::vector<Rect>> by_net;
+        for (const auto& s : board.placed())
+            if (s.shape.layer == limit.layer) by_net[s.shape.net].push_back(s.shape.rect);
+        for (auto& [net, rects] : by_net) {
+            // connected pieces
+            std::vector<int> piece(rects.size(), -1);
+            int pieces = 0;
+            for (size_t i = 0; i < rects.size(); ++i) {
+                if (piece[i] >= 0) continue;
+                std::deque<size_t> todo{i};
+                piece[i] = pieces;
+                while (!todo.empty()) {
+                    size_t k = todo.front();
+                    todo.pop_front();
+                    for (size_t j = 0; j < rects.size(); ++j)
+                        if (piece[j] < 0 && rect_distance(rects[k], rects[j]) == 0) {
+                            piece[j] = pieces;
+                            todo.push_back(j);
+                        }
+                }
+                ++pieces;
+            }
+            for (int k = 0; k < pieces; ++k) {
+                std::vector<Rect> part;
+                for (size_t i = 0; i < rects.size(); ++i)
+                    if (piece[i] == k) part.push_back(rects[i]);
+                double area = union_area(part);
+                if (area < limit.area - 1e-9)
+                    throw RouteError(net, std::string("piece of ") + std::to_string(area) + " um2 is under " +
+                                              limit.rule);
+            }
+        }
+    }
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// All nets, with rip-up and reroute
+// ----------------------------------------------------------------------------
+Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options) {
+    Board board(placement, rules);
+    Search search(placement, rules, board, options);
+
+    std::map<std::string, std::vector<const Terminal*>> terminals;
+    for (const auto& t : placement.terminals) terminals[t.net].push_back(&t);
+    for (const auto& t : placement.terminals)
+        if (std::find(placement.nets.begin(), placement.nets.end(), t.net) == placement.nets.end())
+            throw RouteError(t.net, "terminal " + t.what + " on an undeclared net");
+
+    // short nets first
+    auto span = [&](const std::string& net) {
+        Coord x0 = std::numeric_limits<Coord>::max(), x1 = std::numeric_limits<Coord>::min();
+        Coord y0 = x0, y1 = x1;
+        for (const auto* t : terminals[net])
+            for (const auto& n : t->nodes) {
+                x0 = std::min(x0, placement.xs[n.column]);
+                x1 = std::max(x1, placement.xs[n.column]);
+                y0 = std::min(y0, placement.ys[n.row]);
+                y1 = std::max(y1, placement.ys[n.row]);
+            }
+        return terminals[net].size() < 2 ? Coord(0) : (x1 - x0) + (y1 - y0);
+    };
+    std::vector<std::string> order = placement.nets;
+    std::stable_sort(order.begin(), order.end(),
+                     [&](const std::string& a, const std::string& b) { return span(a) < span(b); });
+    std::deque<std::string> queue(order.begin(), order.end());
+
+    Routed routed;
+    while (!queue.empty()) {
+        std::string net = queue.front();
+        queue.pop_front();
+        if (terminals[net].empty()) throw RouteError(net, "has no terminal");
+
+        NetResult result = route_net(net, terminals[net], board, search, false);
+        if (!result.ok) {
+            if (++routed.rip_ups > options.rip_up_limit)
+                throw RouteError(net, "not routed within " + std::to_string(options.rip_up_limit) + " rip-ups");
+            result = route_net(net, terminals[net], board, search, true);
+            if (!result.ok) throw RouteError(net, "no legal path reaches " + result.failed);
+            std::set<std::string> blockers;
+            for (const auto& s : result.shapes) board.conflicts(s, false, blockers);
+            blockers.erase("");
+            for (const auto& other : blockers) {
+                board.rip_up(other);
+                queue.push_back(other);
+            }
+        }
+        board.commit(result.shapes);
+    }
+
+    fill_gaps(board, rules);
+    check_areas(board, rules);
+    for (const auto& s : board.placed())
+        if (!s.fixed) routed.shapes.push_back(s.shape);
+    return routed;
+}
+
+}  // namespace usted

@@ -1,0 +1,37 @@
+// ----------------------------------------------------------------------------
+// route.h    grid router on poly, Metal1 and Metal2
+// ----------------------------------------------------------------------------
+#pragma once
+
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "rules/rules.h"
+#include "stick/place.h"
+
+namespace usted {
+
+struct RouteError : std::runtime_error {
+    RouteError(const std::string& net, const std::string& what);
+    std::string net;
+};
+
+struct RouteOptions {
+    int rip_up_limit = 40;     // reroutes in all, not seconds
+    bool allow_metal2 = true;
+};
+
+struct Routed {
+    std::vector<Shape> shapes;  // wires, pads, contacts and vias added by the router
+    int rip_ups = 0;
+};
+
+// Routes every net of the placement. A net that cannot be routed within the
+// rip-up count throws RouteError naming it; nothing partial is returned.
+Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options = {});
+
+// Distance between two rectangles (0 when they touch or overlap).
+double rect_distance(const Rect& a, const Rect& b);
+
+}  // namespace usted

@@ -1,0 +1,375 @@
+// ----------------------------------------------------------------------------
+// rules.cpp    reader for the rule-value file
+// ----------------------------------------------------------------------------
+// The C++ side knows the key names only. Every number comes from the rule
+// file, and the lower bounds come from the kit's own DRC table.
+#include "rules/rules.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <cstdlib>
+#include <fstream>
+#include <set>
+#include <sstream>
+
+namespace usted {
+
+namespace {
+
+// Keys whose value is an area in um^2 (the kit deck prints them as
+// "(µm²)"). They are checked against grid^2 instead of grid, and nm()
+// refuses them because a length in nm does not describe them.
+const std::set<std::string>& area_keys()
+{
+    static const std::set<std::string> keys = {"Gat.e", "M1.d", "M2.d"};
+    return keys;
+}
+
+std::string fmt(double v)
+{
+    std::ostringstream s;
+    s.precision(12);
+    s << v;
+    return s.str();
+}
+
+// strict decimal: [+-]? (digits [. digits?] | . digits) ([eE] [+-]? digits)?
+bool parse_number(const std::string& t, double& out)
+{
+    std::size_t i = 0, n = t.size();
+    if (i < n && (t[i] == '+' || t[i] == '-')) ++i;
+    std::size_t int_digits = 0, frac_digits = 0;
+    while (i < n && std::isdigit(static_cast<unsigned char>(t[i]))) { ++i; ++int_digits; }
+    if (i < n && t[i] == '.') {
+        ++i;
+        while (i < n && std::isdigit(static_cast<unsigned char>(t[i]))) { ++i; ++frac_digits; }
+    }
+    if (int_digits + frac_digits == 0) return false;
+    if (i < n && (t[i] == 'e' || t[i] == 'E')) {
+        ++i;
+        if (i < n && (t[i] == '+' || t[i] == '-')) ++i;
+        std::size_t exp_digits = 0;
+        while (i < n && std::isdigit(static_cast<unsigned char>(t[i]))) { ++i; ++exp_digits; }
+        if (exp_digits == 0) return false;
+    }
+    if (i != n) return false;
+    char* end = nullptr;
+    out = std::strtod(t.c_str(), &end);
+    return end == t.c_str() + n && std::isfinite(out);
+}
+
+bool is_multiple(double v, double step)
+{
+    double q = v / step;
+    return std::fabs(q - std::round(q)) < 1e-6;
+}
+
+// --- minimal JSON reader, enough for the kit's flat rule table -------------
+
+struct Json {
+    const std::string& s;
+    const std::string& file;
+    std::size_t i = 0;
+
+    [[noreturn]] void fail(const std::string& what) const
+    {
+        int line = 1 + static_cast<int>(std::count(s.begin(), s.begin() + std::min(i, s.size()), '\n'));
+        throw RulesError(file, line, "kit table: " + what);
+    }
+    void ws()
+    {
+        while (i < s.size() && std::isspace(static_cast<unsigned char>(s[i]))) ++i;
+    }
+    bool peek(char c)
+    {
+        ws();
+        return i < s.size() && s[i] == c;
+    }
+    void expect(char c)
+    {
+        if (!peek(c)) fail(std::string("expected '") + c + "'");
+        ++i;
+    }
+    std::string string()
+    {
+        expect('"');
+        std::string out;
+        while (i < s.size() && s[i] != '"') {
+            if (s[i] == '\\') {
+                ++i;
+                if (i >= s.size()) break;
+                char e = s[i];
+                if (e == 'n') out += '\n';
+                else if (e == 't') out += '\t';
+                else if (e == 'u') { out += '?'; i += 4; }
+                else out += e;
+                ++i;
+            } else {
+                out += s[i++];
+            }
+        }
+        if (i >= s.size()) fail("unterminated string");
+        ++i;
+        return out;
+    }
+    // returns true and sets num when the value is a number; skips others
+    bool value(double& num)
+    {
+        ws();
+        if (i >= s.size()) fail("unexpected end of file");
+        char c = s[i];
+        if (c == '"') { string(); return false; }
+        if (c == '{') { skip_container('{', '}'); return false; }
+        if (c == '[') { skip_container('[', ']'); return false; }
+        std::size_t start = i;
+        while (i < s.size() && (std::isalnum(static_cast<unsigned char>(s[i])) || s[i] == '.' ||
+                                s[i] == '-' || s[i] == '+'))
+            ++i;
+        std::string tok = s.substr(start, i - start);
+        if (tok == "true" || tok == "false" || tok == "null") return false;
+        if (!parse_number(tok, num)) fail("bad value '" + tok + "'");
+        return true;
+    }
+    void skip_container(char open, char close)
+    {
+        expect(open);
+        if (peek(close)) { ++i; return; }
+        for (;;) {
+            double dummy;
+            if (open == '{') { string(); expect(':'); }
+            value(dummy);
+            if (peek(',')) { ++i; if (peek(close)) { ++i; return; } continue; }  // tolerate trailing comma
+            expect(close);
+            return;
+        }
+    }
+};
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+
+RulesError::RulesError(const std::string& file_, int line_, const std::string& what)
+    : std::runtime_error(file_ + ":" + std::to_string(line_) + ": " + what), file(file_), line(line_)
+{
+}
+
+const std::vector<std::string>& Rules::schema()
+{
+    // exactly the keys of rules/sg13g2.rules, in file order
+    static const std::vector<std::string> keys = {
+        "grid",
+        "Act.a", "Act.b",
+        "Gat.a", "Gat.b", "Gat.c", "Gat.d", "Gat.e",
+        "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
+        "NW.a", "NW.c", "NW.d", "NW.e", "NW.f",
+        "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
+        "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
+        "V1.a", "V1.b", "V1.c", "V1.c1",
+        "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
+        "CoreSite.width", "CoreSite.height", "Rail.width", "Tap.height", "NWell.y",
+        "Track.M2.pitch", "Track.M3.pitch",
+    };
+    return keys;
+}
+
+std::string Rules::default_kit_table()
+{
+    const char* root = std::getenv("PDK_ROOT");
+    if (!root || !*root)
+        throw std::runtime_error("PDK_ROOT is not set: cannot find the kit's DRC table");
+    std::string path = std::string(root) +
+                       "/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+    std::ifstream probe(path);
+    if (!probe) throw std::runtime_error("kit DRC table not found: " + path);
+    return path;
+}
+
+std::map<std::string, double> Rules::read_kit_table(const std::string& json_path)
+{
+    std::ifstream in(json_path, std::ios::binary);
+    if (!in) throw RulesError(json_path, 0, "cannot open kit table");
+    std::stringstream buf;
+    buf << in.rdbuf();
+    const std::string text = buf.str();
+
+    Json j{text, json_path};
+    std::map<std::string, double> raw;
+    bool found = false;
+    j.expect('{');
+    if (!j.peek('}')) {
+        for (;;) {
+            std::string key = j.string();
+            j.expect(':');
+            if (key == "drc_rules") {
+                found = true;
+                j.expect('{');
+                if (!j.peek('}')) {
+                    for (;;) {
+                        std::string name = j.string();
+                        j.expect(':');
+                        double v = 0;
+                        if (j.value(v)) raw[name] = v;  // "No value" and the like are skipped
+                        if (j.peek(',')) { ++j.i; if (j.peek('}')) break; continue; }
+                        break;
+                    }
+                }
+                j.expect('}');
+            } else {
+                double dummy;
+                j.value(dummy);
+            }
+            if (j.peek(',')) { ++j.i; if (j.peek('}')) break; continue; }
+            break;
+        }
+    }
+    j.expect('}');
+    if (!found) throw RulesError(json_path, 0, "kit table has no \"drc_rules\" object");
+
+    // kit names use '_' where the deck prints '.': M1_a -> M1.a, grid -> grid
+    std::map<std::string, double> table;
+    for (const auto& [name, v] : raw) {
+        std::string key = name;
+        auto p = key.find('_');
+        if (p != std::string::npos) key[p] = '.';
+        table[key] = v;
+    }
+    // the kit table gives the Metal2..Metal5 rules once, as Mn_*
+    for (const auto& [name, v] : raw) {
+        if (name.rfind("Mn_", 0) == 0) {
+            std::string key = "M2." + name.substr(3);
+            table.emplace(key, v);  // a genuine M2_* entry wins
+        }
+    }
+    return table;
+}
+
+Rules Rules::load(const std::string& path, const std::string& kit_table)
+{
+    const std::string table_path = kit_table.empty() ? default_kit_table() : kit_table;
+    auto minimum = read_kit_table(table_path);
+    std::ifstream in(path);
+    if (!in) throw RulesError(path, 0, "cannot open rule file");
+    return parse(in, path, minimum);
+}
+
+Rules Rules::parse(std::istream& in, const std::string& name,
+                   const std::map<std::string, double>& kit_minimum)
+{
+    const auto& keys = schema();
+    const std::set<std::string> known(keys.begin(), keys.end());
+
+    std::map<std::string, double> values;
+    std::map<std::string, int> where;
+    std::string line;
+    int lineno = 0;
+    while (std::getline(in, line)) {
+        ++lineno;
+        if (!line.empty() && line.back() == '\r') line.pop_back();
+        auto hash = line.find('#');
+        if (hash != std::string::npos) line.erase(hash);
+        std::istringstream ss(line);
+        std::vector<std::string> tok;
+        for (std::string t; ss >> t;) tok.push_back(t);
+        if (tok.empty()) continue;
+
+        const std::string& key = tok[0];
+        if (!known.count(key)) throw RulesError(name, lineno, "unknown key '" + key + "'");
+        if (where.count(key))
+            throw RulesError(name, lineno,
+                             "duplicate key '" + key + "' (lines " + std::to_string(where[key]) +
+                                 " and " + std::to_string(lineno) + ")");
+        if (tok.size() == 1) throw RulesError(name, lineno, "key '" + key + "' has no value");
+        if (tok.size() > 2)
+            throw RulesError(name, lineno,
+                             "key '" + key + "': extra text after the value: '" + tok[2] + "'");
+        double v = 0;
+        if (!parse_number(tok[1], v))
+            throw RulesError(name, lineno, "key '" + key + "': garbled number '" + tok[1] + "'");
+        if (v < 0) throw RulesError(name, lineno, "key '" + key + "': negative value " + tok[1]);
+        values[key] = v;
+        where[key] = lineno;
+    }
+    if (in.bad()) throw RulesError(name, lineno, "read error");
+
+    std::string missing;
+    for (const auto& k : keys)
+        if (!values.count(k)) missing += (missing.empty() ? "" : ", ") + k;
+    if (!missing.empty())
+        throw RulesError(name, std::max(lineno, 1), "missing key(s): " + missing);
+
+    const double grid = values.at("grid");
+    if (!(grid > 0)) throw RulesError(name, where.at("grid"), "key 'grid' must be positive");
+
+    // value checks in file order so the first bad line is reported
+    std::vector<std::pair<int, std::string>> order;
+    for (const auto& [k, l] : where) order.emplace_back(l, k);
+    std::sort(order.begin(), order.end());
+    for (const auto& [l, k] : order) {
+        const double v = values.at(k);
+        auto m = kit_minimum.find(k);
+        if (m != kit_minimum.end() && v < m->second - 1e-9)
+            throw RulesError(name, l,
+                             "key '" + k + "' = " + fmt(v) + " is below the kit minimum " +
+                                 fmt(m->second));
+        if (k == "grid") continue;
+        if (area_keys().count(k)) {
+            if (!is_multiple(v, grid * grid))
+                throw RulesError(name, l,
+                                 "key '" + k + "' = " + fmt(v) + " um^2 is not a whole multiple of grid^2 " +
+                                     fmt(grid * grid));
+        } else if (!is_multiple(v, grid)) {
+            throw RulesError(name, l,
+                             "key '" + k + "' = " + fmt(v) + " is not a whole multiple of grid " + fmt(grid));
+        }
+    }
+
+    Rules r;
+    r.values_ = std::move(values);
+    return r;
+}
+
+double Rules::um(const std::string& key) const
+{
+    auto it = values_.find(key);
+    if (it == values_.end()) throw std::out_of_range("unknown rule key '" + key + "'");
+    return it->second;
+}
+
+Coord Rules::nm(const std::string& key) const
+{
+    double v = um(key);
+    if (area_keys().count(key))
+        throw std::domain_error("rule '" + key + "' is an area in um^2; use um()");
+    return static_cast<Coord>(std::llround(v * 1000.0));
+}
+
+Coord Rules::snap_up(Coord v) const
+{
+    const Coord g = grid();
+    if (g <= 0) throw std::logic_error("grid is not positive");
+    Coord q = v / g;
+    if (q * g < v) ++q;  // C++ division truncates toward zero
+    return q * g;
+}
+
+Coord Rules::snap_down(Coord v) const
+{
+    const Coord g = grid();
+    if (g <= 0) throw std::logic_error("grid is not positive");
+    Coord q = v / g;
+    if (q * g > v) --q;
+    return q * g;
+}
+
+Rules Rules::with(const std::string& key, double value) const
+{
+    auto it = values_.find(key);
+    if (it == values_.end()) throw std::out_of_range("unknown rule key '" + key + "'");
+    Rules copy = *this;
+    copy.values_[key] = value;
+    return copy;
+}
+
+}  // namespace usted

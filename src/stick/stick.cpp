@@ -1,0 +1,166 @@
+// ----------------------------------------------------------------------------
+// stick.cpp    parser for .stk stick files
+// ----------------------------------------------------------------------------
+#include "stick/stick.h"
+
+#include <algorithm>
+#include <fstream>
+#include <set>
+#include <sstream>
+#include <tuple>
+
+namespace usted {
+
+StickError::StickError(const std::string& file, int line, const std::string& what)
+    : std::runtime_error(file + ":" + std::to_string(line) + ": " + what) {}
+
+bool Stick::known(const std::string& net) const {
+    return is_supply(net) || std::find(nets.begin(), nets.end(), net) != nets.end();
+}
+
+int Stick::columns() const {
+    int n = 0;
+    for (const auto& d : devices) n = std::max(n, d.column + 1);
+    return n;
+}
+
+namespace {
+
+std::vector<std::string> split(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> words;
+    std::string w;
+    while (in >> w) words.push_back(w);
+    return words;
+}
+
+double number(const std::string& file, int line, const std::string& word, const std::string& what) {
+    try {
+        size_t used = 0;
+        double v = std::stod(word, &used);
+        if (used != word.size()) throw std::invalid_argument(word);
+        return v;
+    } catch (const std::exception&) {
+        throw StickError(file, line, "bad " + what + " '" + word + "'");
+    }
+}
+
+int integer(const std::string& file, int line, const std::string& word, const std::string& what) {
+    try {
+        size_t used = 0;
+        int v = std::stoi(word, &used);
+        if (used != word.size() || v < 0) throw std::invalid_argument(word);
+        return v;
+    } catch (const std::exception&) {
+        throw StickError(file, line, "bad " + what + " '" + word + "'");
+    }
+}
+
+// "slot,track"
+std::pair<int, int> point(const std::string& file, int line, const std::string& word) {
+    auto comma = word.find(',');
+    if (comma == std::string::npos) throw StickError(file, line, "pin point '" + word + "' is not slot,track");
+    return {integer(file, line, word.substr(0, comma), "slot"),
+            integer(file, line, word.substr(comma + 1), "track")};
+}
+
+}  // namespace
+
+Stick parse_stick(std::istream& in, const std::string& file) {
+    Stick s;
+    s.file = file;
+    std::string text;
+    int line = 0;
+    bool ended = false;
+    std::set<std::string> names;
+
+    while (std::getline(in, text)) {
+        ++line;
+        auto hash = text.find('#');
+        if (hash != std::string::npos) text.erase(hash);
+        auto words = split(text);
+        if (words.empty()) continue;
+        if (ended) throw StickError(file, line, "text after 'end'");
+        const auto& key = words[0];
+
+        if (key == "cell") {
+            if (words.size() != 2) throw StickError(file, line, "cell takes one name");
+            s.cell = words[1];
+        } else if (key == "sites") {
+            if (words.size() != 2) throw StickError(file, line, "sites takes one number");
+            s.sites = integer(file, line, words[1], "site count");
+        } else if (key == "nwell") {
+            if (words.size() != 2) throw StickError(file, line, "nwell takes one number");
+            s.nwell = number(file, line, words[1], "NWell edge");
+        } else if (key == "nets") {
+            for (size_t i = 1; i < words.size(); ++i) {
+                if (s.known(words[i])) throw StickError(file, line, "net '" + words[i] + "' declared twice");
+                s.nets.push_back(words[i]);
+            }
+        } else if (key == "device") {
+            if (words.size() != 9)
+                throw StickError(file, line, "device takes name column type gate w l left right");
+            Device d;
+            d.name = words[1];
+            d.column = integer(file, line, words[2], "column");
+            if (words[3] != "n" && words[3] != "p")
+                throw StickError(file, line, "device type '" + words[3] + "' is not n or p");
+            d.type = words[3][0];
+            d.gate = words[4];
+            d.w = number(file, line, words[5], "width");
+            d.l = number(file, line, words[6], "length");
+            d.left = words[7];
+            d.right = words[8];
+            d.line = line;
+            if (!names.insert(d.name).second) throw StickError(file, line, "device '" + d.name + "' named twice");
+            for (const auto* net : {&d.gate, &d.left, &d.right})
+                if (!s.known(*net)) throw StickError(file, line, "unknown net '" + *net + "'");
+            if (s.is_supply(d.gate)) throw StickError(file, line, "gate of " + d.name + " on a supply");
+            for (const auto& other : s.devices)
+                if (other.column == d.column && other.type == d.type)
+                    throw StickError(file, line, "column " + words[2] + " holds two " + words[3] + " devices");
+            if (d.w <= 0 || d.l <= 0) throw StickError(file, line, "device size must be positive");
+            s.devices.push_back(d);
+        } else if (key == "pin") {
+            if (words.size() != 5) throw StickError(file, line, "pin takes net direction slot,track slot,track");
+            PinBar p;
+            p.net = words[1];
+            p.direction = words[2];
+            if (p.direction != "input" && p.direction != "output")
+                throw StickError(file, line, "pin direction '" + p.direction + "' is not input or output");
+            if (!s.known(p.net) || s.is_supply(p.net)) throw StickError(file, line, "unknown net '" + p.net + "'");
+            std::tie(p.slot0, p.track0) = point(file, line, words[3]);
+            std::tie(p.slot1, p.track1) = point(file, line, words[4]);
+            if (p.slot0 != p.slot1 && p.track0 != p.track1)
+                throw StickError(file, line, "pin bar of " + p.net + " is not straight");
+            if (p.slot0 > p.slot1) std::swap(p.slot0, p.slot1);
+            if (p.track0 > p.track1) std::swap(p.track0, p.track1);
+            p.line = line;
+            for (const auto& other : s.pins)
+                if (other.net == p.net) throw StickError(file, line, "pin " + p.net + " given twice");
+            s.pins.push_back(p);
+        } else if (key == "end") {
+            ended = true;
+        } else {
+            throw StickError(file, line, "unknown statement '" + key + "'");
+        }
+    }
+
+    // whole file
+    if (!ended) throw StickError(file, line, "file ends without 'end' (truncated?)");
+    if (s.cell.empty()) throw StickError(file, line, "no cell name");
+    if (s.devices.empty()) throw StickError(file, line, "no devices");
+    std::vector<bool> used(s.columns(), false);
+    for (const auto& d : s.devices) used[d.column] = true;
+    for (size_t c = 0; c < used.size(); ++c)
+        if (!used[c]) throw StickError(file, line, "column " + std::to_string(c) + " is empty");
+    return s;
+}
+
+Stick load_stick(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw StickError(path, 0, "cannot open");
+    return parse_stick(in, path);
+}
+
+}  // namespace usted

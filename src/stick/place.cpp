@@ -310,6 +310,13 @@ Placement place(const Stick& stick, const Rules& r) {
             for (int k = pin.track0; k <= pin.track1; ++k) t.nodes.push_back({Metal1, s, p.track_row(k)});
         Rect bar{p.xs[pin.slot0] - half_wire, p.ys[p.track_row(pin.track0)] - half_wire,
                  p.xs[pin.slot1] + half_wire, p.ys[p.track_row(pin.track1)] + half_wire};
+        for (const auto& other : p.shapes) {
+            if (!(other.layer == kit::Metal1) || other.net == pin.net) continue;
+            Coord dx = std::max<Coord>({0, other.rect.x0 - bar.x1, bar.x0 - other.rect.x1});
+            Coord dy = std::max<Coord>({0, other.rect.y0 - bar.y1, bar.y0 - other.rect.y1});
+            if (double(dx) * double(dx) + double(dy) * double(dy) < double(r.nm("M1.b")) * double(r.nm("M1.b")))
+                throw StickError(stick.file, pin.line, "pin " + pin.net + " lies within M1.b of net " + other.net);
+        }
         p.shapes.push_back({kit::Metal1, bar, pin.net});
         p.terminals.push_back(t);
         p.pin_nets.push_back(pin.net);

@@ -1,3 +1,146 @@
+// ----------------------------------------------------------------------------
+// test_stick.cpp    stick parser and placer
+// ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE stick
 #include <boost/test/included/unit_test.hpp>
-BOOST_AUTO_TEST_CASE(placeholder) {}
+
+#include <sstream>
+#include <string>
+
+#include "stick/place.h"
+#include "stick/stick.h"
+
+using namespace usted;
+
+namespace {
+
+const std::string root = USTED_ROOT;
+
+Rules rules() { return Rules::load(root + "/rules/sg13g2.rules"); }
+
+std::string error_of(const std::string& path) {
+    try {
+        load_stick(path);
+    } catch (const StickError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+Stick parse(const std::string& text) {
+    std::istringstream in(text);
+    return parse_stick(in, "inline.stk");
+}
+
+// two NMOS and two PMOS in columns 0 and 1; the shared regions are given
+std::string pair_stick(const char* n_left1, const char* p_left1, const std::string& extra = "") {
+    return std::string("cell pair\nnets A B X Y Z\n") +
+           "device MN0 0 n A 0.74 0.13 VSS X\n" +
+           "device MN1 1 n B 0.74 0.13 " + n_left1 + " Y\n" +
+           "device MP0 0 p A 1.12 0.13 VDD Z\n" +
+           "device MP1 1 p B 1.12 0.13 " + p_left1 + " Y\n" + extra + "end\n";
+}
+
+}  // namespace
+
+// ----------------------------------------------------------------------------
+// Parser
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(parses_inverter) {
+    Stick s = load_stick(root + "/cells/usted_inv_1/usted_inv_1.stk");
+    BOOST_TEST(s.cell == "usted_inv_1");
+    BOOST_TEST(s.devices.size() == 2u);
+    BOOST_TEST(s.pins.size() == 2u);
+    BOOST_TEST(s.columns() == 1);
+}
+
+BOOST_AUTO_TEST_CASE(unknown_net_fails) {
+    std::string e = error_of(root + "/tests/cases/stick/unknown_net.stk");
+    BOOST_TEST(has(e, "unknown_net.stk:3:"), e);
+    BOOST_TEST(has(e, "'Z'"), e);
+}
+
+BOOST_AUTO_TEST_CASE(device_without_gate_fails) {
+    std::string e = error_of(root + "/tests/cases/stick/no_gate.stk");
+    BOOST_TEST(has(e, "no_gate.stk:3:"), e);
+}
+
+BOOST_AUTO_TEST_CASE(truncated_file_fails) {
+    std::string e = error_of(root + "/tests/cases/stick/truncated.stk");
+    BOOST_TEST(has(e, "truncated"), e);
+}
+
+BOOST_AUTO_TEST_CASE(missing_file_fails) {
+    BOOST_TEST(has(error_of(root + "/tests/cases/stick/absent.stk"), "cannot open"));
+}
+
+// ----------------------------------------------------------------------------
+// Placer
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(contacted_pitch_follows_cnt_f) {
+    Rules base = rules();
+    Stick s = load_stick(root + "/cells/usted_nand2_1/usted_nand2_1.stk");
+    Placement a = place(s, base);
+    Placement b = place(s, base.with("Cnt.f", base.um("Cnt.f") + 0.01));
+    Coord pitch_a = a.gate_x[1] - a.gate_x[0];
+    Coord pitch_b = b.gate_x[1] - b.gate_x[0];
+    BOOST_TEST(pitch_a == base.nm("Gat.a") + 2 * base.nm("Cnt.f") + base.nm("Cnt.a"));
+    BOOST_TEST(pitch_b - pitch_a == 2 * 10);
+}
+
+BOOST_AUTO_TEST_CASE(wider_row_sets_the_pitch_in_either_order) {
+    Rules r = rules();
+    const Coord shared = r.nm("Gat.a") + 2 * r.nm("Cnt.f") + r.nm("Cnt.a");
+    const Coord broken = r.nm("Gat.a") + 2 * (r.nm("Cnt.f") + r.nm("Cnt.a") + r.nm("Cnt.c")) + r.nm("Act.b");
+    // NMOS broken, PMOS shared
+    Placement a = place(parse(pair_stick("Z", "Z")), r);
+    // NMOS shared, PMOS broken
+    Placement b = place(parse(pair_stick("X", "X")), r);
+    BOOST_TEST(a.gate_x[1] - a.gate_x[0] == broken);
+    BOOST_TEST(b.gate_x[1] - b.gate_x[0] == broken);
+    // both shared, and neither region needs a contact
+    Placement c = place(parse(pair_stick("X", "Z")), r);
+    BOOST_TEST(c.gate_x[1] - c.gate_x[0] == r.nm("Gat.a") + r.nm("Gat.b"));
+    // both shared, one region contacted
+    Stick contacted = parse(pair_stick("X", "Z", "pin X output 2,3 2,4\n"));
+    Placement e = place(contacted, r);
+    BOOST_TEST(e.gate_x[1] - e.gate_x[0] == shared);
+}
+
+BOOST_AUTO_TEST_CASE(everything_on_the_grid) {
+    Rules r = rules();
+    for (const char* cell : {"usted_inv_1", "usted_nand2_1"}) {
+        Placement p = place(load_stick(root + "/cells/" + cell + "/" + cell + ".stk"), r);
+        for (const auto& s : p.shapes) {
+            BOOST_TEST(s.rect.x0 % r.grid() == 0);
+            BOOST_TEST(s.rect.y1 % r.grid() == 0);
+        }
+        BOOST_TEST(p.width % r.nm("CoreSite.width") == 0);
+        // no Metal1 track within M1.b of a rail
+        for (size_t row = 1; row + 1 < p.ys.size(); ++row) {
+            BOOST_TEST(p.ys[row] - r.nm("M1.a") / 2 - r.nm("Rail.width") / 2 >= r.nm("M1.b"));
+            BOOST_TEST(p.height - r.nm("Rail.width") / 2 - p.ys[row] - r.nm("M1.a") / 2 >= r.nm("M1.b"));
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(too_few_sites_fail) {
+    BOOST_CHECK_THROW(place(load_stick(root + "/tests/cases/stick/too_narrow.stk"), rules()), std::runtime_error);
+}
+
+BOOST_AUTO_TEST_CASE(pin_on_another_net_fails) {
+    try {
+        place(load_stick(root + "/tests/cases/stick/pin_short.stk"), rules());
+        BOOST_FAIL("no error");
+    } catch (const StickError& e) {
+        BOOST_TEST(has(e.what(), "pin_short.stk:6:"), e.what());
+        BOOST_TEST(has(e.what(), "VSS"), e.what());
+    }
+}
+
+BOOST_AUTO_TEST_CASE(too_wide_device_fails) {
+    Stick s = parse("cell wide\nnets A Y\ndevice MN0 0 n A 1.20 0.13 VSS Y\nend\n");
+    BOOST_CHECK_THROW(place(s, rules()), StickError);
+}

@@ -1,0 +1,60 @@
+# USTED
+
+USTED is a standard-cell library for the IHP SG13G2 process, built around a
+timing-error-detecting (TED) latch for a small adder pipeline that runs at a
+scaled supply and flags late data. Every cell is drawn from a symbolic stick
+file by the project's own C++ tools, which place devices at the kit's rule
+pitch and route them on a fixed grid.
+
+## 1. Set-up and tests
+
+Two commands, run from the repository's root as root on a Debian machine with
+the SG13G2 kit in `$PDK_ROOT`, set up and test the project:
+
+    make setup     # Debian packages, then the C++ tools
+    make test      # cells, ctest (C++ and Python tests), signoff run
+
+`make test` ends with `signoff run signoff/usted.toml`. Only a last line of
+`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
+is listed in `signoff/pending`, which CI accepts while the library is built.
+
+## 2. Tools the project needs
+
+The following tools must be on `PATH`. The Debian packages that the build uses
+are installed by `make setup`.
+
+| tool | use |
+|---|---|
+| `signoff` | the project's sign-off command (DRC, LVS, extraction, models, specification) |
+| ngspice | benches and characterisation |
+| KLayout, Magic, Netgen | DRC, extraction and LVS, called by `signoff` |
+| cmake, g++, Boost Graph | the cell tools in `src/` |
+| Python 3 with the `klayout` module (`$PYTHON_EXE`) | tests that read GDS back |
+
+## 3. Make targets
+
+The Makefile has one target per step. The table below lists those built so far.
+
+| target | result |
+|---|---|
+| `tools` | `build/tools/usted-cell` and the tests |
+| `cells` | `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell |
+| `views` | copies the built LEF into `lef/` for committing |
+| `extract` | `build/extracted/CELL.spice` from `signoff extract` |
+| `signoff` | `build/signoff/usted/report.json` |
+| `test` | the whole check, as CI runs it |
+
+## 4. Layout
+
+The folders of the repository are listed below.
+
+| folder | contents |
+|---|---|
+| `rules/` | `sg13g2.rules`, the one file of layout rule values |
+| `src/` | the C++ libraries, `usted-cell` and their tests |
+| `cells/CELL/` | stick file, schematic (CDL) and Verilog model of each cell |
+| `lef/` | committed LEF, copies of the built ones |
+| `benches/` | ngspice decks for the specification |
+| `signoff/` | `usted.toml`, the locked specification and the pending list |
+| `tests/` | Python tests, `cases/` (own inputs), `fixtures/`, `faults/` |
+| `doc/` | datasheet documents and the design review table |

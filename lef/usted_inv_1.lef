@@ -23,12 +23,13 @@ MACRO usted_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.685 0.55 0.845 1.15 ;
-        RECT 0.685 2.27 0.845 3.21 ;
-        RECT 0.685 1.42 0.845 1.92 ;
-        RECT 0.685 1.08 0.845 1.58 ;
-        RECT 0.685 2.1 0.845 2.6 ;
-        RECT 0.685 1.76 0.845 2.26 ;
+        RECT 0.755 0.585 0.915 0.845 ;
+        RECT 0.755 2.27 0.915 3.21 ;
+        RECT 0.755 1.42 0.915 1.92 ;
+        RECT 0.755 1.76 0.915 2.26 ;
+        RECT 0.755 2.1 0.915 2.6 ;
+        RECT 0.755 0.74 0.915 1.24 ;
+        RECT 0.755 1.08 0.915 1.58 ;
     END
   END Y
   PIN VDD
@@ -48,8 +49,9 @@ MACRO usted_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.55 0.335 1.15 ;
+        RECT 0.175 0.585 0.335 0.845 ;
         RECT 0 -0.22 1.44 0.22 ;
+        RECT 0.175 0.4 0.335 0.9 ;
         RECT 0.175 -0.08 0.335 0.56 ;
     END
   END VSS

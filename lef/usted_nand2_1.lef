@@ -23,8 +23,8 @@ MACRO usted_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 1.42 1.355 1.92 ;
-        RECT 1.145 1.42 1.405 1.58 ;
+        RECT 1.265 1.42 1.425 1.92 ;
+        RECT 1.215 1.42 1.475 1.58 ;
     END
   END B
   PIN Y
@@ -32,14 +32,16 @@ MACRO usted_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.195 0.55 1.355 1.15 ;
-        RECT 0.685 2.27 0.845 3.21 ;
-        RECT 0.685 1.42 0.845 1.92 ;
-        RECT 0.685 1.08 0.845 1.58 ;
-        RECT 0.685 1.08 1.1 1.24 ;
-        RECT 0.94 1.08 1.355 1.24 ;
-        RECT 0.685 2.1 0.845 2.6 ;
-        RECT 0.685 1.76 0.845 2.26 ;
+        RECT 1.265 0.65 1.425 0.91 ;
+        RECT 0.72 2.27 0.88 3.21 ;
+        RECT 0.72 1.42 0.88 1.92 ;
+        RECT 0.72 1.76 0.88 2.26 ;
+        RECT 0.72 2.1 0.88 2.6 ;
+        RECT 0.975 0.74 1.425 0.9 ;
+        RECT 0.975 0.74 1.135 1.24 ;
+        RECT 0.72 1.08 1.135 1.24 ;
+        RECT 0.72 1.08 0.88 1.58 ;
+        RECT 1.135 0.9 1.265 0.91 ;
     END
   END Y
   PIN VDD
@@ -49,10 +51,10 @@ MACRO usted_nand2_1
     PORT
       LAYER Metal1 ;
         RECT 0.175 2.27 0.335 3.21 ;
-        RECT 1.195 2.27 1.355 3.21 ;
+        RECT 1.265 2.27 1.425 3.21 ;
         RECT 0 3.56 1.92 4 ;
         RECT 0.175 3.12 0.335 3.86 ;
-        RECT 1.195 3.12 1.355 3.86 ;
+        RECT 1.265 3.12 1.425 3.86 ;
     END
   END VDD
   PIN VSS
@@ -61,8 +63,9 @@ MACRO usted_nand2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 0.55 0.335 1.15 ;
+        RECT 0.175 0.65 0.335 0.91 ;
         RECT 0 -0.22 1.92 0.22 ;
+        RECT 0.175 0.4 0.335 0.9 ;
         RECT 0.175 -0.08 0.335 0.56 ;
     END
   END VSS

@@ -153,7 +153,7 @@ Placement place(const Stick& stick, const Rules& r) {
     for (int side = 0; side < 2; ++side) {
         const Row& row = rows[side];
         for (const auto& [c, d] : row.devices) {
-            Coord w = to_nm(d->w), l = to_nm(d->l);
+            Coord w = to_nm(d->w);
             Coord y0 = side == 0 ? n_bottom : p_top - w;
             Coord y1 = side == 0 ? n_bottom + w : p_top;
             Coord xg = p.gate_x[c];
@@ -161,7 +161,8 @@ Placement place(const Stick& stick, const Rules& r) {
             const Device* prev = row.at(c - 1);
             const Device* next = row.at(c + 1);
 
-            // left and right source/drain regions
+            // left and right source/drain regions, at the longer gate of the
+            // column so that both rows share their contact columns
             Coord left_x, right_x;
             bool left_shared = prev && prev->right == d->left;
             bool right_shared = next && next->left == d->right;
@@ -170,14 +171,14 @@ Placement place(const Stick& stick, const Rules& r) {
                 left_x = (p.gate_x[c - 1] + xg) / 2;
                 active_x0 = left_x;
             } else {
-                left_x = xg - l / 2 - gate_to_contact;
+                left_x = xg - half_gate(c) - gate_to_contact;
                 active_x0 = left_x - contact_to_edge;
             }
             if (right_shared) {
                 right_x = (xg + p.gate_x[c + 1]) / 2;
                 active_x1 = right_x;
             } else {
-                right_x = xg + l / 2 + gate_to_contact;
+                right_x = xg + half_gate(c) + gate_to_contact;
                 active_x1 = right_x + contact_to_edge;
             }
             if (left_x % grid || right_x % grid) throw StickError(stick.file, d->line, d->name + " off the grid");

@@ -107,6 +107,12 @@ def case(name):
     return (CASES / name).read_text()
 
 
+def schematic():
+    """The library's own inverter schematic, with its devices as kit subcircuits."""
+    text = (ROOT / "cells" / "usted_inv_1" / "usted_inv_1.cdl").read_text()
+    return re.sub(r"(?m)^M", "XM", text)
+
+
 # ----------------------------------------------------------------------------
 # Tests
 # ----------------------------------------------------------------------------
@@ -127,7 +133,7 @@ class InverterThresholdBench(unittest.TestCase):
         return values["vm"][0], values["vm_error_pct"][0]
 
     def assert_void(self, body, vdd):
-        code, log = simulate(body, case("chosen.spice"), vdd)
+        code, log = simulate(body, schematic(), vdd)
         self.assertTrue(is_void(code, log), log[-2000:])
         printed = figures(log).get("vm_error_pct", [])
         self.assertFalse(any(math.isfinite(value) for value in printed), f"a figure was printed: {printed}")
@@ -149,7 +155,7 @@ class InverterThresholdBench(unittest.TestCase):
     def test_chosen_sizing_within_limit(self):
         for vdd in SUPPLIES:
             with self.subTest(vdd=vdd):
-                threshold, error = self.measure(case("chosen.spice"), vdd)
+                threshold, error = self.measure(schematic(), vdd)
                 self.assertLess(error, LIMIT_PCT)
                 self.assertAlmostEqual(error, abs(threshold - vdd / 2) / vdd * 100, places=4)
 
@@ -179,10 +185,11 @@ class InverterThresholdBench(unittest.TestCase):
     def test_threshold_agrees_with_operating_points(self):
         # The skewed case sits far enough from mid-supply that taking the
         # input at which Y = VDD/2 instead of Y = A would show here.
-        for name, vdd in itertools.product(("chosen.spice", "skewed.spice"), SUPPLIES):
+        for name, vdd in itertools.product(("schematic", "skewed.spice"), SUPPLIES):
             with self.subTest(case=name, vdd=vdd):
-                threshold, _ = self.measure(case(name), vdd)
-                code, log = simulate(OTHER_METHODS.format(vdd=vdd), case(name), vdd)
+                cell = schematic() if name == "schematic" else case(name)
+                threshold, _ = self.measure(cell, vdd)
+                code, log = simulate(OTHER_METHODS.format(vdd=vdd), cell, vdd)
                 self.assertFalse(is_void(code, log), log[-2000:])
                 values = figures(log)
                 self.assertAlmostEqual(values["vm_bisection"][0], threshold, delta=AGREEMENT_V)

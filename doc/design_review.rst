@@ -81,8 +81,12 @@ The table below gives one row per finding.
      - Length takes the place of the threshold flavour (Section 5.2). An
        NMOS at minimum length is the high-threshold device, one near 0.5 um
        the low-threshold device, and a long PMOS the high-threshold PMOS.
-     - ``brief:study:length_trade``. The inverter's NMOS length is chosen
-       by ``benches/inv_dc.sp`` (row inv_vm).
+     - ``brief:study:length_trade``. The inverter's NMOS length (0.20 um,
+       at which one width ratio centres the threshold at both 1.2 V and
+       0.35 V) is
+       chosen with ``benches/inv_dc.sp``. Row inv_vm reads 0.15% at 1.2 V
+       and 0.10% at 0.35 V on the extracted cell (``signoff run
+       signoff/usted.toml``, tt).
    * - DR-6
      - The clock-gated pull-down fault cannot give a leakage-driven false
        ERROR, because MP1 drives K while MN2 is off and a shorter MN2 leaks

@@ -1,0 +1,99 @@
+# ----------------------------------------------------------------------------
+# ngspice.py    deck runner shared by characterisation and comparison
+# ----------------------------------------------------------------------------
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
+SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
+
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
+FAILED = re.compile(r"^\s*(?:error\b.*|.*\bfailed\b.*)$", re.I | re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    section: str
+    vdd: float
+    temp: float
+
+    def with_vdd(self, vdd):
+        return Corner(self.name, self.section, vdd, self.temp)
+
+
+CORNERS = {
+    "tt": Corner("tt", "mos_tt", 1.20, 25),
+    "ss": Corner("ss", "mos_ss", 1.08, 125),
+}
+
+
+def header(corner, netlists):
+    """Model section, temperature and the cell netlists for one corner."""
+    if not MODELS.exists():
+        raise SimulationError(f"kit models not found: {MODELS}")
+    lines = [f".lib {MODELS} {corner.section}", f".temp {corner.temp}", f".param vdd={corner.vdd}"]
+    for netlist in netlists:
+        netlist = Path(netlist)
+        if not netlist.exists():
+            raise SimulationError(f"netlist not found: {netlist} (run 'make extract' first)")
+        lines.append(f".include {netlist.resolve()}")
+    return "\n".join(lines) + "\n"
+
+
+def run(title, body, folder):
+    """Runs one deck in its own folder with one thread; returns the log."""
+    if not shutil.which("ngspice"):
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(SPICEINIT, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as init:
+        init.write("\nset num_threads=1\n")
+    (folder / "deck.sp").write_text(f"{title}\n{body}\n.end\n")
+
+    # the kit's start-up file finds its compiled models through $PDK
+    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent), OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ngspice.txt").write_text(log)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}):\n{log[-1500:]}")
+    bad = FAILED.search(log)
+    if bad:
+        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' in {folder}")
+    return log
+
+
+def values(log):
+    """Every 'name = number' line, in order; a value that is no number stops the run."""
+    found = {}
+    for name, word in VALUE.findall(log):
+        try:
+            value = float(word)
+        except ValueError:
+            raise SimulationError(f"{name} = {word} is not a number")
+        if not math.isfinite(value):
+            raise SimulationError(f"{name} = {word} is not finite")
+        found.setdefault(name.lower(), []).append(value)
+    return found
+
+
+def pool_map(function, items, workers=None):
+    """Runs function over items in a pool of nproc workers, keeping order."""
+    workers = workers or os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(function, items))

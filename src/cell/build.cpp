@@ -33,8 +33,20 @@ CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions&
     }
     v.layout.add(kit::prBoundary, {0, 0, p.width, p.height});
     for (const auto& pin : stick.pins) {
-        Coord x = (p.xs[pin.slot0] + p.xs[pin.slot1]) / 2;
-        Coord y = (p.ys[p.track_row(pin.track0)] + p.ys[p.track_row(pin.track1)]) / 2;
+        Coord x = 0, y = 0;
+        if (pin.bar) {
+            x = (p.xs[pin.slot0] + p.xs[pin.slot1]) / 2;
+            y = (p.ys[p.track_row(pin.track0)] + p.ys[p.track_row(pin.track1)]) / 2;
+        } else {
+            const Shape* largest = nullptr;
+            for (const auto& s : all)
+                if (s.layer == kit::Metal1 && s.net == pin.net &&
+                    (!largest || s.rect.width() * s.rect.height() > largest->rect.width() * largest->rect.height()))
+                    largest = &s;
+            if (!largest) throw std::runtime_error("pin " + pin.net + " has no Metal1");
+            x = (largest->rect.x0 + largest->rect.x1) / 2;
+            y = (largest->rect.y0 + largest->rect.y1) / 2;
+        }
         v.layout.label(kit::Metal1Text, x, y, pin.net);
     }
     v.layout.label(kit::Metal1Text, p.width / 2, 0, "VSS");

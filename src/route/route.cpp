@@ -473,7 +473,7 @@ void fill_gaps(Board& board, const Rules& r) {
     board.commit(bridges);
 }
 
-void check_areas(Board& board, const Rules& r) {
+void fix_areas(Board& board, const Rules& r) {
     struct Limit {
         GdsLayer layer;
         double area;
@@ -510,9 +510,34 @@ void check_areas(Board& board, const Rules& r) {
                 for (size_t i = 0; i < rects.size(); ++i)
                     if (piece[i] == k) part.push_back(rects[i]);
                 double area = union_area(part);
-                if (area < limit.area - 1e-9)
+                if (area >= limit.area - 1e-9) continue;
+
+                // grow one rectangle of the piece along an axis until the piece is large enough
+                bool grown = false;
+                for (size_t i = 0; i < part.size() && !grown; ++i) {
+                    const Rect& base = part[i];
+                    for (int side = 0; side < 4 && !grown; ++side) {
+                        Coord across = side < 2 ? base.width() : base.height();
+                        Coord extra = r.snap_up(Coord(std::ceil((limit.area - area) * 1e6 / double(across))));
+                        Rect rect = base;
+                        if (side == 0) rect.y1 += extra;
+                        if (side == 1) rect.y0 -= extra;
+                        if (side == 2) rect.x1 += extra;
+                        if (side == 3) rect.x0 -= extra;
+                        std::vector<Rect> trial = part;
+                        trial.push_back(rect);
+                        if (union_area(trial) < limit.area - 1e-9) continue;
+                        Placed add{{limit.layer, rect, net}, false, false};
+                        std::set<std::string> nets;
+                        board.conflicts(add, false, nets);
+                        if (!nets.empty()) continue;
+                        board.commit({add});
+                        grown = true;
+                    }
+                }
+                if (!grown)
                     throw RouteError(net, std::string("piece of ") + std::to_string(area) + " um2 is under " +
-                                              limit.rule);
+                                              limit.rule + " and cannot grow");
             }
         }
     }
@@ -575,7 +600,8 @@ Routed route(const Placement& placement, const Rules& rules, const RouteOptions&
     }
 
     fill_gaps(board, rules);
-    check_areas(board, rules);
+    fix_areas(board, rules);
+    fill_gaps(board, rules);
     for (const auto& s : board.placed())
         if (!s.fixed) routed.shapes.push_back(s.shape);
     return routed;

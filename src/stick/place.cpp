@@ -119,7 +119,9 @@ Placement place(const Stick& stick, const Rules& r) {
                 need = std::max(need, needs_contact(a->right) ? base + 2 * r.nm("Cnt.f") + cnt
                                                               : base + r.nm("Gat.b"));
             } else {
-                need = std::max(need, base + 2 * (gate_to_contact + contact_to_edge) + r.nm("Act.b"));
+                // broken regions sit at the longer gate of each column
+                need = std::max(need, half_gate(c) + half_gate(c + 1) + 2 * (gate_to_contact + contact_to_edge) +
+                                          r.nm("Act.b"));
             }
         }
         p.gate_x[c + 1] = p.gate_x[c] + round_up(need, 2 * grid);
@@ -303,6 +305,8 @@ Placement place(const Stick& stick, const Rules& r) {
     p.terminals.push_back(vdd);
 
     for (const auto& pin : stick.pins) {
+        p.pin_nets.push_back(pin.net);
+        if (!pin.bar) continue;
         int rows_count = int(p.ys.size()) - 2;
         if (pin.slot1 >= int(p.xs.size()) || pin.track1 >= rows_count)
             throw StickError(stick.file, pin.line, "pin " + pin.net + " off the routing grid");
@@ -320,7 +324,6 @@ Placement place(const Stick& stick, const Rules& r) {
         }
         p.shapes.push_back({kit::Metal1, bar, pin.net});
         p.terminals.push_back(t);
-        p.pin_nets.push_back(pin.net);
     }
 
     // nets in stick order, supplies last

@@ -122,15 +122,19 @@ Stick parse_stick(std::istream& in, const std::string& file) {
             if (d.w <= 0 || d.l <= 0) throw StickError(file, line, "device size must be positive");
             s.devices.push_back(d);
         } else if (key == "pin") {
-            if (words.size() != 5) throw StickError(file, line, "pin takes net direction slot,track slot,track");
+            if (words.size() != 5 && words.size() != 3)
+                throw StickError(file, line, "pin takes net direction [slot,track slot,track]");
             PinBar p;
             p.net = words[1];
             p.direction = words[2];
             if (p.direction != "input" && p.direction != "output")
                 throw StickError(file, line, "pin direction '" + p.direction + "' is not input or output");
             if (!s.known(p.net) || s.is_supply(p.net)) throw StickError(file, line, "unknown net '" + p.net + "'");
-            std::tie(p.slot0, p.track0) = point(file, line, words[3]);
-            std::tie(p.slot1, p.track1) = point(file, line, words[4]);
+            p.bar = words.size() == 5;
+            if (p.bar) {
+                std::tie(p.slot0, p.track0) = point(file, line, words[3]);
+                std::tie(p.slot1, p.track1) = point(file, line, words[4]);
+            }
             if (p.slot0 != p.slot1 && p.track0 != p.track1)
                 throw StickError(file, line, "pin bar of " + p.net + " is not straight");
             if (p.slot0 > p.slot1) std::swap(p.slot0, p.slot1);

@@ -31,6 +31,7 @@ struct Device {
 struct PinBar {
     std::string net;
     std::string direction;  // input, output
+    bool bar = true;  // false: the label goes on the net's largest Metal1 shape
     int slot0 = 0, track0 = 0, slot1 = 0, track1 = 0;
     int line = 0;
 };

@@ -144,3 +144,11 @@ BOOST_AUTO_TEST_CASE(too_wide_device_fails) {
     Stick s = parse("cell wide\nnets A Y\ndevice MN0 0 n A 1.20 0.13 VSS Y\nend\n");
     BOOST_CHECK_THROW(place(s, rules()), StickError);
 }
+
+BOOST_AUTO_TEST_CASE(pin_without_bar) {
+    Stick s = parse("cell p\nnets A Y\ndevice MN0 0 n A 0.74 0.13 VSS Y\npin A input\npin Y output 2,3 2,4\nend\n");
+    BOOST_TEST(!s.pins[0].bar);
+    BOOST_TEST(s.pins[1].bar);
+    Placement p = place(s, rules());
+    BOOST_TEST(p.pin_nets.size() == 2u);
+}

@@ -400,27 +400,25 @@ std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coor
         for (long j = (r.y0 - y0) / grid; j < (r.y1 - y0) / grid; ++j)
             for (long i = (r.x0 - x0) / grid; i < (r.x1 - x0) / grid; ++i) at(in, i, j) = 1;
 
-    auto filter = [&](const std::vector<unsigned char>& src, bool dilate) {
-        std::vector<unsigned char> across(src.size()), out(src.size());
+    // one pass of a square max (dilate) or min (erode) filter along x or y
+    auto pass = [&](const std::vector<unsigned char>& src, bool dilate, bool along_y) {
+        std::vector<unsigned char> out(src.size());
+        const long length = along_y ? ny : nx;
         for (long j = 0; j < ny; ++j)
             for (long i = 0; i < nx; ++i) {
+                const long at_axis = along_y ? j : i;
                 unsigned char v = dilate ? 0 : 1;
-                for (long k = i - radius; k <= i + radius; ++k) {
-                    unsigned char s = (k < 0 || k >= nx) ? 0 : src[size_t(j * nx + k)];
-                    v = dilate ? (v | s) : (v & s);
-                }
-                across[size_t(j * nx + i)] = v;
-            }
-        for (long j = 0; j < ny; ++j)
-            for (long i = 0; i < nx; ++i) {
-                unsigned char v = dilate ? 0 : 1;
-                for (long k = j - radius; k <= j + radius; ++k) {
-                    unsigned char s = (k < 0 || k >= ny) ? 0 : across[size_t(k * nx + i)];
-                    v = dilate ? (v | s) : (v & s);
+                for (long k = at_axis - radius; k <= at_axis + radius; ++k) {
+                    unsigned char bit = 0;
+                    if (k >= 0 && k < length) bit = src[size_t(along_y ? k * nx + i : j * nx + k)];
+                    v = dilate ? (v | bit) : (v & bit);
                 }
                 out[size_t(j * nx + i)] = v;
             }
         return out;
+    };
+    auto filter = [&](const std::vector<unsigned char>& src, bool dilate) {
+        return pass(pass(src, dilate, false), dilate, true);
     };
     auto closed = filter(filter(in, true), false);
 

@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 BUILD    := build
 TOOLS    := $(BUILD)/tools
-CELLS    := usted_inv_1 usted_nand2_1
+CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1
 CONFIG   := signoff/usted.toml
 JOBS     ?= $(shell nproc)
 PACKAGES := cmake g++ make libboost-dev libboost-graph-dev libboost-test-dev python3
@@ -16,7 +16,7 @@ export PYTHON_EXE ?= /opt/eda/bin/python3
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: setup packages tools cells views extract signoff test clean
+.PHONY: setup packages tools cells views extract lib lib-views signoff test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -49,8 +49,54 @@ views: cells
 extract: cells
 	signoff extract $(CONFIG)
 
+# ----------------------------------------------------------------------------
+# Liberty
+# ----------------------------------------------------------------------------
+LIB_CORNERS := tt ss
+
+lib: extract
+	@for corner in $(LIB_CORNERS); do \
+	  python3 char/characterise.py --corner $$corner --out $(BUILD)/lib || exit 1; done
+
+# committed Liberty are copies of the built ones, and the tt copy sets the
+# specify delays of the Verilog models
+lib-views: lib
+	cp $(BUILD)/lib/*.lib lib/
+	python3 char/specify.py lib/usted_tt_1p20V_25C.lib cells/
+
 signoff: cells
 	signoff run $(CONFIG)
+
+# ----------------------------------------------------------------------------
+# Block
+# ----------------------------------------------------------------------------
+.PHONY: block
+
+BLOCK_WORK := $(CURDIR)/$(BUILD)/block
+BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/phases/base
+BLOCK_LOGS := $(BLOCK_WORK)/logs/ihp-sg13g2/phases/base
+
+# The flow starts from an empty folder every time, because its steps do not
+# depend on the hook scripts or on the block's configuration.
+block: cells
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	rm -rf $(BLOCK_WORK) && mkdir -p $(BLOCK_WORK)
+	@echo "flow log: $(BLOCK_WORK)/flow.log"
+	@$(MAKE) --no-print-directory -f $(FLOW_HOME)/Makefile finish \
+	  DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(BLOCK_WORK) \
+	  USTED_CELLS="$(CELLS)" NUM_CORES=$(JOBS) > $(BLOCK_WORK)/flow.log 2>&1 \
+	  || { tail -n 30 $(BLOCK_WORK)/flow.log; exit 1; }
+	@for key in 'Number of violations' 'Total wire length =' 'Total number of vias ='; do \
+	  grep -h "$$key" $(BLOCK_LOGS)/5_2_route.log | tail -n 1; done
+	python3 block/phases.py $(BLOCK_RUN)/6_final.def $(CELLS)
+
+# ----------------------------------------------------------------------------
+# Comparison with the kit
+# ----------------------------------------------------------------------------
+.PHONY: compare
+
+compare: extract
+	$(PYTHON_EXE) char/compare.py --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
 # Tests
@@ -58,6 +104,7 @@ signoff: cells
 test:
 	@$(call timed,tools,$(MAKE) --no-print-directory tools >/dev/null)
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
+	@$(call timed,lib,$(MAKE) --no-print-directory lib)
 	@$(call timed,ctest,ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS))
 	@$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
 	  tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')

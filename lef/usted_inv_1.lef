@@ -14,7 +14,7 @@ MACRO usted_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 1.42 0.335 1.92 ;
+        RECT 0.15 1.395 0.36 1.945 ;
         RECT 0.125 1.42 0.385 1.58 ;
     END
   END A
@@ -25,7 +25,7 @@ MACRO usted_inv_1
       LAYER Metal1 ;
         RECT 0.755 0.585 0.915 0.845 ;
         RECT 0.755 2.27 0.915 3.21 ;
-        RECT 0.755 1.42 0.915 1.92 ;
+        RECT 0.73 1.395 0.94 1.945 ;
         RECT 0.755 1.76 0.915 2.26 ;
         RECT 0.755 2.1 0.915 2.6 ;
         RECT 0.755 0.74 0.915 1.24 ;

@@ -14,7 +14,7 @@ MACRO usted_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.175 1.42 0.335 1.92 ;
+        RECT 0.15 1.395 0.36 1.945 ;
         RECT 0.125 1.42 0.385 1.58 ;
     END
   END A
@@ -23,7 +23,7 @@ MACRO usted_nand2_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 1.265 1.42 1.425 1.92 ;
+        RECT 1.24 1.395 1.45 1.945 ;
         RECT 1.215 1.42 1.475 1.58 ;
     END
   END B
@@ -34,14 +34,13 @@ MACRO usted_nand2_1
       LAYER Metal1 ;
         RECT 1.265 0.65 1.425 0.91 ;
         RECT 0.72 2.27 0.88 3.21 ;
-        RECT 0.72 1.42 0.88 1.92 ;
+        RECT 0.695 1.395 0.905 1.945 ;
         RECT 0.72 1.76 0.88 2.26 ;
         RECT 0.72 2.1 0.88 2.6 ;
         RECT 0.975 0.74 1.425 0.9 ;
-        RECT 0.975 0.74 1.135 1.24 ;
-        RECT 0.72 1.08 1.135 1.24 ;
+        RECT 0.72 0.74 1.135 0.9 ;
+        RECT 0.72 0.74 0.88 1.24 ;
         RECT 0.72 1.08 0.88 1.58 ;
-        RECT 1.135 0.9 1.265 0.91 ;
     END
   END Y
   PIN VDD

@@ -11,8 +11,58 @@
 
 namespace usted {
 
-CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions& options) {
+namespace {
+
+// Metal2 inside a cell costs the block a routing layer, so it outweighs any
+// amount of Metal1 and poly.
+double routing_cost(const Routed& routed) {
+    double cost = 0;
+    for (const auto& s : routed.shapes) {
+        double area = double(s.rect.width()) * double(s.rect.height());
+        cost += s.layer == kit::Metal2 ? 1e9 + area : area;
+    }
+    return cost;
+}
+
+}  // namespace
+
+// Each pin given without a bar gets the upright two-track bar that lets the
+// whole cell route at least cost. Pins are settled in stick order. Flat bars
+// are not tried, because the block router found no access point on them.
+Stick place_pins(const Stick& stick, const Rules& rules, const RouteOptions& options) {
+    Stick resolved = stick;
+    Placement grid = place(stick, rules);
+    const int slots = int(grid.xs.size());
+    const int tracks = int(grid.ys.size()) - 2;
+    for (auto& pin : resolved.pins) {
+        if (pin.bar) continue;
+        double best = -1;
+        PinBar chosen = pin;
+        for (int slot = 0; slot < slots; ++slot)
+                for (int track = 0; track + 1 < tracks; ++track) {
+                    pin.bar = true;
+                    pin.slot0 = pin.slot1 = slot;
+                    pin.track0 = track;
+                    pin.track1 = track + 1;
+                    try {
+                        double cost = routing_cost(route(place(resolved, rules), rules, options));
+                        if (best < 0 || cost < best) {
+                            best = cost;
+                            chosen = pin;
+                        }
+                    } catch (const std::exception&) {
+                        // this position does not route
+                    }
+                }
+        if (best < 0) throw std::runtime_error("pin " + pin.net + ": no bar position lets the cell route");
+        pin = chosen;
+    }
+    return resolved;
+}
+
+CellViews build_cell(const Stick& given, const Rules& rules, const RouteOptions& options) {
     CellViews v;
+    const Stick stick = place_pins(given, rules, options);
     v.placement = place(stick, rules);
     v.routed = route(v.placement, rules, options);
     const Placement& p = v.placement;

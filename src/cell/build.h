@@ -23,6 +23,11 @@ struct CellViews {
 
 CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions& options = {});
 
+// Pins given without a bar get the bar position at which the whole cell
+// routes at least cost (Metal2 first, then drawn area). Slow: a stick file
+// records the result as explicit bars.
+Stick place_pins(const Stick& stick, const Rules& rules, const RouteOptions& options = {});
+
 // Reads ROOT/rules/sg13g2.rules and ROOT/cells/CELL/CELL.stk, writes
 // OUT/gds/CELL.gds and OUT/lef/CELL.lef through temporary files, so a
 // failed cell leaves nothing behind.

@@ -50,6 +50,7 @@ class Board {
 public:
     Board(const Placement& p, const Rules& r) : p_(p), r_(r) {
         for (const auto& s : p.shapes) placed_.push_back({s, true, false});
+        for (const auto& s : p.reserved) placed_.push_back({s, true, false});
         space_[Poly] = r.nm("Gat.b");
         space_[Metal1] = r.nm("M1.b");
         space_[Metal2] = r.nm("M2.b");
@@ -458,7 +459,8 @@ void fill_gaps(Board& board, const Rules& r) {
         for (const auto& s : board.placed())
             if (s.shape.layer == layers[level]) by_net[s.shape.net].push_back(s.shape.rect);
         for (const auto& [net, rects] : by_net)
-            for (const auto& rect : closing_fill(rects, board.space(level), r.grid()))
+            for (const auto& rect : net.rfind("reserve:", 0) == 0 ? std::vector<Rect>{}
+                                                                   : closing_fill(rects, board.space(level), r.grid()))
                 bridges.push_back({{layers[level], rect, net}, false, false});
     }
     for (const auto& bridge : bridges) {
@@ -485,6 +487,8 @@ void fix_areas(Board& board, const Rules& r) {
         for (const auto& s : board.placed())
             if (s.shape.layer == limit.layer) by_net[s.shape.net].push_back(s.shape.rect);
         for (auto& [net, rects] : by_net) {
+            if (net.rfind("reserve:", 0) == 0) continue;
+
             // connected pieces
             std::vector<int> piece(rects.size(), -1);
             int pieces = 0;

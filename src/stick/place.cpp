@@ -134,11 +134,17 @@ Placement place(const Stick& stick, const Rules& r) {
     Coord right_edge = 0;
     const Coord m1_end = r.nm("M1.c1");
 
-    auto contacts = [&](Coord x, Coord y0, Coord y1, const std::string& net, const std::string& what) {
+    // A stick may cap the contacts of a region; the capped stack sits at the
+    // rail side, so the Metal1 over the channel side is free for wiring.
+    auto contacts = [&](Coord x, Coord y0, Coord y1, const std::string& net, const std::string& what, bool top) {
         Coord span = y1 - y0 - 2 * r.nm("Cnt.c");
         int count = int((span - cnt) / (cnt + r.nm("Cnt.b"))) + 1;
         Coord pitch = cnt + r.nm("Cnt.b");
         Coord first = r.snap_down((y0 + y1) / 2 - (count - 1) * pitch / 2);
+        if (stick.contacts && count > stick.contacts) {
+            count = stick.contacts;
+            first = top ? y1 - r.nm("Cnt.c") - cnt / 2 - (count - 1) * pitch : y0 + r.nm("Cnt.c") + cnt / 2;
+        }
         for (int i = 0; i < count; ++i) {
             Coord y = first + i * pitch;
             p.shapes.push_back({kit::Cont, {x - cnt / 2, y - cnt / 2, x + cnt / 2, y + cnt / 2}, net});
@@ -196,7 +202,7 @@ Placement place(const Stick& stick, const Rules& r) {
                     if (side == 0) cy1 = std::min(cy1, n_bottom + ow);
                     else cy0 = std::max(cy0, p_top - ow);
                 }
-                contacts(x, cy0, cy1, net, what);
+                contacts(x, cy0, cy1, net, what, side == 1);
             };
             if (!left_shared) region(left_x, d->left, nullptr, d->name + " " + d->left);
             if (right_shared) region(right_x, d->right, next, d->name + "/" + next->name + " " + d->right);
@@ -313,8 +319,12 @@ Placement place(const Stick& stick, const Rules& r) {
         Terminal t{pin.net, "pin " + pin.net, {}};
         for (int s = pin.slot0; s <= pin.slot1; ++s)
             for (int k = pin.track0; k <= pin.track1; ++k) t.nodes.push_back({Metal1, s, p.track_row(k)});
-        Rect bar{p.xs[pin.slot0] - half_wire, p.ys[p.track_row(pin.track0)] - half_wire,
-                 p.xs[pin.slot1] + half_wire, p.ys[p.track_row(pin.track1)] + half_wire};
+        // a bar is wide enough across for a Via1 landing pad, and
+        // the Metal2 above it is kept free for the block router
+        const Coord half_bar = std::max(r.nm("M1.a"), r.nm("V1.a") + 2 * r.nm("V1.c")) / 2;
+        Rect bar{p.xs[pin.slot0] - half_bar, p.ys[p.track_row(pin.track0)] - half_bar,
+                 p.xs[pin.slot1] + half_bar, p.ys[p.track_row(pin.track1)] + half_bar};
+        p.reserved.push_back({kit::Metal2, bar, "reserve:" + pin.net});
         for (const auto& other : p.shapes) {
             if (!(other.layer == kit::Metal1) || other.net == pin.net) continue;
             Coord dx = std::max<Coord>({0, other.rect.x0 - bar.x1, bar.x0 - other.rect.x1});

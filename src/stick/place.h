@@ -37,6 +37,7 @@ struct Placement {
     std::vector<Coord> gate_x;      // per stick column
     Coord n_bottom = 0, p_top = 0, nwell = 0;
     std::vector<Shape> shapes;      // everything drawn before routing
+    std::vector<Shape> reserved;    // kept clear for the block router, never drawn
     std::vector<Terminal> terminals;
     std::vector<std::string> nets;  // nets to route, supplies included
     std::vector<std::string> pin_nets;

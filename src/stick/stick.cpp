@@ -89,6 +89,10 @@ Stick parse_stick(std::istream& in, const std::string& file) {
         } else if (key == "sites") {
             if (words.size() != 2) throw StickError(file, line, "sites takes one number");
             s.sites = integer(file, line, words[1], "site count");
+        } else if (key == "contacts") {
+            if (words.size() != 2) throw StickError(file, line, "contacts takes one number");
+            s.contacts = integer(file, line, words[1], "contact count");
+            if (s.contacts < 1) throw StickError(file, line, "contacts must be at least 1");
         } else if (key == "nwell") {
             if (words.size() != 2) throw StickError(file, line, "nwell takes one number");
             s.nwell = number(file, line, words[1], "NWell edge");

@@ -40,6 +40,7 @@ struct Stick {
     std::string file;
     std::string cell;
     int sites = 0;                 // 0: as few as fit
+    int contacts = 0;              // most contacts in one region, 0: as many as fit
     std::optional<double> nwell;   // NWell lower edge, um
     std::vector<std::string> nets; // signal nets, pins first
     std::vector<Device> devices;

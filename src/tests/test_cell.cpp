@@ -37,3 +37,16 @@ BOOST_AUTO_TEST_CASE(failed_cell_writes_nothing) {
     BOOST_TEST(!fs::exists(out / "build" / "lef" / "case_too_narrow.lef"));
     fs::remove_all(out);
 }
+
+BOOST_AUTO_TEST_CASE(pin_search_finds_routable_bars) {
+    Rules r = Rules::load(root + "/rules/sg13g2.rules");
+    Stick s = load_stick(root + "/cells/usted_inv_1/usted_inv_1.stk");
+    for (auto& pin : s.pins) pin.bar = false;
+    Stick placed = place_pins(s, r);
+    for (const auto& pin : placed.pins) {
+        BOOST_TEST(pin.bar);
+        BOOST_TEST(pin.slot0 == pin.slot1);
+        BOOST_TEST(pin.track1 == pin.track0 + 1);
+    }
+    BOOST_CHECK_NO_THROW(build_cell(placed, r));
+}

@@ -4,6 +4,7 @@
 #define BOOST_TEST_MODULE stick
 #include <boost/test/included/unit_test.hpp>
 
+#include <cstdio>
 #include <sstream>
 #include <string>
 
@@ -151,4 +152,27 @@ BOOST_AUTO_TEST_CASE(pin_without_bar) {
     BOOST_TEST(s.pins[1].bar);
     Placement p = place(s, rules());
     BOOST_TEST(p.pin_nets.size() == 2u);
+}
+
+BOOST_AUTO_TEST_CASE(contact_cap_moves_stack_to_rail_side) {
+    Rules r = rules();
+    const char* text = "cell c\nnets A Y\ndevice MN0 0 n A 0.74 0.13 VSS Y\n"
+                       "device MP0 0 p A 1.12 0.13 VDD Y\n%send\n";
+    char full[512], capped[512];
+    std::snprintf(full, sizeof full, text, "");
+    std::snprintf(capped, sizeof capped, text, "contacts 1\n");
+    auto count = [](const Placement& p) {
+        int n = 0;
+        for (const auto& s : p.shapes) n += s.layer == kit::Cont && s.rect.y0 > 0 && s.rect.y1 < p.height;
+        return n;
+    };
+    Placement a = place(parse(full), r);
+    Placement b = place(parse(capped), r);
+    BOOST_TEST(count(a) > count(b));
+    BOOST_TEST(count(b) == 4);
+    // the one PMOS contact sits against the top of the active
+    for (const auto& s : b.shapes)
+        if (s.layer == kit::Cont && s.rect.y0 > b.nwell && s.rect.y1 < b.height - r.nm("Rail.width"))
+            BOOST_TEST(s.rect.y1 == b.p_top - r.nm("Cnt.c"));
+    BOOST_CHECK_THROW(parse("cell c\ncontacts 0\nend\n"), StickError);
 }

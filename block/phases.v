@@ -1,0 +1,53 @@
+// ----------------------------------------------------------------------------
+// phases.v    every row cell at all seven track phases
+// ----------------------------------------------------------------------------
+module usted_phases (
+    inv_in,
+    inv_out,
+    nand2_in,
+    nand2_side,
+    nand2_out,
+    xor2_in,
+    xor2_side,
+    xor2_out
+);
+    input  inv_in;
+    output inv_out;
+    input  nand2_in;
+    input  nand2_side;
+    output nand2_out;
+    input  xor2_in;
+    input  xor2_side;
+    output xor2_out;
+
+    wire inv_1, inv_2, inv_3, inv_4, inv_5, inv_6;
+    wire nand2_1, nand2_2, nand2_3, nand2_4, nand2_5, nand2_6;
+    wire xor2_1, xor2_2, xor2_3, xor2_4, xor2_5, xor2_6;
+
+    // inverter chain
+    usted_inv_1 inv_stage0 (.A(inv_in), .Y(inv_1));
+    usted_inv_1 inv_stage1 (.A(inv_1),  .Y(inv_2));
+    usted_inv_1 inv_stage2 (.A(inv_2),  .Y(inv_3));
+    usted_inv_1 inv_stage3 (.A(inv_3),  .Y(inv_4));
+    usted_inv_1 inv_stage4 (.A(inv_4),  .Y(inv_5));
+    usted_inv_1 inv_stage5 (.A(inv_5),  .Y(inv_6));
+    usted_inv_1 inv_stage6 (.A(inv_6),  .Y(inv_out));
+
+    // NAND chain
+    usted_nand2_1 nand2_stage0 (.A(nand2_in), .B(nand2_side), .Y(nand2_1));
+    usted_nand2_1 nand2_stage1 (.A(nand2_1),  .B(nand2_side), .Y(nand2_2));
+    usted_nand2_1 nand2_stage2 (.A(nand2_2),  .B(nand2_side), .Y(nand2_3));
+    usted_nand2_1 nand2_stage3 (.A(nand2_3),  .B(nand2_side), .Y(nand2_4));
+    usted_nand2_1 nand2_stage4 (.A(nand2_4),  .B(nand2_side), .Y(nand2_5));
+    usted_nand2_1 nand2_stage5 (.A(nand2_5),  .B(nand2_side), .Y(nand2_6));
+    usted_nand2_1 nand2_stage6 (.A(nand2_6),  .B(nand2_side), .Y(nand2_out));
+
+    // XOR chain
+    usted_xor2_1 xor2_stage0 (.A(xor2_in), .B(xor2_side), .X(xor2_1));
+    usted_xor2_1 xor2_stage1 (.A(xor2_1),  .B(xor2_side), .X(xor2_2));
+    usted_xor2_1 xor2_stage2 (.A(xor2_2),  .B(xor2_side), .X(xor2_3));
+    usted_xor2_1 xor2_stage3 (.A(xor2_3),  .B(xor2_side), .X(xor2_4));
+    usted_xor2_1 xor2_stage4 (.A(xor2_4),  .B(xor2_side), .X(xor2_5));
+    usted_xor2_1 xor2_stage5 (.A(xor2_5),  .B(xor2_side), .X(xor2_6));
+    usted_xor2_1 xor2_stage6 (.A(xor2_6),  .B(xor2_side), .X(xor2_out));
+endmodule

@@ -1,0 +1,1000 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# compare.py    USTED cells against the kit's nearest cells
+# ----------------------------------------------------------------------------
+
+import argparse
+import itertools
+import math
+import os
+import re
+import shutil
+import struct
+import subprocess
+import sys
+import time
+import zlib
+from dataclasses import dataclass
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import ngspice  # noqa: E402
+from ngspice import Corner, SimulationError  # noqa: E402
+
+ROOT = ngspice.ROOT
+STDCELL = ngspice.KIT / "libs.ref" / "sg13g2_stdcell"
+KIT_GDS = STDCELL / "gds" / "sg13g2_stdcell.gds"
+KIT_CDL = STDCELL / "cdl" / "sg13g2_stdcell.cdl"
+KIT_LEF = STDCELL / "lef" / "sg13g2_stdcell.lef"
+
+
+# ----------------------------------------------------------------------------
+# Cell pairs
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Pair:
+    usted: str
+    kit: str
+    output: str
+    function: str
+
+
+# function is a Python expression over the input pins
+PAIRS = (
+    Pair("usted_inv_1",   "sg13g2_inv_1",   "Y", "not A"),
+    Pair("usted_nand2_1", "sg13g2_nand2_1", "Y", "not (A and B)"),
+    Pair("usted_xor2_1",  "sg13g2_xor2_1",  "X", "A != B"),
+)
+
+
+# ----------------------------------------------------------------------------
+# Corners and bench settings
+# ----------------------------------------------------------------------------
+
+REPORTED = (
+    ("tt", 1.20),
+    ("ss", 1.08),
+    ("tt", 0.35),
+)
+SWEEP = (1.20, 1.00, 0.80, 0.60, 0.50, 0.40, 0.35)
+
+FANOUT = 4
+STAGES_AHEAD = 3
+SLEW_LOW, SLEW_HIGH = 0.2, 0.8
+SETTLED = 0.05
+
+# Expected FO4 inverter delay at tt against supply. Every bench time is a
+# multiple of it, so that the 0.35 V runs are as many steps long as the
+# 1.2 V runs. A settle check catches an estimate that is far too short.
+EXPECTED_DELAY = (
+    (0.35, 25e-9),
+    (0.40, 8e-9),
+    (0.50, 2e-9),
+    (0.60, 0.8e-9),
+    (0.80, 0.25e-9),
+    (1.00, 0.12e-9),
+    (1.20, 0.08e-9),
+)
+SECTION_FACTOR = {"mos_ss": 2.0}
+WINDOW_UNITS = 40
+STEPS_PER_UNIT = 20
+
+
+class CompareError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Cells, netlists and LEF
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    netlist: Path
+    lef: Path
+    output: str
+    function: str
+
+    @property
+    def ports(self):
+        return subckt_ports(self.netlist, self.name)
+
+    @property
+    def inputs(self):
+        return sorted(port for port in self.ports if port.upper() not in ("VDD", "VSS") and port != self.output)
+
+    def evaluate(self, levels):
+        try:
+            return int(bool(eval(self.function, {"__builtins__": {}}, dict(levels))))
+        except NameError as error:
+            raise CompareError(f"{self.name}: function '{self.function}' names a pin that the netlist lacks ({error})")
+
+
+def subckt_ports(netlist, cell):
+    netlist = Path(netlist)
+    if not netlist.exists():
+        raise CompareError(f"extracted netlist {netlist} is missing; run 'make extract' (or 'make compare')")
+    found = re.search(rf"(?im)^\s*\.subckt\s+{re.escape(cell)}\s+(.*)$", netlist.read_text())
+    if not found:
+        raise CompareError(f"{netlist} holds no .subckt {cell}")
+    return found.group(1).split()
+
+
+def lef_area(lef, cell):
+    """Width times height from the macro's SIZE, in square micrometres."""
+    lef = Path(lef)
+    if not lef.exists():
+        raise CompareError(f"LEF {lef} is missing")
+    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", lef.read_text())
+    if not macro:
+        raise CompareError(f"{lef} has no MACRO {cell}")
+    lines = [line for line in macro.group(1).splitlines() if re.match(r"\s*SIZE\b", line)]
+    if len(lines) != 1:
+        raise CompareError(f"MACRO {cell} in {lef} has {len(lines)} SIZE lines")
+    size = re.fullmatch(r"\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;\s*", lines[0])
+    if not size:
+        raise CompareError(f"MACRO {cell} in {lef}: cannot read '{lines[0].strip()}'")
+    width, height = map(float, size.groups())
+    if width <= 0 or height <= 0:
+        raise CompareError(f"MACRO {cell} in {lef}: SIZE {width} BY {height} is empty")
+    return width * height
+
+
+def sides(pairs):
+    """Library cells of each pair: {"usted": Cell, "kit": Cell}, per pair."""
+    return [{
+        "usted": Cell(pair.usted, BUILD / "extracted" / f"{pair.usted}.spice", BUILD / "lef" / f"{pair.usted}.lef",
+                      pair.output, pair.function),
+        "kit": Cell(pair.kit, KIT_NETLISTS / f"{pair.kit}.spice", KIT_LEF, pair.output, pair.function),
+    } for pair in pairs]
+
+
+def check_netlists(cells):
+    missing = [str(cell.netlist) for cell in cells if not cell.netlist.exists()]
+    if missing:
+        raise CompareError("extracted netlists missing: " + ", ".join(missing) + "; run 'make extract' first")
+
+
+# ----------------------------------------------------------------------------
+# Kit extraction
+# ----------------------------------------------------------------------------
+
+def extract_kit(names, folder):
+    """The kit's cells through the same signoff extract, read where they lie."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    config = folder / "compare_kit.toml"
+    listed = ", ".join(f'"{name}"' for name in names)
+    config.write_text(
+        "# compare_kit.toml    kit cells for the comparison, generated by char/compare.py\n"
+        'kind = "cells"\n'
+        'kit  = "ihp-sg13g2"\n\n'
+        "[library]\n"
+        f"cells     = [{listed}]\n"
+        f'layout    = "{KIT_GDS}"\n'
+        f'schematic = "{KIT_CDL}"\n'
+        f'lef       = ["{KIT_LEF}"]\n')
+    for path in (KIT_GDS, KIT_CDL, KIT_LEF):
+        if not path.exists():
+            raise CompareError(f"kit file {path} is missing")
+    if not shutil.which("signoff"):
+        raise CompareError("signoff is not on PATH")
+    done = subprocess.run(["signoff", "extract", str(config), *names, "--to", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CompareError(f"signoff extract of the kit cells failed:\n{done.stdout}{done.stderr}")
+    for name in names:
+        if not (folder / f"{name}.spice").exists():
+            raise CompareError(f"signoff extract wrote no {folder / name}.spice")
+
+
+# ----------------------------------------------------------------------------
+# Arcs and instances
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Arc:
+    pin: str
+    held: tuple
+    inverting: bool
+
+    @property
+    def levels(self):
+        return dict(self.held)
+
+    @property
+    def label(self):
+        if not self.held:
+            return self.pin
+        return f"{self.pin} ({', '.join(f'{pin}={level}' for pin, level in self.held)})"
+
+    @property
+    def slug(self):
+        return self.pin + "".join(f"_{pin}{level}" for pin, level in self.held)
+
+
+def arcs(cell, pin):
+    """Every level of the other inputs that lets pin steer the output, as one arc each."""
+    others = [name for name in cell.inputs if name != pin]
+    found = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        low, high = cell.evaluate({**levels, pin: 0}), cell.evaluate({**levels, pin: 1})
+        if low != high:
+            found.append(Arc(pin, tuple(levels.items()), high == 0))
+    if not found:
+        raise CompareError(f"{cell.name}: pin {pin} never changes {cell.output}")
+    return found
+
+
+def cell_arcs(cell):
+    return [found for pin in cell.inputs for found in arcs(cell, pin)]
+
+
+def instance(name, cell, pin, net_in, net_out, supply, levels):
+    nodes = []
+    for port in cell.ports:
+        if port.upper() == "VDD":
+            nodes.append(supply)
+        elif port.upper() == "VSS":
+            nodes.append("0")
+        elif port == pin:
+            nodes.append(net_in)
+        elif port == cell.output:
+            nodes.append(net_out)
+        elif port in levels:
+            nodes.append("vdd" if levels[port] else "0")
+        else:
+            raise CompareError(f"{cell.name}: port {port} is neither input, output nor supply")
+    return f"x{name} {' '.join(nodes)} {cell.name}"
+
+
+def tree(name, cell, pin, net, count, rank, levels):
+    """count copies on net, each loaded by four more, rank levels deep."""
+    lines = []
+    for index in range(1, count + 1):
+        output = f"{net}_{index}"
+        lines.append(instance(f"{name}{index}", cell, pin, net, output, "vdd", levels))
+        if rank:
+            lines += tree(f"{name}{index}_", cell, pin, output, FANOUT, rank - 1, levels)
+    return lines
+
+
+def time_unit(corner):
+    supplies = [vdd for vdd, _ in EXPECTED_DELAY]
+    if not supplies[0] <= corner.vdd <= supplies[-1]:
+        raise CompareError(f"no expected delay for {corner.vdd} V")
+    for (low, low_delay), (high, high_delay) in zip(EXPECTED_DELAY, EXPECTED_DELAY[1:]):
+        if low <= corner.vdd <= high:
+            share = (corner.vdd - low) / (high - low)
+            delay = math.exp(math.log(low_delay) + share * (math.log(high_delay) - math.log(low_delay)))
+            return delay * SECTION_FACTOR.get(corner.section, 1.0)
+
+
+def seconds(value):
+    return f"{value:.6e}"
+
+
+# ----------------------------------------------------------------------------
+# FO4 bench
+# ----------------------------------------------------------------------------
+
+FO4_MEASURES = (
+    "delay_rise", "delay_fall", "slew_rise", "slew_fall", "in_slew_rise", "in_slew_fall",
+    "cross_1", "cross_2", "charge_1", "charge_2", "static_0", "static_1", "static_2",
+    "cin_1", "cin_2", "out_end_1", "out_end_2", "in_end_1", "in_end_2",
+)
+
+
+@dataclass(frozen=True)
+class Timing:
+    unit: float
+    start: float
+    window: float
+
+    @property
+    def edges(self):
+        return self.start, self.start + self.window, self.start + 2 * self.window
+
+
+def fo4_timing(corner):
+    unit = time_unit(corner)
+    return Timing(unit, 2 * unit, WINDOW_UNITS * unit)
+
+
+def first_levels(inverting):
+    """Levels of the cell's input and output after the source's rising edge."""
+    source = 1
+    for _ in range(STAGES_AHEAD):
+        source ^= inverting
+    return source, source ^ inverting
+
+
+def fo4_body(cell, arc, corner):
+    """The input ramp rises at the start of the first window and falls at the start of the second."""
+    pin, levels, inverting = arc.pin, arc.levels, arc.inverting
+    timing = fo4_timing(corner)
+    first, second, end = timing.edges
+    unit, vdd = timing.unit, corner.vdd
+    half = f"{vdd / 2:.6g}"
+    ramp = f"pwl(0 0 {seconds(first)} 0 {seconds(first + unit)} {vdd} {seconds(second)} {vdd} {seconds(second + unit)} 0)"
+    rise, fall = ("fall", "rise") if inverting else ("rise", "fall")
+
+    lines = [
+        "* supplies and source",
+        f"vsupply vdd 0 {vdd}",
+        f"vdut vdut 0 {vdd}",
+        f"vsource in 0 {ramp}",
+        f"vcin cin 0 {ramp}",
+        "",
+        "* chain, each stage at fanout four",
+        instance("shape", cell, pin, "in", "n0", "vdd", levels),
+        instance("pre", cell, pin, "n0", "n1", "vdd", levels),
+        *tree("preside", cell, pin, "n1", FANOUT - 1, 1, levels),
+        instance("driver", cell, pin, "n1", "n2", "vdd", levels),
+        *tree("side", cell, pin, "n2", FANOUT - 1, 1, levels),
+        instance("dut", cell, pin, "n2", "y", "vdut", levels),
+        *tree("load", cell, pin, "y", FANOUT, 1, levels),
+        "",
+        "* input charge",
+        instance("cin", cell, pin, "cin", "cout", "vdd", levels),
+        "",
+        f".tran {seconds(unit / STEPS_PER_UNIT)} {seconds(end)}",
+        f".meas tran delay_rise trig v(n2) val={half} {rise}=1 targ v(y) val={half} rise=1",
+        f".meas tran delay_fall trig v(n2) val={half} {fall}=1 targ v(y) val={half} fall=1",
+        f".meas tran slew_rise trig v(y) val={SLEW_LOW * vdd:.6g} rise=1 targ v(y) val={SLEW_HIGH * vdd:.6g} rise=1",
+        f".meas tran slew_fall trig v(y) val={SLEW_HIGH * vdd:.6g} fall=1 targ v(y) val={SLEW_LOW * vdd:.6g} fall=1",
+        f".meas tran in_slew_rise trig v(n2) val={SLEW_LOW * vdd:.6g} rise=1 targ v(n2) val={SLEW_HIGH * vdd:.6g} rise=1",
+        f".meas tran in_slew_fall trig v(n2) val={SLEW_HIGH * vdd:.6g} fall=1 targ v(n2) val={SLEW_LOW * vdd:.6g} fall=1",
+        f".meas tran cross_1 when v(y)={half} cross=1",
+        f".meas tran cross_2 when v(y)={half} cross=2",
+        f".meas tran charge_1 integ i(vdut) from={seconds(first)} to={seconds(second)}",
+        f".meas tran charge_2 integ i(vdut) from={seconds(second)} to={seconds(end)}",
+        f".meas tran static_0 find i(vdut) at={seconds(first)}",
+        f".meas tran static_1 find i(vdut) at={seconds(second)}",
+        f".meas tran static_2 find i(vdut) at={seconds(end)}",
+        f".meas tran cin_1 integ i(vcin) from={seconds(first)} to={seconds(second)}",
+        f".meas tran cin_2 integ i(vcin) from={seconds(second)} to={seconds(end)}",
+        f".meas tran out_end_1 find v(y) at={seconds(second)}",
+        f".meas tran out_end_2 find v(y) at={seconds(end)}",
+        f".meas tran in_end_1 find v(n2) at={seconds(second)}",
+        f".meas tran in_end_2 find v(n2) at={seconds(end)}",
+    ]
+    return "\n".join(lines) + "\n", timing, inverting
+
+
+def single(found, names, where):
+    """One value per name; a missing or repeated measure stops the run."""
+    result = {}
+    for name in names:
+        printed = found.get(name, [])
+        if len(printed) != 1:
+            raise CompareError(f"{where}: measure {name} printed {len(printed)} times, expected once")
+        result[name] = printed[0]
+    return result
+
+
+def fo4_figures(raw, timing, inverting, vdd, where):
+    """Delay, slew, input capacitance and supply energy of one arc from its measures."""
+    first, second, end = timing.edges
+    in_first, out_first = first_levels(inverting)
+    for name, target in (("out_end_1", out_first * vdd), ("out_end_2", (1 - out_first) * vdd),
+                         ("in_end_1", in_first * vdd), ("in_end_2", (1 - in_first) * vdd)):
+        if abs(raw[name] - target) > SETTLED * vdd:
+            raise CompareError(f"{where}: {name} = {raw[name]:.4g} V has not settled to {target:.4g} V "
+                               f"within the {timing.window:.3g} s window")
+    for name in ("delay_rise", "delay_fall", "slew_rise", "slew_fall"):
+        if not 0 < raw[name] < timing.window:
+            raise CompareError(f"{where}: {name} = {raw[name]:.4g} s lies outside its window")
+    if not first < raw["cross_1"] < second < raw["cross_2"] < end:
+        raise CompareError(f"{where}: the output crossings lie outside their windows")
+
+    # Static current before and after each output crossing is taken out, so
+    # that leakage over a long 0.35 V window does not count as switching.
+    energies = []
+    for index, (start, stop) in enumerate(((first, second), (second, end)), start=1):
+        cross = raw[f"cross_{index}"]
+        static = raw[f"static_{index - 1}"] * (cross - start) + raw[f"static_{index}"] * (stop - cross)
+        energies.append(-vdd * (raw[f"charge_{index}"] - static))
+    energy_rise, energy_fall = energies if out_first else energies[::-1]
+
+    charge_rise, charge_fall = -raw["cin_1"], -raw["cin_2"]
+    if charge_rise <= 0 or charge_fall >= 0:
+        raise CompareError(f"{where}: input charge {charge_rise:.4g} C on the rise and {charge_fall:.4g} C "
+                           f"on the fall has the wrong sign")
+    return {
+        "delay_rise": raw["delay_rise"], "delay_fall": raw["delay_fall"],
+        "slew_rise": raw["slew_rise"], "slew_fall": raw["slew_fall"],
+        "in_slew_rise": raw["in_slew_rise"], "in_slew_fall": raw["in_slew_fall"],
+        "cin": (charge_rise - charge_fall) / (2 * vdd),
+        "energy_rise": energy_rise, "energy_fall": energy_fall,
+    }
+
+
+def fo4(cell, arc, corner, folder):
+    body, timing, inverting = fo4_body(cell, arc, corner)
+    title = f"fo4 {cell.name} {arc.label} {corner.name} {corner.vdd:.2f} V"
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
+    raw = single(ngspice.values(log), FO4_MEASURES, title)
+    figures = fo4_figures(raw, timing, inverting, corner.vdd, title)
+    figures["load"] = FANOUT * figures["cin"]
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Leakage bench
+# ----------------------------------------------------------------------------
+
+def state_name(levels):
+    return " ".join(f"{pin}={value}" for pin, value in levels.items())
+
+
+def leakage_body(cell, corner):
+    inputs = cell.inputs
+    lines = [f"vsupply vdd 0 {corner.vdd}"]
+    lines += [f"vin_{pin.lower()} in_{pin.lower()} 0 0" for pin in inputs]
+    nodes = []
+    for port in cell.ports:
+        upper = port.upper()
+        nodes.append("vdd" if upper == "VDD" else "0" if upper == "VSS" else
+                     f"in_{port.lower()}" if port in inputs else "out")
+    lines += [f"xcell {' '.join(nodes)} {cell.name}", "", ".control"]
+    states = []
+    for values in itertools.product((0, 1), repeat=len(inputs)):
+        levels = dict(zip(inputs, values))
+        label = "leak_" + "".join(map(str, values))
+        states.append((label, levels))
+        lines += [f"alter vin_{pin.lower()} dc={corner.vdd if value else 0}" for pin, value in levels.items()]
+        lines += ["op", "let drawn = -i(vsupply)", f'echo "{label} = $&drawn"']
+    lines.append(".endc")
+    return "\n".join(lines) + "\n", states
+
+
+def leakage(cell, corner, folder):
+    """Static current drawn from VDD, per input state."""
+    body, states = leakage_body(cell, corner)
+    title = f"leakage {cell.name} {corner.name} {corner.vdd:.2f} V"
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
+    raw = single(ngspice.values(log), [label for label, _ in states], title)
+    currents = {state_name(levels): raw[label] for label, levels in states}
+    negative = [state for state, current in currents.items() if current <= 0]
+    if negative:
+        raise CompareError(f"{title}: no current drawn from VDD in {', '.join(negative)}")
+    return currents
+
+
+# ----------------------------------------------------------------------------
+# Summaries
+# ----------------------------------------------------------------------------
+
+def worst(values):
+    """The key of the largest value, and the value."""
+    if not values:
+        raise CompareError("nothing to pick the worst of")
+    key = max(values, key=lambda name: values[name])
+    return key, values[key]
+
+
+def fo4_summary(per_arc):
+    """Worst arc for each output edge, with that arc's slew."""
+    summary = {}
+    for edge in ("rise", "fall"):
+        label, delay = worst({label: figures[f"delay_{edge}"] for label, figures in per_arc.items()})
+        summary[edge] = {"arc": label, "delay": delay, "slew": per_arc[label][f"slew_{edge}"]}
+    summary["fo4"] = (summary["rise"]["delay"] + summary["fall"]["delay"]) / 2
+    return summary
+
+
+def fo4_of_cell(results, cell, name, vdd):
+    return fo4_summary({arc.label: results[("fo4", cell.name, name, vdd, arc.label)] for arc in cell_arcs(cell)})
+
+
+def leakage_summary(currents, vdd):
+    state, highest = worst(currents)
+    return {"mean": vdd * sum(currents.values()) / len(currents), "worst": vdd * highest, "state": state}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Job:
+    kind: str
+    cell: Cell
+    corner: Corner
+    arc: Arc = None
+
+    @property
+    def folder(self):
+        supply = f"{self.corner.vdd:.2f}".replace(".", "p")
+        return RUNS / f"{self.cell.name}.{self.corner.name}_{supply}.{self.arc.slug if self.arc else 'leakage'}"
+
+    @property
+    def key(self):
+        return self.kind, self.cell.name, self.corner.name, self.corner.vdd, self.arc.label if self.arc else ""
+
+
+def run_job(job):
+    if job.kind == "fo4":
+        return fo4(job.cell, job.arc, job.corner, job.folder)
+    return leakage(job.cell, job.corner, job.folder)
+
+
+def points():
+    """(corner, vdd) of every FO4 run: the reported corners and the tt sweep."""
+    found = list(REPORTED)
+    found += [("tt", vdd) for vdd in SWEEP if ("tt", vdd) not in found]
+    return found
+
+
+def corner_at(name, vdd):
+    return ngspice.CORNERS[name].with_vdd(vdd)
+
+
+def simulate(pairs, workers):
+    jobs = []
+    for pair in pairs:
+        for cell in pair.values():
+            jobs += [Job("fo4", cell, corner_at(name, vdd), arc) for name, vdd in points() for arc in cell_arcs(cell)]
+            jobs += [Job("leakage", cell, corner_at(name, vdd)) for name, vdd in REPORTED]
+    results = ngspice.pool_map(run_job, jobs, workers)
+    return {job.key: result for job, result in zip(jobs, results)}, len(jobs)
+
+
+# ----------------------------------------------------------------------------
+# Run record
+# ----------------------------------------------------------------------------
+
+def run_record(command):
+    def output(*arguments):
+        done = subprocess.run(arguments, cwd=ROOT, capture_output=True, text=True)
+        if done.returncode != 0:
+            raise CompareError(f"'{' '.join(arguments)}' failed: {done.stderr.strip()}")
+        return done.stdout.strip()
+
+    commit = output("git", "rev-parse", "--short", "HEAD")
+    if output("git", "status", "--porcelain"):
+        commit += " with uncommitted changes"
+    return {"command": command, "date": output("date", "-u"), "commit": commit}
+
+
+# ----------------------------------------------------------------------------
+# Document
+# ----------------------------------------------------------------------------
+
+def significant(value, digits=3):
+    if value == 0:
+        return "0"
+    return f"{value:.{max(digits - 1 - math.floor(math.log10(abs(value))), 0)}f}"
+
+
+def table(header, rows):
+    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+
+    def line(row):
+        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
+
+    return "\n".join([rule, line(header), rule, *map(line, rows), rule, ""])
+
+
+def heading(text, mark):
+    return f"{text}\n{mark * len(text)}\n"
+
+
+def logic(pair):
+    words = (("not ", "!"), (" and ", " & "), (" or ", " | "), (" != ", " ^ "))
+    text = pair.function
+    for word, symbol in words:
+        text = text.replace(word, symbol)
+    return f"{pair.output} = {text}"
+
+
+def devices(cell):
+    """Transistor sizes of an extracted netlist, as counts of W/L per model."""
+    found = {}
+    for line in cell.netlist.read_text().splitlines():
+        model = re.search(r"\ssg13_lv_([np])mos\s", line)
+        if not model:
+            continue
+        size = dict(re.findall(r"\b([wl])=([\d.]+)u\b", line))
+        if set(size) != {"w", "l"}:
+            raise CompareError(f"{cell.netlist}: no W and L in '{line.strip()}'")
+        key = (model.group(1).upper(), float(size["w"]), float(size["l"]))
+        found[key] = found.get(key, 0) + 1
+    return ", ".join(f"{kind} {count} x {width:.2f}/{length:.2f}" for (kind, width, length), count in sorted(found.items()))
+
+
+def document(pairs, results, record, runs, elapsed, workers, figure):
+    cells = [cell for pair in pairs for cell in pair.values()]
+    reported = [(name, vdd, f"{name}, {vdd:.2f} V") for name, vdd in REPORTED]
+
+    def fo4_of(cell, name, vdd):
+        return fo4_of_cell(results, cell, name, vdd)
+
+    out = []
+    add = out.append
+    add(f".. Generated by char/compare.py on {record['date']} from {record['commit']}.\n")
+    add(heading("USTED cells against the kit", "#"))
+    add("Every USTED cell is compared with the nearest cell of the kit's standard-cell library, as listed in "
+        "the USTED architecture (Section 4). Both cells of a pair are extracted by the same ``signoff extract`` "
+        "from their own GDS and schematic, and both are simulated by the same ngspice testbenches with the "
+        "kit's ``cornerMOSlv.lib`` models. The kit's layouts and schematics are read where the PDK installs "
+        "them. This document is generated by char/compare.py, and Section 8 names the run that made it.\n")
+
+    # pairs
+    add(heading("1. Cell pairs", "="))
+    add("The pairs are listed below with the transistors of each extracted netlist (W/L in um) and the area "
+        "given by the SIZE of each macro in its LEF.\n")
+    rows = []
+    for pair, spec in zip(pairs, PAIRS):
+        for side in ("usted", "kit"):
+            cell = pair[side]
+            area = lef_area(cell.lef, cell.name)
+            ratio = area / lef_area(pair["kit"].lef, pair["kit"].name)
+            rows.append([f"``{cell.name}``", logic(spec), devices(cell), f"{area:.4f}", f"{ratio:.2f}"])
+    add(table(["cell", "function", "transistors", "area (um2)", "to kit"], rows))
+
+    # benches
+    add(heading("2. Testbenches", "="))
+    add(f"In the delay bench the cell under test is driven by a copy of itself and drives the same input of "
+        f"{FANOUT} further copies (FO{FANOUT}). The two stages ahead of it carry the same load, and every "
+        f"copy that loads a stage drives {FANOUT} copies of its own, so each edge in the chain has an "
+        f"FO{FANOUT} slew. One more copy shapes the ideal ramp of the source. Inputs that do not switch are "
+        f"held at a level that lets the switching input steer the output, and every such level is an arc "
+        f"with a bench of its own. A non-unate input therefore has two arcs (the xor's A with B at 0 and "
+        f"with B at 1), and each arc is measured for the rising and the falling output. The cell under "
+        f"test has a supply of its own, from which its energy is taken.\n")
+    add("The figures are defined as follows.\n")
+    add(table(["figure", "definition"], [
+        ["delay", "50% of the input to 50% of the output, for the rising and the falling output"],
+        ["slew", f"{SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of the supply at the output of the cell under test"],
+        ["arc", "switching input, with the levels of the inputs held (in parentheses)"],
+        ["worst arc", "for each output edge, the arc with the largest delay, given with its slew"],
+        ["FO4 delay", "mean of the worst rise and the worst fall delay"],
+        ["input capacitance", "charge drawn from an ideal ramp over a full swing, divided by the swing, per arc"],
+        ["load", f"{FANOUT} times the input capacitance of the arc that switches"],
+        ["leakage", "static power drawn from VDD per input state, as the mean and the worst state"],
+        ["energy", "energy drawn from the supply of the cell under test, per output edge"],
+    ]))
+    add("The energy of a rising output includes the charge delivered to the load, so its share of a rise "
+        "and a fall together is the load's C V\\ :sup:`2`. The energy tables give that share in a column of "
+        "its own and also the energy per transition without it. Static current before and after each output "
+        "crossing is subtracted, because leakage over the long windows at 0.35 V would otherwise count as "
+        "switching. A falling output can return a little charge to the supply through the coupling "
+        "capacitance, so its energy can be slightly negative.\n")
+    add(f"Bench times are multiples of an expected inverter delay at each supply, which runs from "
+        f"{EXPECTED_DELAY[-1][1] * 1e12:.0f} ps at {EXPECTED_DELAY[-1][0]:.2f} V to "
+        f"{EXPECTED_DELAY[0][1] * 1e9:.0f} ns at {EXPECTED_DELAY[0][0]:.2f} V and is doubled at ss. Each output "
+        f"edge has a window of {WINDOW_UNITS} such units, and the time step is 1/{STEPS_PER_UNIT} of a unit, "
+        f"so every run has the same number of steps. A run whose input or output has not settled within "
+        f"{SETTLED:.0%} of the rail at the end of a window stops the script, as does a measure that fails.\n")
+    add("The corners are listed below.\n")
+    rows = []
+    for name, vdd in REPORTED:
+        corner = corner_at(name, vdd)
+        rows.append([name, f"``{corner.section}``", f"{vdd:.2f}", f"{corner.temp:g}", "all"])
+    swept = [vdd for vdd in SWEEP if ("tt", vdd) not in REPORTED]
+    corner = ngspice.CORNERS["tt"]
+    rows.append(["tt", f"``{corner.section}``", ", ".join(f"{vdd:.2f}" for vdd in swept), f"{corner.temp:g}", "FO4 delay"])
+    add(table(["corner", "models", "VDD (V)", "temperature (C)", "figures"], rows))
+
+    # delay
+    add(heading("3. Delay and slew", "="))
+    add("The FO4 delay and output slew are given below for each corner, with the worst arc of each "
+        "output edge.\n")
+    for number, (name, vdd, title) in enumerate(reported, start=1):
+        scale, unit = (1e9, "ns") if vdd < 0.5 else (1e12, "ps")
+        add(heading(f"3.{number} {title}", "-"))
+        add(f"At {name} and {vdd:.2f} V the delays and slews, in {unit}, are as follows.\n")
+        rows = []
+        for cell in cells:
+            summary = fo4_of(cell, name, vdd)
+            rows.append([f"``{cell.name}``",
+                         significant(summary["rise"]["delay"] * scale, 4), summary["rise"]["arc"],
+                         significant(summary["fall"]["delay"] * scale, 4), summary["fall"]["arc"],
+                         significant(summary["rise"]["slew"] * scale, 4), significant(summary["fall"]["slew"] * scale, 4),
+                         significant(summary["fo4"] * scale, 4)])
+        add(table(["cell", "rise", "arc", "fall", "arc", "rise slew", "fall slew", "FO4 delay"], rows))
+
+    # every arc
+    add(heading(f"3.{len(reported) + 1} Every arc", "-"))
+    supplies = {unit: " and ".join(f"{vdd:.2f} V" for _, vdd, _ in reported if (vdd < 0.5) == (unit == "ns"))
+                for unit in ("ps", "ns")}
+    add("The delays of every arc are given below for each output edge, "
+        + " and ".join(f"in {unit} at {text}" for unit, text in supplies.items() if text)
+        + ". The worst of them per edge are the figures above.\n")
+    rows = []
+    for cell in cells:
+        for arc in cell_arcs(cell):
+            row = [f"``{cell.name}``", arc.label]
+            for name, vdd, _ in reported:
+                scale = 1e9 if vdd < 0.5 else 1e12
+                figures = results[("fo4", cell.name, name, vdd, arc.label)]
+                row += [significant(figures["delay_rise"] * scale, 4), significant(figures["delay_fall"] * scale, 4)]
+            rows.append(row)
+    add(table(["cell", "arc", *[f"{title} {edge}" for _, _, title in reported for edge in ("rise", "fall")]], rows))
+
+    # supply sweep
+    add(heading("4. Delay against supply", "="))
+    add(f"The FO4 delay at tt and 25 C is given below from {max(SWEEP):.2f} V down to {min(SWEEP):.2f} V, in ns.\n")
+    rows = [[f"``{cell.name}``", *[significant(fo4_of(cell, "tt", vdd)["fo4"] * 1e9, 3) for vdd in SWEEP]] for cell in cells]
+    add(table(["cell", *[f"{vdd:.2f} V" for vdd in SWEEP]], rows))
+    add(f".. figure:: {figure.name}\n   :alt: FO4 delay against supply\n\n"
+        f"   FO4 delay against supply at tt and 25 C, USTED cells solid and kit cells dashed. It was drawn by "
+        f"char/compare.py in the run of Section 8.\n")
+
+    # input capacitance
+    add(heading("5. Input capacitance", "="))
+    add("The input capacitance of each arc, as charge over swing, is given below in fF.\n")
+    rows = [[f"``{cell.name}``", arc.label,
+             *[significant(results[("fo4", cell.name, name, vdd, arc.label)]["cin"] * 1e15, 3) for name, vdd, _ in reported]]
+            for cell in cells for arc in cell_arcs(cell)]
+    add(table(["cell", "arc", *[title for _, _, title in reported]], rows))
+
+    # leakage
+    add(heading("6. Leakage", "="))
+    add("The static power drawn from VDD is given below in pW, as the mean over all input states and for "
+        "the worst state.\n")
+    rows = []
+    for cell in cells:
+        for name, vdd, title in reported:
+            summary = leakage_summary(results[("leakage", cell.name, name, vdd, "")], vdd)
+            rows.append([f"``{cell.name}``", title, significant(summary["mean"] * 1e12, 3),
+                         significant(summary["worst"] * 1e12, 3), summary["state"]])
+    add(table(["cell", "corner", "mean", "worst", "worst state"], rows))
+
+    # energy
+    add(heading("7. Energy per transition", "="))
+    add("The energy drawn from the supply of the cell under test in the delay bench is given below for each "
+        "corner and arc.\n")
+    for number, (name, vdd, title) in enumerate(reported, start=1):
+        add(heading(f"7.{number} {title}", "-"))
+        add(f"At {name} and {vdd:.2f} V the energies, in fJ, and the load, in fF, are as follows.\n")
+        rows = []
+        for cell in cells:
+            for arc in cell_arcs(cell):
+                figures = results[("fo4", cell.name, name, vdd, arc.label)]
+                cycle = figures["energy_rise"] + figures["energy_fall"]
+                load = figures["load"] * vdd ** 2
+                rows.append([f"``{cell.name}``", arc.label,
+                             *[significant(value * 1e15, 3) for value in
+                               (figures["energy_rise"], figures["energy_fall"], cycle / 2, figures["load"], load,
+                                (cycle - load) / 2)]])
+        add(table(["cell", "arc", "output rise", "output fall", "per transition", "load",
+                   "load C V2", "per transition without load"], rows))
+
+    # run
+    add(heading("8. Run", "="))
+    add("This document and its figure were generated by char/compare.py in the run below.\n")
+    add(table(["item", "value"], [
+        ["command", f"``{record['command']}``"],
+        ["date", record["date"]],
+        ["commit", record["commit"]],
+        ["ngspice runs", str(runs)],
+        ["workers", str(workers)],
+        ["extraction and simulation", f"{elapsed:.0f} s"],
+    ]))
+    return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------
+# Plot
+# ----------------------------------------------------------------------------
+
+# 5 by 7 glyphs, one string of five bits per row, with two more rows for descenders
+GLYPHS = {
+    " ": "00000 00000 00000 00000 00000 00000 00000",
+    ".": "00000 00000 00000 00000 00000 01100 01100",
+    ",": "00000 00000 00000 00000 01100 00100 01000",
+    ":": "00000 01100 01100 00000 01100 01100 00000",
+    "_": "00000 00000 00000 00000 00000 00000 11111",
+    "-": "00000 00000 00000 11111 00000 00000 00000",
+    "+": "00000 00100 00100 11111 00100 00100 00000",
+    "/": "00001 00010 00010 00100 01000 01000 10000",
+    "(": "00010 00100 01000 01000 01000 00100 00010",
+    ")": "01000 00100 00010 00010 00010 00100 01000",
+    "0": "01110 10001 10011 10101 11001 10001 01110",
+    "1": "00100 01100 00100 00100 00100 00100 01110",
+    "2": "01110 10001 00001 00010 00100 01000 11111",
+    "3": "11111 00010 00100 00010 00001 10001 01110",
+    "4": "00010 00110 01010 10010 11111 00010 00010",
+    "5": "11111 10000 11110 00001 00001 10001 01110",
+    "6": "00110 01000 10000 11110 10001 10001 01110",
+    "7": "11111 00001 00010 00100 01000 01000 01000",
+    "8": "01110 10001 10001 01110 10001 10001 01110",
+    "9": "01110 10001 10001 01111 00001 00010 01100",
+    "A": "01110 10001 10001 11111 10001 10001 10001",
+    "C": "01110 10001 10000 10000 10000 10001 01110",
+    "D": "11100 10010 10001 10001 10001 10010 11100",
+    "E": "11111 10000 10000 11110 10000 10000 11111",
+    "F": "11111 10000 10000 11110 10000 10000 10000",
+    "O": "01110 10001 10001 10001 10001 10001 01110",
+    "S": "01111 10000 10000 01110 00001 00001 11110",
+    "T": "11111 00100 00100 00100 00100 00100 00100",
+    "U": "10001 10001 10001 10001 10001 10001 01110",
+    "V": "10001 10001 10001 10001 10001 01010 00100",
+    "a": "00000 00000 01110 00001 01111 10001 01111",
+    "b": "10000 10000 10110 11001 10001 10001 11110",
+    "c": "00000 00000 01110 10000 10000 10001 01110",
+    "d": "00001 00001 01101 10011 10001 10001 01111",
+    "e": "00000 00000 01110 10001 11111 10000 01110",
+    "f": "00110 01001 01000 11100 01000 01000 01000",
+    "g": "00000 00000 01111 10001 10001 10001 01111 00001 01110",
+    "h": "10000 10000 10110 11001 10001 10001 10001",
+    "i": "00100 00000 01100 00100 00100 00100 01110",
+    "k": "10000 10000 10010 10100 11000 10100 10010",
+    "l": "01100 00100 00100 00100 00100 00100 01110",
+    "m": "00000 00000 11010 10101 10101 10001 10001",
+    "n": "00000 00000 10110 11001 10001 10001 10001",
+    "o": "00000 00000 01110 10001 10001 10001 01110",
+    "p": "00000 00000 11110 10001 10001 10001 11110 10000 10000",
+    "r": "00000 00000 10110 11001 10000 10000 10000",
+    "s": "00000 00000 01110 10000 01110 00001 11110",
+    "t": "01000 01000 11100 01000 01000 01001 00110",
+    "u": "00000 00000 10001 10001 10001 10011 01101",
+    "v": "00000 00000 10001 10001 10001 01010 00100",
+    "w": "00000 00000 10001 10001 10101 10101 01010",
+    "x": "00000 00000 10001 01010 00100 01010 10001",
+    "y": "00000 00000 10001 10001 10001 10001 01111 00001 01110",
+}
+
+COLOURS = ((31, 90, 170), (200, 60, 40), (40, 140, 70), (140, 70, 160), (200, 140, 20))
+
+
+class Canvas:
+    def __init__(self, width, height):
+        self.width, self.height = width, height
+        self.pixels = bytearray(b"\xff" * (width * height * 3))
+
+    def dot(self, x, y, colour, size=1):
+        for dx in range(size):
+            for dy in range(size):
+                px, py = int(x) + dx - size // 2, int(y) + dy - size // 2
+                if 0 <= px < self.width and 0 <= py < self.height:
+                    offset = (py * self.width + px) * 3
+                    self.pixels[offset:offset + 3] = bytes(colour)
+
+    def line(self, start, end, colour, size=1, dash=0):
+        (x0, y0), (x1, y1) = start, end
+        steps = max(int(max(abs(x1 - x0), abs(y1 - y0))), 1)
+        for step in range(steps + 1):
+            if dash and (step // dash) % 2:
+                continue
+            share = step / steps
+            self.dot(round(x0 + share * (x1 - x0)), round(y0 + share * (y1 - y0)), colour, size)
+
+    def text(self, x, y, words, colour=(0, 0, 0), scale=2, anchor="left"):
+        width = len(words) * 6 * scale - scale
+        x -= {"left": 0, "centre": width // 2, "right": width}[anchor]
+        for index, character in enumerate(words):
+            rows = GLYPHS.get(character)
+            if rows is None:
+                raise CompareError(f"the plot font has no glyph for {character!r}")
+            for row, bits in enumerate(rows.split()):
+                for column, bit in enumerate(bits):
+                    if bit == "1":
+                        for dx in range(scale):
+                            for dy in range(scale):
+                                self.dot(x + index * 6 * scale + column * scale + dx, y + row * scale + dy, colour)
+
+    def png(self):
+        rows = b"".join(b"\x00" + bytes(self.pixels[row * self.width * 3:(row + 1) * self.width * 3])
+                        for row in range(self.height))
+
+        def chunk(kind, data):
+            return struct.pack(">I", len(data)) + kind + data + struct.pack(">I", zlib.crc32(kind + data) & 0xffffffff)
+
+        return (b"\x89PNG\r\n\x1a\n" + chunk(b"IHDR", struct.pack(">IIBBBBB", self.width, self.height, 8, 2, 0, 0, 0))
+                + chunk(b"IDAT", zlib.compress(rows, 9)) + chunk(b"IEND", b""))
+
+
+def plot(series, record, path):
+    """FO4 delay against supply on a logarithmic axis; series is [(name, colour, dashed, [(vdd, s)])]."""
+    width, height = 720, 460
+    left, right, top, bottom = 90, 690, 50, 370
+    canvas = Canvas(width, height)
+    delays = [delay for _, _, _, values in series for _, delay in values]
+    low = 10 ** math.floor(math.log10(min(delays)))
+    high = 10 ** math.ceil(math.log10(max(delays)))
+    supplies = [vdd for _, _, _, values in series for vdd, _ in values]
+    first, last = math.floor(min(supplies) * 10) / 10, math.ceil(max(supplies) * 10) / 10
+
+    def position(vdd, delay):
+        x = left + (vdd - first) / (last - first) * (right - left)
+        y = bottom - (math.log10(delay) - math.log10(low)) / (math.log10(high) - math.log10(low)) * (bottom - top)
+        return x, y
+
+    # axes and grid
+    grey, black = (215, 215, 215), (0, 0, 0)
+    decade = low
+    while decade <= high * 1.0001:
+        _, y = position(first, decade)
+        canvas.line((left, y), (right, y), grey)
+        canvas.text(left - 8, y - 7, f"{decade * 1e9:g}", anchor="right")
+        decade *= 10
+    tick = first
+    while tick <= last + 1e-9:
+        x, _ = position(tick, low)
+        canvas.line((x, top), (x, bottom), grey)
+        canvas.text(x, bottom + 10, f"{tick:.1f}", anchor="centre")
+        tick += 0.1
+    canvas.line((left, top), (left, bottom), black)
+    canvas.line((left, bottom), (right, bottom), black)
+    canvas.text((left + right) // 2, bottom + 34, "VDD (V)", anchor="centre")
+    canvas.text(left, 16, "FO4 delay (ns), tt, 25 C", anchor="left")
+
+    # series and legend
+    for index, (name, colour, dashed, values) in enumerate(series):
+        corners = [position(vdd, delay) for vdd, delay in sorted(values)]
+        for start, end in zip(corners, corners[1:]):
+            canvas.line(start, end, colour, 2, 6 if dashed else 0)
+        for x, y in corners:
+            canvas.dot(x, y, colour, 6)
+        legend_y = top + 12 + index * 22
+        canvas.line((right - 250, legend_y + 6), (right - 215, legend_y + 6), colour, 2, 6 if dashed else 0)
+        canvas.text(right - 205, legend_y, name, colour)
+
+    canvas.text(width - 10, height - 14, f"char/compare.py, {record['date']}, {record['commit']}",
+                (90, 90, 90), 1, "right")
+    Path(path).write_bytes(canvas.png())
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def configure(build):
+    global BUILD, KIT_NETLISTS, RUNS
+    BUILD = Path(build).resolve()
+    KIT_NETLISTS = BUILD / "compare" / "kit"
+    RUNS = BUILD / "compare" / "runs"
+
+
+configure(ROOT / "build")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="USTED cells against the kit's nearest cells")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="build folder (default build/)")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)), help="ngspice runs at once")
+    parser.add_argument("--doc", default=str(ROOT / "doc" / "compare.rst"))
+    parser.add_argument("--figure", default=str(ROOT / "doc" / "compare_delay.png"))
+    args = parser.parse_args(argv)
+    configure(args.build)
+    command = " ".join(["char/compare.py", *(argv if argv is not None else sys.argv[1:])])
+    began = time.monotonic()
+
+    try:
+        pairs = sides(PAIRS)
+        check_netlists([pair["usted"] for pair in pairs])
+        for pair in pairs:
+            lef_area(pair["usted"].lef, pair["usted"].name)
+            lef_area(pair["kit"].lef, pair["kit"].name)
+        extract_kit([pair.kit for pair in PAIRS], KIT_NETLISTS)
+        check_netlists([pair["kit"] for pair in pairs])
+        record = run_record(command)
+        results, runs = simulate(pairs, args.jobs)
+        elapsed = time.monotonic() - began
+
+        figure = Path(args.figure)
+        series = []
+        for index, pair in enumerate(pairs):
+            for side, dashed in (("usted", False), ("kit", True)):
+                cell = pair[side]
+                values = [(vdd, fo4_of_cell(results, cell, "tt", vdd)["fo4"]) for vdd in SWEEP]
+                series.append((cell.name, COLOURS[index % len(COLOURS)], dashed, values))
+        plot(series, record, figure)
+        Path(args.doc).write_text(document(pairs, results, record, runs, elapsed, args.jobs, figure))
+    except (CompareError, SimulationError) as error:
+        sys.exit(f"compare: {error}")
+
+    print(f"compare: {runs} ngspice runs on {args.jobs} workers in {elapsed:.1f} s; wrote {args.doc} and {figure}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

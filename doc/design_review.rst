@@ -16,10 +16,11 @@ reference paper is "A time-borrowing transition detector latch for timing
 error detection in sub-threshold" (TDTB-sub).
 
 So far the project holds the rule file, the cell generator ``usted-cell``
-with its ctest tests, the cells ``usted_inv_1`` and ``usted_nand2_1``, taken
-through the drc, abutment, lvs, pex, lef, original and logic checks of
-``signoff run``, and the inverter DC bench ``benches/inv_dc.sp`` for row
-inv_vm. A finding whose test belongs to a part not yet built names the row of
+with its ctest tests, the cells ``usted_inv_1``, ``usted_nand2_1`` and
+``usted_xor2_1``, taken through the drc, abutment, lvs, pex, lef, original,
+logic, liberty and arcs checks of ``signoff run``, the inverter DC bench
+``benches/inv_dc.sp`` for row inv_vm, Liberty at tt and ss, the comparison
+with the kit's cells and the flow of the phase block. A finding whose test belongs to a part not yet built names the row of
 the pending list under which it stays.
 
 The table below gives one row per finding.
@@ -70,8 +71,12 @@ The table below gives one row per finding.
        clear of the rails. Metal2 carries only what Metal1 cannot and is an
        OBS. Pins are reachable in every phase.
      - Placer and router of ``usted-cell`` (ctest). Sign-off drc and
-       abutment checks on the two cells. The 7-phase routed block is
-       ``usted:routed``.
+       abutment checks on the cells. Pin bars are drawn wide enough for a
+       Via1 landing pad, with the Metal2 above them kept free. In the phase
+       block (``make block``) the router reached every pin of usted_inv_1
+       and usted_nand2_1 at all 7 phases, but found no access point for pin
+       A of usted_xor2_1, whose layout still uses Metal2 for three nets. The
+       7-phase routed block stays under ``usted:routed``.
    * - DR-5
      - The kit's LV NMOS shows a reverse short-channel effect. A longer
        NMOS leaks more and drives more (off current 11 pA at 0.13 um against

@@ -12,7 +12,7 @@ Two commands, run from the repository's root as root on a Debian machine with
 the SG13G2 kit in `$PDK_ROOT`, set up and test the project:
 
     make setup     # Debian packages, then the C++ tools
-    make test      # cells, ctest (C++ and Python tests), signoff run
+    make test      # cells, Liberty, ctest (C++ and Python tests), signoff run
 
 `make test` ends with `signoff run signoff/usted.toml`. Only a last line of
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
@@ -41,6 +41,10 @@ The Makefile has one target per step. The table below lists those built so far.
 | `cells` | `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell |
 | `views` | copies the built LEF into `lef/` for committing |
 | `extract` | `build/extracted/CELL.spice` from `signoff extract` |
+| `lib` | `build/lib/usted_tt_1p20V_25C.lib` and `usted_ss_1p08V_125C.lib` from `char/characterise.py` |
+| `lib-views` | copies the built Liberty into `lib/` and writes the Verilog specify blocks |
+| `compare` | `doc/compare.rst` and `doc/compare_delay.png`, USTED cells against the kit's |
+| `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
 | `signoff` | `build/signoff/usted/report.json` |
 | `test` | the whole check, as CI runs it |
 
@@ -53,7 +57,9 @@ The folders of the repository are listed below.
 | `rules/` | `sg13g2.rules`, the one file of layout rule values |
 | `src/` | the C++ libraries, `usted-cell` and their tests |
 | `cells/CELL/` | stick file, schematic (CDL) and Verilog model of each cell |
-| `lef/` | committed LEF, copies of the built ones |
+| `lef/`, `lib/` | committed LEF and Liberty, copies of the built ones |
+| `char/` | characteriser, specify writer and comparison script |
+| `block/` | flow configuration and netlist of the phase block |
 | `benches/` | ngspice decks for the specification |
 | `signoff/` | `usted.toml`, the locked specification and the pending list |
 | `tests/` | Python tests, `cases/` (own inputs), `fixtures/`, `faults/` |

@@ -105,6 +105,7 @@ test:
 	@$(call timed,tools,$(MAKE) --no-print-directory tools >/dev/null)
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
 	@$(call timed,lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,ctest,ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS))
 	@$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
 	  tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')

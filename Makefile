@@ -11,6 +11,7 @@ PACKAGES := cmake g++ make libboost-dev libboost-graph-dev libboost-test-dev pyt
 
 export PDK_ROOT   ?= /opt/pdk
 export PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME  ?= /opt/orfs/flow
 
 # one line per step, with its time
 timed = start=$$(date +%s); $(2); status=$$?; \

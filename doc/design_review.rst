@@ -72,11 +72,12 @@ The table below gives one row per finding.
        OBS. Pins are reachable in every phase.
      - Placer and router of ``usted-cell`` (ctest). Sign-off drc and
        abutment checks on the cells. Pin bars are drawn wide enough for a
-       Via1 landing pad, with the Metal2 above them kept free. In the phase
-       block (``make block``) the router reached every pin of usted_inv_1
-       and usted_nand2_1 at all 7 phases, but found no access point for pin
-       A of usted_xor2_1, whose layout still uses Metal2 for three nets. The
-       7-phase routed block stays under ``usted:routed``.
+       Via1 landing pad, with the Metal2 above them kept free. The phase
+       block (``make block``, run by ``make test``) places every row cell at
+       all 7 phases and is routed with no violation, and the sign-off
+       routed check passes on it. In eight sites no pin position of
+       usted_xor2_1 gave pin A an access point, so that cell takes nine
+       sites (``usted:goals:usted_xor2_1.area_um2``).
    * - DR-5
      - The kit's LV NMOS shows a reverse short-channel effect. A longer
        NMOS leaks more and drives more (off current 11 pA at 0.13 um against
@@ -141,9 +142,10 @@ The table below gives one row per finding.
      - Section 10 gives each step a budget on 2 cores. One ngspice process
        sweeps an arc, latch constraints are scalar with at most 8 bisection
        steps, and the time step follows the clock period.
-     - CI step times printed by ``.ci/run`` for the tools and the first
-       cells. Characterisation and block steps stay under
-       ``usted:liberty`` and ``usted:routed``.
+     - CI step times printed by ``make test``. On two cores (``taskset -c
+       0,1``, clean clone) the steps took 70 s for set-up and tools, 3 s for
+       cells, 72 s for characterisation at tt and ss, 38 s for the block,
+       29 s for ctest and 26 s for ``signoff run``, 4 minutes in all.
    * - DR-11
      - The full Monte Carlo study, 300 samples at 21 supplies and 2 corners,
        is 12,600 runs or about 23 CPU hours.

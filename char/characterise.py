@@ -14,6 +14,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice
+from lef import LefError, macro_size
 from ngspice import CORNERS, SimulationError
 
 ROOT = ngspice.ROOT
@@ -314,12 +315,10 @@ def subckt_ports(netlist, name):
 
 def lef_area(name, lef_folder):
     path = lef_folder / f"{name}.lef"
-    if not path.exists():
-        raise CharacterisationError(f"{name}: built LEF {path} not found (run 'make cells' first)")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", path.read_text(), re.M)
-    if not size:
-        raise CharacterisationError(f"{name}: {path} has no SIZE")
-    width, height = float(size.group(1)), float(size.group(2))
+    try:
+        width, height = macro_size(path, name)
+    except LefError as error:
+        raise CharacterisationError(f"{name}: {error} (run 'make cells' first)")
     if abs(height - ROW_HEIGHT) > 1e-6:
         raise CharacterisationError(f"{name}: {path} is {height} um high, not one {ROW_HEIGHT} um row")
     return round(width * ROW_HEIGHT, 6)

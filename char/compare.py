@@ -19,6 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from lef import LefError, macro_size  # noqa: E402
 from ngspice import Corner, SimulationError  # noqa: E402
 
 ROOT = ngspice.ROOT
@@ -124,21 +125,10 @@ def subckt_ports(netlist, cell):
 
 def lef_area(lef, cell):
     """Width times height from the macro's SIZE, in square micrometres."""
-    lef = Path(lef)
-    if not lef.exists():
-        raise CompareError(f"LEF {lef} is missing")
-    macro = re.search(rf"(?ms)^\s*MACRO\s+{re.escape(cell)}\s*$(.*?)^\s*END\s+{re.escape(cell)}\s*$", lef.read_text())
-    if not macro:
-        raise CompareError(f"{lef} has no MACRO {cell}")
-    lines = [line for line in macro.group(1).splitlines() if re.match(r"\s*SIZE\b", line)]
-    if len(lines) != 1:
-        raise CompareError(f"MACRO {cell} in {lef} has {len(lines)} SIZE lines")
-    size = re.fullmatch(r"\s*SIZE\s+(\d+(?:\.\d+)?)\s+BY\s+(\d+(?:\.\d+)?)\s*;\s*", lines[0])
-    if not size:
-        raise CompareError(f"MACRO {cell} in {lef}: cannot read '{lines[0].strip()}'")
-    width, height = map(float, size.groups())
-    if width <= 0 or height <= 0:
-        raise CompareError(f"MACRO {cell} in {lef}: SIZE {width} BY {height} is empty")
+    try:
+        width, height = macro_size(lef, cell)
+    except LefError as error:
+        raise CompareError(str(error))
     return width * height
 
 

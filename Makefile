@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: setup packages tools cells views extract lib lib-views signoff test clean
+.PHONY: setup packages tools cells views extract lib lib-views block compare signoff test clean
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -65,13 +65,9 @@ lib-views: lib
 	cp $(BUILD)/lib/*.lib lib/
 	python3 char/specify.py lib/usted_tt_1p20V_25C.lib cells/
 
-signoff: cells
-	signoff run $(CONFIG)
-
 # ----------------------------------------------------------------------------
 # Block
 # ----------------------------------------------------------------------------
-.PHONY: block
 
 BLOCK_WORK := $(CURDIR)/$(BUILD)/block
 BLOCK_RUN  := $(BLOCK_WORK)/results/ihp-sg13g2/phases/base
@@ -94,14 +90,16 @@ block: cells
 # ----------------------------------------------------------------------------
 # Comparison with the kit
 # ----------------------------------------------------------------------------
-.PHONY: compare
 
 compare: extract
 	$(PYTHON_EXE) char/compare.py --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
-# Tests
+# Sign-off and tests
 # ----------------------------------------------------------------------------
+signoff: lib block
+	signoff run $(CONFIG)
+
 test:
 	@$(call timed,tools,$(MAKE) --no-print-directory tools >/dev/null)
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)

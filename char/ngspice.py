@@ -54,8 +54,8 @@ def header(corner, netlists):
     return "\n".join(lines) + "\n"
 
 
-def run(title, body, folder):
-    """Runs one deck in its own folder with one thread; returns the log."""
+def launch(title, body, folder):
+    """Runs one deck in its own folder with one thread; returns exit code and log."""
     if not shutil.which("ngspice"):
         raise SimulationError("ngspice is not on PATH")
     folder = Path(folder)
@@ -70,8 +70,14 @@ def run(title, body, folder):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.txt").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice failed in {folder} (exit {done.returncode}):\n{log[-1500:]}")
+    return done.returncode, log
+
+
+def run(title, body, folder):
+    """Runs one deck and returns its log; a failed run or measure stops here."""
+    code, log = launch(title, body, folder)
+    if code != 0:
+        raise SimulationError(f"ngspice failed in {folder} (exit {code}):\n{log[-1500:]}")
     bad = FAILED.search(log)
     if bad:
         raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' in {folder}")

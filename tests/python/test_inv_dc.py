@@ -5,21 +5,20 @@
 import functools
 import itertools
 import math
-import os
 import re
 import shutil
-import subprocess
+import sys
 import tempfile
 import unittest
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "char"))
+
+import ngspice  # noqa: E402
+
 BENCH = ROOT / "benches" / "inv_dc.sp"
 CASES = ROOT / "tests" / "cases" / "inv_dc"
-
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
-MOSLV = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 
 SUPPLIES = (1.20, 0.35)
 LIMIT_PCT = 5.0
@@ -73,18 +72,8 @@ def bench_body(text):
 @functools.lru_cache(maxsize=None)
 def simulate(body, cell, vdd):
     with tempfile.TemporaryDirectory(prefix="inv_dc_") as folder:
-        folder = Path(folder)
-        shutil.copy(SPICEINIT, folder / ".spiceinit")
-        with open(folder / ".spiceinit", "a") as init:
-            init.write("\nset num_threads=1\n")
-        deck = ["inv_dc test wrapper", f".lib {MOSLV} mos_tt", ".temp 25", f".param vdd={vdd}", cell, body, ".end"]
-        (folder / "wrapper.sp").write_text("\n".join(deck) + "\n")
-
-        # The kit's start-up file names its OSDI models through $PDK.
-        environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(KIT.parent))
-        done = subprocess.run(["ngspice", "-b", "wrapper.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout + done.stderr
+        header = ngspice.header(ngspice.CORNERS["tt"].with_vdd(vdd), [])
+        return ngspice.launch("inv_dc test wrapper", f"{header}{cell}\n{body}", folder)
 
 
 def figures(log):
@@ -121,8 +110,8 @@ class InverterThresholdBench(unittest.TestCase):
 
     @classmethod
     def setUpClass(cls):
-        if not shutil.which("ngspice") or not MOSLV.exists():
-            raise RuntimeError(f"ngspice and the kit's models under {KIT} are needed")
+        if not shutil.which("ngspice") or not ngspice.MODELS.exists():
+            raise RuntimeError(f"ngspice and the kit's models under {ngspice.KIT} are needed")
         cls.body = bench_body(BENCH.read_text())
 
     def measure(self, cell, vdd):

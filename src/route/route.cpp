@@ -459,7 +459,7 @@ void fill_gaps(Board& board, const Rules& r) {
         for (const auto& s : board.placed())
             if (s.shape.layer == layers[level]) by_net[s.shape.net].push_back(s.shape.rect);
         for (const auto& [net, rects] : by_net)
-            for (const auto& rect : net.rfind("reserve:", 0) == 0 ? std::vector<Rect>{}
+            for (const auto& rect : is_reserved(net) ? std::vector<Rect>{}
                                                                    : closing_fill(rects, board.space(level), r.grid()))
                 bridges.push_back({{layers[level], rect, net}, false, false});
     }
@@ -487,7 +487,7 @@ void fix_areas(Board& board, const Rules& r) {
         for (const auto& s : board.placed())
             if (s.shape.layer == limit.layer) by_net[s.shape.net].push_back(s.shape.rect);
         for (auto& [net, rects] : by_net) {
-            if (net.rfind("reserve:", 0) == 0) continue;
+            if (is_reserved(net)) continue;
 
             // connected pieces
             std::vector<int> piece(rects.size(), -1);

@@ -324,7 +324,7 @@ Placement place(const Stick& stick, const Rules& r) {
         const Coord half_bar = std::max(r.nm("M1.a"), r.nm("V1.a") + 2 * r.nm("V1.c")) / 2;
         Rect bar{p.xs[pin.slot0] - half_bar, p.ys[p.track_row(pin.track0)] - half_bar,
                  p.xs[pin.slot1] + half_bar, p.ys[p.track_row(pin.track1)] + half_bar};
-        p.reserved.push_back({kit::Metal2, bar, "reserve:" + pin.net});
+        p.reserved.push_back({kit::Metal2, bar, reserved_prefix + pin.net});
         for (const auto& other : p.shapes) {
             if (!(other.layer == kit::Metal1) || other.net == pin.net) continue;
             Coord dx = std::max<Coord>({0, other.rect.x0 - bar.x1, bar.x0 - other.rect.x1});

@@ -14,6 +14,11 @@ namespace usted {
 
 enum Level { Poly = 0, Metal1 = 1, Metal2 = 2 };
 
+// net name of a reserved shape: the pin's net behind this prefix, so that no
+// net, the pin's own included, draws within spacing of it
+inline const std::string reserved_prefix = "reserve:";
+inline bool is_reserved(const std::string& net) { return net.rfind(reserved_prefix, 0) == 0; }
+
 struct Shape {
     GdsLayer layer;
     Rect rect;

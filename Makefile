@@ -17,7 +17,12 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: setup packages tools cells views extract lib lib-views block compare signoff test clean
+.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare signoff pending test clean
+
+# ----------------------------------------------------------------------------
+# Views of the library
+# ----------------------------------------------------------------------------
+all: packages cells extract lib verilog
 
 # ----------------------------------------------------------------------------
 # Set-up
@@ -59,11 +64,14 @@ lib: extract
 	@for corner in $(LIB_CORNERS); do \
 	  python3 char/characterise.py --corner $$corner --out $(BUILD)/lib || exit 1; done
 
-# committed Liberty are copies of the built ones, and the tt copy sets the
-# specify delays of the Verilog models
-lib-views: lib
+# Verilog models with specify delays from the built tt Liberty
+verilog: lib
+	python3 char/specify.py $(BUILD)/lib/usted_tt_1p20V_25C.lib cells --out $(BUILD)/verilog
+
+# committed Liberty and models are copies of the built ones
+lib-views: verilog
 	cp $(BUILD)/lib/*.lib lib/
-	python3 char/specify.py lib/usted_tt_1p20V_25C.lib cells/
+	for model in $(BUILD)/verilog/*/*.v; do cp $$model cells/$$(basename $$(dirname $$model))/; done
 
 # ----------------------------------------------------------------------------
 # Block
@@ -97,16 +105,22 @@ compare: extract
 # ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
-signoff: lib block
+signoff: verilog block
 	signoff run $(CONFIG)
 
+# every open row, including those that no check of signoff prints
+pending:
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+
 test:
-	@$(call timed,tools,$(MAKE) --no-print-directory tools >/dev/null)
+	@$(call timed,setup,$(MAKE) --no-print-directory setup >/dev/null)
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
-	@$(call timed,lib,$(MAKE) --no-print-directory lib)
+	@$(call timed,lib,$(MAKE) --no-print-directory verilog)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
 	@$(call timed,ctest,ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS))
 	@$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
+	  $(MAKE) --no-print-directory pending; \
 	  tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')
 
 clean:

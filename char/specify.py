@@ -76,7 +76,8 @@ def rewrite(path, text):
     return source[:place] + gap + text + source[place:]
 
 
-def write(library_path, cells_folder):
+def write(library_path, cells_folder, out=None):
+    """Models with fresh specify blocks, in place or as CELL/CELL.v under out."""
     library = liberty.read(library_path)
     if library.attributes.get("time_unit") != "1ns":
         raise SpecifyError(f"{library_path}: time_unit is {library.attributes.get('time_unit')}, not 1ns")
@@ -92,23 +93,29 @@ def write(library_path, cells_folder):
         if cell is None:
             raise SpecifyError(f"{library_path} has no cell {path.stem} (characterise it first)")
         texts[path] = rewrite(path, block(cell, library.names[0], str(library_path)))
+    written = []
     for path, text in texts.items():
-        if path.read_text() != text:
-            path.write_text(text)
-    return list(texts)
+        target = path if out is None else Path(out) / path.parent.name / path.name
+        if not target.exists() or target.read_text() != text:
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text(text)
+        written.append(target)
+    return written
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Write specify blocks into the cell models from a Liberty file.")
     parser.add_argument("library")
     parser.add_argument("cells")
+    parser.add_argument("--out", help="folder for the rewritten models (default: rewrite them in place)")
     options = parser.parse_args(arguments)
     try:
-        written = write(options.library, options.cells)
+        written = write(options.library, options.cells, options.out)
     except (SpecifyError, LibertyError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1
-    print(f"specify: {len(written)} models written from {options.library}")
+    where = f" to {options.out}" if options.out else ""
+    print(f"specify: {len(written)} models written from {options.library}{where}")
     return 0
 
 

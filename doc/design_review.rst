@@ -170,7 +170,9 @@ The table below gives one row per finding.
        The Liberty cell uses a statetable with D-to-ERROR and CLK-to-ERROR
        arcs. What sign-off cannot judge stays in a 'tool:' row, and the
        detection bench stands in.
-     - ``brief:cell:usted_tedl_1``, ``usted:liberty``, ``usted:arcs``
+     - ``brief:cell:usted_tedl_1``. The logic, liberty and arcs checks of
+       ``signoff run`` judge the latch once it is in the library, and an
+       item that they cannot judge goes into a 'tool:' row.
    * - DR-14
      - A fault patch to the stick file alone fails LVS. Extraction stops
        before any row runs, and the fault shows as a crash, not a catch.
@@ -237,8 +239,8 @@ The table below gives the five cases in the review's order.
      - Setup to falling CLK is the latest D arrival giving both correct Q
        and a captured ERROR. detect_late tests that arrival for rising and
        falling D. adder4 registers the reduced ERROR on falling CLK.
-     - ``usted:spec:detect_late*``, ``brief:cell:usted_tedl_1``,
-       ``usted:liberty``, ``brief:block:adder4``
+     - ``usted:spec:detect_late*``, ``usted:spec:flag_gap*``,
+       ``brief:cell:usted_tedl_1``, ``brief:block:adder4``
    * - 3
      - At sf a slow NMOS stack fights a fast PMOS keeper. At 0.35 V the
        stack-to-keeper ratio can fall about ninefold from tt, K stays high
@@ -251,7 +253,8 @@ The table below gives the five cases in the review's order.
        requires because those rows name no corner list. mc_skew stays at fs
        as locked. ``make mc-sweep`` runs at sf as well as fs.
      - ``usted:spec:detect_late*``, ``usted:spec:no_false_error*``,
-       ``usted:spec:clears_in_low*``, ``brief:study:mc_sweep``
+       ``usted:spec:clears_in_low*``, ``usted:spec:mc_cold*``,
+       ``brief:study:mc_sweep``
    * - 4
      - The boundary between on-time and late D is not placed relative to
        rising CLK. A short CLKd flags a D edge just before CLK rise, and a
@@ -265,7 +268,8 @@ The table below gives the five cases in the review's order.
        latest arrival without ERROR and the earliest arrival always flagged.
        The first is the block's D deadline, without time borrowing.
      - ``usted:spec:detect_late*``, ``usted:spec:no_false_error*``,
-       ``brief:cell:usted_tedl_1``, ``brief:block:adder4``
+       ``usted:spec:flag_gap*``, ``brief:cell:usted_tedl_1``,
+       ``brief:block:adder4``
    * - 5
      - The level shifter's 1.2 V PMOS sit in the row's NWell at the core
        supply. At 0.35 V core their sources forward-bias the well by 0.85 V,
@@ -280,3 +284,66 @@ The table below gives the five cases in the review's order.
        spacing NW.b1 (1.8 um) from core wells on all sides. A row checks
        its function and supply current at 0.35 V core supply.
      - ``brief:cell:usted_lsup_1``
+
+3. Review of the revision
+-------------------------
+
+The revision took the second review's cases into the architecture (Section
+5.1 gives three arrival times of D, row flag_gap bounds the unflagged span
+after rising CLK, row mc_cold samples sf at -40 C, and a third Liberty at
+0.35 V is planned). The review of that revision found four faults, and the
+locked specification was revised with it. Nothing of the latch is built yet,
+so every row below names the pending entry under which its test stays.
+
+The table below gives one row per finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-16
+     - ERROR registered by a kit register on a copy of CLKd. At 0.35 V, tt,
+       the kit's dfrbp_1 needs about 210 ns of setup (about 15 FO4 delays
+       of a USTED inverter), more than the flag gap leaves, so an ERROR
+       raised at the setup to falling CLK is sampled low and then cleared
+       by the precharge.
+     - serious
+     - ERROR is captured by an element of USTED cells characterised at the
+       scaled supply, whose clock delay and tree delay fit inside the time
+       that ERROR stays valid after falling CLK (Section 9). The adder bench
+       has a case with the slowest sum at the setup to falling CLK, judged
+       at the ERROR pin.
+     - ``brief:block:adder4``
+   * - DR-17
+     - At 0.35 V the stack-to-keeper current ratio per um is 0.10 at sf and
+       -40 C against 0.28 at sf and 25 C. A stack with a fourfold margin at
+       sf and 25 C is about one mismatch sigma from failing at sf and -40 C,
+       and no Monte Carlo row sampled that point.
+     - serious
+     - Row mc_cold runs 50 samples at sf, -40 C and 0.35 V. ``make
+       mc-sweep`` runs sf at -40 C as well.
+     - ``usted:spec:mc_cold*``, ``brief:study:mc_sweep``
+   * - DR-18
+     - The flag gap ran to the end of the watch phase. An edge in the last
+       t_start + t_dis before CLKd falls is never flagged, so no start point
+       qualified, and stopping at falling CLK instead would read zero
+       whatever the unflagged span after rising CLK.
+     - moderate
+     - The gap runs from rising CLK to the setup to falling CLK, for both D
+       edges (Section 5.1 and the locked row flag_gap).
+     - ``usted:spec:flag_gap*``
+   * - DR-19
+     - A Liberty at 0.35 V cannot time the block, because its registers and
+       clock buffers are kit cells and the kit has no Liberty below 1.08 V.
+     - moderate
+     - The characteriser writes a 0.35 V Liberty for the kit cells that the
+       block uses, in a file of its own. Until both exist, the adder's
+       transistor-level sweep is the only timing evidence at the scaled
+       supply (Section 6).
+     - ``brief:block:adder4_sweep``. The Liberty at 0.35 V follows the
+       latch's sign-off and has no pending row of its own yet.

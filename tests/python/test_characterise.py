@@ -236,6 +236,16 @@ class Specify(unittest.TestCase):
         self.assertIn("(A => Y) = (0.057, 0.043);", text)
         self.assertLess(text.index(specify.END), text.index("endmodule"))
 
+    def test_out_folder_leaves_the_models_alone(self):
+        shutil.rmtree(self.folder / "usted_nand2_1")
+        source = self.folder / "usted_inv_1" / "usted_inv_1.v"
+        before = source.read_text()
+        out = self.folder / "built"
+        written = specify.write(CASES / "inv_only.lib", self.folder, out)
+        self.assertEqual(written, [out / "usted_inv_1" / "usted_inv_1.v"])
+        self.assertEqual(source.read_text(), before)
+        self.assertIn("(A => Y) = (0.057, 0.043);", written[0].read_text())
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -9,14 +9,17 @@ pitch and route them on a fixed grid.
 ## 1. Set-up and tests
 
 Two commands, run from the repository's root as root on a Debian machine with
-the SG13G2 kit in `$PDK_ROOT`, set up and test the project:
+the SG13G2 kit in `$PDK_ROOT`, build and test the project. Each first installs
+the Debian packages that are missing and builds the C++ tools (`make setup`
+does only that).
 
-    make setup     # Debian packages, then the C++ tools
-    make test      # cells, Liberty, ctest (C++ and Python tests), signoff run
+    make           # the library's views: GDS, LEF, extracted netlists, Liberty, Verilog
+    make test      # views, phase block, ctest (C++ and Python tests), signoff run
 
-`make test` ends with `signoff run signoff/usted.toml`. Only a last line of
-`SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is listed in `signoff/pending`, which CI accepts while the library is built.
+`make test` ends with `signoff run signoff/usted.toml` and then prints every
+row of `signoff/pending`. Only a last line of `SIGNOFF PASS` from the sign-off
+command is signed off. `SIGNOFF OPEN` means that everything that failed is
+listed in `signoff/pending`, which CI accepts while the library is built.
 
 ## 2. Tools the project needs
 
@@ -37,15 +40,19 @@ The Makefile has one target per step. The table below lists those built so far.
 
 | target | result |
 |---|---|
+| `setup` | missing Debian packages installed, then `tools` |
 | `tools` | `build/tools/usted-cell` and the tests |
 | `cells` | `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell |
 | `views` | copies the built LEF into `lef/` for committing |
 | `extract` | `build/extracted/CELL.spice` from `signoff extract` |
+| (none) | `all`: set-up, then `cells`, `extract`, `lib` and `verilog` |
 | `lib` | `build/lib/usted_tt_1p20V_25C.lib` and `usted_ss_1p08V_125C.lib` from `char/characterise.py` |
-| `lib-views` | copies the built Liberty into `lib/` and writes the Verilog specify blocks |
+| `verilog` | `build/verilog/CELL/CELL.v`, the models with specify delays from the built tt Liberty |
+| `lib-views` | copies the built Liberty into `lib/` and the built models into `cells/` |
 | `compare` | `doc/compare.rst` and `doc/compare_delay.png`, USTED cells against the kit's |
 | `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
 | `signoff` | `build/signoff/usted/report.json` |
+| `pending` | prints `signoff/pending` |
 | `test` | the whole check, as CI runs it |
 
 ## 4. Layout

@@ -21,7 +21,27 @@ ROW_KEYWORD = re.compile(r"^\s*ROW\b", re.M)
 
 
 class DefError(Exception):
-    pass
+    def __init__(self, message, line=None):
+        super().__init__(message)
+        self.line = line
+
+
+def line_at(text, offset):
+    """Line number of the first word at or after offset."""
+    word = re.compile(r"\S").search(text, offset)
+    return text.count("\n", 0, word.start() if word else offset) + 1
+
+
+def read_def(path):
+    data = path.read_bytes()
+    nul = data.find(b"\0")
+    if nul >= 0:
+        raise DefError("NUL byte (binary file?)", data.count(b"\n", 0, nul) + 1)
+    try:
+        return data.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise DefError(f"not UTF-8 text (byte 0x{data[error.start]:02x})",
+                       data.count(b"\n", 0, error.start) + 1) from None
 
 
 # ----------------------------------------------------------------------------
@@ -32,54 +52,74 @@ def read_rows(text):
     rows = []
     for match in ROW.finditer(text):
         name, _, x, y, _, count_x, count_y, step_x, _ = match.groups()
+        line = line_at(text, match.start())
         if int(count_y) != 1:
-            raise DefError(f"row {name} is {count_y} sites high")
+            raise DefError(f"row {name} is {count_y} sites high", line)
+        if int(step_x) == 0:
+            raise DefError(f"row {name} has a site step of 0", line)
         rows.append({"name": name, "x": int(x), "y": int(y),
-                     "sites": int(count_x), "step": int(step_x)})
-    if len(rows) != len(ROW_KEYWORD.findall(text)):
-        raise DefError("a ROW statement could not be read")
+                     "sites": int(count_x), "step": int(step_x), "line": line})
+    read = {row["line"] for row in rows}
+    for keyword in ROW_KEYWORD.finditer(text):
+        if line_at(text, keyword.start()) not in read:
+            raise DefError("ROW statement cannot be read", line_at(text, keyword.start()))
     if not rows:
         raise DefError("no ROW statement")
     return rows
 
 
 def read_tracks(text, layer):
-    tracks = {(int(start), int(step))
-              for start, _, step, name in TRACKS.findall(text) if name == layer}
+    tracks = {}
+    for match in TRACKS.finditer(text):
+        start, _, step, name = match.groups()
+        if name != layer:
+            continue
+        line = line_at(text, match.start())
+        if int(step) == 0:
+            raise DefError(f"X tracks on {layer} have a step of 0", line)
+        tracks.setdefault((int(start), int(step)), line)
     if len(tracks) != 1:
-        raise DefError(f"expected one set of X tracks on {layer}, found {len(tracks)}")
-    return tracks.pop()
+        lines = ", ".join(str(line) for line in sorted(tracks.values()))
+        raise DefError(f"expected one set of X tracks on {layer}, found {len(tracks)}"
+                       + (f" (lines {lines})" if tracks else ""))
+    return next(iter(tracks))
 
 
 def read_components(text):
     match = COMPONENTS.search(text)
     if not match:
         opened = re.search(r"^\s*COMPONENTS\b", text, re.M)
-        raise DefError("COMPONENTS section is not closed" if opened else "no COMPONENTS section")
+        if opened:
+            raise DefError("COMPONENTS section is not closed", line_at(text, opened.start()))
+        raise DefError("no COMPONENTS section")
     declared, body = int(match.group(1)), match.group(2)
 
     components = []
+    offset = match.start(2)
     for statement in body.split(";"):
+        line = line_at(text, offset)
+        offset += len(statement) + 1
         tokens = statement.split()
         if not tokens:
             continue
         if tokens[0] != "-" or len(tokens) < 3:
-            raise DefError(f"unreadable component: {statement.strip()[:60]}")
+            raise DefError(f"unreadable component: {statement.strip()[:60]}", line)
         name, master = tokens[1], tokens[2]
         status = [index for index, token in enumerate(tokens) if token in PLACED]
         if len(status) != 1:
-            raise DefError(f"{name} is not placed")
+            raise DefError(f"{name} is not placed", line)
         place = tokens[status[0] + 1:status[0] + 5]
         if len(place) < 4 or place[0] != "(" or place[3] != ")":
-            raise DefError(f"{name} has an unreadable location")
+            raise DefError(f"{name} has an unreadable location", line)
         try:
             x, y = int(place[1]), int(place[2])
         except ValueError:
-            raise DefError(f"{name} has an unreadable location") from None
-        components.append({"name": name, "master": master, "x": x, "y": y})
+            raise DefError(f"{name} has an unreadable location", line) from None
+        components.append({"name": name, "master": master, "x": x, "y": y, "line": line})
 
     if len(components) != declared:
-        raise DefError(f"COMPONENTS declares {declared}, the section holds {len(components)}")
+        raise DefError(f"COMPONENTS declares {declared}, the section holds {len(components)}",
+                       line_at(text, match.start()))
     return components
 
 
@@ -113,9 +153,9 @@ def phase_table(text, cells, layer):
         row = next((row for row in rows if row["y"] == component["y"] and
                     row["x"] <= component["x"] < row["x"] + row["sites"] * site), None)
         if row is None:
-            raise DefError(f"{component['name']} is on no row")
+            raise DefError(f"{component['name']} is on no row", component["line"])
         if (component["x"] - row["x"]) % site:
-            raise DefError(f"{component['name']} is off its row's sites")
+            raise DefError(f"{component['name']} is off its row's sites", component["line"])
         phase = ((component["x"] - start - residue) % period) // site
         found[component["master"]].setdefault(phase, []).append(component["name"])
     return found, count, pitch, site
@@ -129,12 +169,16 @@ def main(argv=None):
     parser.add_argument("--layer", default="Metal2")
     arguments = parser.parse_args(argv)
 
+    # an unreadable DEF exits 2, apart from a missing phase
     try:
-        text = arguments.def_file.read_text()
+        text = read_def(arguments.def_file)
         found, count, pitch, site = phase_table(text, arguments.cells, arguments.layer)
-    except (OSError, UnicodeDecodeError, DefError) as error:
-        # an unreadable DEF fails apart from a missing phase
-        print(f"phases: {arguments.def_file}: {error}", file=sys.stderr)
+    except OSError as error:
+        print(f"phases: {arguments.def_file}: {error.strerror or error}", file=sys.stderr)
+        return 2
+    except DefError as error:
+        where = f"{arguments.def_file}:{error.line}" if error.line else str(arguments.def_file)
+        print(f"phases: {where}: {error}", file=sys.stderr)
         return 2
 
     width = max(len(cell) for cell in arguments.cells)

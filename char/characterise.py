@@ -14,7 +14,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice
-from lef import LefError, macro_size
+import textfile
+from lef import LefError, sized_macro
 from ngspice import CORNERS, SimulationError
 
 ROOT = ngspice.ROOT
@@ -25,7 +26,9 @@ LEF = ROOT / "build" / "lef"
 RUNS = ROOT / "build" / "char"
 OUT = ROOT / "build" / "lib"
 
+SITE_WIDTH = 0.48
 ROW_HEIGHT = 3.78
+GRID_UM = 0.005
 SUPPLIES = {"VDD": "vdd", "VSS": "vss"}
 
 # ----------------------------------------------------------------------------
@@ -61,6 +64,17 @@ STEP_NS = (0.5e-3, 10e-3)
 
 class CharacterisationError(RuntimeError):
     pass
+
+
+class InputError(CharacterisationError):
+    pass
+
+
+def read_input(path, kind):
+    try:
+        return textfile.read(path, kind)
+    except textfile.TextFileError as error:
+        raise InputError(str(error)) from None
 
 
 @dataclass(frozen=True)
@@ -188,9 +202,7 @@ def gate_tree(kind, inputs):
 
 def read_verilog(path):
     """Inputs, outputs and each output's function over the inputs."""
-    if not path.exists():
-        raise CharacterisationError(f"Verilog model not found: {path}")
-    text = path.read_text()
+    text = read_input(path, "Verilog model")
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"\bspecify\b.*?\bendspecify\b", "", text, flags=re.S)
@@ -304,24 +316,59 @@ class Cell:
 
 def subckt_ports(netlist, name):
     if not netlist.exists():
-        raise CharacterisationError(f"{name}: extracted netlist {netlist} not found (run 'make extract' first)")
-    text = netlist.read_text()
+        raise InputError(f"{name}: extracted netlist {netlist} not found (run 'make extract' first)")
+    text = read_input(netlist, "extracted netlist")
     text = re.sub(r"\n\+", " ", text)
     line = re.search(rf"(?im)^\.subckt\s+{re.escape(name)}\s+(.*)$", text)
     if not line:
-        raise CharacterisationError(f"{name}: {netlist} has no .subckt {name}")
+        raise InputError(f"{name}: {netlist} has no .subckt {name}")
     return [word for word in line.group(1).split() if "=" not in word]
 
 
-def lef_area(name, lef_folder):
-    path = lef_folder / f"{name}.lef"
+def stick_size(path):
+    """Sites and rows declared by a stick file, each with its line number."""
+    found = {}
+    for number, line in enumerate(read_input(path, "stick file").split("\n"), start=1):
+        words = line.split("#", 1)[0].split()
+        if not words or words[0] not in ("sites", "rows"):
+            continue
+        if len(words) != 2 or not re.fullmatch(r"[1-9]\d*", words[1]):
+            raise InputError(f"{path}:{number}: '{words[0]}' takes one whole number of at least 1")
+        if words[0] in found:
+            raise InputError(f"{path}:{number}: '{words[0]}' is given twice")
+        found[words[0]] = (int(words[1]), number)
+    if "sites" not in found:
+        raise InputError(f"{path}: no 'sites' line")
+    return found["sites"], found.get("rows", (1, None))
+
+
+def on_grid(value):
+    steps = value / GRID_UM
+    return round(steps) if abs(steps - round(steps)) < 1e-6 else None
+
+
+def cell_area(name, lef_folder, cells):
+    """Area in um2 from the LEF SIZE, which must agree with the stick file's sites and rows."""
+    lef = lef_folder / f"{name}.lef"
     try:
-        width, height = macro_size(path, name)
+        width, height, size_line = sized_macro(lef, name)
     except LefError as error:
-        raise CharacterisationError(f"{name}: {error} (run 'make cells' first)")
-    if abs(height - ROW_HEIGHT) > 1e-6:
-        raise CharacterisationError(f"{name}: {path} is {height} um high, not one {ROW_HEIGHT} um row")
-    return round(width * ROW_HEIGHT, 6)
+        hint = " (run 'make cells' first)" if not lef.exists() else ""
+        raise InputError(f"{name}: {error}{hint}") from None
+
+    stick = cells / name / f"{name}.stk"
+    (sites, sites_line), (rows, rows_line) = stick_size(stick)
+    for size, count, pitch, unit, line in ((width, sites, SITE_WIDTH, "sites", sites_line),
+                                           (height, rows, ROW_HEIGHT, "rows", rows_line)):
+        steps = on_grid(size)
+        if steps is None:
+            raise InputError(f"{lef}:{size_line}: SIZE {width:g} BY {height:g} of {name} is off the "
+                             f"{GRID_UM * 1000:g} nm grid")
+        if steps != round(count * pitch / GRID_UM):
+            declared = f"{stick}:{line}" if line else f"{stick} (one row, by default)"
+            raise InputError(f"{lef}:{size_line}: SIZE {width:g} BY {height:g} of {name} disagrees with "
+                             f"{declared}, which gives {count} {unit} of {pitch:g} um ({count * pitch:g} um)")
+    return round(width * height, 6)
 
 
 def load_cell(name, extracted=EXTRACTED, lef_folder=LEF, cells=CELLS):
@@ -335,12 +382,24 @@ def load_cell(name, extracted=EXTRACTED, lef_folder=LEF, cells=CELLS):
     if unknown or missing:
         raise CharacterisationError(f"{name}: netlist ports {ports} do not match the Verilog "
                                     f"(unknown {unknown}, missing {missing})")
-    return Cell(name, inputs, outputs, functions, ports, netlist, lef_area(name, lef_folder))
+    return Cell(name, inputs, outputs, functions, ports, netlist, cell_area(name, lef_folder, cells))
 
 
-def library_cells():
-    with open(CONFIG, "rb") as handle:
-        return list(tomllib.load(handle)["library"]["cells"])
+def library_cells(config=CONFIG):
+    """Cell names of the sign-off library."""
+    text = read_input(config, "sign-off configuration")
+    try:
+        cells = tomllib.loads(text)["library"]["cells"]
+    except tomllib.TOMLDecodeError as error:
+        place = re.fullmatch(r"(.*) \(at line (\d+), column (\d+)\)", str(error))
+        where = f"{config}:{place.group(2)}:{place.group(3)}: {place.group(1)}" if place else f"{config}: {error}"
+        raise InputError(where) from None
+    except (KeyError, TypeError):
+        raise InputError(f"{config}: no cells list under [library]") from None
+    if (not isinstance(cells, list) or not cells
+            or not all(isinstance(name, str) and re.fullmatch(r"\w+", name) for name in cells)):
+        raise InputError(f"{config}: [library] cells is not a list of cell names")
+    return cells
 
 
 # ----------------------------------------------------------------------------
@@ -480,11 +539,14 @@ class Edge:
     charge: list
 
 
-def reduce_arc(arc, corner, points, results, leakage):
-    """Per output direction, delay and slew in ns, energy in pJ, input charge in pC."""
+def reduce_arc(arc, corner, points, results, supply):
+    """Per output direction, delay and slew in ns, energy in pJ, input charge in pC.
+
+    supply holds the static power drawn from VDD per input state, in pW.
+    """
     vdd = corner.vdd
     where = f"{arc.cell.name} {arc.name} at {corner.name}"
-    low, high = (leakage[tuple({**arc.side, arc.pin: level}[name] for name in arc.cell.inputs)] for level in (0, 1))
+    low, high = (supply[tuple({**arc.side, arc.pin: level}[name] for name in arc.cell.inputs)] for level in (0, 1))
     rising_output = arc.sense == "positive_unate"
     edges = {}
     for edge, output_rises in (("r", rising_output), ("f", not rising_output)):
@@ -521,16 +583,25 @@ def leakage_deck(cell, corner, states):
     lines += [f".param level_{name}=0" for name in cell.inputs]
     lines += [f"v_{name} {node[name]} 0 {{level_{name}*vdd}}" for name in cell.inputs]
     lines.append(f"xdut {' '.join(node[port] for port in cell.ports)} {cell.name}")
+
+    # current delivered by each source, in pA
     lines.append(".control")
     for k, state in enumerate(states):
         lines += [f"alterparam level_{name}={level}" for name, level in state.items()]
-        lines += ["reset", "op", f"let leakage_{k} = -i(v_vdd)*{corner.vdd}*1e12", f"print leakage_{k}"]
+        lines += ["reset", "op"]
+        for source in ["vdd", *cell.inputs]:
+            lines += [f"let drawn_{source}_{k} = -i(v_{source})*1e12", f"print drawn_{source}_{k}"]
     lines.append(".endc")
     return "\n".join(lines)
 
 
 def simulate_leakage(cell, corner, runs=RUNS):
-    """Leakage power in pW for every input state."""
+    """Static power in pW for every input state, drawn from VDD alone and in all.
+
+    The total is the power delivered by every source away from 0 V, which is
+    VDD and each input held high, because gate leakage of the LV devices
+    flows from a high input as well.
+    """
     states = [dict(zip(cell.inputs, levels)) for levels in itertools.product((0, 1), repeat=len(cell.inputs))]
     where = f"{cell.name} leakage at {corner.name}"
     try:
@@ -539,13 +610,24 @@ def simulate_leakage(cell, corner, runs=RUNS):
     except SimulationError as error:
         raise CharacterisationError(f"{where}: ngspice run failed: {error}") from error
     found = ngspice.values(log)
-    result = {}
+
+    supply, total = {}, {}
     for k, state in enumerate(states):
-        printed = found.get(f"leakage_{k}", [])
-        if len(printed) != 1 or printed[0] <= 0:
-            raise CharacterisationError(f"{where}: state {condition(state)} gave {printed}")
-        result[tuple(state.values())] = printed[0]
-    return result
+        drawn = {}
+        for source in ["vdd", *cell.inputs]:
+            printed = found.get(f"drawn_{source.lower()}_{k}", [])
+            if len(printed) != 1:
+                raise CharacterisationError(f"{where}: state {condition(state)} printed {len(printed)} "
+                                            f"currents for {source}")
+            drawn[source] = printed[0]
+        levels = {"vdd": 1, **state}
+        power = sum(corner.vdd * levels[source] * current for source, current in drawn.items())
+        if power <= 0:
+            raise CharacterisationError(f"{where}: state {condition(state)} dissipates {power:.4g} pW "
+                                        f"(currents {drawn} pA)")
+        supply[tuple(state.values())] = corner.vdd * drawn["vdd"]
+        total[tuple(state.values())] = power
+    return supply, total
 
 
 # ----------------------------------------------------------------------------
@@ -623,9 +705,10 @@ def header_text(corner, grid):
  * Driver waveform: a straight ramp from rail to rail whose 20% to 80% time
  * is the table's input slew, so the full ramp lasts slew / 0.6.
  * Delays are taken at 50% of VDD and slews from 20% to 80%.
- * Energies are drawn from VDD per output transition, less leakage and, on
- * a rising output, less the load's C * VDD^2. Leakage is the static power
- * drawn from VDD in each input state.
+ * Energies are drawn from VDD per output transition, less the static power
+ * drawn from VDD and, on a rising output, less the load's C * VDD^2.
+ * Leakage is the static power delivered by VDD and by every input held
+ * high, in each input state.
  */
 library ({name}) {{
   delay_model : table_lookup;
@@ -758,6 +841,8 @@ def characterise(cells, corner, grid=GRID, runs=RUNS, workers=None):
     """Simulates every arc and leakage state of the cells; returns the Liberty text."""
     if len(grid.slews) < 2 or len(grid.loads) < 2:
         raise CharacterisationError("an index grid needs at least two points on each axis")
+    if workers is not None and workers < 1:
+        raise CharacterisationError(f"{workers} workers cannot run a simulation")
     points = grid.points()
     reference = min(REFERENCE[0], len(grid.slews) - 1) * len(grid.loads) + min(REFERENCE[1], len(grid.loads) - 1)
 
@@ -772,8 +857,8 @@ def characterise(cells, corner, grid=GRID, runs=RUNS, workers=None):
 
     lines = header_text(corner, grid).splitlines()
     for cell in cells:
-        leakage = next(result for (kind, item), result in done if kind == "leakage" and item is cell)
-        simulated = [(item, reduce_arc(item, corner, points, result, leakage))
+        supply, leakage = next(result for (kind, item), result in done if kind == "leakage" and item is cell)
+        simulated = [(item, reduce_arc(item, corner, points, result, supply))
                      for (kind, item), result in done if kind == "arc" and item.cell is cell]
         arcs = {output: [(pin, merge([(arc, edges) for arc, edges in simulated
                                       if arc.pin == pin and arc.output == output]))
@@ -785,29 +870,49 @@ def characterise(cells, corner, grid=GRID, runs=RUNS, workers=None):
     return "\n".join(lines) + "\n"
 
 
+def worker_count(word):
+    try:
+        count = int(word)
+    except ValueError:
+        count = 0
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"needs a whole number of at least 1, not '{word}'")
+    return count
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description="Characterise USTED cells into a Liberty library.")
     parser.add_argument("--corner", required=True, choices=sorted(CORNERS))
     parser.add_argument("--cells", nargs="+", help="cells to characterise (default: the sign-off library's)")
+    parser.add_argument("--config", default=str(CONFIG), help="sign-off configuration that lists the cells")
     parser.add_argument("--out", default=str(OUT), help="folder for the Liberty file")
     parser.add_argument("--runs", default=str(RUNS), help="folder for the ngspice runs")
-    parser.add_argument("--workers", type=int, help="parallel ngspice runs (default: nproc)")
+    parser.add_argument("--workers", type=worker_count, help="parallel ngspice runs (default: nproc)")
     options = parser.parse_args(arguments)
 
     # nproc, which honours taskset where os.cpu_count() does not
     workers = options.workers or len(os.sched_getaffinity(0))
 
+    # exit 2 for input that cannot be used, 1 for a failed characterisation
     corner = CORNERS[options.corner]
     try:
-        cells = [load_cell(name) for name in (options.cells or library_cells())]
+        cells = [load_cell(name) for name in (options.cells or library_cells(Path(options.config)))]
+    except CharacterisationError as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        return 2
+    try:
         text = characterise(cells, corner, runs=options.runs, workers=workers)
     except (CharacterisationError, SimulationError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1
     out = Path(options.out)
-    out.mkdir(parents=True, exist_ok=True)
     path = out / f"{library_name(corner)}.lib"
-    path.write_text(text)
+    try:
+        out.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+    except OSError as error:
+        print(f"characterise: cannot write {path}: {error.strerror or error}", file=sys.stderr)
+        return 1
     print(f"characterise: {len(cells)} cells at {corner.name} written to {path}")
     return 0
 

@@ -6,6 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import textfile
 from characterise import Table
 
 TOKEN = re.compile(r'"(?:[^"\\]|\\.)*"|[(){}:;,]|[^\s(){}:;,"]+')
@@ -97,7 +98,11 @@ def read(path):
     path = Path(path)
     if not path.exists():
         raise LibertyError(f"Liberty file not found: {path}")
-    return parse(path.read_text(), str(path))
+    try:
+        text = textfile.read(path, "Liberty file")
+    except textfile.TextFileError as error:
+        raise LibertyError(str(error)) from None
+    return parse(text, str(path))
 
 
 def numbers(words, source):

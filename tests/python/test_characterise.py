@@ -2,7 +2,12 @@
 # test_characterise.py    checks of the characteriser and specify writer
 # ----------------------------------------------------------------------------
 
+import contextlib
+import functools
+import io
+import re
 import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -17,7 +22,8 @@ import characterise
 import liberty
 import ngspice
 import specify
-from characterise import CharacterisationError, Edge, Grid, Table, lookup
+from characterise import CharacterisationError, Edge, Grid, InputError, Table, lookup
+from liberty import LibertyError
 
 TT = ngspice.CORNERS["tt"]
 GRID = Grid((0.02, 0.2), (0.002, 0.02))
@@ -28,6 +34,30 @@ def test_cell(netlist):
     module, inputs, outputs, functions = characterise.read_verilog(ROOT / "cells" / "usted_inv_1" / "usted_inv_1.v")
     ports = characterise.subckt_ports(CASES / netlist, module)
     return characterise.Cell(module, inputs, outputs, functions, ports, CASES / netlist, 5.4432)
+
+
+def operating_point(folder, level):
+    """Currents in pA of an inverter deck of the test's own, with A at level."""
+    vdd = TT.vdd
+    body = "\n".join([
+        f".lib {ngspice.MODELS} {TT.section}",
+        f".temp {TT.temp}",
+        f".include {CASES / 'inv.spice'}",
+        f"v_top top 0 {vdd}",
+        "v_bottom bottom 0 0",
+        f"v_gate gate 0 {vdd * level}",
+        "x_inverter gate out top bottom usted_inv_1",
+        ".control",
+        "op",
+        "let returned = i(v_bottom)*1e12",
+        "let from_top = -i(v_top)*1e12",
+        "let from_gate = -i(v_gate)*1e12",
+        "print returned",
+        "print from_top",
+        "print from_gate",
+        ".endc"])
+    found = ngspice.values(ngspice.run("inverter operating point", body, folder))
+    return {name: found[name][0] for name in ("returned", "from_top", "from_gate")}
 
 
 def edge(delay, slew):
@@ -206,6 +236,202 @@ class Characterisation(unittest.TestCase):
 
 
 # ----------------------------------------------------------------------------
+# Leakage
+# ----------------------------------------------------------------------------
+
+class Leakage(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        if not shutil.which("ngspice") or not ngspice.MODELS.exists():
+            raise RuntimeError(f"ngspice and the kit's models under {ngspice.KIT} are needed")
+        cls.runs = Path(tempfile.mkdtemp(prefix="leakage_"))
+        cls.supply, cls.total = characterise.simulate_leakage(test_cell("inv.spice"), TT, cls.runs)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.runs, ignore_errors=True)
+
+    def test_high_input_counts_its_gate_current(self):
+        # Every source away from 0 V sits at VDD, so by Kirchhoff the power
+        # delivered is VDD times the current returned through VSS.
+        point = operating_point(self.runs / "high", 1)
+        expected = TT.vdd * point["returned"]
+        self.assertAlmostEqual(self.total[(1,)], expected, delta=0.005 * expected)
+        self.assertAlmostEqual(self.supply[(1,)], TT.vdd * point["from_top"], delta=0.005 * expected)
+
+        # the gate's share must be well above the tolerance to catch a dropped term
+        self.assertGreater(point["from_gate"], 0.1 * point["returned"])
+
+    def test_low_input_adds_no_power(self):
+        # The grounded input sinks gate current from the PMOS channel, which
+        # must neither add to nor subtract from the power drawn from VDD.
+        point = operating_point(self.runs / "low", 0)
+        self.assertLess(point["from_gate"], -0.1 * point["from_top"])
+        expected = TT.vdd * point["from_top"]
+        self.assertAlmostEqual(self.total[(0,)], expected, delta=0.005 * expected)
+        self.assertAlmostEqual(self.supply[(0,)], expected, delta=0.005 * expected)
+
+    def test_liberty_carries_the_totals(self):
+        cell = test_cell("inv.spice")
+        text = "\n".join(characterise.cell_text(cell, GRID, self.total, {"Y": []}, {"A": (0.001, 0.001)}))
+        library = liberty.parse(f"library (case) {{\n{text}\n}}\n")
+        found = library.child("cell", "usted_inv_1")
+        states = {group.attributes["when"]: float(group.attributes["value"])
+                  for group in found.children("leakage_power")}
+        self.assertEqual(set(states), {"!A", "A"})
+        self.assertAlmostEqual(states["A"], self.total[(1,)], delta=1e-4 * self.total[(1,)])
+        self.assertAlmostEqual(float(found.attributes["cell_leakage_power"]),
+                               (self.total[(0,)] + self.total[(1,)]) / 2, delta=1e-3)
+
+    def test_missing_current_stops(self):
+        log = (self.runs / "tt" / "usted_inv_1" / "leakage" / "ngspice.txt").read_text()
+        lines = [line for line in log.splitlines() if not line.startswith("drawn_a_1")]
+        with mock.patch.object(ngspice, "run", return_value="\n".join(lines)):
+            with self.assertRaisesRegex(CharacterisationError, r"state A printed 0 currents for A"):
+                characterise.simulate_leakage(test_cell("inv.spice"), TT, self.runs / "dropped")
+
+
+# ----------------------------------------------------------------------------
+# Unusable input
+# ----------------------------------------------------------------------------
+
+def no_traceback(test, text):
+    test.assertNotIn("Traceback", text)
+
+
+class InputFiles(unittest.TestCase):
+
+    name = "usted_inv_1"
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="inputs_"))
+        self.cells, self.lef, self.extracted = (self.folder / part for part in ("cells", "lef", "extracted"))
+        for folder in (self.cells / self.name, self.lef, self.extracted):
+            folder.mkdir(parents=True)
+        self.verilog = self.cells / self.name / f"{self.name}.v"
+        self.stick = self.cells / self.name / f"{self.name}.stk"
+        self.macro = self.lef / f"{self.name}.lef"
+        self.netlist = self.extracted / f"{self.name}.spice"
+        shutil.copy(ROOT / "cells" / self.name / f"{self.name}.v", self.verilog)
+        shutil.copy(ROOT / "cells" / self.name / f"{self.name}.stk", self.stick)
+        shutil.copy(ROOT / "lef" / f"{self.name}.lef", self.macro)
+        shutil.copy(CASES / "inv.spice", self.netlist)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def load(self):
+        return characterise.load_cell(self.name, self.extracted, self.lef, self.cells)
+
+    def resize(self, size):
+        text = self.macro.read_text()
+        self.assertIn("SIZE 1.44 BY 3.78 ;", text)
+        self.macro.write_text(text.replace("SIZE 1.44 BY 3.78 ;", f"SIZE {size} ;"))
+
+    def test_good_copy_loads(self):
+        self.assertAlmostEqual(self.load().area, 1.44 * 3.78)
+
+    def test_binary_files_are_refused(self):
+        for target, case, line in ((self.netlist, "nul.spice", 5), (self.netlist, "latin1.spice", 2),
+                                   (self.macro, "nul.lef", 14), (self.macro, "latin1.lef", 2),
+                                   (self.verilog, "nul.v", 10), (self.verilog, "latin1.v", 2)):
+            with self.subTest(case=case):
+                original = target.read_bytes()
+                shutil.copy(CASES / case, target)
+                with self.assertRaisesRegex(InputError, rf"{re.escape(str(target))}:{line}: .*(NUL|not UTF-8)"):
+                    self.load()
+                target.write_bytes(original)
+
+    def test_binary_stick_file_is_refused(self):
+        self.stick.write_bytes(self.stick.read_bytes().replace(b"nets", b"n\xe9ts"))
+        with self.assertRaisesRegex(InputError, rf"{re.escape(str(self.stick))}:6: stick file is not UTF-8"):
+            self.load()
+
+    def test_script_stops_on_binary_input_with_exit_2(self):
+        shutil.copy(CASES / "nul.spice", self.netlist)
+        loader = functools.partial(characterise.load_cell, extracted=self.extracted, lef_folder=self.lef,
+                                   cells=self.cells)
+        errors = io.StringIO()
+        with mock.patch.object(characterise, "load_cell", loader), contextlib.redirect_stderr(errors):
+            code = characterise.main(["--corner", "tt", "--cells", self.name, "--workers", "1",
+                                      "--out", str(self.folder / "out"), "--runs", str(self.folder / "runs")])
+        self.assertEqual(code, 2)
+        self.assertIn(f"{self.netlist}:5: extracted netlist holds a NUL byte", errors.getvalue())
+        self.assertFalse((self.folder / "out").exists())
+
+    def test_tenfold_width_is_refused(self):
+        shutil.copy(CASES / "wide.lef", self.macro)
+        message = (rf"{re.escape(str(self.macro))}:9: SIZE 14.4 BY 3.78 of usted_inv_1 disagrees with "
+                   rf"{re.escape(str(self.stick))}:5, which gives 3 sites of 0.48 um \(1.44 um\)")
+        with self.assertRaisesRegex(InputError, message):
+            self.load()
+
+    def test_width_one_grid_step_off_is_refused(self):
+        for size, reason in (("1.445 BY 3.78", "disagrees with"), ("1.435 BY 3.78", "disagrees with"),
+                             ("1.442 BY 3.78", "off the 5 nm grid"), ("1.44 BY 3.785", "disagrees with"),
+                             ("1.44 BY 3.775", "disagrees with")):
+            with self.subTest(size=size):
+                self.resize(size)
+                with self.assertRaisesRegex(InputError, reason):
+                    self.load()
+                shutil.copy(ROOT / "lef" / f"{self.name}.lef", self.macro)
+
+    def test_rows_follow_the_stick_file(self):
+        self.stick.write_text(self.stick.read_text().replace("sites   3\n", "sites   3\nrows    2\n"))
+        with self.assertRaisesRegex(InputError, rf"{re.escape(str(self.stick))}:6, which gives 2 rows of 3.78 um"):
+            self.load()
+        self.resize("1.44 BY 7.56")
+        self.assertAlmostEqual(self.load().area, 1.44 * 7.56)
+
+    def test_stick_file_without_sites_is_refused(self):
+        self.stick.write_text(self.stick.read_text().replace("sites   3\n", ""))
+        with self.assertRaisesRegex(InputError, rf"{re.escape(str(self.stick))}: no 'sites' line"):
+            self.load()
+        self.stick.unlink()
+        with self.assertRaisesRegex(InputError, rf"stick file {re.escape(str(self.stick))} is missing"):
+            self.load()
+
+
+class ScriptArguments(unittest.TestCase):
+
+    def run_script(self, *arguments):
+        return subprocess.run([sys.executable, str(ROOT / "char" / "characterise.py"), "--corner", "tt", *arguments],
+                              cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+    def test_bad_configuration_stops_with_exit_2(self):
+        for config, message in (("garbled.toml", r"garbled\.toml:6:1: Unclosed array"),
+                                ("no_library.toml", r"no_library\.toml: no cells list under \[library\]"),
+                                ("absent.toml", r"sign-off configuration .*absent\.toml is missing"),
+                                ("nul.spice", r"nul\.spice:5: sign-off configuration holds a NUL byte")):
+            with self.subTest(config=config):
+                done = self.run_script("--config", str(CASES / config), "--out", str(CASES / "never"))
+                self.assertEqual(done.returncode, 2, done.stderr)
+                self.assertRegex(done.stderr, message)
+                no_traceback(self, done.stderr)
+        self.assertFalse((CASES / "never").exists())
+
+    def test_cells_that_are_no_list_are_refused(self):
+        with tempfile.TemporaryDirectory() as folder:
+            config = Path(folder) / "usted.toml"
+            for line in ('cells = "usted_inv_1"', "cells = []", 'cells = ["../usted_inv_1"]'):
+                with self.subTest(line=line):
+                    config.write_text(f"[library]\n{line}\n")
+                    with self.assertRaisesRegex(InputError, "is not a list of cell names"):
+                        characterise.library_cells(config)
+
+    def test_workers_below_one_are_refused(self):
+        for arguments in (["--workers", "-1"], ["--workers=0"], ["--workers", "two"]):
+            with self.subTest(arguments=arguments):
+                done = self.run_script(*arguments, "--config", str(CASES / "absent.toml"))
+                self.assertEqual(done.returncode, 2, done.stderr)
+                self.assertRegex(done.stderr, r"argument --workers: needs a whole number of at least 1")
+                no_traceback(self, done.stderr)
+        with self.assertRaisesRegex(CharacterisationError, "0 workers"):
+            characterise.characterise([test_cell("inv.spice")], TT, GRID, Path("unused"), workers=0)
+
+
+# ----------------------------------------------------------------------------
 # Specify writer
 # ----------------------------------------------------------------------------
 
@@ -225,6 +451,25 @@ class Specify(unittest.TestCase):
         with self.assertRaisesRegex(specify.SpecifyError, "has no cell usted_nand2_1"):
             specify.write(CASES / "inv_only.lib", self.folder)
         self.assertEqual(before, {path: path.read_text() for path in self.folder.glob("*/*.v")})
+
+    def test_binary_files_are_refused(self):
+        model = self.folder / "usted_inv_1" / "usted_inv_1.v"
+        before = {path: path.read_bytes() for path in self.folder.glob("*/*.v")}
+        for case, line in (("nul.v", 10), ("latin1.v", 2)):
+            with self.subTest(case=case):
+                shutil.copy(CASES / case, model)
+                errors = io.StringIO()
+                with contextlib.redirect_stderr(errors):
+                    code = specify.main([str(CASES / "inv_only.lib"), str(self.folder)])
+                self.assertEqual(code, 1)
+                self.assertIn(f"{model}:{line}: Verilog model ", errors.getvalue())
+        model.write_bytes(before[model])
+
+        library = self.folder / "latin1.lib"
+        library.write_bytes((CASES / "inv_only.lib").read_bytes().replace(b"library", b"library /* 25\xb0C */", 1))
+        with self.assertRaisesRegex(LibertyError, rf"{re.escape(str(library))}:\d+: Liberty file is not UTF-8"):
+            specify.write(library, self.folder)
+        self.assertEqual(before, {path: path.read_bytes() for path in self.folder.glob("*/*.v")})
 
     def test_middle_entries_are_written_once(self):
         shutil.rmtree(self.folder / "usted_nand2_1")

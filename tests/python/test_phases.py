@@ -52,6 +52,41 @@ class PhaseCheck(unittest.TestCase):
         result = run_check(CASES / "absent.def.txt")
         self.assertEqual(result.returncode, 2)
 
+    def test_zero_track_step_is_unreadable(self):
+        path = CASES / "zero_track_step.def.txt"
+
+        # with no instance of the cell, a zero step once gave no phases and a pass
+        for cells in (CELLS, ("usted_xor2_1",)):
+            with self.subTest(cells=cells):
+                result = run_check(path, cells)
+                self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+                self.assertIn(f"{path}:9: X tracks on Metal2 have a step of 0", result.stderr)
+                self.assertNotIn("Traceback", result.stderr)
+
+    def test_zero_row_step_is_unreadable(self):
+        path = CASES / "zero_row_step.def.txt"
+        result = run_check(path)
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertIn(f"{path}:8: row ROW_1 has a site step of 0", result.stderr)
+        self.assertNotIn("Traceback", result.stderr)
+
+        # both rows at 0 agree with each other, which once divided by zero
+        result = self.run_text(path.read_text().replace("STEP 480 0", "STEP 0 0"))
+        self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+        self.assertRegex(result.stderr, r"case\.def:7: row ROW_0 has a site step of 0")
+        self.assertNotIn("Traceback", result.stderr)
+
+    def test_binary_file_is_unreadable(self):
+        text = (CASES / "all_phases.def.txt").read_text()
+        for bad in (b"\0", b"\xff"):
+            with self.subTest(byte=bad), tempfile.TemporaryDirectory() as folder:
+                path = Path(folder) / "case.def"
+                path.write_bytes(text.replace("DESIGN", "DESIGN\n", 1).encode().replace(b"UNITS", bad + b"UNITS"))
+                result = run_check(path)
+                self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
+                self.assertIn(f"{path}:6: ", result.stderr)
+                self.assertNotIn("Traceback", result.stderr)
+
     # variants of the passing case
 
     def test_unreadable_location_fails(self):
@@ -68,7 +103,7 @@ class PhaseCheck(unittest.TestCase):
         text = (CASES / "all_phases.def.txt").read_text()
         result = self.run_text(text.replace("( 24000 22680 )", "( 24060 22680 )"))
         self.assertEqual(result.returncode, 2, result.stdout + result.stderr)
-        self.assertIn("off its row's sites", result.stderr)
+        self.assertRegex(result.stderr, r"case\.def:24: nand2_stage2 is off its row's sites")
 
     def test_unplaced_fails(self):
         text = (CASES / "all_phases.def.txt").read_text()

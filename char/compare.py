@@ -438,21 +438,32 @@ def leakage_body(cell, corner):
         states.append((label, levels))
         lines += [f"alter vin_{pin.lower()} dc={corner.vdd if value else 0}" for pin, value in levels.items()]
         lines += ["op", "let drawn = -i(vsupply)", f'echo "{label} = $&drawn"']
+        for pin in inputs:
+            lines += [f"let drawn = -i(vin_{pin.lower()})", f'echo "{label}_{pin.lower()} = $&drawn"']
     lines.append(".endc")
     return "\n".join(lines) + "\n", states
 
 
 def leakage(cell, corner, folder):
-    """Static current drawn from VDD, per input state."""
+    """Static power per input state, delivered by VDD and by every input held high.
+
+    Gate leakage of the LV devices flows from a high input as well, so its
+    source counts. A low input delivers no power.
+    """
     body, states = leakage_body(cell, corner)
     title = f"leakage {cell.name} {corner.name} {corner.vdd:.2f} V"
     log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
-    raw = single(ngspice.values(log), [label for label, _ in states], title)
-    currents = {state_name(levels): raw[label] for label, levels in states}
-    negative = [state for state, current in currents.items() if current <= 0]
+    labels = [label for label, _ in states]
+    labels += [f"{label}_{pin.lower()}" for label, _ in states for pin in cell.inputs]
+    raw = single(ngspice.values(log), labels, title)
+    powers = {}
+    for label, levels in states:
+        drawn = raw[label] + sum(raw[f"{label}_{pin.lower()}"] for pin, value in levels.items() if value)
+        powers[state_name(levels)] = corner.vdd * drawn
+    negative = [state for state, power in powers.items() if power <= 0]
     if negative:
-        raise CompareError(f"{title}: no current drawn from VDD in {', '.join(negative)}")
-    return currents
+        raise CompareError(f"{title}: no power delivered to the cell in {', '.join(negative)}")
+    return powers
 
 
 # ----------------------------------------------------------------------------
@@ -481,9 +492,9 @@ def fo4_of_cell(results, cell, name, vdd):
     return fo4_summary({arc.label: results[("fo4", cell.name, name, vdd, arc.label)] for arc in cell_arcs(cell)})
 
 
-def leakage_summary(currents, vdd):
-    state, highest = worst(currents)
-    return {"mean": vdd * sum(currents.values()) / len(currents), "worst": vdd * highest, "state": state}
+def leakage_summary(powers):
+    state, highest = worst(powers)
+    return {"mean": sum(powers.values()) / len(powers), "worst": highest, "state": state}
 
 
 # ----------------------------------------------------------------------------
@@ -647,7 +658,7 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
         ["FO4 delay", "mean of the worst rise and the worst fall delay"],
         ["input capacitance", "charge drawn from an ideal ramp over a full swing, divided by the swing, per arc"],
         ["load", f"{FANOUT} times the input capacitance of the arc that switches"],
-        ["leakage", "static power drawn from VDD per input state, as the mean and the worst state"],
+        ["leakage", "static power delivered by VDD and by every input held high, per input state, as the mean and the worst state"],
         ["energy", "energy drawn from the supply of the cell under test, per output edge"],
     ]))
     add("The energy of a rising output includes the charge delivered to the load, so its share of a rise "
@@ -727,12 +738,12 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
 
     # leakage
     add(heading("6. Leakage", "="))
-    add("The static power drawn from VDD is given below in pW, as the mean over all input states and for "
-        "the worst state.\n")
+    add("The static power delivered by VDD and by the inputs held high is given below in pW, as the mean "
+        "over all input states and for the worst state.\n")
     rows = []
     for cell in cells:
         for name, vdd, title in reported:
-            summary = leakage_summary(results[("leakage", cell.name, name, vdd, "")], vdd)
+            summary = leakage_summary(results[("leakage", cell.name, name, vdd, "")])
             rows.append([f"``{cell.name}``", title, significant(summary["mean"] * 1e12, 3),
                          significant(summary["worst"] * 1e12, 3), summary["state"]])
     add(table(["cell", "corner", "mean", "worst", "worst state"], rows))

@@ -88,10 +88,11 @@ def constant_current_cin(cell, corner, folder, current=1e-6):
 
 
 def forced_leakage(cell, levels, corner, folder):
-    """VDD current of the cell's devices with every net forced to its logic level.
+    """Static power of the cell's devices with every net forced to its logic level.
 
     The output is tied to the supply when high, so the current that holds it
-    there counts, and to ground when low. Inputs have their own sources.
+    there counts, and to ground when low. Inputs have their own sources, and
+    a high one delivers power too.
     """
     output = cell.evaluate(levels)
     nets = {"VDD": "vdd", "VSS": "0", cell.output: "vdd" if output else "0"}
@@ -104,7 +105,9 @@ def forced_leakage(cell, levels, corner, folder):
     for name, *terminals in devices:
         nodes, model, values = terminals[:4], terminals[4], terminals[5:]
         lines.append(f"{name} {' '.join(nets[node] for node in nodes)} {model} {' '.join(values)}")
-    lines += [".control", "op", "let drawn = -i(vsupply)", 'echo "forced = $&drawn"', ".endc"]
+    high = [f"-i(vin_{pin.lower()})" for pin, value in levels.items() if value]
+    lines += [".control", "op", f"let drawn = {corner.vdd}*(-i(vsupply){''.join(' + ' + term for term in high)})",
+              'echo "forced = $&drawn"', ".endc"]
     log = ngspice.run("forced leakage", ngspice.header(corner, []) + "\n".join(lines) + "\n", folder)
     return compare.single(ngspice.values(log), ["forced"], "forced leakage")["forced"]
 
@@ -181,13 +184,13 @@ class SimulatedFigures(unittest.TestCase):
 
     def test_leakage_states_against_forced_nets(self):
         corner = ngspice.CORNERS["tt"]
-        currents = compare.leakage(self.inv, corner, self.folder / "leakage")
+        powers = compare.leakage(self.inv, corner, self.folder / "leakage")
         for value in (0, 1):
             forced = forced_leakage(self.inv, {"A": value}, corner, self.folder / f"forced_{value}")
-            self.assertAlmostEqual(currents[f"A={value}"] / forced, 1.0, delta=0.03)
-        self.assertGreater(abs(currents["A=0"] / currents["A=1"] - 1), 0.1)
-        summary = compare.leakage_summary(currents, corner.vdd)
-        self.assertAlmostEqual(summary["mean"], corner.vdd * (currents["A=0"] + currents["A=1"]) / 2)
+            self.assertAlmostEqual(powers[f"A={value}"] / forced, 1.0, delta=0.03)
+        self.assertGreater(abs(powers["A=0"] / powers["A=1"] - 1), 0.1)
+        summary = compare.leakage_summary(powers)
+        self.assertAlmostEqual(summary["mean"], (powers["A=0"] + powers["A=1"]) / 2)
 
     def test_failed_measure_stops(self):
         stuck = compare.Cell("stuck_inv", CASES / "stuck_inv.spice", compare.KIT_LEF, "Y", "not A")
@@ -223,11 +226,11 @@ class Picks(unittest.TestCase):
             self.assertEqual((summary["fall"]["arc"], summary["fall"]["delay"]), ("A (B=1)", 2.5))
 
     def test_worst_leakage_state_in_both_orders(self):
-        for currents in ({"A=0 B=0": 1e-12, "A=1 B=1": 4e-12}, {"A=1 B=1": 1e-12, "A=0 B=0": 4e-12}):
-            summary = compare.leakage_summary(currents, 0.5)
-            self.assertEqual(summary["state"], max(currents, key=currents.get))
-            self.assertAlmostEqual(summary["worst"], 2e-12)
-            self.assertAlmostEqual(summary["mean"], 1.25e-12)
+        for powers in ({"A=0 B=0": 1e-12, "A=1 B=1": 4e-12}, {"A=1 B=1": 1e-12, "A=0 B=0": 4e-12}):
+            summary = compare.leakage_summary(powers)
+            self.assertEqual(summary["state"], max(powers, key=powers.get))
+            self.assertAlmostEqual(summary["worst"], 4e-12)
+            self.assertAlmostEqual(summary["mean"], 2.5e-12)
 
     def test_other_input_held_at_steering_level(self):
         nand = compare.Cell("sg13g2_nand2_1", compare.KIT_CDL, compare.KIT_LEF, "Y", "not (A and B)")

@@ -2,6 +2,7 @@
 // build.cpp    stick cell to GDS and LEF views
 // ----------------------------------------------------------------------------
 #include "cell/build.h"
+#include "cell/cdl.h"
 
 #include <algorithm>
 #include <cstdio>
@@ -129,7 +130,9 @@ void write_cell(const std::string& root, const std::string& cell, const std::str
     namespace fs = std::filesystem;
     Rules rules = Rules::load(root + "/rules/sg13g2.rules");
     Stick stick = load_stick(root + "/cells/" + cell + "/" + cell + ".stk");
-    if (stick.cell != cell) throw std::runtime_error("stick file names cell " + stick.cell + ", not " + cell);
+    if (stick.cell != cell)
+        throw StickError(stick.file, stick.cell_line, "stick file names cell " + stick.cell + ", not " + cell);
+    check_pins(stick, read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell));
     CellViews views = build_cell(stick, rules);
 
     fs::create_directories(out + "/gds");

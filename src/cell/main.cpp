@@ -6,6 +6,7 @@
 #include <string>
 
 #include "cell/build.h"
+#include "cell/cdl.h"
 
 int main(int argc, char** argv) {
     std::string root = ".", out = "build", cell;
@@ -30,6 +31,7 @@ int main(int argc, char** argv) {
             // pin bars chosen for the stick file
             auto rules = usted::Rules::load(root + "/rules/sg13g2.rules");
             auto stick = usted::load_stick(root + "/cells/" + cell + "/" + cell + ".stk");
+            usted::check_pins(stick, usted::read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell));
             for (const auto& pin : usted::place_pins(stick, rules).pins)
                 std::cout << "pin     " << pin.net << "     " << pin.direction << "  " << pin.slot0 << "," << pin.track0
                           << "  " << pin.slot1 << "," << pin.track1 << "\n";

@@ -2,7 +2,7 @@
 // rules.cpp    reader for the rule-value file
 // ----------------------------------------------------------------------------
 // The C++ side knows the key names only. Every number comes from the rule
-// file, and the lower bounds come from the kit's own DRC table.
+// file, and the bounds come from the kit's own DRC table, LEF and GDS.
 #include "rules/rules.h"
 
 #include <algorithm>
@@ -63,6 +63,93 @@ bool is_multiple(double v, double step)
 {
     double q = v / step;
     return std::fabs(q - std::round(q)) < 1e-6;
+}
+
+Coord to_nm(double um)
+{
+    return static_cast<Coord>(std::llround(um * 1000.0));
+}
+
+// A value in nm where um are meant is a thousand times too large, so ten
+// times the kit's figure is far from both.
+constexpr double plausible_factor = 10.0;
+
+bool is_track_key(const std::string& key)
+{
+    return key.rfind("Track.", 0) == 0;
+}
+
+// template keys and the kit figure each one must match
+const KitFigure* template_figure(const KitTemplate& kit, const std::string& key)
+{
+    if (key == "CoreSite.width") return &kit.site_width;
+    if (key == "CoreSite.height") return &kit.site_height;
+    if (key == "Rail.width") return &kit.rail_width;
+    if (key == "Tap.height") return &kit.tap_height;
+    return nullptr;
+}
+
+bool is_template_key(const std::string& key)
+{
+    return key == "CoreSite.width" || key == "CoreSite.height" || key == "Rail.width" ||
+           key == "Tap.height" || key == "NWell.y";
+}
+
+// throws when a value is implausibly large against the kit
+void check_upper_bound(const std::string& name, int line, const std::string& key, double v,
+                       const std::map<std::string, double>& kit_table, const KitTemplate* kit)
+{
+    const std::string unit = area_keys().count(key) ? "areas are in um^2" : "values are in um";
+    auto figure = kit_table.find(key);
+    if (figure != kit_table.end()) {
+        if (figure->second > 0) {
+            if (v > plausible_factor * figure->second + 1e-9)
+                throw RulesError(name, line,
+                                 "key '" + key + "' = " + fmt(v) + " is more than ten times the kit's " +
+                                     fmt(figure->second) + " (" + unit + ")");
+            return;
+        }
+        // a zero figure (M1.c) gets ten grid steps of room
+        auto grid = kit_table.find("grid");
+        if (grid == kit_table.end() || !(grid->second > 0))
+            throw RulesError(name, line, "key '" + key + "': the kit table gives no grid to bound it by");
+        if (v > plausible_factor * grid->second + 1e-9)
+            throw RulesError(name, line,
+                             "key '" + key + "' = " + fmt(v) + " is more than ten grid steps (" +
+                                 fmt(plausible_factor * grid->second) + ") over the kit's " +
+                                 fmt(figure->second) + " (" + unit + ")");
+        return;
+    }
+    if (!kit || is_template_key(key) || is_track_key(key)) return;
+
+    // The kit table gives no figure for M2.c1, so it cannot be checked
+    // against the kit. It is held below the row height only.
+    const double row = kit->site_height.nm / 1000.0;
+    if (v > row + 1e-9)
+        throw RulesError(name, line,
+                         "key '" + key + "' = " + fmt(v) + " exceeds the kit's row height " + fmt(row) + " (" +
+                             kit->site_height.source + "); the kit table gives no figure for it (" + unit + ")");
+}
+
+// throws when a template value differs from the kit's cells
+void check_template(const std::string& name, int line, const std::string& key, double v,
+                    const KitTemplate& kit)
+{
+    const Coord value = to_nm(v);
+    auto um = [](Coord nm) { return fmt(double(nm) / 1000.0); };
+    if (const KitFigure* figure = template_figure(kit, key)) {
+        if (value != figure->nm)
+            throw RulesError(name, line,
+                             "key '" + key + "' = " + fmt(v) + " differs from the kit's " + um(figure->nm) + " (" +
+                                 figure->source + "; values are in um)");
+    } else if (key == "NWell.y") {
+        if (value < kit.nwell_lowest.nm || value > kit.nwell_highest.nm)
+            throw RulesError(name, line,
+                             "key 'NWell.y' = " + fmt(v) + " lies outside the kit cells' NWell lower edges, " +
+                                 um(kit.nwell_lowest.nm) + " (" + kit.nwell_lowest.source + ") to " +
+                                 um(kit.nwell_highest.nm) + " (" + kit.nwell_highest.source +
+                                 "; values are in um)");
+    }
 }
 
 // --- minimal JSON reader, enough for the kit's flat rule table -------------
@@ -176,11 +263,7 @@ const std::vector<std::string>& Rules::schema()
 
 std::string Rules::default_kit_table()
 {
-    const char* root = std::getenv("PDK_ROOT");
-    if (!root || !*root)
-        throw std::runtime_error("PDK_ROOT is not set: cannot find the kit's DRC table");
-    std::string path = std::string(root) +
-                       "/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json";
+    const std::string path = kit_files().table;
     std::ifstream probe(path);
     if (!probe) throw std::runtime_error("kit DRC table not found: " + path);
     return path;
@@ -247,15 +330,22 @@ std::map<std::string, double> Rules::read_kit_table(const std::string& json_path
 
 Rules Rules::load(const std::string& path, const std::string& kit_table)
 {
-    const std::string table_path = kit_table.empty() ? default_kit_table() : kit_table;
-    auto minimum = read_kit_table(table_path);
+    KitFiles kit = kit_files();
+    if (!kit_table.empty()) kit.table = kit_table;
+    return load(path, kit);
+}
+
+Rules Rules::load(const std::string& path, const KitFiles& kit)
+{
+    const auto table = read_kit_table(kit.table);
+    const KitTemplate cells = read_kit_template(kit.lef, kit.gds);
     std::ifstream in(path);
     if (!in) throw RulesError(path, 0, "cannot open rule file");
-    return parse(in, path, minimum);
+    return parse(in, path, table, &cells);
 }
 
 Rules Rules::parse(std::istream& in, const std::string& name,
-                   const std::map<std::string, double>& kit_minimum)
+                   const std::map<std::string, double>& kit_table, const KitTemplate* kit)
 {
     const auto& keys = schema();
     const std::set<std::string> known(keys.begin(), keys.end());
@@ -308,11 +398,12 @@ Rules Rules::parse(std::istream& in, const std::string& name,
     std::sort(order.begin(), order.end());
     for (const auto& [l, k] : order) {
         const double v = values.at(k);
-        auto m = kit_minimum.find(k);
-        if (m != kit_minimum.end() && v < m->second - 1e-9)
+        auto m = kit_table.find(k);
+        if (m != kit_table.end() && v < m->second - 1e-9)
             throw RulesError(name, l,
                              "key '" + k + "' = " + fmt(v) + " is below the kit minimum " +
                                  fmt(m->second));
+        check_upper_bound(name, l, k, v, kit_table, kit);
         if (k == "grid") continue;
         if (area_keys().count(k)) {
             if (!is_multiple(v, grid * grid))
@@ -323,10 +414,12 @@ Rules Rules::parse(std::istream& in, const std::string& name,
             throw RulesError(name, l,
                              "key '" + k + "' = " + fmt(v) + " is not a whole multiple of grid " + fmt(grid));
         }
+        if (kit) check_template(name, l, k, v, *kit);
     }
 
     Rules r;
     r.values_ = std::move(values);
+    if (kit) r.kit_ = *kit;
     return r;
 }
 

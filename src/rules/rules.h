@@ -5,11 +5,13 @@
 
 #include <istream>
 #include <map>
+#include <optional>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include "gds/gds.h"
+#include "rules/kit.h"
 
 namespace usted {
 
@@ -23,10 +25,16 @@ class Rules {
 public:
     // Every key of the schema must appear exactly once. Where the kit's DRC
     // table (sg13g2_tech_default.json) gives a value for a key, the file's
-    // value may not be smaller.
+    // value may not be smaller, nor more than ten times larger. The cell
+    // template keys are checked against the kit's stdcell LEF and GDS.
     static Rules load(const std::string& path, const std::string& kit_table = "");
+    static Rules load(const std::string& path, const KitFiles& kit);
+
+    // Without a kit table or template, the checks that need them are left
+    // out; load() always gives both.
     static Rules parse(std::istream& in, const std::string& name,
-                       const std::map<std::string, double>& kit_minimum = {});
+                       const std::map<std::string, double>& kit_table = {},
+                       const KitTemplate* kit = nullptr);
 
     static const std::vector<std::string>& schema();
     static std::map<std::string, double> read_kit_table(const std::string& json_path);
@@ -38,11 +46,15 @@ public:
     Coord snap_up(Coord v) const;             // to the manufacturing grid
     Coord snap_down(Coord v) const;
 
+    // the kit template the file was checked against, null after parse() without one
+    const KitTemplate* kit() const { return kit_ ? &*kit_ : nullptr; }
+
     // a copy with one value changed, for placement tests
     Rules with(const std::string& key, double value) const;
 
 private:
     std::map<std::string, double> values_;
+    std::optional<KitTemplate> kit_;
 };
 
 }  // namespace usted

@@ -7,6 +7,7 @@
 #include <cmath>
 #include <map>
 #include <set>
+#include <sstream>
 #include <stdexcept>
 
 namespace usted {
@@ -29,6 +30,31 @@ struct Row {
     }
     std::map<int, const Device*> devices;
 };
+
+// stick's own NWell edge
+void check_nwell(const Stick& stick, const Rules& r) {
+    const double um = *stick.nwell;
+    const Coord nm = to_nm(um);
+    auto text = [](double v) {
+        std::ostringstream out;
+        out.precision(12);
+        out << v;
+        return out.str();
+    };
+    if (std::abs(um * 1000 - double(nm)) > 1e-6 || nm % r.grid())
+        throw StickError(stick.file, stick.nwell_line,
+                         "NWell edge " + text(um) + " is off the " + std::to_string(r.grid()) + " nm grid");
+    const KitTemplate* kit = r.kit();
+    if (!kit)
+        throw StickError(stick.file, stick.nwell_line,
+                         "NWell edge cannot be checked, because the rules carry no kit template");
+    if (nm < kit->nwell_lowest.nm || nm > kit->nwell_highest.nm)
+        throw StickError(stick.file, stick.nwell_line,
+                         "NWell edge " + text(um) + " lies outside the kit cells' range, " +
+                             text(kit->nwell_lowest.nm / 1000.0) + " (" + kit->nwell_lowest.source + ") to " +
+                             text(kit->nwell_highest.nm / 1000.0) + " (" + kit->nwell_highest.source +
+                             "); values are in um");
+}
 
 }  // namespace
 
@@ -53,6 +79,7 @@ Placement place(const Stick& stick, const Rules& r) {
     const Coord p_top = height - r.snap_up(std::max({tap_half + r.nm("pSD.d1") + r.nm("pSD.i"),
                                                      tap_half + r.nm("Gat.d") + r.nm("Gat.c"),
                                                      rail_half + r.nm("M1.b") + r.nm("M1.c1") - r.nm("Cnt.c")}));
+    if (stick.nwell) check_nwell(stick, r);
     const Coord nwell = stick.nwell ? to_nm(*stick.nwell) : r.nm("NWell.y");
     const Coord psd_bottom = nwell;
     const Coord psd_top = height - tap_half - r.nm("pSD.d1");
@@ -246,6 +273,10 @@ Placement place(const Stick& stick, const Rules& r) {
     // ------------------------------------------------------------------------
     Coord needed = std::max(right_edge, *xs.rbegin() + margin);
     int sites = int((needed + site - 1) / site);
+    if (sites > max_sites)
+        throw StickError(stick.file, stick.cell_line,
+                         stick.cell + " needs " + std::to_string(sites) + " sites, more than the " +
+                             std::to_string(max_sites) + " a cell may take");
     if (stick.sites) {
         if (stick.sites < sites)
             throw std::runtime_error(stick.file + ": " + stick.cell + " needs " + std::to_string(sites) +

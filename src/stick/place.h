@@ -52,7 +52,9 @@ struct Placement {
 };
 
 // Throws StickError (with the device's line) on a device that breaks the
-// template, and std::runtime_error on a cell wider than its stated sites.
+// template, on an NWell edge off the grid or outside the kit cells' range
+// and on a cell wider than max_sites, and std::runtime_error on a cell wider
+// than its stated sites.
 Placement place(const Stick& stick, const Rules& rules);
 
 }  // namespace usted

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <fstream>
+#include <map>
 #include <set>
 #include <sstream>
 #include <tuple>
@@ -73,6 +74,7 @@ Stick parse_stick(std::istream& in, const std::string& file) {
     int line = 0;
     bool ended = false;
     std::set<std::string> names;
+    std::map<std::string, int> given;  // line of each one-off statement
 
     while (std::getline(in, text)) {
         ++line;
@@ -82,13 +84,23 @@ Stick parse_stick(std::istream& in, const std::string& file) {
         if (words.empty()) continue;
         if (ended) throw StickError(file, line, "text after 'end'");
         const auto& key = words[0];
+        if (key == "cell" || key == "sites" || key == "contacts" || key == "nwell") {
+            auto [first, fresh] = given.emplace(key, line);
+            if (!fresh)
+                throw StickError(file, line, "'" + key + "' given twice (lines " + std::to_string(first->second) +
+                                                 " and " + std::to_string(line) + ")");
+        }
 
         if (key == "cell") {
             if (words.size() != 2) throw StickError(file, line, "cell takes one name");
             s.cell = words[1];
+            s.cell_line = line;
         } else if (key == "sites") {
             if (words.size() != 2) throw StickError(file, line, "sites takes one number");
             s.sites = integer(file, line, words[1], "site count");
+            if (s.sites > max_sites)
+                throw StickError(file, line, std::to_string(s.sites) + " sites, more than the " +
+                                                 std::to_string(max_sites) + " a cell may take");
         } else if (key == "contacts") {
             if (words.size() != 2) throw StickError(file, line, "contacts takes one number");
             s.contacts = integer(file, line, words[1], "contact count");
@@ -96,6 +108,7 @@ Stick parse_stick(std::istream& in, const std::string& file) {
         } else if (key == "nwell") {
             if (words.size() != 2) throw StickError(file, line, "nwell takes one number");
             s.nwell = number(file, line, words[1], "NWell edge");
+            s.nwell_line = line;
         } else if (key == "nets") {
             for (size_t i = 1; i < words.size(); ++i) {
                 if (s.known(words[i])) throw StickError(file, line, "net '" + words[i] + "' declared twice");
@@ -120,6 +133,9 @@ Stick parse_stick(std::istream& in, const std::string& file) {
             for (const auto* net : {&d.gate, &d.left, &d.right})
                 if (!s.known(*net)) throw StickError(file, line, "unknown net '" + *net + "'");
             if (s.is_supply(d.gate)) throw StickError(file, line, "gate of " + d.name + " on a supply");
+            if (d.left == d.right) throw StickError(file, line, d.name + " has " + d.left + " on both sides");
+            if (s.is_supply(d.left) && s.is_supply(d.right))
+                throw StickError(file, line, d.name + " joins " + d.left + " to " + d.right);
             for (const auto& other : s.devices)
                 if (other.column == d.column && other.type == d.type)
                     throw StickError(file, line, "column " + words[2] + " holds two " + words[3] + " devices");

@@ -15,6 +15,9 @@ struct StickError : std::runtime_error {
     StickError(const std::string& file, int line, const std::string& what);
 };
 
+// The TED latch, the widest cell planned, takes about 51 sites, so more than 64 is a slip.
+constexpr int max_sites = 64;
+
 struct Device {
     std::string name;
     int column = 0;
@@ -42,6 +45,7 @@ struct Stick {
     int sites = 0;                 // 0: as few as fit
     int contacts = 0;              // most contacts in one region, 0: as many as fit
     std::optional<double> nwell;   // NWell lower edge, um
+    int cell_line = 0, nwell_line = 0;
     std::vector<std::string> nets; // signal nets, pins first
     std::vector<Device> devices;
     std::vector<PinBar> pins;

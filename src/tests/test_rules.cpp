@@ -4,6 +4,7 @@
 #define BOOST_TEST_MODULE rules
 #include <boost/test/included/unit_test.hpp>
 
+#include <cstdint>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -81,6 +82,103 @@ struct EnvGuard {
         else ::unsetenv(name.c_str());
     }
 };
+
+// ----------------------------------------------------------------------------
+// Stand-in kit GDS
+// ----------------------------------------------------------------------------
+struct StandIn {
+    std::string name;
+    Coord nwell_bottom;
+    Coord tap_half;  // of the plain Activ strips across the rails
+};
+
+void put(std::string& out, int type, int data, const std::string& body)
+{
+    const std::size_t length = 4 + body.size();
+    out += char(length >> 8);
+    out += char(length & 0xFF);
+    out += char(type);
+    out += char(data);
+    out += body;
+}
+
+std::string int16(std::initializer_list<int> values)
+{
+    std::string s;
+    for (int v : values) {
+        s += char((v >> 8) & 0xFF);
+        s += char(v & 0xFF);
+    }
+    return s;
+}
+
+std::string int32(std::initializer_list<Coord> values)
+{
+    std::string s;
+    for (Coord v : values)
+        for (int shift = 24; shift >= 0; shift -= 8) s += char((std::uint32_t(std::int32_t(v)) >> shift) & 0xFF);
+    return s;
+}
+
+void box(std::string& out, GdsLayer layer, Coord x0, Coord y0, Coord x1, Coord y1)
+{
+    put(out, 0x08, 0x00, "");
+    put(out, 0x0D, 0x02, int16({layer.layer}));
+    put(out, 0x0E, 0x02, int16({layer.datatype}));
+    put(out, 0x10, 0x03, int32({x0, y0, x1, y0, x1, y1, x0, y1, x0, y0}));
+    put(out, 0x11, 0x00, "");
+}
+
+// one library of 1 nm units holding the cells in the order given
+std::string stand_in_gds(const std::vector<StandIn>& cells, bool reference = false)
+{
+    std::string g;
+    put(g, 0x00, 0x02, int16({600}));
+    put(g, 0x01, 0x02, int16({0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0}));
+    put(g, 0x02, 0x06, "KIT ");
+    const unsigned char units[] = {0x3e, 0x41, 0x89, 0x37, 0x4b, 0xc6, 0xa7, 0xf0,
+                                   0x39, 0x44, 0xb8, 0x2f, 0xa0, 0x9b, 0x5a, 0x54};
+    put(g, 0x03, 0x05, std::string(reinterpret_cast<const char*>(units), sizeof units));
+    for (const auto& cell : cells) {
+        put(g, 0x05, 0x02, int16({0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0, 0}));
+        put(g, 0x06, 0x06, cell.name.size() % 2 ? cell.name + '\0' : cell.name);
+        box(g, kit::prBoundary, 0, 0, 1440, 3780);
+        box(g, kit::NWell, -240, cell.nwell_bottom, 1680, 4170);
+        box(g, kit::Activ, 0, -cell.tap_half, 1440, cell.tap_half);
+        box(g, kit::Activ, 0, 3780 - cell.tap_half, 1440, 3780 + cell.tap_half);
+        box(g, kit::Activ, 300, 400, 700, 1100);
+        if (reference) {
+            put(g, 0x0A, 0x00, "");
+            put(g, 0x12, 0x06, "KIT ");
+            put(g, 0x10, 0x03, int32({0, 0}));
+            put(g, 0x11, 0x00, "");
+        }
+        put(g, 0x07, 0x00, "");
+    }
+    put(g, 0x04, 0x00, "");
+    return g;
+}
+
+struct TempFile {
+    fs::path path;
+    explicit TempFile(const std::string& name, const std::string& bytes)
+        : path(fs::temp_directory_path() / ("usted_" + std::to_string(::getpid()) + "_" + name))
+    {
+        std::ofstream out(path, std::ios::binary);
+        out << bytes;
+    }
+    ~TempFile() { fs::remove(path); }
+};
+
+std::string kit_error(const std::string& lef, const std::string& gds)
+{
+    try {
+        read_kit_template(lef, gds);
+    } catch (const RulesError& e) {
+        return e.what();
+    }
+    return "";
+}
 
 }  // namespace
 
@@ -272,4 +370,164 @@ BOOST_AUTO_TEST_CASE(comments_and_blank_lines)
     std::istringstream in(text);
     const Rules r = Rules::parse(in, "mem");
     BOOST_TEST(r.nm("M1.a") == 160);
+}
+
+// ----------------------------------------------------------------------------
+// Values implausibly large against the kit
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(value_in_nm_fails)
+{
+    check_error("nm_value.rules", 5, {"Gat.a", "130", "ten times", "0.13", "values are in um"});
+}
+
+BOOST_AUTO_TEST_CASE(ten_times_the_kit_figure)
+{
+    check_error("ten_times.rules", 5, {"Gat.a", "1.305", "ten times"});
+    check_error("zero_figure.rules", 33, {"M1.c", "0.055", "ten grid steps"});
+    check_error("no_figure.rules", 43, {"M2.c1", "3.785", "row height 3.78", "sg13g2_stdcell.lef:30"});
+
+    // the limits themselves are accepted
+    const std::string text = slurp(real_rules);
+    const auto table = Rules::read_kit_table(Rules::default_kit_table());
+    const KitTemplate kit = read_kit_template(kit_files().lef, kit_files().gds);
+    for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
+             {"Gat.a", "1.30"}, {"M1.c", "0.05"}, {"M2.c1", "3.78"}, {"M2.d", "1.44"}}) {
+        std::string edited = text;
+        const auto at = edited.find("\n" + key + " ");
+        BOOST_REQUIRE(at != std::string::npos);
+        const auto end = edited.find('\n', at + 1);
+        edited.replace(at + 1, end - at - 1, key + " " + value);
+        std::istringstream in(edited);
+        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", table, &kit));
+    }
+
+    // an area takes the same factor
+    std::string area = text;
+    area.replace(area.find("M2.d                0.144"), 25, "M2.d                1.441");
+    std::istringstream in(area);
+    BOOST_CHECK_THROW(Rules::parse(in, "mem", table, &kit), RulesError);
+
+    // a zero figure needs the kit grid
+    std::istringstream no_grid(text);
+    BOOST_CHECK_THROW(Rules::parse(no_grid, "mem", {{"M1.c", 0.0}}), RulesError);
+}
+
+// Listed miss: the Track keys have no kit figure and no check yet, so a
+// pitch in nm loads. Run on its own by ctest, marked WILL_FAIL.
+BOOST_AUTO_TEST_CASE(track_value_in_nm_fails, *boost::unit_test::disabled())
+{
+    check_error("track_in_nm.rules", 50, {"Track.M2.pitch", "420"});
+}
+
+// ----------------------------------------------------------------------------
+// Template against the kit's CoreSite and cells
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(kit_template_figures)
+{
+    const KitFiles files = kit_files();
+    const KitTemplate kit = read_kit_template(files.lef, files.gds);
+    BOOST_TEST(kit.site_width.nm == 480);
+    BOOST_TEST(kit.site_height.nm == 3780);
+    BOOST_TEST(kit.site_width.source == "sg13g2_stdcell.lef:30");
+    BOOST_TEST(kit.rail_width.nm == 440);
+    BOOST_TEST(kit.tap_height.nm == 300);
+    BOOST_TEST(kit.nwell_lowest.nm == 1595);
+    BOOST_TEST(kit.nwell_lowest.source == "sg13g2_stdcell.gds sg13g2_dlhq_1");
+    BOOST_TEST(kit.nwell_highest.nm == 1750);
+
+    const Rules r = Rules::load(real_rules);
+    BOOST_REQUIRE(r.kit());
+    BOOST_TEST(r.kit()->nwell_highest.nm == 1750);
+}
+
+BOOST_AUTO_TEST_CASE(template_unlike_the_kit_fails)
+{
+    check_error("site_width.rules", 45, {"CoreSite.width", "0.485", "0.48", "sg13g2_stdcell.lef:30"});
+    check_error("site_height.rules", 46, {"CoreSite.height", "3.775", "3.78", "sg13g2_stdcell.lef:30"});
+    check_error("rail_width.rules", 47, {"Rail.width", "0.445", "0.44", "sg13g2_stdcell.lef"});
+    check_error("tap_height.rules", 48, {"Tap.height", "0.295", "0.3", "sg13g2_stdcell.gds"});
+    check_error("nwell_low.rules", 49, {"NWell.y", "1.59", "1.595", "sg13g2_dlhq_1", "1.75"});
+    check_error("nwell_high.rules", 49, {"NWell.y", "1.755", "1.595", "1.75"});
+
+    // the ends of the range are accepted
+    const auto table = Rules::read_kit_table(Rules::default_kit_table());
+    const KitTemplate kit = read_kit_template(kit_files().lef, kit_files().gds);
+    for (const char* edge : {"1.595", "1.75"}) {
+        std::string text = slurp(real_rules);
+        text.replace(text.find("NWell.y             1.75"), 24, std::string("NWell.y ") + edge);
+        std::istringstream in(text);
+        BOOST_TEST(Rules::parse(in, "mem", table, &kit).um("NWell.y") == std::stod(edge));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(nwell_range_in_either_order)
+{
+    const std::string lef = case_file("kit_good.lef");
+    for (bool reversed : {false, true}) {
+        std::vector<StandIn> cells = {{"low", 1600, 150}, {"high", 1700, 150}};
+        if (reversed) std::swap(cells[0], cells[1]);
+        TempFile gds("kit.gds", stand_in_gds(cells));
+        const KitTemplate kit = read_kit_template(lef, gds.path.string());
+        BOOST_TEST(kit.nwell_lowest.nm == 1600);
+        BOOST_TEST(kit.nwell_lowest.source == gds.path.filename().string() + " low");
+        BOOST_TEST(kit.nwell_highest.nm == 1700);
+        BOOST_TEST(kit.nwell_highest.source == gds.path.filename().string() + " high");
+        BOOST_TEST(kit.tap_height.nm == 300);
+        BOOST_TEST(kit.rail_width.nm == 440);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(kit_disagreeing_with_itself_fails)
+{
+    const std::string lef = case_file("kit_good.lef");
+    for (bool reversed : {false, true}) {
+        std::vector<StandIn> cells = {{"wide_tap", 1750, 150}, {"narrow_tap", 1750, 140}};
+        if (reversed) std::swap(cells[0], cells[1]);
+        TempFile gds("kit.gds", stand_in_gds(cells));
+        const std::string e = kit_error(lef, gds.path.string());
+        BOOST_TEST(contains(e, "tap strip height differs"), e);
+    }
+    TempFile gds("kit.gds", stand_in_gds({{"inv", 1750, 150}}));
+    for (const char* name : {"kit_rails_differ.lef", "kit_rails_reversed.lef"}) {
+        const std::string e = kit_error(case_file(name), gds.path.string());
+        BOOST_TEST(contains(e, "rail width differs"), name << ": " << e);
+        BOOST_TEST(contains(e, "kit_inv"), e);
+        BOOST_TEST(contains(e, "kit_nand"), e);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(missing_or_garbled_kit_fails)
+{
+    TempFile good("kit.gds", stand_in_gds({{"inv", 1750, 150}}));
+    BOOST_CHECK_NO_THROW(read_kit_template(case_file("kit_good.lef"), good.path.string()));
+
+    BOOST_TEST(contains(kit_error(case_file("kit_no_site.lef"), good.path.string()), "no SITE CoreSite"));
+    BOOST_TEST(contains(kit_error(case_file("kit_garbled_size.lef"), good.path.string()), "kit_garbled_size.lef:10:"));
+    BOOST_TEST(contains(kit_error(case_file("kit_no_rails.lef"), good.path.string()), "no macro has full-width"));
+
+    std::string bytes = stand_in_gds({{"inv", 1750, 150}});
+    TempFile truncated("truncated.gds", bytes.substr(0, bytes.size() - 10));
+    BOOST_TEST(contains(kit_error(case_file("kit_good.lef"), truncated.path.string()), "kit GDS at byte"));
+    TempFile referenced("referenced.gds", stand_in_gds({{"inv", 1750, 150}}, true));
+    BOOST_TEST(contains(kit_error(case_file("kit_good.lef"), referenced.path.string()), "places another structure"));
+    TempFile empty("empty.gds", stand_in_gds({}));
+    BOOST_TEST(contains(kit_error(case_file("kit_good.lef"), empty.path.string()), "no kit cell draws NWell"));
+
+    // a kit that is not on this machine
+    const fs::path nokit = fs::temp_directory_path() / "nokit";
+    BOOST_TEST(contains(kit_error((nokit / "sg13g2_stdcell.lef").string(), good.path.string()), "cannot open kit LEF"));
+    BOOST_TEST(contains(kit_error(case_file("kit_good.lef"), (nokit / "sg13g2_stdcell.gds").string()),
+                        "cannot open kit GDS"));
+    KitFiles files = kit_files();
+    files.gds = (nokit / "sg13g2_stdcell.gds").string();
+    BOOST_CHECK_THROW(Rules::load(real_rules, files), RulesError);
+    files = kit_files();
+    files.lef = (nokit / "sg13g2_stdcell.lef").string();
+    BOOST_CHECK_THROW(Rules::load(real_rules, files), RulesError);
+
+    EnvGuard guard("PDK_ROOT");
+    ::setenv("PDK_ROOT", nokit.c_str(), 1);
+    BOOST_CHECK_THROW(Rules::load(real_rules), std::runtime_error);
+    ::unsetenv("PDK_ROOT");
+    BOOST_CHECK_THROW(kit_files(), std::runtime_error);
 }

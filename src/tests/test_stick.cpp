@@ -4,7 +4,9 @@
 #define BOOST_TEST_MODULE stick
 #include <boost/test/included/unit_test.hpp>
 
+#include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <string>
 
@@ -29,6 +31,27 @@ std::string error_of(const std::string& path) {
 }
 
 bool has(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
+
+std::string case_path(const std::string& name) { return root + "/tests/cases/stick/" + name; }
+
+// the error of parsing and placing a case file, which must start with file:line
+std::string case_error(const std::string& name, int line) {
+    const std::string path = case_path(name);
+    std::string e;
+    try {
+        place(load_stick(path), rules());
+    } catch (const StickError& error) {
+        e = error.what();
+    }
+    BOOST_TEST(e.rfind(path + ":" + std::to_string(line) + ": ", 0) == 0u, name << ": '" << e << "'");
+    return e;
+}
+
+// inverter with extra statements after the cell line
+std::string inverter(const std::string& extra, const std::string& sides = "VSS   Y") {
+    return "cell inv\n" + extra + "nets A Y\ndevice MN0 0 n A 0.74 0.13 " + sides +
+           "\ndevice MP0 0 p A 1.12 0.13 VDD Y\npin A input 0,3 0,4\npin Y output 2,3 2,4\nend\n";
+}
 
 Stick parse(const std::string& text) {
     std::istringstream in(text);
@@ -75,6 +98,63 @@ BOOST_AUTO_TEST_CASE(truncated_file_fails) {
 
 BOOST_AUTO_TEST_CASE(missing_file_fails) {
     BOOST_TEST(has(error_of(root + "/tests/cases/stick/absent.stk"), "cannot open"));
+}
+
+BOOST_AUTO_TEST_CASE(one_off_statement_twice_fails) {
+    BOOST_TEST(has(case_error("cell_twice.stk", 3), "'cell' given twice (lines 1 and 3)"));
+    BOOST_TEST(has(case_error("sites_twice.stk", 3), "'sites' given twice (lines 2 and 3)"));
+    BOOST_CHECK_THROW(parse(inverter("contacts 1\ncontacts 2\n")), StickError);
+    BOOST_CHECK_THROW(parse(inverter("nwell 1.75\nnwell 1.75\n")), StickError);
+}
+
+BOOST_AUTO_TEST_CASE(sites_over_the_limit_fail_before_placement) {
+    BOOST_TEST(max_sites == 64);
+    BOOST_TEST(has(case_error("too_many_sites.stk", 2), "more than the 64"));
+    BOOST_CHECK_THROW(parse(inverter("sites 100000\n")), StickError);
+    BOOST_CHECK_THROW(parse(inverter("sites 99999999999\n")), StickError);
+    BOOST_TEST(parse(inverter("sites 64\n")).sites == 64);
+}
+
+BOOST_AUTO_TEST_CASE(placement_over_the_limit_fails) {
+    // 140 chained NMOS need more than 64 sites when none are stated
+    std::string text = "cell long\nnets A";
+    for (int i = 0; i <= 140; ++i) text += " n" + std::to_string(i);
+    text += "\n";
+    for (int i = 0; i < 140; ++i)
+        text += "device MN" + std::to_string(i) + " " + std::to_string(i) + " n A 0.74 0.13 n" + std::to_string(i) +
+                " n" + std::to_string(i + 1) + "\n";
+    text += "end\n";
+    try {
+        place(parse(text), rules());
+        BOOST_FAIL("no error");
+    } catch (const StickError& e) {
+        BOOST_TEST(has(e.what(), "inline.stk:1: "), e.what());
+        BOOST_TEST(has(e.what(), "more than the 64"), e.what());
+    }
+}
+
+BOOST_AUTO_TEST_CASE(nwell_edge_off_grid_or_outside_the_kit_range_fails) {
+    BOOST_TEST(has(case_error("nwell_off_grid.stk", 3), "off the 5 nm grid"));
+    BOOST_TEST(has(case_error("nwell_low.stk", 3), "1.595"));
+    BOOST_TEST(has(case_error("nwell_high.stk", 3), "1.75"));
+    // the ends of the kit's range place
+    for (const char* edge : {"1.595", "1.75"}) {
+        Placement p = place(parse(inverter(std::string("nwell ") + edge + "\n")), rules());
+        BOOST_TEST(p.nwell == Coord(std::llround(std::stod(edge) * 1000)));
+    }
+    // the kit range cannot be checked without the kit template
+    std::ifstream in(root + "/rules/sg13g2.rules");
+    Rules bare = Rules::parse(in, "bare.rules");
+    BOOST_CHECK_THROW(place(parse(inverter("nwell 1.75\n")), bare), StickError);
+    BOOST_CHECK_NO_THROW(place(parse(inverter("")), bare));
+}
+
+BOOST_AUTO_TEST_CASE(device_sides_on_one_net_fail) {
+    BOOST_TEST(has(case_error("same_sides.stk", 4), "MN0 has Y on both sides"));
+    BOOST_TEST(has(case_error("supply_sides.stk", 4), "MN0 joins VSS to VDD"));
+    BOOST_CHECK_THROW(parse(inverter("", "VDD   VSS")), StickError);
+    BOOST_CHECK_THROW(parse(inverter("", "VSS   VSS")), StickError);
+    BOOST_CHECK_NO_THROW(parse(inverter("", "Y   VSS")));
 }
 
 // ----------------------------------------------------------------------------

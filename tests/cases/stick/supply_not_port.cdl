@@ -1,0 +1,5 @@
+* supply not a port: VSS is left out of the port list
+.SUBCKT case_supply_not_port A Y VDD
+MN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u
+MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u
+.ENDS

@@ -347,3 +347,81 @@ The table below gives one row per finding.
        supply (Section 6).
      - ``brief:block:adder4_sweep``. The Liberty at 0.35 V follows the
        latch's sign-off and has no pending row of its own yet.
+
+4. Review of the first three cells
+----------------------------------
+
+The first three cells, their tools and their views were reviewed as a new
+user would use them: a clean clone run on two cores, the characteriser run on
+cells whose true figures are known, and the cell tool fed bad input. The
+cells were sound. The finds below were in what surrounds them, and each was
+repaired at its cause.
+
+The table below gives one row per serious find, with the test that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - item
+     - failing case
+     - repair
+     - test
+   * - 2
+     - ``signoff run`` prints only the pending rows under its own checks, so
+       the rows of cells, studies and faults not yet built appeared in no CI
+       log.
+     - ``make test`` prints the whole of ``signoff/pending`` after the
+       sign-off run (target ``pending``).
+     - ``tests/python/test_make.py``, ``test_pending_prints_every_row``.
+   * - 3
+     - The specify blocks of the Verilog models were written by
+       ``char/specify.py`` but compared with nothing, so a stale delay could
+       ship.
+     - ``make verilog`` writes the models with fresh specify blocks to
+       ``build/verilog/``, and a ``[[rebuilt]]`` entry holds the committed
+       models equal to them.
+     - The rebuilt check of ``signoff run`` (a changed delay in a committed
+       model fails it). ``test_out_folder_leaves_the_models_alone`` and
+       ``test_verilog_is_written_to_build``.
+   * - 4
+     - Leakage in the Liberty files counted only power drawn from VDD. The
+       gate leakage through inputs held high was missing (at tt, 45 pW of
+       99 pW in usted_inv_1 with A high, 116 pW of 224 pW in usted_nand2_1
+       with both inputs high).
+     - ``leakage_power`` and ``cell_leakage_power`` hold the power delivered
+       by VDD and by every input held high. The comparison with the kit uses
+       the same definition.
+     - ``test_characterise.py``, class ``Leakage``, compares one state with
+       an operating point of its own deck. ``test_compare.py``,
+       ``test_leakage_states_against_forced_nets``, does the same for the
+       comparison. The arcs check of ``signoff run`` passed the old Liberty
+       although its inverter state with A high was 1.8 times below ngspice,
+       so these tests stand in for the leakage figures.
+   * - 5
+     - No README command built the library's views.
+     - ``make`` with no target runs the set-up and builds GDS, LEF, the
+       extracted netlists, Liberty and Verilog.
+     - ``test_default_target_builds_every_view``.
+   * - 6
+     - Bad input was written out or blamed on the wrong file: a stick file
+       with ``sites`` or ``cell`` twice, with 100,000 sites, with an NWell
+       edge off the grid, with a device between one net or between the
+       supplies, or with a port of the schematic that has no pin line; a
+       rules value in nm or a template unlike the kit's; a track or row step
+       of 0 in the phase check; a binary netlist, LEF or Verilog file, a
+       garbled or missing configuration, ``--workers -1`` or a LEF whose
+       size disagrees with the stick file in the characteriser.
+     - Each stops with a message that names the file and line. Template
+       values are checked against the kit's stdcell LEF and GDS, rule values
+       more than ten times the kit's figure are refused, and a cell takes at
+       most 64 sites.
+     - ctest ``stick``, ``rules`` and ``cell`` (for example
+       ``one_off_statement_twice_fails``, ``sites_over_the_limit_fail_before_placement``,
+       ``nwell_edge_off_grid_or_outside_the_kit_range_fails``,
+       ``device_sides_on_one_net_fail``, ``port_without_pin_fails``,
+       ``value_in_nm_fails``, ``template_unlike_the_kit_fails``);
+       ``test_phases.py`` (``test_zero_track_step_is_unreadable``,
+       ``test_zero_row_step_is_unreadable``); ``test_characterise.py``
+       (classes ``InputFiles`` and ``ScriptArguments``).

@@ -103,6 +103,14 @@ compare: extract
 	$(PYTHON_EXE) char/compare.py --jobs $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Length study of the LV devices
+# ----------------------------------------------------------------------------
+
+.PHONY: length-study
+length-study:
+	python3 char/length_study.py --workers $(JOBS)
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 signoff: verilog block

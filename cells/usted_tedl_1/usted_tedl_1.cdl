@@ -1,0 +1,89 @@
+* ----------------------------------------------------------------------------
+* usted_tedl_1.cdl    TED latch schematic
+* ----------------------------------------------------------------------------
+.SUBCKT usted_tedl_1 D CLK Q ERROR VDD VSS
+*.PININFO D:I CLK:I Q:O ERROR:O VDD:B VSS:B
+
+* input inverter 0, shared by the pulse path and the latch
+MN0    x      D      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP0    x      D      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+
+* pulse delay, six inverters
+MND0   y1     x      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD0   y1     x      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MND1   y2     y1     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD1   y2     y1     VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MND2   y3     y2     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD2   y3     y2     VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MND3   y4     y3     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD3   y4     y3     VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MND4   y5     y4     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD4   y5     y4     VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MND5   yd     y5     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPD5   yd     y5     VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+
+* pulse AOI22: low while x equals yd, the y5 and y1 pair giving the
+* complement term, so that both D edges see the same stage count
+MNX0   pulse  x      xa    VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MNX1   xa     yd     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MNX2   pulse  y1     xb    VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MNX3   xb     y5     VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPX0   pulse  x      xc    VDD  sg13_lv_pmos  w=2.24u l=0.13u
+MPX1   pulse  yd     xc    VDD  sg13_lv_pmos  w=2.24u l=0.13u
+MPX2   xc     y1     VDD   VDD  sg13_lv_pmos  w=2.24u l=0.13u
+MPX3   xc     y5     VDD   VDD  sg13_lv_pmos  w=2.24u l=0.13u
+
+* CLK delay chain, twelve inverters; the first stage is the latch's CLK
+* complement and the eleventh gives CLKd's complement for the keeper TG
+MNC1   clkb   CLK    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC1   clkb   CLK    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC2   ck2    clkb   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC2   ck2    clkb   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC3   ck3    ck2    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC3   ck3    ck2    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC4   ck4    ck3    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC4   ck4    ck3    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC5   ck5    ck4    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC5   ck5    ck4    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC6   ck6    ck5    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC6   ck6    ck5    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC7   ck7    ck6    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC7   ck7    ck6    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC8   ck8    ck7    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC8   ck8    ck7    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC9   ck9    ck8    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC9   ck9    ck8    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC10  ck10   ck9    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC10  ck10   ck9    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC11  clkdb  ck10   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC11  clkdb  ck10   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNC12  clkd   clkdb  VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPC12  clkd   clkdb  VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+
+* latch, transparent while CLK is high
+MNT1   x      CLK    m     VSS  sg13_lv_nmos  w=0.47u l=0.13u
+MPT1   x      clkb   m     VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNQ    Q      m      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPQ    Q      m      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNF    qb     Q      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
+MPF    qb     Q      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
+MNT2   qb     clkb   m     VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
+
+* precharge MP1, stack MN1 (pulse, next to K) over MN2 (CLKd)
+MPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.30u l=0.30u
+MNK1   kmid   pulse  k     VSS  sg13_lv_nmos  w=2.00u l=0.13u
+MNK2   kmid   clkd   VSS   VSS  sg13_lv_nmos  w=1.00u l=0.50u
+
+* inverter 6 drives ERROR; a weak NMOS puts its threshold high
+MNE    ERROR  k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MPE    ERROR  k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+
+* keeper inverter 5, stacked, back to K through a TG open while CLKd is high
+MNKA   kb     ERROR  kn    VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MNKB   kn     ERROR  VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MPKA   kb     ERROR  kp    VDD  sg13_lv_pmos  w=0.15u l=0.50u
+MPKB   kp     ERROR  VDD   VDD  sg13_lv_pmos  w=0.15u l=0.50u
+MNTK   kb     clkd   k     VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MPTK   kb     clkdb  k     VDD  sg13_lv_pmos  w=0.15u l=0.13u
+.ENDS

@@ -4,9 +4,11 @@
 #include "cell/build.h"
 
 #include <algorithm>
+#include <array>
 #include <cstdio>
 #include <filesystem>
 #include <fstream>
+#include <numeric>
 #include <set>
 
 namespace usted {
@@ -26,34 +28,67 @@ double routing_cost(const Routed& routed) {
 
 }  // namespace
 
-// Each pin given without a bar gets the upright two-track bar that lets the
-// whole cell route at least cost. Pins are settled in stick order. Flat bars
-// are not tried, because the block router found no access point on them.
+int metal2_phase_count(const Rules& rules) {
+    const Coord pitch = rules.nm("Track.M2.pitch");
+    const Coord site = rules.nm("CoreSite.width");
+    if (pitch <= 0 || site <= 0) throw std::runtime_error("Track.M2.pitch and CoreSite.width must be positive");
+    return int(pitch / std::gcd(pitch, site));
+}
+
+// Track positions of every phase fall on multiples of gcd(pitch, site), one
+// phase to each residue, so a bar meets as many phases as it holds such
+// multiples, up to the phase count.
+int metal2_phases(const Rect& bar, const Rules& rules) {
+    const int phases = metal2_phase_count(rules);
+    const Coord step = rules.nm("Track.M2.pitch") / phases;
+    auto floor_div = [](Coord a, Coord b) { return a >= 0 ? a / b : -((-a + b - 1) / b); };
+    const Coord held = floor_div(bar.x1, step) - floor_div(bar.x0 - 1, step);
+    return int(std::clamp<Coord>(held, 0, phases));
+}
+
+// Each pin given without a bar gets the two-track upright bar or two-slot
+// flat bar that lets the whole cell route at least cost. A bar that misses
+// a Metal2 track phase outweighs any amount of Metal2, because the block
+// router then has to reach it off its tracks. Pins are settled in stick
+// order.
 Stick place_pins(const Stick& stick, const Rules& rules, const RouteOptions& options) {
     Stick resolved = stick;
     Placement grid = place(stick, rules);
     const int slots = int(grid.xs.size());
     const int tracks = int(grid.ys.size()) - 2;
+    const int phases = metal2_phase_count(rules);
+
+    // candidate bars: upright, then flat
+    std::vector<std::array<int, 4>> bars;
+    for (int slot = 0; slot < slots; ++slot)
+        for (int track = 0; track + 1 < tracks; ++track) bars.push_back({slot, track, slot, track + 1});
+    for (int slot = 0; slot + 1 < slots; ++slot)
+        for (int track = 0; track < tracks; ++track) bars.push_back({slot, track, slot + 1, track});
+
     for (auto& pin : resolved.pins) {
         if (pin.bar) continue;
         double best = -1;
         PinBar chosen = pin;
-        for (int slot = 0; slot < slots; ++slot)
-                for (int track = 0; track + 1 < tracks; ++track) {
-                    pin.bar = true;
-                    pin.slot0 = pin.slot1 = slot;
-                    pin.track0 = track;
-                    pin.track1 = track + 1;
-                    try {
-                        double cost = routing_cost(route(place(resolved, rules), rules, options));
-                        if (best < 0 || cost < best) {
-                            best = cost;
-                            chosen = pin;
-                        }
-                    } catch (const std::exception&) {
-                        // this position does not route
-                    }
+        for (const auto& [slot0, track0, slot1, track1] : bars) {
+            pin.bar = true;
+            pin.slot0 = slot0;
+            pin.track0 = track0;
+            pin.slot1 = slot1;
+            pin.track1 = track1;
+            try {
+                Placement placed = place(resolved, rules);
+                double missed = phases;
+                for (const auto& shape : placed.reserved)
+                    if (shape.net == reserved_prefix + pin.net) missed = phases - metal2_phases(shape.rect, rules);
+                double cost = missed * 1e12 + routing_cost(route(placed, rules, options));
+                if (best < 0 || cost < best) {
+                    best = cost;
+                    chosen = pin;
                 }
+            } catch (const std::exception&) {
+                // this position does not route
+            }
+        }
         if (best < 0) throw std::runtime_error("pin " + pin.net + ": no bar position lets the cell route");
         pin = chosen;
     }

@@ -24,9 +24,14 @@ struct CellViews {
 CellViews build_cell(const Stick& stick, const Rules& rules, const RouteOptions& options = {});
 
 // Pins given without a bar get the bar position at which the whole cell
-// routes at least cost (Metal2 first, then drawn area). Slow: a stick file
-// records the result as explicit bars.
+// routes at least cost (missed Metal2 track phases first, then Metal2, then
+// drawn area). Slow: a stick file records the result as explicit bars.
 Stick place_pins(const Stick& stick, const Rules& rules, const RouteOptions& options = {});
+
+// Number of the block's Metal2 track phases in which a track crosses the
+// bar, the cell sitting on any site of a row whose first site is on a track
+int metal2_phases(const Rect& bar, const Rules& rules);
+int metal2_phase_count(const Rules& rules);
 
 // Reads ROOT/rules/sg13g2.rules and ROOT/cells/CELL/CELL.stk, writes
 // OUT/gds/CELL.gds and OUT/lef/CELL.lef through temporary files, so a

@@ -169,7 +169,7 @@ const std::vector<std::string>& Rules::schema()
         "V1.a", "V1.b", "V1.c", "V1.c1",
         "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
         "CoreSite.width", "CoreSite.height", "Rail.width", "Tap.height", "NWell.y",
-        "Track.M2.pitch", "Track.M3.pitch",
+        "Track.M2.pitch",
     };
     return keys;
 }

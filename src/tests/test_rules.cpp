@@ -144,7 +144,7 @@ BOOST_AUTO_TEST_CASE(garbled_numbers)
 BOOST_AUTO_TEST_CASE(missing_keys)
 {
     // reported at the last line of the file, naming every missing key
-    check_error("missing_key.rules", 52, {"Cnt.e", "Track.M3.pitch", "missing"});
+    check_error("missing_key.rules", 51, {"Cnt.e", "Track.M2.pitch", "missing"});
 }
 
 BOOST_AUTO_TEST_CASE(below_kit_minimum)
@@ -258,7 +258,7 @@ BOOST_AUTO_TEST_CASE(parse_from_stream_reports_name)
     } catch (const RulesError& e) {
         BOOST_TEST(std::string(e.what()).rfind("inline.rules:2: ", 0) == 0u, e.what());
         BOOST_TEST(contains(e.what(), "Act.a"));
-        BOOST_TEST(contains(e.what(), "Track.M3.pitch"));
+        BOOST_TEST(contains(e.what(), "Track.M2.pitch"));
     }
 }
 

@@ -606,7 +606,28 @@ Routed route(const Placement& placement, const Rules& rules, const RouteOptions&
     fill_gaps(board, rules);
     for (const auto& s : board.placed())
         if (!s.fixed) routed.shapes.push_back(s.shape);
+    check_cut_spacing(placement.shapes, routed.shapes, rules);
     return routed;
+}
+
+// A net's path is searched against the board only, so two cuts of one path
+// can land on neighbouring columns. Such a cell is refused rather than drawn.
+void check_cut_spacing(const std::vector<Shape>& fixed, const std::vector<Shape>& routed, const Rules& rules) {
+    auto space = [&](const Shape& s) -> Coord {
+        if (s.layer == kit::Cont) return rules.nm("Cnt.b");
+        if (s.layer == kit::Via1) return rules.nm("V1.b");
+        return 0;
+    };
+    auto check = [&](const Shape& a, const Shape& b) {
+        if (!(a.layer == b.layer) || !space(a) || (a.rect == b.rect && a.net == b.net)) return;
+        if (rect_distance(a.rect, b.rect) < double(space(a)) - 1e-9)
+            throw RouteError(a.net, std::string("cuts closer than ") + (a.layer == kit::Cont ? "Cnt.b" : "V1.b") +
+                                        " (nets " + a.net + " and " + b.net + ")");
+    };
+    for (size_t i = 0; i < routed.size(); ++i) {
+        for (size_t j = i + 1; j < routed.size(); ++j) check(routed[i], routed[j]);
+        for (const auto& other : fixed) check(routed[i], other);
+    }
 }
 
 }  // namespace usted

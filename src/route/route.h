@@ -31,6 +31,11 @@ struct Routed {
 // rip-up count throws RouteError naming it; nothing partial is returned.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options = {});
 
+// Throws RouteError, naming the routed cut's net, when a routed cut lies
+// closer than Cnt.b or V1.b to another cut. Fixed cuts are not checked
+// against each other.
+void check_cut_spacing(const std::vector<Shape>& fixed, const std::vector<Shape>& routed, const Rules& rules);
+
 // Distance between two rectangles (0 when they touch or overlap).
 double rect_distance(const Rect& a, const Rect& b);
 

@@ -106,3 +106,46 @@ BOOST_AUTO_TEST_CASE(distance_is_euclidean) {
     BOOST_TEST(rect_distance({13, 14, 20, 20}, {0, 0, 10, 10}) == 5.0);
     BOOST_TEST(rect_distance({0, 0, 10, 10}, {5, 5, 20, 20}) == 0.0);
 }
+
+BOOST_AUTO_TEST_CASE(cut_spacing_at_its_limits) {
+    Rules r = rules();
+    auto cut = [](GdsLayer layer, Coord x, const std::string& net) {
+        return Shape{layer, {x, 0, x + (layer == kit::Cont ? 160 : 190), 190}, net};
+    };
+    BOOST_CHECK_NO_THROW(check_cut_spacing({}, {cut(kit::Cont, 0, "X"), cut(kit::Cont, 340, "Y")}, r));
+    BOOST_CHECK_THROW(check_cut_spacing({}, {cut(kit::Cont, 0, "X"), cut(kit::Cont, 335, "Y")}, r), RouteError);
+    BOOST_CHECK_THROW(check_cut_spacing({}, {cut(kit::Cont, 335, "Y"), cut(kit::Cont, 0, "X")}, r), RouteError);
+    BOOST_CHECK_NO_THROW(check_cut_spacing({}, {cut(kit::Via1, 0, "X"), cut(kit::Via1, 410, "Y")}, r));
+    BOOST_CHECK_THROW(check_cut_spacing({}, {cut(kit::Via1, 0, "X"), cut(kit::Via1, 405, "Y")}, r), RouteError);
+
+    // one net's own cuts, a Cont against a Via1, two fixed cuts
+    BOOST_CHECK_THROW(check_cut_spacing({}, {cut(kit::Cont, 0, "X"), cut(kit::Cont, 255, "X")}, r), RouteError);
+    BOOST_CHECK_NO_THROW(check_cut_spacing({}, {cut(kit::Cont, 0, "X"), cut(kit::Cont, 0, "X")}, r));
+    BOOST_CHECK_NO_THROW(check_cut_spacing({}, {cut(kit::Cont, 0, "X"), cut(kit::Via1, 0, "Y")}, r));
+    BOOST_CHECK_NO_THROW(check_cut_spacing({cut(kit::Cont, 0, "X"), cut(kit::Cont, 200, "Y")}, {}, r));
+}
+
+BOOST_AUTO_TEST_CASE(routed_cut_near_a_fixed_cut_names_its_net) {
+    Rules r = rules();
+    Shape fixed{kit::Cont, {0, 0, 160, 160}, "VSS"};
+    Shape routed{kit::Cont, {300, 0, 460, 160}, "A"};
+    try {
+        check_cut_spacing({fixed}, {routed}, r);
+        BOOST_FAIL("no error for cuts 0.14 um apart");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "A");
+        BOOST_TEST(std::string(e.what()).find("Cnt.b") != std::string::npos, e.what());
+    }
+}
+
+BOOST_AUTO_TEST_CASE(cell_with_close_cuts_is_refused) {
+    Rules r = rules();
+    Placement p = place(load_stick(root + "/tests/cases/stick/close_cuts.stk"), r);
+    try {
+        route(p, r);
+        BOOST_FAIL("close_cuts routed");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "A");
+        BOOST_TEST(std::string(e.what()).find("Cnt.b") != std::string::npos, e.what());
+    }
+}

@@ -132,7 +132,9 @@ set step_s = "$&step_length"
 alterparam phase = $phase_s
 alterparam edge = $edge_s
 
-* Two cycles, D rising mid-window in the first and falling in the second
+* Two cycles, D rising mid-window in the first and falling in the second.
+* The discharge time runs from PULSE to K, both at half VDD, and not to
+* ERROR, so that a latch whose ERROR is stuck still calibrates.
 let rise_at = $phase_s
 let first = rise_at + $phase_s/2
 let second = rise_at + 2*$phase_s + $phase_s/2
@@ -152,8 +154,8 @@ meas tran start_rise trig v(d) val=$&half rise=1 targ v(xdut.pulse) val=$&half r
 meas tran start_fall trig v(d) val=$&half fall=1 targ v(xdut.pulse) val=$&half rise=2
 meas tran width_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.pulse) val=$&half fall=1
 meas tran width_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.pulse) val=$&half fall=2
-meas tran discharge_rise trig v(xdut.pulse) val=$&half rise=1 targ v(error) val=$&half rise=1
-meas tran discharge_fall trig v(xdut.pulse) val=$&half rise=2 targ v(error) val=$&half rise=2
+meas tran discharge_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.k) val=$&half fall=1
+meas tran discharge_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.k) val=$&half fall=2
 let clkd_worst = max(clkd_delay_rise, clkd_delay_fall)
 let clkd_least = min(clkd_delay_rise, clkd_delay_fall)
 set clkd_s = "$&clkd_least"

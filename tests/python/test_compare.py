@@ -267,6 +267,13 @@ class Picks(unittest.TestCase):
 
 class Parsing(unittest.TestCase):
 
+    def test_plot_font_writes_any_date(self):
+        canvas = compare.Canvas(2000, 40)
+        names = "Mon Tue Wed Thu Fri Sat Sun Jan Feb Mar Apr May Jun Jul Aug Sep Oct Nov Dec UTC 0123456789:"
+        canvas.text(5, 5, names, scale=1)
+        with self.assertRaisesRegex(compare.CompareError, "no glyph for 'Q'"):
+            canvas.text(5, 5, "Q", scale=1)
+
     def test_area_from_lef_size(self):
         self.assertAlmostEqual(compare.lef_area(CASES / "good.lef", "case_inv_1"), 0.96 * 3.78)
         self.assertAlmostEqual(compare.lef_area(CASES / "good.lef", "case_nand2_1"), 2.4 * 3.78)

@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare signoff pending test clean
+.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -94,6 +94,26 @@ block: cells
 	@for key in 'Number of violations' 'Total wire length =' 'Total number of vias ='; do \
 	  grep -h "$$key" $(BLOCK_LOGS)/5_2_route.log | tail -n 1; done
 	python3 block/phases.py $(BLOCK_RUN)/6_final.def $(CELLS)
+
+# ----------------------------------------------------------------------------
+# TED latch stack against keeper
+# ----------------------------------------------------------------------------
+
+# one run a corner and temperature at 0.35 V; the deck's own title line first
+STACK_POINTS := tt:25 tt:-40 sf:25 sf:-40 fs:25 fs:125
+
+stack-keeper:
+	@mkdir -p $(BUILD)/stack_keeper && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/stack_keeper/
+	@for point in $(STACK_POINTS); do \
+	  corner=$${point%%:*}; temp=$${point##*:}; \
+	  { head -n 1 benches/ted_stack_keeper.sp; \
+	    echo ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$corner"; \
+	    echo ".temp $$temp"; echo ".param vdd=0.35"; tail -n +2 benches/ted_stack_keeper.sp; } \
+	    > $(BUILD)/stack_keeper/deck.sp; \
+	  printf '%s %5s C: ' $$corner $$temp; \
+	  (cd $(BUILD)/stack_keeper && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1) | \
+	    awk '/^(stack_na|keeper_na|stack_to_keeper) /{printf "%s = %.3g  ", $$1, $$3} END{print ""}'; \
+	done
 
 # ----------------------------------------------------------------------------
 # Comparison with the kit

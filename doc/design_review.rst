@@ -75,9 +75,9 @@ The table below gives one row per finding.
        Via1 landing pad, with the Metal2 above them kept free. The phase
        block (``make block``, run by ``make test``) places every row cell at
        all 7 phases and is routed with no violation, and the sign-off
-       routed check passes on it. In eight sites no pin position of
-       usted_xor2_1 gave pin A an access point, so that cell takes nine
-       sites (``usted:goals:usted_xor2_1.area_um2``).
+       routed check passes on it. usted_xor2_1 takes eight sites with flat
+       two-slot bars for A and X, which the pin search ranks by the number
+       of Metal2 track phases that cross them (``Track.M2.pitch``).
    * - DR-5
      - The kit's LV NMOS shows a reverse short-channel effect. A longer
        NMOS leaks more and drives more (off current 11 pA at 0.13 um against

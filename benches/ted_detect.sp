@@ -286,11 +286,12 @@ foreach sense 1 0
     end
   end
 
-  * every later edge, up to the setup to falling CLK, must be flagged; the
-  * gap runs from rising CLK to the last of five probes that was not
+  * every later edge, up to the setup to falling CLK with its margin, must
+  * be flagged; the gap runs from rising CLK to the last of five probes
+  * that was not
   let last_unflagged = max($unflagged, 0)
   set last_unflagged = "$&last_unflagged"
-  let span = $phase_s - $good - $flagged
+  let span = $phase_s - $good - $clkd_s/10 - $flagged
   set span_s = "$&span"
   foreach probe 1 2 3 4 5
     let try = $flagged + $probe*$span_s/5

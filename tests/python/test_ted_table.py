@@ -1,0 +1,69 @@
+# ----------------------------------------------------------------------------
+# test_ted_table.py    TED latch tables from sign-off run logs
+# ----------------------------------------------------------------------------
+
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "ted_table"
+sys.path.insert(0, str(ROOT / "char"))
+
+import ted_table
+
+
+class Reading(unittest.TestCase):
+
+    def test_last_printed_value_counts(self):
+        points = ted_table.read_bench(CASES / "good" / "ted_detect", ted_table.DETECT)
+        self.assertEqual(points[("tt", 25, 1.2)]["d_ns"], 0.5)
+        self.assertEqual(points[("sf", -40, 0.35)]["d_ns"], 800)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaisesRegex(ted_table.TableError, "no flag_gap"):
+            ted_table.read_bench(CASES / "missing_figure" / "ted_detect", ted_table.DETECT)
+
+    def test_garbled_value_fails(self):
+        with self.assertRaisesRegex(ted_table.TableError, "not a number"):
+            ted_table.read_bench(CASES / "garbled" / "ted_detect", ted_table.DETECT)
+
+    def test_unknown_folder_fails(self):
+        with self.assertRaisesRegex(ted_table.TableError, "not a corner_temp_T_vdd_V"):
+            ted_table.read_bench(CASES / "bad_folder" / "ted_detect", ted_table.DETECT)
+
+    def test_missing_runs_fail(self):
+        with self.assertRaisesRegex(ted_table.TableError, "no runs"):
+            ted_table.read_bench(CASES / "good" / "ted_mc", ted_table.DETECT)
+
+
+class Document(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="ted_table_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def test_ratios_against_hand_values(self):
+        out = self.folder / "table.rst"
+        self.assertEqual(ted_table.main(["--spec", str(CASES / "good"), "--out", str(out)]), 0)
+        line = next(text for text in out.read_text().splitlines() if text.startswith("sf ") and "800" in text)
+        self.assertEqual(line.split()[-3:], ["0.80", "3.00", "1.33"])
+
+    def test_corners_in_order_whatever_the_folders(self):
+        points = {("sf", 25, 0.35): None, ("tt", 25, 0.35): None, ("tt", -40, 1.2): None, ("fs", 25, 1.2): None}
+        for keys in (list(points), list(reversed(points))):
+            self.assertEqual(ted_table.order(keys),
+                             [("tt", -40, 1.2), ("tt", 25, 0.35), ("fs", 25, 1.2), ("sf", 25, 0.35)])
+
+    def test_script_stops_on_bad_runs(self):
+        out = self.folder / "table.rst"
+        self.assertEqual(ted_table.main(["--spec", str(CASES / "garbled"), "--out", str(out)]), 1)
+        self.assertFalse(out.exists())
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -156,6 +156,14 @@ meas tran width_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.pulse) val
 meas tran width_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.pulse) val=$&half fall=2
 meas tran discharge_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.k) val=$&half fall=1
 meas tran discharge_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.k) val=$&half fall=2
+* a calibration measure that failed voids the run
+let measured = 0
+let measured = 1 + 0*(clkd_delay_rise + clkd_delay_fall + dq_rise + dq_fall + start_rise + start_fall
++ + width_rise + width_fall + discharge_rise + discharge_fall)
+if measured eq 0
+  echo "error: a calibration measure failed"
+  quit 1
+end
 let clkd_worst = max(clkd_delay_rise, clkd_delay_fall)
 let clkd_least = min(clkd_delay_rise, clkd_delay_fall)
 set clkd_s = "$&clkd_least"
@@ -287,30 +295,32 @@ foreach sense 1 0
   end
 
   * every later edge, up to the setup to falling CLK with its margin, must
-  * be flagged; the gap runs from rising CLK to the last of five probes
-  * that was not
-  let last_unflagged = max($unflagged, 0)
-  set last_unflagged = "$&last_unflagged"
+  * be flagged. The gap ends at the flagged end of the bracket, or past the
+  * last of five probes that was not flagged, at the next probe.
+  let gap_end = max($flagged, 0)
+  set gap_end = "$&gap_end"
   let span = $phase_s - $good - $clkd_s/10 - $flagged
   set span_s = "$&span"
   foreach probe 1 2 3 4 5
     let try = $flagged + $probe*$span_s/5
     set try_s = "$&try"
+    let next = try + $span_s/5
+    set next_s = "$&next"
     let arrival = $rise_s + try
     alterparam first_edge = $&arrival
     reset
     tran $step_s $stop_s
     meas tran error_at_fall find v(error) at=$fall_s
     if error_at_fall lt high_level
-      let last_unflagged = max($last_unflagged, $try_s)
-      set last_unflagged = "$&last_unflagged"
+      let gap_end = max($gap_end, $next_s)
+      set gap_end = "$&gap_end"
     end
   end
   if $sense eq 1
-    let gap = $last_unflagged/$dq_rise_s
+    let gap = $gap_end/$dq_rise_s
     set gap_rise = "$&gap"
   else
-    let gap = $last_unflagged/$dq_fall_s
+    let gap = $gap_end/$dq_fall_s
     set gap_fall = "$&gap"
   end
 end

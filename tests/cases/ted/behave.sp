@@ -1,0 +1,51 @@
+* ----------------------------------------------------------------------------
+* behave.sp    behavioural TED latch with set delays
+* ----------------------------------------------------------------------------
+
+* The including deck sets bh_delay (CLK to CLKd), bh_start (D edge to PULSE),
+* bh_width (PULSE), bh_discharge (PULSE to K, both at half VDD) and bh_dq
+* (D to Q while CLK is high). Every delay is measured between half-VDD
+* crossings, because each threshold below sits at half VDD.
+
+.param bh_keep = 0.05
+.param bh_cap = 10f
+.param bh_gdis = {bh_cap*ln(2/(1-bh_keep))/((1+bh_keep)*bh_discharge)}
+.param bh_gpre = {bh_cap/1p}
+.func  sw(a, b) {0.5*(1+tanh(60*(a/b-0.5)))}
+
+.subckt usted_tedl_1 D CLK Q ERROR VDD VSS
+
+* CLK delay
+bclkin  clkin  VSS  v = v(CLK,VSS)
+tclk    clkin  VSS  clkl  VSS  z0=50 td={bh_delay}
+rclk    clkl   VSS  50
+bclkd   clkd   VSS  v = v(VDD,VSS)*sw(v(clkl,VSS), v(VDD,VSS))
+bclkdb  clkdb  VSS  v = v(VDD,VSS)-v(clkd,VSS)
+
+* pulse from two delayed copies of D
+bdin    din    VSS  v = v(D,VSS)
+tstart  din    VSS  x     VSS  z0=50 td={bh_start}
+rstart  x      VSS  50
+bxin    xin    VSS  v = v(x,VSS)
+tend    xin    VSS  y     VSS  z0=50 td={bh_width}
+rend    y      VSS  50
+bpulse  pulse  VSS  v = v(VDD,VSS)*(sw(v(x,VSS), v(VDD,VSS))+sw(v(y,VSS), v(VDD,VSS))
++                       -2*sw(v(x,VSS), v(VDD,VSS))*sw(v(y,VSS), v(VDD,VSS)))
+
+* K: discharge through PULSE and CLKd, a regenerative keeper while CLKd is
+* high and precharge while it is low
+ck      k      VSS  {bh_cap}
+bk      k      VSS  i = sw(v(clkd,VSS), v(VDD,VSS))*sw(v(pulse,VSS), v(VDD,VSS))*bh_gdis*v(k,VSS)
++                       + sw(v(clkd,VSS), v(VDD,VSS))*bh_keep*bh_gdis*(v(k,VSS)-v(VDD,VSS)*sw(v(k,VSS), v(VDD,VSS)))
++                       + (1-sw(v(clkd,VSS), v(VDD,VSS)))*bh_gpre*(v(k,VSS)-v(VDD,VSS))
+berror  ERROR  VSS  v = v(VDD,VSS)*(1-sw(v(k,VSS), v(VDD,VSS)))
+
+* latch, transparent while CLK is high, then the D to Q delay
+cm      m      VSS  1f
+rm      m      VSS  1T
+bm      m      VSS  i = sw(v(CLK,VSS), v(VDD,VSS))*1m*(v(m,VSS)-v(D,VSS))
+bmin    min    VSS  v = v(m,VSS)
+tq      min    VSS  ql    VSS  z0=50 td={bh_dq}
+rq      ql     VSS  50
+bq      Q      VSS  v = v(VDD,VSS)*sw(v(ql,VSS), v(VDD,VSS))
+.ends

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* behave_past.sp    behavioural latch, flag gap 2.1
+* ----------------------------------------------------------------------------
+
+.param bh_delay = 300p
+.param bh_start = 60p
+.param bh_width = 70p
+.param bh_discharge = 40p
+.param bh_dq = 100p
+.include behave.sp

@@ -1,0 +1,10 @@
+* ----------------------------------------------------------------------------
+* behave_under.sp    behavioural latch, flag gap 1.9
+* ----------------------------------------------------------------------------
+
+.param bh_delay = 300p
+.param bh_start = 60p
+.param bh_width = 90p
+.param bh_discharge = 40p
+.param bh_dq = 100p
+.include behave.sp

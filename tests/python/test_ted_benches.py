@@ -1,0 +1,323 @@
+# ----------------------------------------------------------------------------
+# test_ted_benches.py    TED latch benches on stand-in latches
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "char"))
+
+import ngspice  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "ted"
+SCHEMATIC = ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.cdl"
+WORKERS = min(int(os.environ.get("JOBS", os.cpu_count() or 1)), os.cpu_count() or 1)
+
+# Every run, as (bench, netlist); "schematic" is the cell's CDL as X lines.
+RUNS = {
+    "detect_schematic":    ("ted_detect.sp", "schematic"),
+    "detect_error_low":    ("ted_detect.sp", "error_low.sp"),
+    "detect_error_high":   ("ted_detect.sp", "error_high.sp"),
+    "detect_error_sticky": ("ted_detect.sp", "error_sticky.sp"),
+    "detect_no_precharge": ("ted_detect.sp", "no_precharge.sp"),
+    "detect_q_low":        ("ted_detect.sp", "q_low.sp"),
+    "detect_q_high":       ("ted_detect.sp", "q_high.sp"),
+    "detect_no_clkd":      ("ted_detect.sp", "no_clkd.sp"),
+    "detect_no_pulse":     ("ted_detect.sp", "no_pulse.sp"),
+    "detect_pulse_low":    ("ted_detect.sp", "pulse_low.sp"),
+    "detect_behave_under": ("ted_detect.sp", "behave_under.sp"),
+    "detect_behave_past":  ("ted_detect.sp", "behave_past.sp"),
+    "hold_schematic":      ("ted_hold.sp", "schematic"),
+    "hold_error_low":      ("ted_hold.sp", "error_low.sp"),
+    "hold_error_high":     ("ted_hold.sp", "error_high.sp"),
+}
+
+# ngspice's own errors, the bench's echo and failed measures; the operating
+# point listing prints the node 'error' with a bare number, which is no error
+VOID = re.compile(r"^\s*(?:Error:|error:)|failed!|no such (?:vector|variable)")
+
+COUNTS = ("strobes", "missed_errors", "false_errors", "clear_faults", "q_errors")
+
+results = {}
+folder = None
+
+
+# ----------------------------------------------------------------------------
+# Decks and runs
+# ----------------------------------------------------------------------------
+
+def schematic_netlist(target):
+    """The cell's CDL with every MOS line as a subcircuit instance."""
+    text = SCHEMATIC.read_text()
+    target.write_text(re.sub(r"(?m)^M", "XM", text))
+    return target
+
+
+def deck(bench, netlist):
+    lines = (ROOT / "benches" / bench).read_text().splitlines()
+    header = [f".lib {ngspice.MODELS} mos_tt", ".temp 25", ".param vdd=1.2", f".include {netlist}"]
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return lines[0], "\n".join(header + body)
+
+
+class Run:
+    def __init__(self, code, log):
+        self.code = code
+        self.log = log
+        self.errors = [line.strip() for line in log.splitlines() if VOID.search(line)]
+        self.figures = {name: values[-1] for name, values in ngspice.values(log).items()}
+
+    @property
+    def void(self):
+        return self.code != 0 or bool(self.errors)
+
+
+def simulate(name):
+    bench, netlist = RUNS[name]
+    if netlist == "schematic":
+        path = schematic_netlist(folder / f"{name}.sp")
+    else:
+        path = CASES / netlist
+    title, body = deck(bench, path)
+    code, log = ngspice.launch(title, body, folder / name)
+    return name, Run(code, log)
+
+
+def setUpModule():
+    global folder
+    folder = Path(tempfile.mkdtemp(prefix="ted_benches_"))
+    results.update(ngspice.pool_map(simulate, list(RUNS), workers=WORKERS))
+
+
+def tearDownModule():
+    if folder:
+        shutil.rmtree(folder, ignore_errors=True)
+
+
+class BenchCase(unittest.TestCase):
+
+    def valid(self, name):
+        run = results[name]
+        self.assertFalse(run.void, f"{name} void: exit {run.code}, {run.errors[:3]}")
+        return run
+
+    def counts(self, run):
+        return {name: run.figures.get(name) for name in COUNTS}
+
+
+# ----------------------------------------------------------------------------
+# Counts on stand-ins
+# ----------------------------------------------------------------------------
+
+class DetectCounts(BenchCase):
+    """
+    The sequence has 17 cycles. error_expected holds 6 error cycles (0, 4, 5,
+    7, 9, 11) and 11 clean ones, early holds 4 cycles (0, 4, 5, 7) and
+    d_expected holds D high at 8 cycles (0, 1, 3, 5, 6, 8, 11, 14).
+    Strobes are 3 a cycle plus one per early cycle: 51 + 4 = 55.
+    """
+
+    def test_schematic(self):
+        run = self.valid("detect_schematic")
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 0})
+        self.assertLess(run.figures["flag_gap"], 2)
+
+    def test_error_low(self):
+        # ERROR never rises: each of the 6 error cycles is missed, and with
+        # ERROR low no clear fault or false error is counted
+        run = self.valid("detect_error_low")
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 6, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 0})
+
+        # no edge is flagged, so the gap is the whole half phase searched
+        half_phase = run.figures["period_ns"] / 4
+        least_dq = min(run.figures["dq_rise_ns"], run.figures["dq_fall_ns"])
+        self.assertAlmostEqual(run.figures["flag_gap"], half_phase / least_dq, delta=1e-3)
+        self.assertGreater(run.figures["flag_gap"], 2)
+
+    def test_error_high(self):
+        # ERROR always high: 11 clean cycles each count at falling CLK and at
+        # the end of CLK low (22), each of the 6 error cycles fails to clear
+        # (6), and none is missed
+        run = self.valid("detect_error_high")
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 22,
+                                            "clear_faults": 6, "q_errors": 0})
+
+    def test_error_sticky(self):
+        # K works and the calibration passes; ERROR rises in error cycle 0
+        # and stays high, so the later 5 error cycles are caught but all 6
+        # fail to clear, and the 11 clean cycles give 22 false errors
+        run = self.valid("detect_error_sticky")
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 22,
+                                            "clear_faults": 6, "q_errors": 0})
+
+    def test_no_precharge(self):
+        # K is never charged, so ERROR is high from the operating point on and
+        # would count as with ERROR tied high; the discharge measures of the
+        # calibration fail, which voids the run
+        run = results["detect_no_precharge"]
+        self.assertTrue(run.void)
+        self.assertTrue(any("discharge" in line or "RHS" in line for line in run.errors), run.errors)
+        self.assertNotIn("t_dis_ns", run.figures)
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 22,
+                                            "clear_faults": 6, "q_errors": 0})
+
+    def test_q_low(self):
+        # Q stays low, so every cycle with D high at the end of CLK low is a
+        # Q error (8); the D-to-Q measures fail and void the run, and no
+        # flag gap is printed
+        run = results["detect_q_low"]
+        self.assertTrue(run.void)
+        self.assertNotIn("flag_gap", run.figures)
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 8})
+
+    def test_q_high(self):
+        # Q stays high, so the 9 cycles with D low are Q errors
+        run = results["detect_q_high"]
+        self.assertTrue(run.void)
+        self.assertNotIn("flag_gap", run.figures)
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 9})
+
+
+# ----------------------------------------------------------------------------
+# Void runs
+# ----------------------------------------------------------------------------
+
+class DetectVoid(BenchCase):
+
+    def test_no_clkd(self):
+        run = results["detect_no_clkd"]
+        self.assertNotEqual(run.code, 0)
+        self.assertIn("error: CLKd never rose within the last window", run.log)
+        for name in COUNTS + ("flag_gap",):
+            self.assertNotIn(name, run.figures)
+
+    def test_no_pulse(self):
+        run = results["detect_no_pulse"]
+        self.assertTrue(run.void)
+        self.assertTrue(any("failed!" in line for line in run.errors), run.errors)
+        for name in ("t_start_ns", "pulse_end_ns", "w_ns", "t_dis_ns"):
+            self.assertNotIn(name, run.figures)
+
+    def test_pulse_low(self):
+        run = results["detect_pulse_low"]
+        self.assertTrue(run.void)
+        self.assertTrue(any("failed!" in line for line in run.errors), run.errors)
+        self.assertNotIn("t_start_ns", run.figures)
+
+    # Miss: a failed calibration measure leaves the deck running to its end
+    # with exit 0, and it still prints 55 strobes and passing counts (dead
+    # pulse probe: 0 missed, 0 false, flag_gap 0.709). Only ngspice's error
+    # text voids such a run, so the strobe count does not show it.
+    @unittest.expectedFailure
+    def test_failed_calibration_stops_deck(self):
+        for name in ("detect_no_pulse", "detect_pulse_low", "detect_no_precharge", "detect_q_low",
+                     "detect_q_high"):
+            run = results[name]
+            self.assertNotEqual(run.code, 0, name)
+            self.assertNotEqual(run.figures.get("strobes"), 55, name)
+
+
+# ----------------------------------------------------------------------------
+# Flag gap and setup on the behavioural latch
+# ----------------------------------------------------------------------------
+
+class DetectSearches(BenchCase):
+    """
+    behave_under and behave_past set d = 300 ps, t_start = 60 ps,
+    t_dis = 40 ps, D to Q 100 ps and w = 90 ps or 70 ps. An edge a after
+    rising CLK is flagged once its pulse overlaps CLKd high by t_dis, which
+    is a + t_start + w - d >= t_dis, so the gap ends at
+    d + t_dis - t_start - w: 190 ps (1.9 D-to-Q delays) or 210 ps (2.1).
+    The latest flagged edge before falling CLK starts its discharge by
+    t_start + t_dis = 100 ps before it.
+
+    The fixture's delay lines land within 3 ps of their settings, and two
+    such delays add up in each boundary, so 6 ps is allowed for the fixture.
+    The bench reports the gap from the last unflagged try, so it reads low
+    by at most one step of its flag search, (phase/2 - quiet)/64. The setup
+    is the last passing try of a 6-step bisection over half a phase, so it
+    reads high by at most phase/128.
+    """
+
+    FIXTURE = 6e-3
+    SETTINGS = {"d_ns": 0.300, "t_start_ns": 0.060, "t_dis_ns": 0.040, "dq_rise_ns": 0.100, "dq_fall_ns": 0.100}
+    WIDTHS = {"detect_behave_under": 0.090, "detect_behave_past": 0.070}
+
+    def check_calibration(self, run, width):
+        for name, value in dict(self.SETTINGS, w_ns=width).items():
+            self.assertAlmostEqual(run.figures[name], value, delta=3e-3, msg=name)
+
+    def gap_end(self, width):
+        return self.SETTINGS["d_ns"] + self.SETTINGS["t_dis_ns"] - self.SETTINGS["t_start_ns"] - width
+
+    def check_searches(self, name):
+        run = self.valid(name)
+        width = self.WIDTHS[name]
+        self.check_calibration(run, width)
+        phase = run.figures["period_ns"] / 2
+        end = self.gap_end(width)
+
+        # gap back in ns, against the hand value
+        last_unflagged = run.figures["flag_gap"] * run.figures["dq_rise_ns"]
+        quiet = run.figures["no_error_setup_ns"] + run.figures["d_ns"] / 10
+        step = (phase / 2 - quiet) / 64
+        self.assertLessEqual(last_unflagged, end + self.FIXTURE)
+        self.assertGreaterEqual(last_unflagged, end - step - self.FIXTURE)
+
+        # setup to falling CLK, without its guard of d/10
+        setup = run.figures["setup_fall_clk_ns"] - run.figures["d_ns"] / 10
+        hand = self.SETTINGS["t_start_ns"] + self.SETTINGS["t_dis_ns"]
+        self.assertGreaterEqual(setup, hand - self.FIXTURE)
+        self.assertLessEqual(setup, hand + phase / 128 + self.FIXTURE)
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 0})
+        return run.figures["flag_gap"]
+
+    def test_gap_under_two(self):
+        self.assertLess(self.check_searches("detect_behave_under"), 2)
+
+    def test_gap_past_two(self):
+        self.assertGreater(self.check_searches("detect_behave_past"), 2)
+
+
+# ----------------------------------------------------------------------------
+# Hold bench
+# ----------------------------------------------------------------------------
+
+class HoldCounts(BenchCase):
+    """
+    The hold bench strobes ERROR 11 times in each of two long watch phases,
+    22 in all, and counts none unless its opening error cycle raises ERROR
+    and clears it in CLK low.
+    """
+
+    def test_schematic(self):
+        run = self.valid("hold_schematic")
+        self.assertEqual(run.figures["strobes"], 22)
+        self.assertEqual(run.figures["false_errors"], 0)
+
+    def test_error_high(self):
+        # ERROR never clears, so every strobe is false and none counts
+        run = self.valid("hold_error_high")
+        self.assertEqual(run.figures["false_errors"], 22)
+        self.assertEqual(run.figures["strobes"], 0)
+
+    def test_error_low(self):
+        # the opening error cycle is not seen
+        run = self.valid("hold_error_low")
+        self.assertEqual(run.figures["strobes"], 0)
+        self.assertEqual(run.figures["false_errors"], 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper signoff pending test clean
+.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper window ted-table signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -94,6 +94,16 @@ block: cells
 	@for key in 'Number of violations' 'Total wire length =' 'Total number of vias ='; do \
 	  grep -h "$$key" $(BLOCK_LOGS)/5_2_route.log | tail -n 1; done
 	python3 block/phases.py $(BLOCK_RUN)/6_final.def $(CELLS)
+
+# ----------------------------------------------------------------------------
+# TED latch window and tables from the last sign-off run
+# ----------------------------------------------------------------------------
+
+window:
+	python3 char/window.py $(BUILD)/signoff/usted/spec/values.csv
+
+ted-table:
+	python3 char/ted_table.py
 
 # ----------------------------------------------------------------------------
 # TED latch stack against keeper

@@ -17,7 +17,9 @@ MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
 SPICEINIT = KIT / "libs.tech" / "ngspice" / ".spiceinit"
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)", re.M)
-FAILED = re.compile(r"^\s*(?:error\b.*|.*\bfailed\b.*)$", re.I | re.M)
+# ngspice's errors end their first word with a colon or say 'on line'; a
+# node named error, as an operating point lists it, is no error
+FAILED = re.compile(r"^\s*(?:error(?::|\s+on\b).*|.*\bfailed\b.*)$", re.I | re.M)
 
 
 class SimulationError(RuntimeError):

@@ -147,6 +147,16 @@ class WorstSideState(unittest.TestCase):
 # Table lookup
 # ----------------------------------------------------------------------------
 
+class RunnerErrors(unittest.TestCase):
+
+    def test_error_lines_and_error_nodes(self):
+        for line in ("Error: no such vector d_ns", "error: measure delay failed", "Error on line 8 or its substitute:",
+                     " meas tran dq_rise trig v(d) failed!"):
+            self.assertTrue(ngspice.FAILED.search(line), line)
+        for line in ("error                              1.580000e-07", "error_at_fall = 3.5e-01"):
+            self.assertFalse(ngspice.FAILED.search(line), line)
+
+
 class Lookup(unittest.TestCase):
 
     table = Table((0.01, 0.1, 1.0), (0.001, 0.01, 0.1), [[1, 2, 3], [4, 5, 6], [7, 8, 9]])

@@ -28,6 +28,7 @@ RUNS = {
     "detect_no_precharge": ("ted_detect.sp", "no_precharge.sp"),
     "detect_q_low":        ("ted_detect.sp", "q_low.sp"),
     "detect_q_high":       ("ted_detect.sp", "q_high.sp"),
+    "detect_q_inverted":   ("ted_detect.sp", "q_inverted.sp"),
     "detect_no_clkd":      ("ted_detect.sp", "no_clkd.sp"),
     "detect_no_pulse":     ("ted_detect.sp", "no_pulse.sp"),
     "detect_pulse_low":    ("ted_detect.sp", "pulse_low.sp"),
@@ -159,33 +160,30 @@ class DetectCounts(BenchCase):
                                             "clear_faults": 6, "q_errors": 0})
 
     def test_no_precharge(self):
-        # K is never charged, so ERROR is high from the operating point on and
-        # would count as with ERROR tied high; the discharge measures of the
-        # calibration fail, which voids the run
+        # K is never charged, so ERROR is high from the operating point on;
+        # the discharge measures of the calibration fail, which voids the run
+        # before any count is printed
         run = results["detect_no_precharge"]
         self.assertTrue(run.void)
-        self.assertTrue(any("discharge" in line or "RHS" in line for line in run.errors), run.errors)
+        self.assertTrue(any("discharge" in line or "calibration" in line for line in run.errors), run.errors)
         self.assertNotIn("t_dis_ns", run.figures)
-        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 22,
-                                            "clear_faults": 6, "q_errors": 0})
+        for name in COUNTS:
+            self.assertNotIn(name, run.figures)
 
-    def test_q_low(self):
-        # Q stays low, so every cycle with D high at the end of CLK low is a
-        # Q error (8); the D-to-Q measures fail and void the run, and no
-        # flag gap is printed
-        run = results["detect_q_low"]
-        self.assertTrue(run.void)
-        self.assertNotIn("flag_gap", run.figures)
-        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
-                                            "clear_faults": 0, "q_errors": 8})
+    def test_q_stuck(self):
+        # a stuck Q has no D-to-Q delay, so the calibration voids the run
+        for name in ("detect_q_low", "detect_q_high"):
+            run = results[name]
+            self.assertTrue(run.void, name)
+            for figure in COUNTS + ("flag_gap",):
+                self.assertNotIn(figure, run.figures, name)
 
-    def test_q_high(self):
-        # Q stays high, so the 9 cycles with D low are Q errors
-        run = results["detect_q_high"]
-        self.assertTrue(run.void)
-        self.assertNotIn("flag_gap", run.figures)
+    def test_q_inverted(self):
+        # Q is the complement of D at every strobe, so all 17 Q strobes are
+        # wrong while the detector counts nothing
+        run = results["detect_q_inverted"]
         self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
-                                            "clear_faults": 0, "q_errors": 9})
+                                            "clear_faults": 0, "q_errors": 17})
 
 
 # ----------------------------------------------------------------------------
@@ -214,11 +212,8 @@ class DetectVoid(BenchCase):
         self.assertTrue(any("failed!" in line for line in run.errors), run.errors)
         self.assertNotIn("t_start_ns", run.figures)
 
-    # Miss: a failed calibration measure leaves the deck running to its end
-    # with exit 0, and it still prints 55 strobes and passing counts (dead
-    # pulse probe: 0 missed, 0 false, flag_gap 0.709). Only ngspice's error
-    # text voids such a run, so the strobe count does not show it.
-    @unittest.expectedFailure
+    # A failed calibration measure stops the deck with exit 1 before any
+    # count is printed.
     def test_failed_calibration_stops_deck(self):
         for name in ("detect_no_pulse", "detect_pulse_low", "detect_no_precharge", "detect_q_low",
                      "detect_q_high"):

@@ -9,7 +9,7 @@ import os
 import re
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -50,8 +50,12 @@ RAMP_PER_SLEW = 1 / 0.6
 START_NS = 0.05
 TAIL_NS = 0.05
 
-# Settling allowance after each edge: a pessimistic output resistance, in
-# kohm, times the load, so that energy windows close on a quiet output.
+# Settling allowance after each edge: the cell's own delay, then a
+# pessimistic output resistance, in kohm, times the load, so that energy
+# windows close on a quiet output. A multi-stage cell (the CLK delay chain)
+# outlasts the first own-delay allowance, so an arc that has not settled is
+# run again with the next one.
+OWN_NS = (0.2, 0.8, 3.2)
 DRIVE_KOHM = 8.0
 SETTLE_TAUS = 6
 SETTLE_LEVEL = 0.01
@@ -413,6 +417,7 @@ class Arc:
     output: str
     state: tuple
     sense: str
+    own: float = OWN_NS[0]
 
     @property
     def side(self):
@@ -427,10 +432,10 @@ class Arc:
         return f"{self.cell.name}/{self.pin}_{self.output}_{label(self.side)}"
 
 
-def timeline(slew, load):
+def timeline(slew, load, own=OWN_NS[0]):
     """Start of the second edge and end of the second window, in ns."""
     ramp = slew * RAMP_PER_SLEW
-    settle = 0.2 + ramp + SETTLE_TAUS * DRIVE_KOHM * (load + 0.005)
+    settle = own + ramp + SETTLE_TAUS * DRIVE_KOHM * (load + 0.005)
     second = START_NS + ramp + settle
     return second, second + ramp + settle
 
@@ -465,7 +470,7 @@ def arc_deck(arc, corner, points):
     rising_output = arc.sense == "positive_unate"
     lines.append(".control")
     for k, (slew, load) in enumerate(points):
-        second, stop = timeline(slew, load)
+        second, stop = timeline(slew, load, arc.own)
         lines += [f"* point {k}: slew {slew:g} ns, load {load:g} pF",
                   f"alterparam slew={slew:.6g}n", f"alterparam load={load:.6g}p",
                   f"alterparam second={second:.6g}n", "reset",
@@ -531,6 +536,32 @@ def simulate_arc(arc, corner, points, runs=RUNS):
     return results
 
 
+def unsettled(arc, corner, points, results):
+    """The first point and edge whose output has not reached its rail, if any."""
+    rising_output = arc.sense == "positive_unate"
+    for edge, output_rises in (("r", rising_output), ("f", not rising_output)):
+        for k in range(len(points)):
+            name = f"level_{edge}{k}"
+            if abs(results[name] - (corner.vdd if output_rises else 0.0)) > SETTLE_LEVEL * corner.vdd:
+                return name
+    return None
+
+
+def simulate_settled(arc, corner, points, runs=RUNS):
+    """The arc and its measures, at the first own-delay allowance that settles."""
+    for own in OWN_NS:
+        arc = replace(arc, own=own)
+        try:
+            results = simulate_arc(arc, corner, points, runs)
+        except CharacterisationError:
+            if own == OWN_NS[-1]:
+                raise
+            continue
+        if unsettled(arc, corner, points, results) is None or own == OWN_NS[-1]:
+            return arc, results
+    return arc, results
+
+
 @dataclass
 class Edge:
     delay: list
@@ -560,7 +591,7 @@ def reduce_arc(arc, corner, points, results, supply):
             if value["delay"] <= 0 or value["slew"] <= 0:
                 raise CharacterisationError(f"{where}: delay {value['delay']:.4g} s and slew "
                                             f"{value['slew']:.4g} s at {point_name(f'delay_{edge}{k}', points)}")
-            second, stop = timeline(*points[k])
+            second, stop = timeline(*points[k], arc.own)
             window = (second - START_NS if edge == "r" else stop - second) * 1e-9
             supplied = -vdd * value["supply"] - (low + high) / 2 * 1e-12 * window
             if output_rises:
@@ -851,15 +882,19 @@ def characterise(cells, corner, grid=GRID, runs=RUNS, workers=None):
 
     def work(job):
         kind, item = job
-        return simulate_leakage(item, corner, runs) if kind == "leakage" else simulate_arc(item, corner, points, runs)
+        if kind == "leakage":
+            return simulate_leakage(item, corner, runs)
+        return simulate_settled(item, corner, points, runs)
 
     done = list(zip(jobs, ngspice.pool_map(work, jobs, workers)))
 
     lines = header_text(corner, grid).splitlines()
     for cell in cells:
         supply, leakage = next(result for (kind, item), result in done if kind == "leakage" and item is cell)
-        simulated = [(item, reduce_arc(item, corner, points, result, supply))
-                     for (kind, item), result in done if kind == "arc" and item.cell is cell]
+        simulated = [(arc, reduce_arc(arc, corner, points, result, supply))
+                     for (kind, item), (arc, result) in ((job, outcome) for job, outcome in done
+                                                         if job[0] == "arc")
+                     if item.cell is cell]
         arcs = {output: [(pin, merge([(arc, edges) for arc, edges in simulated
                                       if arc.pin == pin and arc.output == output]))
                          for pin in cell.inputs]

@@ -225,6 +225,13 @@ class Characterisation(unittest.TestCase):
         with self.assertRaisesRegex(CharacterisationError, message):
             characterise.characterise([test_cell("stuck.spice")], TT, GRID, self.runs / "stuck", workers=1)
 
+    def test_slow_cell_takes_a_longer_allowance(self):
+        arc, results = characterise.simulate_settled(self.arc("slow.spice"), TT, GRID.points(), self.runs / "slow")
+        self.assertEqual(arc.own, characterise.OWN_NS[1])
+        self.assertIsNone(characterise.unsettled(arc, TT, GRID.points(), results))
+        short = characterise.simulate_arc(self.arc("slow.spice"), TT, GRID.points(), self.runs / "short")
+        self.assertIsNotNone(characterise.unsettled(self.arc("slow.spice"), TT, GRID.points(), short))
+
     def test_missing_measure_stops(self):
         log = (self.runs / "tt" / "usted_inv_1" / "A_Y_alone" / "ngspice.txt").read_text()
         for dropped in ("slew_f3", "delay_r0"):

@@ -39,13 +39,22 @@ class Pair:
     kit: str
     output: str
     function: str
+    kit_output: str = ""
+    kit_function: str = ""
+
+    @property
+    def kit_side(self):
+        """Output and function under the kit cell's own pin names."""
+        return self.kit_output or self.output, self.kit_function or self.function
 
 
-# function is a Python expression over the input pins
+# function is a Python expression over the input pins; a kit cell whose pins
+# are named otherwise gives its own output and function
 PAIRS = (
-    Pair("usted_inv_1",   "sg13g2_inv_1",   "Y", "not A"),
-    Pair("usted_nand2_1", "sg13g2_nand2_1", "Y", "not (A and B)"),
-    Pair("usted_xor2_1",  "sg13g2_xor2_1",  "X", "A != B"),
+    Pair("usted_inv_1",    "sg13g2_inv_1",         "Y",    "not A"),
+    Pair("usted_nand2_1",  "sg13g2_nand2_1",       "Y",    "not (A and B)"),
+    Pair("usted_xor2_1",   "sg13g2_xor2_1",        "X",    "A != B"),
+    Pair("usted_clkdly_1", "sg13g2_dlygate4sd3_1", "CLKd", "CLK", "X", "A"),
 )
 
 
@@ -137,7 +146,7 @@ def sides(pairs):
     return [{
         "usted": Cell(pair.usted, BUILD / "extracted" / f"{pair.usted}.spice", BUILD / "lef" / f"{pair.usted}.lef",
                       pair.output, pair.function),
-        "kit": Cell(pair.kit, KIT_NETLISTS / f"{pair.kit}.spice", KIT_LEF, pair.output, pair.function),
+        "kit": Cell(pair.kit, KIT_NETLISTS / f"{pair.kit}.spice", KIT_LEF, *pair.kit_side),
     } for pair in pairs]
 
 

@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 BUILD    := build
 TOOLS    := $(BUILD)/tools
-CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1
+CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1 usted_clkdly_1
 CONFIG   := signoff/usted.toml
 JOBS     ?= $(shell nproc)
 PACKAGES := cmake g++ make libboost-dev libboost-graph-dev libboost-test-dev python3

@@ -35,8 +35,10 @@ export SDC_FILE            = $(BLOCK_DIR)/constraint.sdc
 # The core starts at a multiple of 3.36 um, so site 0 of every row sits on a
 # Metal2 track. The margin holds the kit's TopMetal power ring, and the kit's
 # grid script needs a core of at least 53.6 um each way for its first straps.
-export DIE_AREA           = 0 0 94.08 94.50
-export CORE_AREA          = 20.16 18.90 73.92 75.60
+# The core is 210 sites wide, so that one row holds the delay chain's 7 cells
+# of 28 sites, placed one per 29 sites (203 sites).
+export DIE_AREA           = 0 0 141.12 94.50
+export CORE_AREA          = 20.16 18.90 120.96 75.60
 export POST_FLOORPLAN_TCL = $(BLOCK_DIR)/place.tcl
 export POST_PDN_TCL       = $(BLOCK_DIR)/protect.tcl
 

@@ -9,7 +9,9 @@ module usted_phases (
     nand2_out,
     xor2_in,
     xor2_side,
-    xor2_out
+    xor2_out,
+    clkdly_in,
+    clkdly_out
 );
     input  inv_in;
     output inv_out;
@@ -19,10 +21,13 @@ module usted_phases (
     input  xor2_in;
     input  xor2_side;
     output xor2_out;
+    input  clkdly_in;
+    output clkdly_out;
 
     wire inv_1, inv_2, inv_3, inv_4, inv_5, inv_6;
     wire nand2_1, nand2_2, nand2_3, nand2_4, nand2_5, nand2_6;
     wire xor2_1, xor2_2, xor2_3, xor2_4, xor2_5, xor2_6;
+    wire clkdly_1, clkdly_2, clkdly_3, clkdly_4, clkdly_5, clkdly_6;
 
     // inverter chain
     usted_inv_1 inv_stage0 (.A(inv_in), .Y(inv_1));
@@ -50,4 +55,13 @@ module usted_phases (
     usted_xor2_1 xor2_stage4 (.A(xor2_4),  .B(xor2_side), .X(xor2_5));
     usted_xor2_1 xor2_stage5 (.A(xor2_5),  .B(xor2_side), .X(xor2_6));
     usted_xor2_1 xor2_stage6 (.A(xor2_6),  .B(xor2_side), .X(xor2_out));
+
+    // CLK delay chain
+    usted_clkdly_1 clkdly_stage0 (.CLK(clkdly_in), .CLKd(clkdly_1));
+    usted_clkdly_1 clkdly_stage1 (.CLK(clkdly_1),  .CLKd(clkdly_2));
+    usted_clkdly_1 clkdly_stage2 (.CLK(clkdly_2),  .CLKd(clkdly_3));
+    usted_clkdly_1 clkdly_stage3 (.CLK(clkdly_3),  .CLKd(clkdly_4));
+    usted_clkdly_1 clkdly_stage4 (.CLK(clkdly_4),  .CLKd(clkdly_5));
+    usted_clkdly_1 clkdly_stage5 (.CLK(clkdly_5),  .CLKd(clkdly_6));
+    usted_clkdly_1 clkdly_stage6 (.CLK(clkdly_6),  .CLKd(clkdly_out));
 endmodule

@@ -11,7 +11,7 @@ vstack   k    0  {vdd/2}
 vkeeper  ks   0  {vdd/2}
 
 * stack: MN1 (PULSE high) over MN2 (CLKd high)
-XMNK1  kmid  vdd  k     0    sg13_lv_nmos  w=2.00u l=0.13u
+XMNK1  kmid  vdd  k     0    sg13_lv_nmos  w=1.00u l=0.20u
 XMNK2  kmid  vdd  0     0    sg13_lv_nmos  w=1.00u l=0.50u
 
 * keeper: inverter 5 with ERROR low, through the TG open for CLKd high

@@ -70,12 +70,14 @@ MPF    qb     Q      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
 MNT2   qb     clkb   m     VSS  sg13_lv_nmos  w=0.15u l=0.13u
 MPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
 
-* precharge MP1, stack MN1 (pulse, next to K) over MN2 (CLKd)
+* precharge MP1, stack MN1 (pulse, next to K) over MN2 (CLKd); MN1 at
+* 0.20 um holds the stack six times the keeper at sf and -40 C
 MPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.30u l=0.30u
-MNK1   kmid   pulse  k     VSS  sg13_lv_nmos  w=2.00u l=0.13u
+MNK1   kmid   pulse  k     VSS  sg13_lv_nmos  w=1.00u l=0.20u
 MNK2   kmid   clkd   VSS   VSS  sg13_lv_nmos  w=1.00u l=0.50u
 
-* inverter 6 drives ERROR; a weak NMOS puts its threshold high
+* inverter 6 drives ERROR; a weak NMOS raises its threshold, so that a
+* small dip of K sets ERROR
 MNE    ERROR  k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
 MPE    ERROR  k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 

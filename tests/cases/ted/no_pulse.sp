@@ -72,7 +72,7 @@ XMPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
 
 * precharge MP1, stack MN1 (pulse, next to K) over MN2 (CLKd)
 XMPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.30u l=0.30u
-XMNK1   kmid   pls    k     VSS  sg13_lv_nmos  w=2.00u l=0.13u
+XMNK1   kmid   pls    k     VSS  sg13_lv_nmos  w=1.00u l=0.20u
 XMNK2   kmid   clkd   VSS   VSS  sg13_lv_nmos  w=1.00u l=0.50u
 
 * inverter 6 drives ERROR; a weak NMOS puts its threshold high

@@ -109,20 +109,22 @@ ted-table:
 # TED latch stack against keeper
 # ----------------------------------------------------------------------------
 
-# one run a corner and temperature at 0.35 V; the deck's own title line first
-STACK_POINTS := tt:25 tt:-40 sf:25 sf:-40 fs:25 fs:125
+# one run a point (corner:temperature:VDD); the deck's own title line first
+STACK_POINTS := tt:25:0.35 tt:-40:0.35 sf:25:0.35 sf:-40:0.35 fs:25:0.35 fs:125:0.35 \
+                tt:25:1.2 sf:-40:1.2 fs:125:1.2
 
 stack-keeper:
 	@mkdir -p $(BUILD)/stack_keeper && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/stack_keeper/
 	@for point in $(STACK_POINTS); do \
-	  corner=$${point%%:*}; temp=$${point##*:}; \
+	  corner=$$(echo $$point | cut -d: -f1); temp=$$(echo $$point | cut -d: -f2); \
+	  supply=$$(echo $$point | cut -d: -f3); \
 	  { head -n 1 benches/ted_stack_keeper.sp; \
 	    echo ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$corner"; \
-	    echo ".temp $$temp"; echo ".param vdd=0.35"; tail -n +2 benches/ted_stack_keeper.sp; } \
+	    echo ".temp $$temp"; echo ".param vdd=$$supply"; tail -n +2 benches/ted_stack_keeper.sp; } \
 	    > $(BUILD)/stack_keeper/deck.sp; \
-	  printf '%s %5s C: ' $$corner $$temp; \
+	  printf '%s %4s C %4s V: ' $$corner $$temp $$supply; \
 	  (cd $(BUILD)/stack_keeper && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1) | \
-	    awk '/^(stack_na|keeper_na|stack_to_keeper) /{printf "%s = %.3g  ", $$1, $$3} END{print ""}'; \
+	    awk '/^[a-z_]+ = /{printf "%s = %.3g  ", $$1, $$3} END{print ""}'; \
 	done
 
 # ----------------------------------------------------------------------------

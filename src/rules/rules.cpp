@@ -120,6 +120,21 @@ void check_upper_bound(const std::string& name, int line, const std::string& key
                                  fmt(figure->second) + " (" + unit + ")");
         return;
     }
+    // A routing pitch can be no less than the kit's width plus space of its
+    // metal, and is bounded above like every other value.
+    if (key == "Track.M2.pitch") {
+        auto width = kit_table.find("M2.a"), space = kit_table.find("M2.b");
+        if (width == kit_table.end() || space == kit_table.end()) {
+            if (!kit) return;
+            throw RulesError(name, line, "key '" + key + "': the kit table gives no M2.a and M2.b to bound it by");
+        }
+        const double least = width->second + space->second;
+        if (v < least - 1e-9 || v > plausible_factor * least + 1e-9)
+            throw RulesError(name, line,
+                             "key '" + key + "' = " + fmt(v) + " lies outside the kit's Metal2 pitch " + fmt(least) +
+                                 " (M2.a + M2.b) to ten times that (" + unit + ")");
+        return;
+    }
     if (!kit || is_template_key(key) || is_track_key(key)) return;
 
     // The kit table gives no figure for M2.c1, so it cannot be checked

@@ -412,11 +412,27 @@ BOOST_AUTO_TEST_CASE(ten_times_the_kit_figure)
     BOOST_CHECK_THROW(Rules::parse(no_grid, "mem", {{"M1.c", 0.0}}), RulesError);
 }
 
-// Listed miss: the Track keys have no kit figure and no check yet, so a
-// pitch in nm loads. Run on its own by ctest, marked WILL_FAIL.
-BOOST_AUTO_TEST_CASE(track_value_in_nm_fails, *boost::unit_test::disabled())
+BOOST_AUTO_TEST_CASE(track_value_in_nm_fails)
 {
-    check_error("track_in_nm.rules", 50, {"Track.M2.pitch", "420"});
+    check_error("track_in_nm.rules", 50, {"Track.M2.pitch", "420", "M2.a + M2.b"});
+
+    // the kit's Metal2 pitch and ten times it load, and just past either fails
+    const std::string text = slurp(real_rules);
+    const auto table = Rules::read_kit_table(Rules::default_kit_table());
+    const KitTemplate kit = read_kit_template(kit_files().lef, kit_files().gds);
+    for (const auto& [value, good] : std::vector<std::pair<std::string, bool>>{
+             {"0.41", true}, {"4.10", true}, {"0.405", false}, {"4.105", false}}) {
+        std::string edited = text;
+        const auto at = edited.find("\nTrack.M2.pitch ");
+        BOOST_REQUIRE(at != std::string::npos);
+        const auto end = edited.find('\n', at + 1);
+        edited.replace(at + 1, end - at - 1, "Track.M2.pitch " + value);
+        std::istringstream in(edited);
+        if (good)
+            BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", table, &kit));
+        else
+            BOOST_CHECK_THROW(Rules::parse(in, "mem", table, &kit), RulesError);
+    }
 }
 
 // ----------------------------------------------------------------------------

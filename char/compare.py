@@ -595,12 +595,12 @@ def heading(text, mark):
     return f"{text}\n{mark * len(text)}\n"
 
 
-def logic(pair):
+def logic(cell):
     words = (("not ", "!"), (" and ", " & "), (" or ", " | "), (" != ", " ^ "))
-    text = pair.function
+    text = cell.function
     for word, symbol in words:
         text = text.replace(word, symbol)
-    return f"{pair.output} = {text}"
+    return f"{cell.output} = {text}"
 
 
 def devices(cell):
@@ -640,12 +640,12 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
     add("The pairs are listed below with the transistors of each extracted netlist (W/L in um) and the area "
         "given by the SIZE of each macro in its LEF.\n")
     rows = []
-    for pair, spec in zip(pairs, PAIRS):
+    for pair in pairs:
         for side in ("usted", "kit"):
             cell = pair[side]
             area = lef_area(cell.lef, cell.name)
             ratio = area / lef_area(pair["kit"].lef, pair["kit"].name)
-            rows.append([f"``{cell.name}``", logic(spec), devices(cell), f"{area:.4f}", f"{ratio:.2f}"])
+            rows.append([f"``{cell.name}``", logic(cell), devices(cell), f"{area:.4f}", f"{ratio:.2f}"])
     add(table(["cell", "function", "transistors", "area (um2)", "to kit"], rows))
 
     # benches

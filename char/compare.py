@@ -19,6 +19,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import ngspice  # noqa: E402
+from rst import heading, significant, table  # noqa: E402
 from lef import LefError, macro_size  # noqa: E402
 from ngspice import Corner, SimulationError  # noqa: E402
 
@@ -574,26 +575,6 @@ def run_record(command):
 # ----------------------------------------------------------------------------
 # Document
 # ----------------------------------------------------------------------------
-
-def significant(value, digits=3):
-    if value == 0:
-        return "0"
-    return f"{value:.{max(digits - 1 - math.floor(math.log10(abs(value))), 0)}f}"
-
-
-def table(header, rows):
-    widths = [max(len(str(row[column])) for row in [header, *rows]) for column in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-
-    def line(row):
-        return "  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip()
-
-    return "\n".join([rule, line(header), rule, *map(line, rows), rule, ""])
-
-
-def heading(text, mark):
-    return f"{text}\n{mark * len(text)}\n"
-
 
 def logic(cell):
     words = (("not ", "!"), (" and ", " & "), (" or ", " | "), (" != ", " ^ "))

@@ -16,17 +16,19 @@ on the kit's CoreSite (0.48 um sites in 3.78 um rows), and every layout is
 generated from a stick file by ``usted-cell``. The cells built so far are
 listed below with the nearest kit cell and their area.
 
-===============  ============  =====  ==========  ================  ========
-cell             function      sites  area (um2)  nearest kit cell  to kit
-===============  ============  =====  ==========  ================  ========
-usted_inv_1      Y = !A        3      5.4432      sg13g2_inv_1      1.00
-usted_nand2_1    Y = !(A & B)  4      7.2576      sg13g2_nand2_1    1.00
-usted_xor2_1     X = A ^ B     9      16.3296     sg13g2_xor2_1     1.12
-===============  ============  =====  ==========  ================  ========
+===============  ============  =====  ==========  ====================  ========
+cell             function      sites  area (um2)  nearest kit cell      to kit
+===============  ============  =====  ==========  ====================  ========
+usted_inv_1      Y = !A        3      5.4432      sg13g2_inv_1          1.00
+usted_nand2_1    Y = !(A & B)  4      7.2576      sg13g2_nand2_1        1.00
+usted_xor2_1     X = A ^ B     8      14.5152     sg13g2_xor2_1         1.00
+usted_clkdly_1   CLKd = CLK    28     50.8032     sg13g2_dlygate4sd3_1  3.11
+===============  ============  =====  ==========  ====================  ========
 
-The xor is a NOR2 stage driving an AOI21 stage. It takes one site more than
-the kit's cell, because in eight sites no pin position left its pin A an
-access point for the block's router.
+The xor is a NOR2 stage driving an AOI21 stage, with flat pin bars for A
+and X. The delay cell is the TED latch's CLK delay chain of twelve
+inverters, each on a diffusion of its own, so it is far larger than the
+kit's delay cell.
 
 2. Devices
 ----------
@@ -43,6 +45,7 @@ cell             NMOS W/L                      PMOS W/L
 usted_inv_1      0.47/0.20                     1.12/0.13
 usted_nand2_1    0.60/0.20 (series)            1.12/0.13
 usted_xor2_1     0.40/0.13 (NOR2), 0.60/0.20   1.12/0.13
+usted_clkdly_1   0.47/0.20                     1.12/0.13
 ===============  ============================  ======================
 
 3. Speed at both supplies
@@ -50,19 +53,23 @@ usted_xor2_1     0.40/0.13 (NOR2), 0.60/0.20   1.12/0.13
 
 The length choice trades speed at the nominal supply for speed below
 threshold. The FO4 delays below come from the extracted netlists at tt, as
-reported in "USTED cells against the kit" (Section 3, run of
-``char/compare.py`` on commit 4529a84).
+reported in "USTED cells against the kit" (Section 3), whose Section 8
+names the run.
 
 ===============  ==============  ==============  ==============  ==============
 cell             USTED 1.20 V    kit 1.20 V      USTED 0.35 V    kit 0.35 V
 ===============  ==============  ==============  ==============  ==============
 inv_1            73.5 ps         60.0 ps         22.3 ns         49.8 ns
 nand2_1          103.7 ps        87.2 ps         31.6 ns         98.7 ns
-xor2_1           260.5 ps        208.3 ps        125.8 ns        172.0 ns
+xor2_1           250.6 ps        208.3 ps        122.3 ns        172.0 ns
+clkdly_1         391.9 ps        399.4 ps        119.7 ns        102.9 ns
 ===============  ==============  ==============  ==============  ==============
 
-The USTED cells are 19% to 25% slower than the kit's at 1.20 V and 1.4 to
-3.1 times faster at 0.35 V.
+The logic cells are 19% to 23% slower than the kit's at 1.20 V and 1.4 to
+3.1 times faster at 0.35 V. The delay cell matches the kit's delay cell at
+1.20 V and is 16% slower at 0.35 V. The kit's delay cell draws its inner
+stages at L = 0.50 um, which drive more below threshold than the 0.20 um
+NMOS of the USTED chain.
 
 4. Views
 --------
@@ -82,3 +89,156 @@ Liberty, ss 1.08 V 125 C    ``lib/usted_ss_1p08V_125C.lib``
 
 Signal pins are Metal1 bars wide enough for a Via1 landing pad, with the
 Metal2 above them kept free. Metal2 inside a cell is listed as an OBS.
+
+5. Gate length and stacking
+---------------------------
+
+SG13G2 has one LV threshold, so the TED latch takes the reference paper's
+high- and low-threshold devices (Section II-C) from gate length and
+stacking. The kit's LV NMOS has a strong reverse short-channel effect. At
+0.35 V, tt and 25 C an NMOS at L = 0.13 um has the highest threshold
+(0.453 V) and the least off current (9.9 pA/um), and one at 0.50 um drives
+15.6 times more (2.21 uA/um) but leaks 12 times more (119 pA/um). At
+1.2 V the order of drive turns round, and the shortest NMOS is the fastest.
+The PMOS leaks less as it grows longer at most corners, with nearly the
+same drive at 0.35 V, but not at ss, where 0.15 to 0.20 um leaks more than
+0.13 um. These figures are those of "LV devices against gate length"
+(Sections 2 to 5), run by ``make length-study``.
+
+The devices of usted_tedl_1 are listed below by role, with the paper's
+choice beside them. Sizes are W/L in um, and "stacked" means two devices
+in series.
+
+======================  ===========  ===========================================
+role                    paper        USTED
+======================  ===========  ===========================================
+pulse-gated MN1         HVT          NMOS 1.00/0.20
+CLKd-gated MN2          LVT          NMOS 1.00/0.50
+precharge MP1           HVT          PMOS 0.30/0.30
+keeper inverter 5       HVT          NMOS 0.15/0.13 stacked, PMOS 0.15/0.50 stacked
+keeper TG               (none)       NMOS 0.15/0.13, PMOS 0.15/0.13
+inverter 6              LVT          NMOS 0.15/0.13, PMOS 1.12/0.13
+latch and pulse stages  (library)    NMOS 0.47/0.20, PMOS 1.12/0.13
+pulse AOI22             (XOR)        NMOS 0.47/0.20 stacked, PMOS 2.24/0.13 stacked
+delay chain             (inverters)  twelve stages, NMOS 0.47/0.20, PMOS 1.12/0.13
+======================  ===========  ===========================================
+
+Three choices differ from the plan's mapping (USTED architecture, Section
+5.2), each because a measured figure decided it.
+
+- MN1 sits at 0.20 um, not 0.13 um. At sf and -40 C, 0.35 V, the stack
+  with MN1 at 2.00/0.13 carried only 2.45 times the keeper's current with K
+  at half VDD, which is about two sigma of the mismatch spread that the
+  design review quotes. At 1.00/0.20 the ratio is 6.62, and the leakage out
+  of K stays 3.5 times below the keeper's current at fs and 125 C.
+- Inverter 6 has its NMOS at minimum length. An NMOS near 0.5 um is the
+  strong device below threshold, so it pulls the inverter's threshold down.
+  In a probe run of the first schematic (not kept), with 0.47/0.50 the
+  stack drew K down to 0.10 V at 0.35 V, tt, and ERROR stayed below 0.05 V.
+  With 0.15/0.13 the threshold lies between 0.16 V (fs, -40 C) and 0.26 V
+  (sf, 125 C) at 0.35 V (DC sweeps of the inverter alone), and a small dip
+  of K sets ERROR.
+- The pulse comes from an AOI22 on x and yd and their complements y1 and
+  y5, rather than from the library's xor, whose two inputs pass through one
+  and two stages. Both D edges then pass the same number of stages. At the
+  skewed corners below threshold the two pulses still differ, because the
+  AOI22's threshold moves with the corner, and w in Section 6 is the
+  narrower of the two.
+
+The trade is given below from the deck ``benches/ted_stack_keeper.sp``
+(``make stack-keeper``), which holds the detector's devices at fixed node
+voltages. The stack and keeper currents are taken with K at half VDD, the
+leakage out of K with PULSE low and K high in the watch phase, and the
+leakage into K through MP1 with ERROR set and K low.
+
+======  =====  =====  ==========  ===========  ==============  ==============  =============
+corner  C      VDD    stack (nA)  keeper (nA)  stack / keeper  out of K (pA)   into K (pA)
+======  =====  =====  ==========  ===========  ==============  ==============  =============
+tt      25     0.35   376         5.33         70.5            30.8            2.36
+tt      -40    0.35   85.9        0.863        99.5            0.444           0.0504
+sf      25     0.35   176         16.2         10.9            9.32            6.78
+sf      -40    0.35   28.7        4.34         6.62            0.0938          0.163
+fs      25     0.35   700         1.78         393             77.8            0.86
+fs      125    0.35   1950        17.1         114             4920            108
+tt      25     1.20   132000      4640         28.5            66.7            2.8
+sf      -40    1.20   147000      5970         24.6            0.473           0.409
+fs      125    1.20   104000      3590         29.1            10000           137
+======  =====  =====  ==========  ===========  ==============  ==============  =============
+
+The detector's own devices (MN1, MN2, MP1, inverter 5 and its TG, inverter
+6) take 1.18 um2 of gate area in all, of which MN1 and MN2 take 0.70 um2.
+
+6. TED latch
+------------
+
+usted_tedl_1 is a positive latch with a transition detector. Q follows D
+while CLK is high. ERROR rises when D changes while the delayed clock CLKd
+is high, stays high for the rest of that phase and clears after CLKd has
+fallen. The latch exists as a schematic so far. Its layout, Liberty and
+Verilog model are not drawn or written yet. The ports are listed below.
+
+=======  =========  ==============================================
+port     direction  function
+=======  =========  ==============================================
+D        input      data
+CLK      input      clock, transparent while high
+Q        output     latch output
+ERROR    output     high after a D edge inside the watch phase
+VDD      supply     core supply
+VSS      ground     ground
+=======  =========  ==============================================
+
+The cell contains the latch, the CLK delay chain of usted_clkdly_1 drawn
+flat (its first stage gives the latch's CLK complement and its eleventh
+the complement of CLKd for the keeper's TG), the pulse generator (inverter
+0, six delay inverters and an AOI22) and the detector of Section 5. Its
+schematic holds 65 transistors.
+
+The detection and hold rows of the specification are met on the schematic
+at every point: tt, ss, fs and sf, -40, 25 and 125 C, and 1.20, 0.50 and
+0.35 V for detection (0.35 V for hold). The worst figure of each row is
+given below. The whole table, with the timing window at every point, is
+"TED latch on its schematic", generated by ``char/ted_table.py`` from a
+``signoff run signoff/usted.toml``, whose Section 4 names the run.
+
+================  ============  ======  ==========================
+row               limit         worst   where
+================  ============  ======  ==========================
+detect_strobes    at least 16   55      every point
+detect_late       at most 0     0       every point
+no_false_error    at most 0     0       every point
+clears_in_low     at most 0     0       every point
+q_follows_d       at most 0     0       every point
+flag_gap          at most 2     1.68    fs, -40 C, 0.35 V
+hold_strobes      at least 8    22      every point
+hold_low          at most 0     0       every point
+================  ============  ======  ==========================
+
+The bench places D edges at three arrival times, found by searches in each
+run. The no-error arrival and the setup to falling CLK carry a margin of
+a tenth of the CLK-to-CLKd delay, because the keeper makes each boundary
+sharp and the cycles before an edge move it. With that margin the no-error
+arrival lies before rising CLK at 9 of the 36 points, at most 0.043 of the
+CLK-to-CLKd delay (tt, -40 C, 0.35 V: 29.5 ns against 680 ns). The figures
+at tt and at the corners that bound them are given below, in ns.
+
+======  =====  ======  =========  ===========  ==========  =========  ========
+corner  C      VDD     CLK-CLKd   D-Q (rise)   no-error    setup      flag gap
+======  =====  ======  =========  ===========  ==========  =========  ========
+tt      25     1.20    0.382      0.143        0.0232      0.319      0.80
+tt      25     0.50    7.57       3.72         0.192       6.62       0.64
+tt      25     0.35    106        59.2         -4.58       97.7       0.54
+fs      -40    0.35    1640       323          -15.3       1760       1.68
+sf      -40    0.35    876        880          97.6        872        1.05
+ss      -40    0.35    10800      6590         271         10200      0.49
+======  =====  ======  =========  ===========  ==========  =========  ========
+
+The first condition of the architecture's timing window (Section 5.1), d
+greater than the later pulse end, is not met at 31 of the 36 points when
+every time is taken at half VDD: the ratio lies between 0.86 (sf, -40 C,
+0.35 V) and 1.03 (fs, -40 C, 0.35 V). The other two conditions hold
+everywhere, w over t_dis by at least 4.32 and d over t_start + t_dis by at
+least 1.41 (fs, -40 C, 0.35 V). No on-time edge is flagged, because the
+part of the pulse that overlaps the watch phase is shorter than the
+discharge. The check is ``char/window.py`` (``make window``), and this
+stays a listed miss of the schematic.

@@ -327,7 +327,12 @@ The table below gives one row per finding.
      - serious
      - Row mc_cold runs 50 samples at sf, -40 C and 0.35 V. ``make
        mc-sweep`` runs sf at -40 C as well.
-     - ``usted:spec:mc_cold*``, ``brief:study:mc_sweep``
+     - ``usted:spec:mc_cold*``, ``brief:study:mc_sweep``. On the latch's
+       own devices (``benches/ted_stack_keeper.sp``, ``make stack-keeper``,
+       K at half VDD) the stack carried 2.45 times the keeper's current at
+       sf and -40 C with MN1 at 2.00/0.13 um, and carries 6.62 times with
+       MN1 at 1.00/0.20 um, the size now drawn (10.9 at sf and 25 C, 99.5
+       at tt and -40 C).
    * - DR-18
      - The flag gap ran to the end of the watch phase. An edge in the last
        t_start + t_dis before CLKd falls is never flagged, so no start point
@@ -425,3 +430,53 @@ covers it.
        ``test_phases.py`` (``test_zero_track_step_is_unreadable``,
        ``test_zero_row_step_is_unreadable``); ``test_characterise.py``
        (classes ``InputFiles`` and ``ScriptArguments``).
+
+5. The plan's length mapping against measurement
+------------------------------------------------
+
+The latch's schematic was sized from the length study ("LV devices against
+gate length") and its own benches. Where a measured figure contradicts the
+mapping of the architecture's Section 5.2, the measured figure decided, and
+the mapping is wrong as written in the entries below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 30 52
+
+   * - entry
+     - plan
+     - measured, and what is drawn
+   * - inverter 6
+     - NMOS near 0.5 um for the fastest ERROR rise
+     - An NMOS near 0.5 um is the strong device below threshold and pulls
+       the threshold down, so K must fall far before ERROR rises. In a probe
+       run of the first schematic (not kept), K reached 0.10 V at 0.35 V, tt,
+       and ERROR stayed below 0.05 V. The NMOS is drawn at 0.15/0.13 um.
+   * - MN1
+     - NMOS at L = 0.13 um
+     - At sf and -40 C the stack with MN1 at 2.00/0.13 um carried 2.45 times
+       the keeper's current (DR-17). MN1 is drawn at 1.00/0.20 um (6.62
+       times), and the leakage out of K stays 3.5 times below the keeper at
+       fs and 125 C.
+   * - PMOS length
+     - a longer PMOS leaks less and is the high-threshold PMOS
+     - At ss a PMOS at 0.15 to 0.20 um leaks more than one at 0.13 um, and
+       at 0.35 V a PMOS at 0.50 um drives nearly as much as one at 0.13 um
+       (0.138 against 0.153 uA/um at tt, 25 C), so the long keeper PMOS is
+       weak through its width and its stacking more than through its length.
+   * - NMOS near 0.5 um
+     - the low-threshold NMOS
+     - It drives most at 7 of 15 corners. At cold or slow corners 1.0 um
+       drives more, and at hot ones 0.35 um.
+
+The timing window's first condition of the architecture's Section 5.1, d
+greater than the later pulse end of the two D edges (t_start + w), with
+every time taken at half VDD, does not hold at most points of the
+schematic run: the ratio lies between 0.86 (sf, 0.35 V) and 1.03 (fs,
+0.35 V). No on-time edge is flagged all the same, because the overlap of
+the pulse and the watch phase is shorter than the discharge time, and the
+detection rows are met at every point. The delay chain of inverters does
+not follow the AOI22's pulse across sf and fs, and a longer chain breaks
+the flag gap at fs and -40 C (1.68 now, at most 2). The check
+``char/window.py`` (``make window``) reports the condition and fails on
+it. This stays a listed miss of the schematic.

@@ -51,6 +51,10 @@ The Makefile has one target per step. The table below lists those built so far.
 | `lib-views` | copies the built Liberty into `lib/` and the built models into `cells/` |
 | `compare` | `doc/compare.rst` and `doc/compare_delay.png`, USTED cells against the kit's |
 | `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
+| `length-study` | `doc/length_study.rst`, the kit's LV devices against gate length |
+| `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
+| `ted-table` | `doc/ted_schematic.rst` from the last `signoff run` |
+| `window` | the timing-window check of the last `signoff run` (`char/window.py`) |
 | `signoff` | `build/signoff/usted/report.json` |
 | `pending` | prints `signoff/pending` |
 | `test` | the whole check, as CI runs it |
@@ -67,7 +71,7 @@ The folders of the repository are listed below.
 | `lef/`, `lib/` | committed LEF and Liberty, copies of the built ones |
 | `char/` | characteriser, specify writer and comparison script |
 | `block/` | flow configuration and netlist of the phase block |
-| `benches/` | ngspice decks for the specification |
+| `benches/` | ngspice decks for the specification and the studies |
 | `signoff/` | `usted.toml`, the locked specification and the pending list |
 | `tests/` | Python tests, `cases/` (own inputs), `fixtures/`, `faults/` |
 | `doc/` | datasheet documents and the design review table |

@@ -5,6 +5,8 @@ SHELL    := /bin/bash
 BUILD    := build
 TOOLS    := $(BUILD)/tools
 CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1 usted_clkdly_1
+# the TED latch is judged by its own benches until its Liberty is written
+LIB_CELLS = $(filter-out usted_tedl_1,$(CELLS))
 CONFIG   := signoff/usted.toml
 JOBS     ?= $(shell nproc)
 PACKAGES := cmake g++ make libboost-dev libboost-graph-dev libboost-test-dev python3
@@ -35,7 +37,7 @@ packages:
 	  echo "installing:" $$missing; \
 	  apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q --no-install-recommends $$missing; \
 	fi
-	@for tool in signoff ngspice magic netgen klayout; do \
+	@for tool in signoff ngspice magic netgen klayout iverilog vvp; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 
 tools:
@@ -62,11 +64,11 @@ LIB_CORNERS := tt ss
 
 lib: extract
 	@for corner in $(LIB_CORNERS); do \
-	  python3 char/characterise.py --corner $$corner --out $(BUILD)/lib || exit 1; done
+	  python3 char/characterise.py --corner $$corner --cells $(LIB_CELLS) --out $(BUILD)/lib || exit 1; done
 
 # Verilog models with specify delays from the built tt Liberty
 verilog: lib
-	python3 char/specify.py $(BUILD)/lib/usted_tt_1p20V_25C.lib cells --out $(BUILD)/verilog
+	python3 char/specify.py $(BUILD)/lib/usted_tt_1p20V_25C.lib cells --out $(BUILD)/verilog --cells $(LIB_CELLS)
 
 # committed Liberty and models are copies of the built ones
 lib-views: verilog

@@ -80,13 +80,21 @@ def rewrite(path, text):
     return source[:place] + gap + text + source[place:]
 
 
-def write(library_path, cells_folder, out=None):
-    """Models with fresh specify blocks, in place or as CELL/CELL.v under out."""
+def write(library_path, cells_folder, out=None, names=None):
+    """Models with fresh specify blocks, in place or as CELL/CELL.v under out.
+
+    names limits the models to those cells; every one named must have a model.
+    """
     library = liberty.read(library_path)
     if library.attributes.get("time_unit") != "1ns":
         raise SpecifyError(f"{library_path}: time_unit is {library.attributes.get('time_unit')}, not 1ns")
     models = sorted(Path(cells_folder).glob("*/*.v"))
     models = [path for path in models if path.stem == path.parent.name]
+    if names is not None:
+        missing = sorted(set(names) - {path.stem for path in models})
+        if missing:
+            raise SpecifyError(f"{cells_folder}: no model for {', '.join(missing)}")
+        models = [path for path in models if path.stem in names]
     if not models:
         raise SpecifyError(f"{cells_folder}: no cell models found")
 
@@ -112,9 +120,10 @@ def main(arguments=None):
     parser.add_argument("library")
     parser.add_argument("cells")
     parser.add_argument("--out", help="folder for the rewritten models (default: rewrite them in place)")
+    parser.add_argument("--cells", nargs="+", dest="names", help="only these cells' models (default: every model)")
     options = parser.parse_args(arguments)
     try:
-        written = write(options.library, options.cells, options.out)
+        written = write(options.library, options.cells, options.out, options.names)
     except (SpecifyError, LibertyError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1

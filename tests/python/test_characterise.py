@@ -498,6 +498,13 @@ class Specify(unittest.TestCase):
         self.assertIn("(A => Y) = (0.057, 0.043);", text)
         self.assertLess(text.index(specify.END), text.index("endmodule"))
 
+    def test_named_cells_only(self):
+        out = self.folder / "built"
+        written = specify.write(CASES / "inv_only.lib", self.folder, out, ["usted_inv_1"])
+        self.assertEqual(written, [out / "usted_inv_1" / "usted_inv_1.v"])
+        with self.assertRaisesRegex(specify.SpecifyError, "no model for usted_tedl_1"):
+            specify.write(CASES / "inv_only.lib", self.folder, out, ["usted_inv_1", "usted_tedl_1"])
+
     def test_out_folder_leaves_the_models_alone(self):
         shutil.rmtree(self.folder / "usted_nand2_1")
         source = self.folder / "usted_inv_1" / "usted_inv_1.v"

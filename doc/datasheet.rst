@@ -174,8 +174,11 @@ The detector's own devices (MN1, MN2, MP1, inverter 5 and its TG, inverter
 usted_tedl_1 is a positive latch with a transition detector. Q follows D
 while CLK is high. ERROR rises when D changes while the delayed clock CLKd
 is high, stays high for the rest of that phase and clears after CLKd has
-fallen. The latch exists as a schematic so far. Its layout, Liberty and
-Verilog model are not drawn or written yet. The ports are listed below.
+fallen. The latch exists as a schematic and a Verilog model so far, and
+its layout and Liberty are not drawn or written yet. The model holds a
+delayed clock and a sticky ERROR state, with the CLK-to-CLKd delay of the
+schematic at tt, 1.20 V and 25 C (0.382 ns) until the Liberty gives it. The
+ports are listed below.
 
 =======  =========  ==============================================
 port     direction  function

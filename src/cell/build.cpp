@@ -167,7 +167,9 @@ void write_cell(const std::string& root, const std::string& cell, const std::str
     Stick stick = load_stick(root + "/cells/" + cell + "/" + cell + ".stk");
     if (stick.cell != cell)
         throw StickError(stick.file, stick.cell_line, "stick file names cell " + stick.cell + ", not " + cell);
-    check_pins(stick, read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell));
+    const Subckt subckt = read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell);
+    check_pins(stick, subckt);
+    check_devices(stick, subckt);
     CellViews views = build_cell(stick, rules);
 
     fs::create_directories(out + "/gds");

@@ -31,7 +31,9 @@ int main(int argc, char** argv) {
             // pin bars chosen for the stick file
             auto rules = usted::Rules::load(root + "/rules/sg13g2.rules");
             auto stick = usted::load_stick(root + "/cells/" + cell + "/" + cell + ".stk");
-            usted::check_pins(stick, usted::read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell));
+            const auto subckt = usted::read_subckt(root + "/cells/" + cell + "/" + cell + ".cdl", cell);
+            usted::check_pins(stick, subckt);
+            usted::check_devices(stick, subckt);
             for (const auto& pin : usted::place_pins(stick, rules).pins)
                 std::cout << "pin     " << pin.net << "     " << pin.direction << "  " << pin.slot0 << "," << pin.track0
                           << "  " << pin.slot1 << "," << pin.track1 << "\n";

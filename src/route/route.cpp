@@ -57,6 +57,8 @@ public:
         width_[Poly] = r.nm("Gat.a");
         width_[Metal1] = r.nm("M1.a");
         width_[Metal2] = r.nm("M2.a");
+        for (const char* rule : {"Gat.b", "Gat.d", "M1.b", "M2.b", "Cnt.b", "Cnt.e", "V1.b"})
+            bin_ = std::max(bin_, r.nm(rule) + 1);
     }
 
     static GdsLayer layer(int level) {
@@ -102,22 +104,25 @@ public:
         int level = l == kit::GatPoly ? Poly : l == kit::Metal1 ? Metal1 : l == kit::Metal2 ? Metal2 : -1;
 
         if (level >= 0) {
+            const auto nearby = near(s.rect);
             if (add.wire) {
-                for (const auto& other : placed_)
-                    if (other.fixed && other.shape.layer == l && other.shape.net == s.net &&
-                        contains(other.shape.rect, s.rect))
+                for (const Placed* other : nearby)
+                    if (other->fixed && other->shape.layer == l && other->shape.net == s.net &&
+                        contains(other->shape.rect, s.rect))
                         return;
             }
             Coord edge = space_[level] / 2;
             if (s.rect.x0 < edge || s.rect.x1 > p_.width - edge) nets.insert("");
             if (level == Metal2 && (s.rect.y0 < edge || s.rect.y1 > p_.height - edge)) nets.insert("");
-            for (const auto& other : placed_) {
+            const std::vector<Rect> outside = level == Poly ? outside_own_gates(add) : std::vector<Rect>{};
+            for (const Placed* near_shape : nearby) {
+                const auto& other = *near_shape;
                 if (other.shape.layer == l && other.shape.net != s.net && (other.fixed || !fixed_only) &&
                     rect_distance(other.shape.rect, s.rect) < double(space_[level]) - 1e-9)
                     nets.insert(other.fixed ? "" : other.shape.net);
-                if (level == Poly && other.shape.layer == kit::Activ &&
-                    (rect_distance(other.shape.rect, s.rect) < double(r_.nm("Gat.d")) - 1e-9))
-                    nets.insert("");
+                if (level == Poly && other.shape.layer == kit::Activ)
+                    for (const auto& part : outside)
+                        if (rect_distance(other.shape.rect, part) < double(r_.nm("Gat.d")) - 1e-9) nets.insert("");
             }
             return;
         }
@@ -125,7 +130,8 @@ public:
         // cuts
         bool contact = l == kit::Cont;
         Coord cut_space = contact ? r_.nm("Cnt.b") : r_.nm("V1.b");
-        for (const auto& other : placed_) {
+        for (const Placed* near_shape : near(s.rect)) {
+            const auto& other = *near_shape;
             if (other.shape.layer == l && (other.fixed || !fixed_only)) {
                 if (other.shape.rect == s.rect) {
                     if (other.shape.net != s.net) nets.insert(other.fixed ? "" : other.shape.net);
@@ -137,6 +143,32 @@ public:
                 rect_distance(other.shape.rect, s.rect) < double(r_.nm("Cnt.e")) - 1e-9)
                 nets.insert("");
         }
+    }
+
+    // A poly wire that leaves a gate of its own net along the gate's axis is
+    // held to Gat.d from Activ only outside that gate. Otherwise a gate whose
+    // track lies over Activ, as on a PMOS with its own poly, could not be
+    // led into the gap.
+    std::vector<Rect> outside_own_gates(const Placed& add) const {
+        std::vector<Rect> parts{add.shape.rect};
+        if (!add.wire) return parts;
+        for (const Placed* near_shape : near(add.shape.rect)) {
+            const auto& other = *near_shape;
+            const Rect& gate = other.shape.rect;
+            if (!other.fixed || !(other.shape.layer == kit::GatPoly) || other.shape.net != add.shape.net) continue;
+            std::vector<Rect> kept;
+            for (const auto& part : parts) {
+                bool across = gate.x0 <= part.x0 && gate.x1 >= part.x1;
+                if (!across || gate.y1 <= part.y0 || gate.y0 >= part.y1) {
+                    kept.push_back(part);
+                    continue;
+                }
+                if (part.y0 < gate.y0) kept.push_back({part.x0, part.y0, part.x1, gate.y0});
+                if (part.y1 > gate.y1) kept.push_back({part.x0, gate.y1, part.x1, part.y1});
+            }
+            parts.swap(kept);
+        }
+        return parts;
     }
 
     bool legal(const Node& a, const Node& b, const std::string& net, bool fixed_only) const {
@@ -157,20 +189,48 @@ public:
                     seen = true;
             if (!seen) placed_.push_back(s);
         }
+        indexed_ = false;
     }
 
     void rip_up(const std::string& net) {
         placed_.erase(std::remove_if(placed_.begin(), placed_.end(),
                                      [&](const Placed& s) { return !s.fixed && s.shape.net == net; }),
                       placed_.end());
+        indexed_ = false;
     }
 
-    std::vector<Placed>& placed() { return placed_; }
+    const std::vector<Placed>& placed() const { return placed_; }
+
+    // Shapes in the bins next to the rectangle's x range. A bin is wider than
+    // every spacing checked, so no conflict is missed.
+    std::vector<const Placed*> near(const Rect& rect) const {
+        if (!indexed_) {
+            bins_.assign(size_t(p_.width / bin_ + 3), {});
+            for (size_t i = 0; i < placed_.size(); ++i)
+                for (long b = bin(placed_[i].shape.rect.x0); b <= bin(placed_[i].shape.rect.x1); ++b)
+                    bins_[size_t(b)].push_back(i);
+            indexed_ = true;
+        }
+        std::vector<const Placed*> found;
+        std::vector<size_t> seen;
+        for (long b = bin(rect.x0) - 1; b <= bin(rect.x1) + 1; ++b) {
+            if (b < 0 || b >= long(bins_.size())) continue;
+            for (size_t i : bins_[size_t(b)]) seen.push_back(i);
+        }
+        std::sort(seen.begin(), seen.end());
+        seen.erase(std::unique(seen.begin(), seen.end()), seen.end());
+        for (size_t i : seen) found.push_back(&placed_[i]);
+        return found;
+    }
 
 private:
     const Placement& p_;
     const Rules& r_;
     std::vector<Placed> placed_;
+    Coord bin_ = 1;  // wider than every spacing checked here
+    long bin(Coord x) const { return std::clamp<long>(long(x / bin_) + 1, 0, long(p_.width / bin_) + 2); }
+    mutable std::vector<std::vector<size_t>> bins_;
+    mutable bool indexed_ = false;
     Coord space_[3] = {0, 0, 0};
     Coord width_[3] = {0, 0, 0};
 };
@@ -182,10 +242,14 @@ struct Found {
     Vertex vertex;
 };
 
+// Grid node (level, column, row) to the cost that rip-ups have added to it
+using History = std::map<std::tuple<int, int, int>, double>;
+
 class Search {
 public:
-    Search(const Placement& p, const Rules& r, const Board& board, const RouteOptions& options)
-        : p_(p), board_(board), options_(options),
+    Search(const Placement& p, const Rules& r, const Board& board, const RouteOptions& options,
+           const History& history)
+        : p_(p), board_(board), options_(options), history_(history),
           grid_(boost::array<std::size_t, 3>{{p.xs.size(), p.ys.size(), 3}}) {
         cost_[Poly] = 4;
         cost_[Metal1] = 1;
@@ -193,6 +257,8 @@ public:
         contact_cost_ = 3 * r.nm("Cnt.a") + 2 * r.nm("M1.b");
         via_cost_ = 3 * contact_cost_;
     }
+
+    double contact_cost() const { return double(contact_cost_); }
 
     static Node node(const Vertex& v) { return {int(v[2]), int(v[0]), int(v[1])}; }
     static Vertex vertex(const Node& n) {
@@ -223,10 +289,11 @@ public:
 
         auto weight = boost::make_function_property_map<Edge, double>([this](const Edge& e) {
             Node a = node(e.first), b = node(e.second);
-            if (a.level != b.level) return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_);
+            if (a.level != b.level)
+                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + penalty(b);
             double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) +
                                    std::llabs(p_.ys[a.row] - p_.ys[b.row]));
-            return length * cost_[a.level];
+            return length * cost_[a.level] + penalty(b);
         });
 
         std::vector<std::pair<Coord, Coord>> goal;
@@ -279,9 +346,15 @@ public:
     }
 
 private:
+    double penalty(const Node& n) const {
+        auto it = history_.find({n.level, n.column, n.row});
+        return it == history_.end() ? 0 : it->second;
+    }
+
     const Placement& p_;
     const Board& board_;
     const RouteOptions& options_;
+    const History& history_;
     Grid grid_;
     double cost_[3];
     Coord contact_cost_, via_cost_;
@@ -296,6 +369,7 @@ Key key(const Node& n) { return {n.level, n.column, n.row}; }
 struct NetResult {
     bool ok = false;
     std::vector<Placed> shapes;
+    std::vector<Node> nodes;  // of the paths
     std::string failed;  // terminal that could not be reached
 };
 
@@ -344,6 +418,7 @@ NetResult route_net(const std::string& net, const std::vector<const Terminal*>& 
             result.shapes.insert(result.shapes.end(), shapes.begin(), shapes.end());
         }
         for (const auto& n : best_path) tree.insert(key(n));
+        result.nodes.insert(result.nodes.end(), best_path.begin(), best_path.end());
         for (const auto& n : left[best]->nodes) tree.insert(key(n));
         left.erase(left.begin() + long(best));
     }
@@ -547,12 +622,32 @@ void fix_areas(Board& board, const Rules& r) {
 
 }  // namespace
 
+namespace {
+Routed route_once(const Placement& placement, const Rules& rules, const RouteOptions& options);
+}  // namespace
+
 // ----------------------------------------------------------------------------
 // All nets, with rip-up and reroute
 // ----------------------------------------------------------------------------
+// A cell that does not route with plain costs is routed once more with
+// history costs, so that cells which route plainly keep their wiring.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options) {
+    RouteOptions plain = options;
+    plain.history = 0;
+    try {
+        return route_once(placement, rules, plain);
+    } catch (const RouteError&) {
+        if (options.history <= 0) throw;
+    }
+    return route_once(placement, rules, options);
+}
+
+namespace {
+
+Routed route_once(const Placement& placement, const Rules& rules, const RouteOptions& options) {
     Board board(placement, rules);
-    Search search(placement, rules, board, options);
+    History history;
+    Search search(placement, rules, board, options, history);
 
     std::map<std::string, std::vector<const Terminal*>> terminals;
     for (const auto& t : placement.terminals) terminals[t.net].push_back(&t);
@@ -593,6 +688,11 @@ Routed route(const Placement& placement, const Rules& rules, const RouteOptions&
             std::set<std::string> blockers;
             for (const auto& s : result.shapes) board.conflicts(s, false, blockers);
             blockers.erase("");
+
+            // Every node of a path that had to rip up others costs more from
+            // now on, for its own net too, so that two nets which keep taking
+            // the same nodes from each other move apart instead of cycling.
+            for (const auto& n : result.nodes) history[key(n)] += options.history * search.contact_cost();
             for (const auto& other : blockers) {
                 board.rip_up(other);
                 queue.push_back(other);
@@ -609,6 +709,8 @@ Routed route(const Placement& placement, const Rules& rules, const RouteOptions&
     check_cut_spacing(placement.shapes, routed.shapes, rules);
     return routed;
 }
+
+}  // namespace
 
 // A net's path is searched against the board only, so two cuts of one path
 // can land on neighbouring columns. Such a cell is refused rather than drawn.

@@ -20,6 +20,7 @@ struct RouteError : std::runtime_error {
 struct RouteOptions {
     int rip_up_limit = 40;     // reroutes in all, not seconds
     bool allow_metal2 = true;
+    double history = 1.0;      // contact costs added to each node of a path that rips up
 };
 
 struct Routed {

@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <iterator>
 #include <map>
 #include <set>
 #include <sstream>
@@ -98,8 +99,7 @@ Placement place(const Stick& stick, const Rules& r) {
         if (std::abs(d.l * 1000 - double(l)) > 1e-6 || l % (2 * grid))
             throw StickError(stick.file, d.line, d.name + " length must be a multiple of twice the grid");
         if (l < r.nm("Gat.a")) throw StickError(stick.file, d.line, d.name + " shorter than Gat.a");
-        if (w < std::max(r.nm("Act.a"), cnt + 2 * r.nm("Cnt.c")))
-            throw StickError(stick.file, d.line, d.name + " too narrow for a contact");
+        if (w < r.nm("Act.a")) throw StickError(stick.file, d.line, d.name + " narrower than Act.a");
         if (d.type == 'n') {
             if (n_bottom + w > nwell - r.nm("NW.d") || n_bottom + w + r.nm("pSD.j") > psd_bottom)
                 throw StickError(stick.file, d.line, d.name + " too wide for the NMOS row");
@@ -125,16 +125,27 @@ Placement place(const Stick& stick, const Rules& r) {
     // Horizontal placement of gates
     // ------------------------------------------------------------------------
     const int columns = stick.columns();
-    const Coord gate_to_contact = r.nm("Cnt.f") + cnt / 2;  // from gate edge to contact centre
     const Coord contact_to_edge = cnt / 2 + r.nm("Cnt.c");  // contact centre to Activ edge
+
+    // A device narrower than a contact gets a landing of contact height at
+    // each contacted side. The landing keeps Gat.d from the end cap beside
+    // it, so its contact sits further from the gate than Cnt.f asks.
+    const Coord landing = cnt + 2 * r.nm("Cnt.c");
+    auto narrow = [&](const Device* d) { return d && to_nm(d->w) < landing; };
+    auto contact_height = [&](const Device* d) { return std::max(to_nm(d->w), landing); };
+    const Coord plain_offset = r.nm("Cnt.f") + cnt / 2;  // gate edge to contact centre
+    const Coord landing_offset = std::max(plain_offset, r.nm("Gat.d") + contact_to_edge);
     const Coord margin = r.snap_up(std::max({r.nm("Act.b") / 2 + contact_to_edge,
                                              r.nm("M1.b") / 2 + cnt / 2 + r.nm("M1.c1"),
                                              r.nm("Gat.b") / 2 + cnt / 2 + r.nm("Cnt.d")}));
     auto length = [&](const Device* d) { return d ? to_nm(d->l) : Coord(0); };
     auto half_gate = [&](int c) { return std::max(length(rows[0].at(c)), length(rows[1].at(c))) / 2; };
+    auto gate_to_contact = [&](int c) {
+        return narrow(rows[0].at(c)) || narrow(rows[1].at(c)) ? landing_offset : plain_offset;
+    };
 
     p.gate_x.assign(columns, 0);
-    p.gate_x[0] = round_up(margin + gate_to_contact + half_gate(0), grid);
+    p.gate_x[0] = round_up(margin + gate_to_contact(0) + half_gate(0), grid);
     for (int c = 0; c + 1 < columns; ++c) {
         Coord need = half_gate(c) + r.nm("Gat.b") + half_gate(c + 1);
         for (const auto& row : rows) {
@@ -143,15 +154,29 @@ Placement place(const Stick& stick, const Rules& r) {
             if (!a || !b) continue;
             Coord base = length(a) / 2 + length(b) / 2;
             if (a->right == b->left) {
-                need = std::max(need, needs_contact(a->right) ? base + 2 * r.nm("Cnt.f") + cnt
-                                                              : base + r.nm("Gat.b"));
+                // a shared contact sits midway, so the longer gate sets the pitch
+                Coord offset_a = length(a) / 2 + (narrow(a) ? landing_offset : plain_offset);
+                Coord offset_b = length(b) / 2 + (narrow(b) ? landing_offset : plain_offset);
+                Coord contacted = std::max(base + 2 * plain_offset, 2 * std::max(offset_a, offset_b));
+                need = std::max(need, needs_contact(a->right) ? contacted : base + r.nm("Gat.b"));
             } else {
                 // broken regions sit at the longer gate of each column
-                need = std::max(need, half_gate(c) + half_gate(c + 1) + 2 * (gate_to_contact + contact_to_edge) +
-                                          r.nm("Act.b"));
+                need = std::max(need, half_gate(c) + gate_to_contact(c) + half_gate(c + 1) +
+                                          gate_to_contact(c + 1) + 2 * contact_to_edge + r.nm("Act.b"));
             }
         }
         p.gate_x[c + 1] = p.gate_x[c] + round_up(need, 2 * grid);
+
+        // a row with empty columns between two devices keeps Act.b between them
+        for (const auto& row : rows) {
+            if (!row.at(c + 1) || row.at(c)) continue;
+            auto before = row.devices.lower_bound(c + 1);
+            if (before == row.devices.begin()) continue;
+            const int a = std::prev(before)->first;
+            const Coord apart = half_gate(a) + gate_to_contact(a) + half_gate(c + 1) + gate_to_contact(c + 1) +
+                                2 * contact_to_edge + r.nm("Act.b");
+            p.gate_x[c + 1] = std::max(p.gate_x[c + 1], p.gate_x[a] + round_up(apart, 2 * grid));
+        }
     }
 
     // ------------------------------------------------------------------------
@@ -206,29 +231,38 @@ Placement place(const Stick& stick, const Rules& r) {
                 left_x = (p.gate_x[c - 1] + xg) / 2;
                 active_x0 = left_x;
             } else {
-                left_x = xg - half_gate(c) - gate_to_contact;
+                left_x = xg - half_gate(c) - gate_to_contact(c);
                 active_x0 = left_x - contact_to_edge;
             }
             if (right_shared) {
                 right_x = (xg + p.gate_x[c + 1]) / 2;
                 active_x1 = right_x;
             } else {
-                right_x = xg + half_gate(c) + gate_to_contact;
+                right_x = xg + half_gate(c) + gate_to_contact(c);
                 active_x1 = right_x + contact_to_edge;
             }
             if (left_x % grid || right_x % grid) throw StickError(stick.file, d->line, d->name + " off the grid");
             p.shapes.push_back({kit::Activ, {active_x0, y0, active_x1, y1}, ""});
             right_edge = std::max(right_edge, active_x1 + r.nm("Act.b") / 2);
 
+            // landings of a narrow device, on the sides that take a contact
+            if (narrow(d)) {
+                Coord ly0 = side == 0 ? n_bottom : p_top - landing;
+                Coord ly1 = side == 0 ? n_bottom + landing : p_top;
+                Coord inner = to_nm(d->l) / 2 + r.nm("Gat.d");
+                if (!left_shared || needs_contact(d->left))
+                    p.shapes.push_back({kit::Activ, {active_x0, ly0, xg - inner, ly1}, ""});
+                if (!right_shared || needs_contact(d->right))
+                    p.shapes.push_back({kit::Activ, {xg + inner, ly0, active_x1, ly1}, ""});
+            }
+
             // contacts: own side always, shared side once (from the left device)
             auto region = [&](Coord x, const std::string& net, const Device* other, const std::string& what) {
                 if (other && !needs_contact(net)) return;
-                Coord cy0 = y0, cy1 = y1;
-                if (other) {
-                    Coord ow = to_nm(other->w);
-                    if (side == 0) cy1 = std::min(cy1, n_bottom + ow);
-                    else cy0 = std::max(cy0, p_top - ow);
-                }
+                Coord height = contact_height(d);
+                if (other) height = std::min(height, contact_height(other));
+                Coord cy0 = side == 0 ? n_bottom : p_top - height;
+                Coord cy1 = side == 0 ? n_bottom + height : p_top;
                 contacts(x, cy0, cy1, net, what, side == 1);
             };
             if (!left_shared) region(left_x, d->left, nullptr, d->name + " " + d->left);

@@ -6,6 +6,7 @@
 
 #include <filesystem>
 #include <fstream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -206,4 +207,114 @@ BOOST_AUTO_TEST_CASE(pin_search_prefers_bars_in_every_phase) {
         ++bars;
     }
     BOOST_TEST(bars == int(placed.pins.size()));
+}
+
+// ----------------------------------------------------------------------------
+// Schematic transistors
+// ----------------------------------------------------------------------------
+namespace {
+
+// the error of checking an inline stick file against an inline schematic
+std::string devices_error(const std::string& stick, const std::string& cdl) {
+    const fs::path temp = fs::temp_directory_path() / "usted_test_cell_devices.cdl";
+    std::ofstream(temp) << cdl;
+    std::istringstream in(stick);
+    std::string error;
+    try {
+        check_devices(parse_stick(in, "inline.stk"), read_subckt(temp.string(), "c"));
+    } catch (const StickError& e) {
+        error = e.what();
+    }
+    fs::remove(temp);
+    return error;
+}
+
+const std::string inverter_cdl = ".SUBCKT c A Y VDD VSS\n"
+                                 "MN0 Y A VSS VSS sg13_lv_nmos w=0.47u l=0.20u\n"
+                                 "MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n"
+                                 ".ENDS\n";
+
+std::string inverter_stick(const std::string& n_line, const std::string& p_line) {
+    return "cell c\nnets A Y\n" + n_line + "\n" + p_line + "\nend\n";
+}
+
+const std::string n_line = "device MN0 0 n A 0.47 0.20 VSS Y";
+const std::string p_line = "device MP0 0 p A 1.12 0.13 Y VDD";
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(own_cells_match_their_transistors) {
+    for (const char* cell : {"usted_inv_1", "usted_nand2_1", "usted_xor2_1", "usted_clkdly_1", "usted_tedl_1"}) {
+        const std::string base = root + "/cells/" + cell + "/" + cell;
+        BOOST_CHECK_NO_THROW(check_devices(load_stick(base + ".stk"), read_subckt(base + ".cdl", cell)));
+    }
+    BOOST_TEST(devices_error(inverter_stick(n_line, p_line), inverter_cdl) == "");
+    // two fingers of 0.56 um make MP0
+    BOOST_TEST(devices_error("cell c\nnets A Y\n" + n_line + "\ndevice MP0a 0 p A 0.56 0.13 Y VDD\n" +
+                                 "device MP0b 1 p A 0.56 0.13 VDD Y\nend\n",
+                             inverter_cdl) == "");
+}
+
+BOOST_AUTO_TEST_CASE(transistor_mismatches_name_the_line) {
+    auto error = [&](const std::string& n, const std::string& p) { return devices_error(inverter_stick(n, p), inverter_cdl); };
+    std::string e = error(n_line, "device MP0 1 n A 1.12 0.13 Y VDD");
+    BOOST_TEST(has(e, "inline.stk:4: MP0 on n diffusion, but MP0 is a PMOS (usted_test_cell_devices.cdl:3)"), e);
+    e = error("device MN0 0 n Y 0.47 0.20 VSS A", p_line);
+    BOOST_TEST(has(e, "inline.stk:3: MN0 gate on Y"), e);
+    e = error("device MN0 0 n A 0.47 0.20 VDD Y", p_line);
+    BOOST_TEST(has(e, "inline.stk:3: MN0 joins VDD and Y"), e);
+    e = error("device MN0 0 n A 0.47 0.13 VSS Y", p_line);
+    BOOST_TEST(has(e, "inline.stk:3: MN0 length differs"), e);
+    e = error("device MN9 0 n A 0.47 0.20 VSS Y", p_line);
+    BOOST_TEST(has(e, "inline.stk:3: MN9 is no transistor of c"), e);
+    // a lowercase suffix marks a finger, an uppercase one another device
+    e = error("device MN0A 0 n A 0.47 0.20 VSS Y", p_line);
+    BOOST_TEST(has(e, "inline.stk:3: MN0A is no transistor"), e);
+}
+
+BOOST_AUTO_TEST_CASE(finger_widths_must_add_up) {
+    // 0.56 + 0.55 is 0.01 um short, 0.56 + 0.57 as much over
+    for (const char* second : {"0.55", "0.57"}) {
+        std::string e = devices_error("cell c\nnets A Y\n" + n_line + "\ndevice MP0a 0 p A 0.56 0.13 Y VDD\n" +
+                                          "device MP0b 1 p A " + second + " 0.13 VDD Y\nend\n",
+                                      inverter_cdl);
+        BOOST_TEST(has(e, "inline.stk:5: widths of MP0 add up to"), e);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(schematic_transistor_without_device_fails) {
+    std::string e = devices_error("cell c\nnets A Y\n" + n_line + "\nend\n", inverter_cdl);
+    BOOST_TEST(has(e, "usted_test_cell_devices.cdl:3: MP0 has no device line in inline.stk"), e);
+}
+
+BOOST_AUTO_TEST_CASE(garbled_transistor_cards_fail) {
+    const std::string stick = inverter_stick(n_line, p_line);
+    for (const char* card : {"MP0 Y A VDD VDD sg13_lv_pmos w=1.12x l=0.13u\n", "MP0 Y A VDD VDD sg13_lv_pmos l=0.13u\n",
+                             "MP0 Y A VDD VDD sg13_res w=1.12u l=0.13u\n", "MP0 Y A VDD VDD\n",
+                             "MP0 Y A VDD VDD sg13_lv_pmos w=0.56u l=0.13u m=2\n"}) {
+        std::string e = devices_error(stick, ".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.47u l=0.20u\n" +
+                                                 std::string(card) + ".ENDS\n");
+        BOOST_TEST(has(e, "usted_test_cell_devices.cdl:3: "), card << ": " << e);
+    }
+    std::string e = devices_error(stick, ".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=0.47u l=0.20u\n");
+    BOOST_TEST(has(e, "has no .ENDS"), e);
+    // sizes in nm read as well as in um
+    BOOST_TEST(devices_error(stick, ".SUBCKT c A Y VDD VSS\nMN0 Y A VSS VSS sg13_lv_nmos w=470n l=200n\n"
+                                    "MP0 Y A VDD VDD sg13_lv_pmos w=1.12u l=0.13u\n.ENDS\n") == "");
+}
+
+BOOST_AUTO_TEST_CASE(latch_with_a_net_left_out_is_refused) {
+    const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
+    std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_missing_net.stk"), tedl + ".cdl",
+                                "usted_tedl_1");
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 106), e);
+    BOOST_TEST(has(e, "unknown net 'pulse'"), e);
+}
+
+BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused) {
+    const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
+    std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_wrong_diffusion.stk"),
+                                tedl + ".cdl", "usted_tedl_1");
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 103), e);
+    BOOST_TEST(has(e, "MPX2b on n diffusion, but MPX2 is a PMOS (usted_tedl_1.cdl:33)"), e);
 }

@@ -4,6 +4,7 @@
 #define BOOST_TEST_MODULE route
 #include <boost/test/included/unit_test.hpp>
 
+#include <algorithm>
 #include <string>
 
 #include "route/route.h"
@@ -148,4 +149,30 @@ BOOST_AUTO_TEST_CASE(cell_with_close_cuts_is_refused) {
         BOOST_TEST(e.net == "A");
         BOOST_TEST(std::string(e.what()).find("Cnt.b") != std::string::npos, e.what());
     }
+}
+
+// ----------------------------------------------------------------------------
+// Cells from stick files
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(pmos_gate_is_led_into_the_gap) {
+    // MP1's gate has no poly in the gap, so the router must extend it there
+    Rules r = rules();
+    Placement p = place(load_stick(root + "/tests/cases/stick/split_gate.stk"), r);
+    Routed routed = route(p, r);
+    const Coord gate_x = p.gate_x[1];
+    Coord lowest = p.height;
+    for (const auto& s : routed.shapes)
+        if (s.layer == kit::GatPoly && s.net == "A" && s.rect.x0 <= gate_x && s.rect.x1 >= gate_x)
+            lowest = std::min(lowest, s.rect.y0);
+    BOOST_TEST(lowest < p.p_top - 1120 - r.nm("Gat.c"));
+}
+
+BOOST_AUTO_TEST_CASE(shared_supplies_route_with_history_only) {
+    // the nets take each other's nodes in turn until history costs part them
+    Rules r = rules();
+    Placement p = place(load_stick(root + "/tests/cases/stick/shared_supplies.stk"), r);
+    BOOST_CHECK_NO_THROW(route(p, r));
+    RouteOptions plain;
+    plain.history = 0;
+    BOOST_CHECK_THROW(route(p, r, plain), RouteError);
 }

@@ -9,6 +9,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <vector>
 
 #include "stick/place.h"
 #include "stick/stick.h"
@@ -255,4 +256,96 @@ BOOST_AUTO_TEST_CASE(contact_cap_moves_stack_to_rail_side) {
         if (s.layer == kit::Cont && s.rect.y0 > b.nwell && s.rect.y1 < b.height - r.nm("Rail.width"))
             BOOST_TEST(s.rect.y1 == b.p_top - r.nm("Cnt.c"));
     BOOST_CHECK_THROW(parse("cell c\ncontacts 0\nend\n"), StickError);
+}
+
+// ----------------------------------------------------------------------------
+// Devices narrower than a contact
+// ----------------------------------------------------------------------------
+namespace {
+
+// one NMOS of the given width and length, VSS on the left and Y on the right
+Placement single_nmos(const std::string& w, const std::string& l = "0.13") {
+    return place(parse("cell one\nnets A Y\ndevice MN0 0 n A " + w + " " + l + " VSS Y\nend\n"), rules());
+}
+
+Coord rect_gap(const Rect& a, const Rect& b) { return std::max(b.x0 - a.x1, a.x0 - b.x1); }
+
+std::vector<Rect> shapes_on(const Placement& p, const GdsLayer& layer, Coord below) {
+    std::vector<Rect> found;
+    for (const auto& s : p.shapes)
+        if (s.layer == layer && s.rect.y0 > 0 && s.rect.y1 < below) found.push_back(s.rect);
+    return found;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(narrow_device_gets_a_landing_per_contact) {
+    Rules r = rules();
+    const Coord landing = r.nm("Cnt.a") + 2 * r.nm("Cnt.c");
+    Placement p = single_nmos("0.15");
+    auto active = shapes_on(p, kit::Activ, p.nwell);
+    BOOST_REQUIRE(active.size() == 3u);
+    const Coord gate = p.gate_x[0];
+    int landings = 0;
+    for (const auto& a : active) {
+        if (a.height() == r.nm("Act.a")) continue;
+        BOOST_TEST(a.height() == landing);
+        // Gat.d from the gate's end cap, on either side
+        BOOST_TEST(std::min(std::llabs(a.x0 - gate), std::llabs(a.x1 - gate)) == 65 + r.nm("Gat.d"));
+        ++landings;
+    }
+    BOOST_TEST(landings == 2);
+    // each contact lies inside a landing with Cnt.c to spare, and Cnt.f clear of the gate
+    for (const auto& c : shapes_on(p, kit::Cont, p.nwell)) {
+        BOOST_TEST(c.y0 - p.n_bottom >= r.nm("Cnt.c"));
+        BOOST_TEST(p.n_bottom + landing - c.y1 >= r.nm("Cnt.c"));
+        BOOST_TEST(std::min(std::llabs(c.x0 - gate), std::llabs(c.x1 - gate)) - 65 >= r.nm("Cnt.f"));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(landing_starts_at_contact_width) {
+    Rules r = rules();
+    // 0.30 um holds a contact, 0.295 um does not
+    BOOST_TEST(shapes_on(single_nmos("0.30"), kit::Activ, 1500).size() == 1u);
+    BOOST_TEST(shapes_on(single_nmos("0.295"), kit::Activ, 1500).size() == 3u);
+    BOOST_TEST(r.nm("Cnt.a") + 2 * r.nm("Cnt.c") == 300);
+}
+
+BOOST_AUTO_TEST_CASE(device_under_act_a_fails) {
+    BOOST_CHECK_NO_THROW(single_nmos("0.15"));
+    try {
+        single_nmos("0.145");
+        BOOST_FAIL("no error");
+    } catch (const StickError& e) {
+        BOOST_TEST(has(e.what(), "inline.stk:3: MN0 narrower than Act.a"), e.what());
+    }
+}
+
+BOOST_AUTO_TEST_CASE(shared_contact_clears_the_longer_gate_in_either_order) {
+    Rules r = rules();
+    const std::pair<std::string, std::string> orders[] = {{"0.13", "0.50"}, {"0.50", "0.13"}};
+    for (const auto& [first, second] : orders) {
+        Placement p = place(parse("cell two\nnets A B X Y\ndevice MN0 0 n A 0.47 " + first +
+                                  " X VSS\ndevice MN1 1 n B 0.47 " + second + " VSS Y\nend\n"),
+                            r);
+        const Coord half[2] = {Coord(std::stod(first) * 500 + 0.5), Coord(std::stod(second) * 500 + 0.5)};
+        const Coord middle = (p.gate_x[0] + p.gate_x[1]) / 2;
+        BOOST_TEST(middle - p.gate_x[0] - half[0] - r.nm("Cnt.a") / 2 >= r.nm("Cnt.f"), first << " " << second);
+        BOOST_TEST(p.gate_x[1] - middle - half[1] - r.nm("Cnt.a") / 2 >= r.nm("Cnt.f"), first << " " << second);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(empty_column_keeps_act_b_in_its_row) {
+    // the NMOS row skips column 1, where the PMOS share one contact
+    Rules r = rules();
+    Stick s = parse("cell gap\nnets A B C X Y Z\n"
+                    "device MN0 0 n A 0.47 0.20 VSS X\n"
+                    "device MN2 2 n C 0.47 0.20 Y VSS\n"
+                    "device MP0 0 p A 1.12 0.13 VDD Z\n"
+                    "device MP1 1 p B 1.12 0.13 Z VDD\n"
+                    "device MP2 2 p C 1.12 0.13 VDD Y\nend\n");
+    Placement p = place(s, r);
+    auto active = shapes_on(p, kit::Activ, p.nwell);
+    BOOST_REQUIRE(active.size() == 2u);
+    BOOST_TEST(rect_gap(active[0], active[1]) >= r.nm("Act.b"));
 }

@@ -61,7 +61,7 @@ class Schematic(unittest.TestCase):
 
 
 class StickOrder(unittest.TestCase):
-    """The cell routes only with its nets listed from the output end."""
+    """The cell routes with its nets listed from either end."""
 
     @classmethod
     def setUpClass(cls):
@@ -105,9 +105,6 @@ class StickOrder(unittest.TestCase):
         if self.forward.returncode != 0:
             self.assertRegex(self.forward.stderr, r"net \w+: not routed within \d+ rip-ups")
 
-    # Listed miss: the router rips up without a history of its conflicts, so
-    # two neighbouring stages take each other's contact column in turn.
-    @unittest.expectedFailure
     def test_input_end_order_routes(self):
         self.assertEqual(self.forward.returncode, 0, self.forward.stderr)
 

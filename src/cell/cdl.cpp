@@ -118,7 +118,7 @@ Subckt read_subckt(const std::string& path, const std::string& cell) {
         if (found)
             throw StickError(path, at, ".SUBCKT " + cell + " given twice (lines " + std::to_string(found->line) +
                                            " and " + std::to_string(at) + ")");
-        Subckt s{path, at, cell, {}};
+        Subckt s{path, at, cell, {}, {}};
         std::set<std::string> seen;
         for (size_t i = 2; i < words.size(); ++i) {
             // parameters end the port list

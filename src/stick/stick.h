@@ -15,7 +15,8 @@ struct StickError : std::runtime_error {
     StickError(const std::string& file, int line, const std::string& what);
 };
 
-// The TED latch, the widest cell planned, takes about 51 sites, so more than 64 is a slip.
+// The TED latch, the widest cell planned, needs all 64 sites drawn in one row,
+// so more than 64 is a slip.
 constexpr int max_sites = 64;
 
 struct Device {

@@ -356,7 +356,7 @@ The table below gives one row per finding.
 4. Review of the first three cells
 ----------------------------------
 
-The first three cells, their tools and their views were reviewed as a new
+The first three cells, their tools and their views were tried as a new
 user would use them: a clean clone run on two cores, the characteriser run on
 cells whose true figures are known, and the cell tool fed bad input. The
 cells were sound. The finds below were in what surrounds them, and each was

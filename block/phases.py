@@ -8,6 +8,9 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "char"))
+import textfile  # noqa: E402
+
 PLACED = ("PLACED", "FIXED", "COVER")
 
 ROW = re.compile(
@@ -30,18 +33,6 @@ def line_at(text, offset):
     """Line number of the first word at or after offset."""
     word = re.compile(r"\S").search(text, offset)
     return text.count("\n", 0, word.start() if word else offset) + 1
-
-
-def read_def(path):
-    data = path.read_bytes()
-    nul = data.find(b"\0")
-    if nul >= 0:
-        raise DefError("NUL byte (binary file?)", data.count(b"\n", 0, nul) + 1)
-    try:
-        return data.decode("utf-8")
-    except UnicodeDecodeError as error:
-        raise DefError(f"not UTF-8 text (byte 0x{data[error.start]:02x})",
-                       data.count(b"\n", 0, error.start) + 1) from None
 
 
 # ----------------------------------------------------------------------------
@@ -171,10 +162,10 @@ def main(argv=None):
 
     # an unreadable DEF exits 2, apart from a missing phase
     try:
-        text = read_def(arguments.def_file)
+        text = textfile.read(arguments.def_file, "DEF")
         found, count, pitch, site = phase_table(text, arguments.cells, arguments.layer)
-    except OSError as error:
-        print(f"phases: {arguments.def_file}: {error.strerror or error}", file=sys.stderr)
+    except textfile.TextFileError as error:
+        print(f"phases: {error}", file=sys.stderr)
         return 2
     except DefError as error:
         where = f"{arguments.def_file}:{error.line}" if error.line else str(arguments.def_file)

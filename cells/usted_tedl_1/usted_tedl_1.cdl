@@ -33,32 +33,33 @@ MPX1   pulse  yd     xc    VDD  sg13_lv_pmos  w=2.24u l=0.13u
 MPX2   xc     y1     VDD   VDD  sg13_lv_pmos  w=2.24u l=0.13u
 MPX3   xc     y5     VDD   VDD  sg13_lv_pmos  w=2.24u l=0.13u
 
-* CLK delay chain, twelve inverters; the first stage is the latch's CLK
-* complement and the eleventh gives CLKd's complement for the keeper TG
-MNC1   clkb   CLK    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC1   clkb   CLK    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC2   ck2    clkb   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC2   ck2    clkb   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC3   ck3    ck2    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC3   ck3    ck2    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC4   ck4    ck3    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC4   ck4    ck3    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC5   ck5    ck4    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC5   ck5    ck4    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC6   ck6    ck5    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC6   ck6    ck5    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC7   ck7    ck6    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC7   ck7    ck6    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC8   ck8    ck7    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC8   ck8    ck7    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC9   ck9    ck8    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC9   ck9    ck8    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC10  ck10   ck9    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC10  ck10   ck9    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC11  clkdb  ck10   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC11  clkdb  ck10   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNC12  clkd   clkdb  VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPC12  clkd   clkdb  VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+* CLK delay chain, twelve inverters, named as in usted_clkdly_1 with C
+* after the name; the first stage is the latch's CLK complement and the
+* eleventh gives CLKd's complement for the keeper TG
+MN0C   clkb   CLK    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP0C   clkb   CLK    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN1C   ck2    clkb   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP1C   ck2    clkb   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN2C   ck3    ck2    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP2C   ck3    ck2    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN3C   ck4    ck3    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP3C   ck4    ck3    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN4C   ck5    ck4    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP4C   ck5    ck4    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN5C   ck6    ck5    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP5C   ck6    ck5    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN6C   ck7    ck6    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP6C   ck7    ck6    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN7C   ck8    ck7    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP7C   ck8    ck7    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN8C   ck9    ck8    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP8C   ck9    ck8    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN9C   ck10   ck9    VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP9C   ck10   ck9    VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN10C  clkdb  ck10   VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP10C  clkdb  ck10   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MN11C  clkd   clkdb  VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MP11C  clkd   clkdb  VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * latch, transparent while CLK is high
 MNT1   x      CLK    m     VSS  sg13_lv_nmos  w=0.47u l=0.13u
@@ -71,10 +72,14 @@ MNT2   qb     clkb   m     VSS  sg13_lv_nmos  w=0.15u l=0.13u
 MPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
 
 * precharge MP1, stack MN1 (pulse, next to K) over MN2 (CLKd); MN1 at
-* 0.20 um holds the stack six times the keeper at sf and -40 C
+* 0.20 um holds the stack six times the keeper at sf and -40 C. The stack
+* is drawn as two equal stacks of half width side by side (a and b), whose
+* middle nodes are not joined; by symmetry they carry the same voltage.
 MPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.30u l=0.30u
-MNK1   kmid   pulse  k     VSS  sg13_lv_nmos  w=1.00u l=0.20u
-MNK2   kmid   clkd   VSS   VSS  sg13_lv_nmos  w=1.00u l=0.50u
+MNK1a  kma    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
+MNK2a  kma    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
+MNK1b  kmb    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
+MNK2b  kmb    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 
 * inverter 6 drives ERROR; a weak NMOS raises its threshold, so that a
 * small dip of K sets ERROR

@@ -8,6 +8,7 @@
 #include <deque>
 #include <limits>
 #include <map>
+#include <queue>
 #include <set>
 
 #include <boost/graph/astar_search.hpp>
@@ -26,7 +27,15 @@ double rect_distance(const Rect& a, const Rect& b) {
     return std::sqrt(dx * dx + dy * dy);
 }
 
+static bool operator<(const Node& a, const Node& b) {
+    return std::tie(a.level, a.column, a.row) < std::tie(b.level, b.column, b.row);
+}
+
 namespace {
+
+std::pair<Node, Node> ordered(const Node& a, const Node& b) {
+    return b < a ? std::make_pair(b, a) : std::make_pair(a, b);
+}
 
 using Grid = boost::grid_graph<3>;
 using Vertex = boost::graph_traits<Grid>::vertex_descriptor;
@@ -171,6 +180,17 @@ public:
         return parts;
     }
 
+    // a cut closer than its spacing to a different cut among the net's own
+    bool too_close_to_own(const Shape& cut, const std::vector<Shape>& own) const {
+        if (!(cut.layer == kit::Cont) && !(cut.layer == kit::Via1)) return false;
+        const Coord space = cut.layer == kit::Cont ? r_.nm("Cnt.b") : r_.nm("V1.b");
+        for (const auto& other : own)
+            if (other.layer == cut.layer && !(other.rect == cut.rect) &&
+                rect_distance(other.rect, cut.rect) < double(space) - 1e-9)
+                return true;
+        return false;
+    }
+
     bool legal(const Node& a, const Node& b, const std::string& net, bool fixed_only) const {
         std::set<std::string> nets;
         for (const auto& s : edge_shapes(a, b, net)) {
@@ -245,6 +265,8 @@ struct Found {
 // Grid node (level, column, row) to the cost that rip-ups have added to it
 using History = std::map<std::tuple<int, int, int>, double>;
 
+using Key3 = std::tuple<int, int, int>;
+
 class Search {
 public:
     Search(const Placement& p, const Rules& r, const Board& board, const RouteOptions& options,
@@ -266,20 +288,30 @@ public:
     }
 
     // cheapest path from start to any target node, empty if none
+    // own: cuts of the net's paths found so far, which the board does not
+    // hold yet; banned: layer changes this search may not make
     std::vector<Node> find(const Node& start, const std::set<std::tuple<int, int, int>>& targets,
-                           const std::string& net, bool fixed_only, double& cost) const {
+                           const std::string& net, bool fixed_only, double& cost, const std::vector<Shape>& own,
+                           const std::set<std::pair<Node, Node>>& banned, double present = 0) const {
         struct Legal {
             const Search* search = nullptr;
             const std::string* net = nullptr;
             bool fixed_only = false;
+            const std::vector<Shape>* own = nullptr;
+            const std::set<std::pair<Node, Node>>* banned = nullptr;
             bool operator()(const Edge& e) const {
                 Node a = node(e.first), b = node(e.second);
                 if (!search->options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
+                if (a.level != b.level) {
+                    if (banned->count(ordered(a, b))) return false;
+                    for (const auto& s : search->board_.edge_shapes(a, b, *net))
+                        if (search->board_.too_close_to_own(s.shape, *own)) return false;
+                }
                 return search->board_.legal(a, b, *net, fixed_only);
             }
         };
         using Filtered = boost::filtered_graph<Grid, Legal, boost::keep_all>;
-        Filtered graph(grid_, Legal{this, &net, fixed_only}, boost::keep_all());
+        Filtered graph(grid_, Legal{this, &net, fixed_only, &own, &banned}, boost::keep_all());
 
         auto index = get(boost::vertex_index, grid_);
         std::size_t count = num_vertices(grid_);
@@ -287,13 +319,24 @@ public:
         std::vector<double> distance(count), rank(count);
         std::vector<boost::default_color_type> color(count);
 
-        auto weight = boost::make_function_property_map<Edge, double>([this](const Edge& e) {
+        // In negotiation an edge may overlap other nets' wiring at a price
+        // per net that it would violate.
+        auto shared = [this, &net, present](const Node& a, const Node& b) {
+            if (present <= 0) return 0.0;
+            std::set<std::string> nets;
+            for (const auto& s : board_.edge_shapes(a, b, net)) board_.conflicts(s, false, nets);
+            nets.erase("");
+            nets.erase(net);
+            return present * double(nets.size()) * double(contact_cost_);
+        };
+        auto weight = boost::make_function_property_map<Edge, double>([this, shared](const Edge& e) {
             Node a = node(e.first), b = node(e.second);
             if (a.level != b.level)
-                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + penalty(b);
+                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + penalty(b) +
+                       shared(a, b);
             double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) +
                                    std::llabs(p_.ys[a.row] - p_.ys[b.row]));
-            return length * cost_[a.level] + penalty(b);
+            return length * cost_[a.level] + penalty(b) + shared(a, b);
         });
 
         std::vector<std::pair<Coord, Coord>> goal;
@@ -345,6 +388,98 @@ public:
         return {};
     }
 
+    // Negotiation's search: cheapest path from any source node to any
+    // target node on the same grid, costs and legality as in find(), the
+    // heuristic being the distance to the targets' bounding box. Empty if
+    // none.
+    std::vector<Node> find_from_any(const std::vector<Node>& sources, const std::set<Key3>& targets,
+                                    const std::string& net, double& cost, const std::vector<Shape>& own,
+                                    const std::set<std::pair<Node, Node>>& banned, double present) const {
+        const int columns = int(p_.xs.size()), rows = int(p_.ys.size());
+        auto index = [&](const Node& n) { return (size_t(n.level) * size_t(rows) + size_t(n.row)) * size_t(columns) + size_t(n.column); };
+        const size_t count = size_t(columns) * size_t(rows) * 3;
+        Coord bx0 = std::numeric_limits<Coord>::max(), by0 = bx0, bx1 = std::numeric_limits<Coord>::min(), by1 = bx1;
+        for (const auto& t : targets) {
+            bx0 = std::min(bx0, p_.xs[std::get<1>(t)]);
+            bx1 = std::max(bx1, p_.xs[std::get<1>(t)]);
+            by0 = std::min(by0, p_.ys[std::get<2>(t)]);
+            by1 = std::max(by1, p_.ys[std::get<2>(t)]);
+        }
+        auto heuristic = [&](const Node& n) {
+            Coord x = p_.xs[n.column], y = p_.ys[n.row];
+            return double(std::max<Coord>({0, bx0 - x, x - bx1}) + std::max<Coord>({0, by0 - y, y - by1}));
+        };
+        auto edge_cost = [&](const Node& a, const Node& b) {
+            double extra = penalty(b);
+            if (present > 0) {
+                std::set<std::string> nets;
+                for (const auto& sh : board_.edge_shapes(a, b, net)) board_.conflicts(sh, false, nets);
+                nets.erase("");
+                nets.erase(net);
+                extra += present * double(nets.size()) * double(contact_cost_);
+            }
+            if (a.level != b.level)
+                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + extra;
+            double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) + std::llabs(p_.ys[a.row] - p_.ys[b.row]));
+            return length * cost_[a.level] + extra;
+        };
+        auto edge_ok = [&](const Node& a, const Node& b) {
+            if (!options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
+            if (a.level != b.level) {
+                if (banned.count(ordered(a, b))) return false;
+                for (const auto& sh : board_.edge_shapes(a, b, net))
+                    if (board_.too_close_to_own(sh.shape, own)) return false;
+            }
+            return board_.legal(a, b, net, true);
+        };
+        std::vector<double> g(count, std::numeric_limits<double>::infinity());
+        std::vector<long> from(count, -1);
+        std::vector<char> done(count, 0);
+        using Item = std::pair<double, size_t>;
+        std::priority_queue<Item, std::vector<Item>, std::greater<Item>> open;
+        std::vector<Node> at(count);
+        for (int l = 0; l < 3; ++l)
+            for (int r = 0; r < rows; ++r)
+                for (int c = 0; c < columns; ++c) at[index({l, c, r})] = {l, c, r};
+        for (const auto& s : sources) {
+            size_t i = index(s);
+            if (g[i] == 0) continue;
+            g[i] = 0;
+            open.push({heuristic(s), i});
+        }
+        while (!open.empty()) {
+            auto [f, i] = open.top();
+            open.pop();
+            if (done[i]) continue;
+            done[i] = 1;
+            const Node n = at[i];
+            if (targets.count({n.level, n.column, n.row})) {
+                cost = g[i];
+                std::vector<Node> path;
+                for (long k = long(i); k >= 0; k = from[size_t(k)]) path.push_back(at[size_t(k)]);
+                std::reverse(path.begin(), path.end());  // source first
+                return path;
+            }
+            const Node next[6] = {{n.level, n.column - 1, n.row}, {n.level, n.column + 1, n.row},
+                                  {n.level, n.column, n.row - 1}, {n.level, n.column, n.row + 1},
+                                  {n.level - 1, n.column, n.row}, {n.level + 1, n.column, n.row}};
+            for (const auto& m : next) {
+                if (m.level < 0 || m.level > 2 || m.column < 0 || m.column >= columns || m.row < 0 || m.row >= rows)
+                    continue;
+                size_t j = index(m);
+                if (done[j]) continue;
+                if (!edge_ok(n, m)) continue;
+                double t = g[i] + edge_cost(n, m);
+                if (t < g[j]) {
+                    g[j] = t;
+                    from[j] = long(i);
+                    open.push({t + heuristic(m), j});
+                }
+            }
+        }
+        return {};
+    }
+
 private:
     double penalty(const Node& n) const {
         auto it = history_.find({n.level, n.column, n.row});
@@ -370,22 +505,106 @@ struct NetResult {
     bool ok = false;
     std::vector<Placed> shapes;
     std::vector<Node> nodes;  // of the paths
+    std::vector<std::pair<Node, Node>> edges;  // of the paths
     std::string failed;  // terminal that could not be reached
 };
 
+// A path is searched with the net's earlier cuts in view, but its own cuts
+// only show once it is found. A path whose layer change lies within cut
+// spacing of another of the net's cuts is searched again without that
+// change, a bounded number of times.
+std::vector<Node> own_search(const Search& search, const Board& board, const Node& start,
+                             const std::set<Key>& tree, const std::string& net, bool fixed_only, double& cost,
+                             const std::vector<Shape>& own_cuts, double present) {
+    std::set<std::pair<Node, Node>> banned;
+    for (int attempt = 0; attempt < 32; ++attempt) {
+        auto path = search.find(start, tree, net, fixed_only, cost, own_cuts, banned, present);
+        if (path.empty()) return path;
+        std::vector<Shape> cuts = own_cuts;
+        bool clash = false;
+        for (size_t k = 0; k + 1 < path.size() && !clash; ++k) {
+            if (path[k].level == path[k + 1].level) continue;
+            for (const auto& s : board.edge_shapes(path[k], path[k + 1], net)) {
+                if (!(s.shape.layer == kit::Cont) && !(s.shape.layer == kit::Via1)) continue;
+                if (board.too_close_to_own(s.shape, cuts)) {
+                    banned.insert(ordered(path[k], path[k + 1]));
+                    clash = true;
+                    break;
+                }
+                cuts.push_back(s.shape);
+            }
+        }
+        if (!clash) return path;
+    }
+    return {};
+}
+
+// present > 0: negotiation, in which other nets' wiring may be crossed at a
+// price and only fixed shapes block (fixed_only is then true)
 NetResult route_net(const std::string& net, const std::vector<const Terminal*>& terminals, const Board& board,
-                    const Search& search, bool fixed_only) {
+                    const Search& search, bool fixed_only, double present = 0) {
     NetResult result;
     if (terminals.empty()) {
         result.ok = true;
         return result;
     }
     std::set<Key> tree;
+    std::vector<Shape> own_cuts;
     std::vector<const Terminal*> left(terminals.begin(), terminals.end());
     auto first = std::max_element(left.begin(), left.end(),
                                   [](const Terminal* a, const Terminal* b) { return a->nodes.size() < b->nodes.size(); });
     for (const auto& n : (*first)->nodes) tree.insert(key(n));
     left.erase(first);
+
+    // negotiation: one search from every node of every terminal left
+    while (present > 0 && !left.empty()) {
+        std::vector<Node> sources;
+        std::map<Key, size_t> owner;
+        for (size_t i = 0; i < left.size(); ++i)
+            for (const auto& n : left[i]->nodes) {
+                sources.push_back(n);
+                owner.emplace(key(n), i);
+            }
+        std::vector<Node> path;
+        std::set<std::pair<Node, Node>> banned;
+        for (int attempt = 0; attempt < 32; ++attempt) {
+            double cost = 0;
+            path = search.find_from_any(sources, tree, net, cost, own_cuts, banned, present);
+            if (path.empty()) break;
+            std::vector<Shape> cuts = own_cuts;
+            bool clash = false;
+            for (size_t k = 0; k + 1 < path.size() && !clash; ++k) {
+                if (path[k].level == path[k + 1].level) continue;
+                for (const auto& sh : board.edge_shapes(path[k], path[k + 1], net)) {
+                    if (!(sh.shape.layer == kit::Cont) && !(sh.shape.layer == kit::Via1)) continue;
+                    if (board.too_close_to_own(sh.shape, cuts)) {
+                        banned.insert(ordered(path[k], path[k + 1]));
+                        clash = true;
+                        break;
+                    }
+                    cuts.push_back(sh.shape);
+                }
+            }
+            if (!clash) break;
+            path.clear();
+        }
+        if (path.empty()) {
+            result.failed = left.front()->what;
+            return result;
+        }
+        for (size_t k = 0; k + 1 < path.size(); ++k) {
+            result.edges.push_back({path[k], path[k + 1]});
+            auto shapes = board.edge_shapes(path[k], path[k + 1], net);
+            result.shapes.insert(result.shapes.end(), shapes.begin(), shapes.end());
+            for (const auto& sh : shapes)
+                if (sh.shape.layer == kit::Cont || sh.shape.layer == kit::Via1) own_cuts.push_back(sh.shape);
+        }
+        for (const auto& n : path) tree.insert(key(n));
+        result.nodes.insert(result.nodes.end(), path.begin(), path.end());
+        const size_t reached = owner.at(key(path.front()));
+        for (const auto& n : left[reached]->nodes) tree.insert(key(n));
+        left.erase(left.begin() + long(reached));
+    }
 
     while (!left.empty()) {
         double best_cost = std::numeric_limits<double>::max();
@@ -400,7 +619,7 @@ NetResult route_net(const std::string& net, const std::vector<const Terminal*>& 
                     break;
                 }
                 double cost = 0;
-                auto path = search.find(start, tree, net, fixed_only, cost);
+                auto path = own_search(search, board, start, tree, net, fixed_only, cost, own_cuts, present);
                 if (!path.empty() && cost < best_cost) {
                     best_cost = cost;
                     best_path = path;
@@ -416,6 +635,8 @@ NetResult route_net(const std::string& net, const std::vector<const Terminal*>& 
         for (size_t k = 0; k + 1 < best_path.size(); ++k) {
             auto shapes = board.edge_shapes(best_path[k], best_path[k + 1], net);
             result.shapes.insert(result.shapes.end(), shapes.begin(), shapes.end());
+            for (const auto& s : shapes)
+                if (s.shape.layer == kit::Cont || s.shape.layer == kit::Via1) own_cuts.push_back(s.shape);
         }
         for (const auto& n : best_path) tree.insert(key(n));
         result.nodes.insert(result.nodes.end(), best_path.begin(), best_path.end());
@@ -455,7 +676,9 @@ double union_area(const std::vector<Rect>& rects) {
 }
 
 // Closing with a square: every gap under the spacing rule between shapes of
-// one net is filled, which also removes notches inside one polygon.
+// one net is filled, which also removes notches inside one polygon. The
+// square is space wide less one grid step, so that a gap of exactly the
+// spacing, which is legal, stays open.
 std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coord grid) {
     Coord x0 = rects[0].x0, y0 = rects[0].y0, x1 = rects[0].x1, y1 = rects[0].y1;
     for (const auto& r : rects) {
@@ -469,22 +692,26 @@ std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coor
     x1 += 2 * space;
     y1 += 2 * space;
     const long nx = long((x1 - x0) / grid), ny = long((y1 - y0) / grid);
-    const long radius = long((space / 2 + grid - 1) / grid);
+    // square offsets -low..high in grid steps, low + high + 1 = space / grid - 1 + 1
+    const long size = std::max<long>(1, long(space / grid));
+    const long low = size / 2, high = size - 1 - low;
     std::vector<unsigned char> in(size_t(nx * ny), 0);
     auto at = [&](std::vector<unsigned char>& v, long i, long j) -> unsigned char& { return v[size_t(j * nx + i)]; };
     for (const auto& r : rects)
         for (long j = (r.y0 - y0) / grid; j < (r.y1 - y0) / grid; ++j)
             for (long i = (r.x0 - x0) / grid; i < (r.x1 - x0) / grid; ++i) at(in, i, j) = 1;
 
-    // one pass of a square max (dilate) or min (erode) filter along x or y
+    // one pass of a max (dilate) or min (erode) filter along x or y; the
+    // erosion uses the reflected square
     auto pass = [&](const std::vector<unsigned char>& src, bool dilate, bool along_y) {
         std::vector<unsigned char> out(src.size());
         const long length = along_y ? ny : nx;
+        const long before = dilate ? high : low, after = dilate ? low : high;
         for (long j = 0; j < ny; ++j)
             for (long i = 0; i < nx; ++i) {
                 const long at_axis = along_y ? j : i;
                 unsigned char v = dilate ? 0 : 1;
-                for (long k = at_axis - radius; k <= at_axis + radius; ++k) {
+                for (long k = at_axis - before; k <= at_axis + after; ++k) {
                     unsigned char bit = 0;
                     if (k >= 0 && k < length) bit = src[size_t(along_y ? k * nx + i : j * nx + k)];
                     v = dilate ? (v | bit) : (v & bit);
@@ -624,6 +851,13 @@ void fix_areas(Board& board, const Rules& r) {
 
 namespace {
 Routed route_once(const Placement& placement, const Rules& rules, const RouteOptions& options);
+Routed route_negotiated(const Placement& placement, const Rules& rules, const RouteOptions& options);
+
+RouteError with_partial(RouteError error, const Board& board) {
+    for (const auto& s : board.placed())
+        if (!s.fixed) error.partial.push_back(s.shape);
+    return error;
+}
 }  // namespace
 
 // ----------------------------------------------------------------------------
@@ -637,12 +871,107 @@ Routed route(const Placement& placement, const Rules& rules, const RouteOptions&
     try {
         return route_once(placement, rules, plain);
     } catch (const RouteError&) {
-        if (options.history <= 0) throw;
+        if (options.history <= 0 && options.rounds <= 0) throw;
     }
-    return route_once(placement, rules, options);
+    if (options.history > 0) {
+        try {
+            return route_once(placement, rules, options);
+        } catch (const RouteError&) {
+            if (options.rounds <= 0) throw;
+        }
+    }
+    return route_negotiated(placement, rules, options);
 }
 
 namespace {
+
+using Terminals = std::map<std::string, std::vector<const Terminal*>>;
+
+// nets in routing order, short nets first
+std::vector<std::string> net_order(const Placement& placement, Terminals& terminals) {
+    for (const auto& t : placement.terminals) terminals[t.net].push_back(&t);
+    for (const auto& t : placement.terminals)
+        if (std::find(placement.nets.begin(), placement.nets.end(), t.net) == placement.nets.end())
+            throw RouteError(t.net, "terminal " + t.what + " on an undeclared net");
+    auto span = [&](const std::string& net) {
+        Coord x0 = std::numeric_limits<Coord>::max(), x1 = std::numeric_limits<Coord>::min();
+        Coord y0 = x0, y1 = x1;
+        for (const auto* t : terminals[net])
+            for (const auto& n : t->nodes) {
+                x0 = std::min(x0, placement.xs[n.column]);
+                x1 = std::max(x1, placement.xs[n.column]);
+                y0 = std::min(y0, placement.ys[n.row]);
+                y1 = std::max(y1, placement.ys[n.row]);
+            }
+        return terminals[net].size() < 2 ? Coord(0) : (x1 - x0) + (y1 - y0);
+    };
+    std::vector<std::string> order = placement.nets;
+    std::stable_sort(order.begin(), order.end(),
+                     [&](const std::string& a, const std::string& b) { return span(a) < span(b); });
+    for (const auto& net : order)
+        if (terminals[net].empty()) throw RouteError(net, "has no terminal");
+    return order;
+}
+
+// gaps, areas and cut spacing of a board whose nets are all routed
+Routed finish(Board& board, const Placement& placement, const Rules& rules, int rip_ups) {
+    try {
+        fill_gaps(board, rules);
+        fix_areas(board, rules);
+        fill_gaps(board, rules);
+    } catch (const RouteError& error) {
+        throw with_partial(error, board);
+    }
+    Routed routed;
+    routed.rip_ups = rip_ups;
+    for (const auto& s : board.placed())
+        if (!s.fixed) routed.shapes.push_back(s.shape);
+    check_cut_spacing(placement.shapes, routed.shapes, rules);
+    return routed;
+}
+
+// Negotiated congestion: every round reroutes every net, letting it cross
+// other nets' wiring at a price that grows each round, and every node where
+// nets still overlap costs more from then on. The routing is taken from the
+// first round in which no two nets overlap.
+Routed route_negotiated(const Placement& placement, const Rules& rules, const RouteOptions& options) {
+    Board board(placement, rules);
+    History history;
+    Search search(placement, rules, board, options, history);
+    Terminals terminals;
+    const std::vector<std::string> order = net_order(placement, terminals);
+    std::map<std::string, std::vector<std::pair<Node, Node>>> paths;
+    double present = options.present;
+    std::string overlapping, overlapped;
+    for (int round = 0; round < options.rounds; ++round) {
+        for (const auto& net : order) {
+            board.rip_up(net);
+            NetResult result = route_net(net, terminals[net], board, search, true, present);
+            if (!result.ok) throw with_partial(RouteError(net, "no legal path reaches " + result.failed), board);
+            board.commit(result.shapes);
+            paths[net] = result.edges;
+        }
+        overlapping.clear();
+        for (const auto& net : order)
+            for (const auto& [a, b] : paths[net]) {
+                std::set<std::string> nets;
+                for (const auto& s : board.edge_shapes(a, b, net)) board.conflicts(s, false, nets);
+                nets.erase(net);
+                if (nets.empty()) continue;
+                if (overlapping.empty()) {
+                    overlapping = net;
+                    overlapped = *nets.begin();
+                }
+                history[key(a)] += options.history * search.contact_cost();
+                history[key(b)] += options.history * search.contact_cost();
+            }
+        if (overlapping.empty()) return finish(board, placement, rules, round);
+        present *= options.present_growth;
+    }
+    throw with_partial(RouteError(overlapping, "still overlaps net " + overlapped + " after " +
+                                                   std::to_string(options.rounds) + " rounds of negotiation"),
+                       board);
+}
 
 Routed route_once(const Placement& placement, const Rules& rules, const RouteOptions& options) {
     Board board(placement, rules);
@@ -682,9 +1011,11 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
         NetResult result = route_net(net, terminals[net], board, search, false);
         if (!result.ok) {
             if (++routed.rip_ups > options.rip_up_limit)
-                throw RouteError(net, "not routed within " + std::to_string(options.rip_up_limit) + " rip-ups");
+                throw with_partial(RouteError(net, "not routed within " + std::to_string(options.rip_up_limit) +
+                                                        " rip-ups"),
+                                   board);
             result = route_net(net, terminals[net], board, search, true);
-            if (!result.ok) throw RouteError(net, "no legal path reaches " + result.failed);
+            if (!result.ok) throw with_partial(RouteError(net, "no legal path reaches " + result.failed), board);
             std::set<std::string> blockers;
             for (const auto& s : result.shapes) board.conflicts(s, false, blockers);
             blockers.erase("");
@@ -701,9 +1032,13 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
         board.commit(result.shapes);
     }
 
-    fill_gaps(board, rules);
-    fix_areas(board, rules);
-    fill_gaps(board, rules);
+    try {
+        fill_gaps(board, rules);
+        fix_areas(board, rules);
+        fill_gaps(board, rules);
+    } catch (const RouteError& error) {
+        throw with_partial(error, board);
+    }
     for (const auto& s : board.placed())
         if (!s.fixed) routed.shapes.push_back(s.shape);
     check_cut_spacing(placement.shapes, routed.shapes, rules);

@@ -15,12 +15,20 @@ namespace usted {
 struct RouteError : std::runtime_error {
     RouteError(const std::string& net, const std::string& what);
     std::string net;
+    // what the router had drawn when it gave up, for 'usted-cell --debug';
+    // never written as a view of the cell
+    std::vector<Shape> partial;
 };
 
 struct RouteOptions {
     int rip_up_limit = 40;     // reroutes in all, not seconds
     bool allow_metal2 = true;
     double history = 1.0;      // contact costs added to each node of a path that rips up
+    // negotiation, tried when rip-up fails: rounds in all (not seconds), the
+    // price of crossing another net's wiring in contact costs, and its growth
+    int rounds = 0;
+    double present = 0.5;
+    double present_growth = 1.5;
 };
 
 struct Routed {

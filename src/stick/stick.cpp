@@ -67,7 +67,7 @@ std::pair<int, int> point(const std::string& file, int line, const std::string& 
 
 }  // namespace
 
-Stick parse_stick(std::istream& in, const std::string& file) {
+Stick parse_stick(std::istream& in, const std::string& file, int depth) {
     Stick s;
     s.file = file;
     std::string text;
@@ -75,6 +75,23 @@ Stick parse_stick(std::istream& in, const std::string& file) {
     bool ended = false;
     std::set<std::string> names;
     std::map<std::string, int> given;  // line of each one-off statement
+
+    auto add_device = [&](const Device& d, const std::string& from) {
+        const int at = d.line;
+        if (!names.insert(d.name).second) throw StickError(file, at, "device '" + d.name + "' named twice" + from);
+        for (const auto* net : {&d.gate, &d.left, &d.right})
+            if (!s.known(*net)) throw StickError(file, at, "unknown net '" + *net + "'" + from);
+        if (s.is_supply(d.gate)) throw StickError(file, at, "gate of " + d.name + " on a supply" + from);
+        if (d.left == d.right) throw StickError(file, at, d.name + " has " + d.left + " on both sides" + from);
+        if (s.is_supply(d.left) && s.is_supply(d.right))
+            throw StickError(file, at, d.name + " joins " + d.left + " to " + d.right + from);
+        for (const auto& other : s.devices)
+            if (other.column == d.column && other.type == d.type)
+                throw StickError(file, at, "column " + std::to_string(d.column) + " holds two " +
+                                               std::string(1, d.type) + " devices" + from);
+        if (d.w <= 0 || d.l <= 0) throw StickError(file, at, "device size must be positive" + from);
+        s.devices.push_back(d);
+    };
 
     while (std::getline(in, text)) {
         ++line;
@@ -129,18 +146,47 @@ Stick parse_stick(std::istream& in, const std::string& file) {
             d.left = words[7];
             d.right = words[8];
             d.line = line;
-            if (!names.insert(d.name).second) throw StickError(file, line, "device '" + d.name + "' named twice");
-            for (const auto* net : {&d.gate, &d.left, &d.right})
-                if (!s.known(*net)) throw StickError(file, line, "unknown net '" + *net + "'");
-            if (s.is_supply(d.gate)) throw StickError(file, line, "gate of " + d.name + " on a supply");
-            if (d.left == d.right) throw StickError(file, line, d.name + " has " + d.left + " on both sides");
-            if (s.is_supply(d.left) && s.is_supply(d.right))
-                throw StickError(file, line, d.name + " joins " + d.left + " to " + d.right);
-            for (const auto& other : s.devices)
-                if (other.column == d.column && other.type == d.type)
-                    throw StickError(file, line, "column " + words[2] + " holds two " + words[3] + " devices");
-            if (d.w <= 0 || d.l <= 0) throw StickError(file, line, "device size must be positive");
-            s.devices.push_back(d);
+            add_device(d, "");
+        } else if (key == "use") {
+            // use CELL COLUMN SUFFIX inner=outer...: the device lines of
+            // another cell's stick file, moved right by COLUMN columns, each
+            // name followed by SUFFIX, its pin nets renamed as given and its
+            // other nets kept
+            if (words.size() < 4) throw StickError(file, line, "use takes cell column suffix inner=outer...");
+            if (depth >= 4) throw StickError(file, line, "'use' nested more than four deep");
+            const std::string& cell = words[1];
+            const int offset = integer(file, line, words[2], "column");
+            const std::string& suffix = words[3];
+            const auto slash = file.find_last_of('/');
+            const std::string dir = slash == std::string::npos ? "." : file.substr(0, slash);
+            const std::string path = dir + "/../" + cell + "/" + cell + ".stk";
+            std::ifstream sub_in(path);
+            if (!sub_in) throw StickError(file, line, "cannot open " + path + " for 'use " + cell + "'");
+            const Stick sub = parse_stick(sub_in, path, depth + 1);
+            std::map<std::string, std::string> rename;
+            for (size_t i = 4; i < words.size(); ++i) {
+                auto eq = words[i].find('=');
+                if (eq == std::string::npos || eq == 0 || eq + 1 == words[i].size())
+                    throw StickError(file, line, "'" + words[i] + "' is not inner=outer");
+                const std::string inner = words[i].substr(0, eq);
+                if (!sub.known(inner) || sub.is_supply(inner))
+                    throw StickError(file, line, "'" + inner + "' is no signal net of " + cell);
+                if (!rename.emplace(inner, words[i].substr(eq + 1)).second)
+                    throw StickError(file, line, "'" + inner + "' renamed twice");
+            }
+            for (const auto& pin : sub.pins)
+                if (!rename.count(pin.net))
+                    throw StickError(file, line, "pin " + pin.net + " of " + cell + " is not renamed");
+            for (Device d : sub.devices) {
+                for (auto* net : {&d.gate, &d.left, &d.right}) {
+                    auto it = rename.find(*net);
+                    if (it != rename.end()) *net = it->second;
+                }
+                d.name += suffix;
+                d.column += offset;
+                d.line = line;
+                add_device(d, " (from " + cell + ")");
+            }
         } else if (key == "pin") {
             if (words.size() != 5 && words.size() != 3)
                 throw StickError(file, line, "pin takes net direction [slot,track slot,track]");

@@ -15,9 +15,10 @@ struct StickError : std::runtime_error {
     StickError(const std::string& file, int line, const std::string& what);
 };
 
-// The TED latch, the widest cell planned, needs all 64 sites drawn in one row,
-// so more than 64 is a slip.
-constexpr int max_sites = 64;
+// The TED latch, the widest cell planned, is drawn flat in one row with each
+// inverter of its two delay lines on a diffusion of its own (Section 5 of the
+// architecture), which needs about 80 sites; more than 96 is a slip.
+constexpr int max_sites = 96;
 
 struct Device {
     std::string name;
@@ -56,7 +57,8 @@ struct Stick {
     int columns() const;
 };
 
-Stick parse_stick(std::istream& in, const std::string& file);
+// depth counts the 'use' statements that led to this file
+Stick parse_stick(std::istream& in, const std::string& file, int depth = 0);
 Stick load_stick(const std::string& path);
 
 }  // namespace usted

@@ -4,7 +4,7 @@
 SHELL    := /bin/bash
 BUILD    := build
 TOOLS    := $(BUILD)/tools
-CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1 usted_clkdly_1
+CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1 usted_clkdly_1 usted_tedl_1
 # the TED latch is judged by its own benches until its Liberty is written
 LIB_CELLS = $(filter-out usted_tedl_1,$(CELLS))
 CONFIG   := signoff/usted.toml

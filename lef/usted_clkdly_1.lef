@@ -235,18 +235,6 @@ MACRO usted_clkdly_1
       RECT 0.755 1.76 1.17 1.92 ;
       RECT 1.01 1.76 1.425 1.92 ;
       RECT 1.265 1.42 1.425 1.92 ;
-      RECT 11.025 1.24 11.075 1.42 ;
-      RECT 2.305 1.24 2.355 1.42 ;
-      RECT 3.395 1.24 3.445 1.42 ;
-      RECT 4.485 1.24 4.535 1.42 ;
-      RECT 5.575 1.24 5.625 1.42 ;
-      RECT 6.665 1.24 6.715 1.42 ;
-      RECT 7.755 1.24 7.805 1.42 ;
-      RECT 8.845 1.24 8.895 1.42 ;
-      RECT 9.935 1.24 9.985 1.42 ;
-      RECT 1.215 1.24 1.265 1.42 ;
-      RECT 1.215 1.58 1.265 1.76 ;
-      RECT 12.115 1.24 12.165 1.42 ;
   END
 END usted_clkdly_1
 

@@ -913,6 +913,64 @@ std::vector<std::string> net_order(const Placement& placement, Terminals& termin
     return order;
 }
 
+// Metal1 that runs alongside a wider shape of another net (a rail) for more
+// than M1.e_cr must keep M1.e from it. Each net's rectangles of one height
+// (or width) that touch are merged into runs first, because a wire is drawn
+// in pieces of one grid step.
+struct WideRun {
+    std::string net;
+    Rect run;
+};
+
+std::vector<WideRun> wide_spacing(const std::vector<Placed>& placed, const Rules& r) {
+    const Coord space = r.nm("M1.e"), wide = r.nm("M1.e_w"), length = r.nm("M1.e_cr");
+    std::vector<Shape> wides;
+    std::map<std::string, std::vector<Rect>> by_net;
+    for (const auto& p : placed) {
+        if (!(p.shape.layer == kit::Metal1)) continue;
+        by_net[p.shape.net].push_back(p.shape.rect);
+        if (p.shape.rect.width() > wide && p.shape.rect.height() > wide) wides.push_back(p.shape);
+    }
+    std::vector<WideRun> found;
+    for (const auto& [net, rects] : by_net) {
+        for (int across = 0; across < 2; ++across) {
+            // across 0: horizontal runs keyed by (y0, y1); 1: vertical by (x0, x1)
+            std::map<std::pair<Coord, Coord>, std::vector<std::pair<Coord, Coord>>> lines;
+            for (const auto& rect : rects) {
+                if (across == 0) lines[{rect.y0, rect.y1}].push_back({rect.x0, rect.x1});
+                else lines[{rect.x0, rect.x1}].push_back({rect.y0, rect.y1});
+            }
+            for (auto& [band, spans] : lines) {
+                std::sort(spans.begin(), spans.end());
+                std::vector<std::pair<Coord, Coord>> merged;
+                for (const auto& span : spans) {
+                    if (!merged.empty() && span.first <= merged.back().second)
+                        merged.back().second = std::max(merged.back().second, span.second);
+                    else merged.push_back(span);
+                }
+                for (const auto& [from, to] : merged) {
+                    if (to - from <= length) continue;
+                    const Rect run = across == 0 ? Rect{from, band.first, to, band.second}
+                                                 : Rect{band.first, from, band.second, to};
+                    for (const auto& w : wides) {
+                        if (w.net == net) continue;
+                        Coord gap, overlap;
+                        if (across == 0) {
+                            gap = std::max<Coord>({0, w.rect.y0 - run.y1, run.y0 - w.rect.y1});
+                            overlap = std::min(run.x1, w.rect.x1) - std::max(run.x0, w.rect.x0);
+                        } else {
+                            gap = std::max<Coord>({0, w.rect.x0 - run.x1, run.x0 - w.rect.x1});
+                            overlap = std::min(run.y1, w.rect.y1) - std::max(run.y0, w.rect.y0);
+                        }
+                        if (gap > 0 && gap < space && overlap > length) found.push_back({net, run});
+                    }
+                }
+            }
+        }
+    }
+    return found;
+}
+
 // gaps, areas and cut spacing of a board whose nets are all routed
 Routed finish(Board& board, const Placement& placement, const Rules& rules, int rip_ups) {
     try {
@@ -922,6 +980,11 @@ Routed finish(Board& board, const Placement& placement, const Rules& rules, int 
     } catch (const RouteError& error) {
         throw with_partial(error, board);
     }
+    for (const auto& run : wide_spacing(board.placed(), rules))
+        throw with_partial(RouteError(run.net, "Metal1 runs " + std::to_string(double(run.run.width()) / 1000.0) +
+                                                   " by " + std::to_string(double(run.run.height()) / 1000.0) +
+                                                   " um alongside a wider shape, closer than M1.e"),
+                           board);
     Routed routed;
     routed.rip_ups = rip_ups;
     for (const auto& s : board.placed())
@@ -965,6 +1028,19 @@ Routed route_negotiated(const Placement& placement, const Rules& rules, const Ro
                 history[key(a)] += options.history * search.contact_cost();
                 history[key(b)] += options.history * search.contact_cost();
             }
+        // a long run beside a rail counts as an overlap of the wires in it
+        for (const auto& run : wide_spacing(board.placed(), rules)) {
+            if (overlapping.empty()) {
+                overlapping = run.net;
+                overlapped = "a wider shape (M1.e)";
+            }
+            for (const auto& [a, b] : paths[run.net])
+                for (const auto& s : board.edge_shapes(a, b, run.net))
+                    if (s.shape.layer == kit::Metal1 && rect_distance(s.shape.rect, run.run) == 0) {
+                        history[key(a)] += options.history * search.contact_cost();
+                        history[key(b)] += options.history * search.contact_cost();
+                    }
+        }
         if (overlapping.empty()) return finish(board, placement, rules, round);
         present *= options.present_growth;
     }

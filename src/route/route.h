@@ -26,9 +26,9 @@ struct RouteOptions {
     double history = 1.0;      // contact costs added to each node of a path that rips up
     // negotiation, tried when rip-up fails: rounds in all (not seconds), the
     // price of crossing another net's wiring in contact costs, and its growth
-    int rounds = 0;
+    int rounds = 150;
     double present = 0.5;
-    double present_growth = 1.5;
+    double present_growth = 1.05;
 };
 
 struct Routed {

@@ -26,6 +26,14 @@ const std::set<std::string>& area_keys()
     return keys;
 }
 
+// Keys that state when a rule applies (a width or a run length), which the
+// kit's figure fixes exactly
+const std::set<std::string>& condition_keys()
+{
+    static const std::set<std::string> keys = {"M1.e_w", "M1.e_cr"};
+    return keys;
+}
+
 std::string fmt(double v)
 {
     std::ostringstream s;
@@ -267,7 +275,7 @@ const std::vector<std::string>& Rules::schema()
         "pSD.a", "pSD.b", "pSD.c", "pSD.c1", "pSD.d", "pSD.d1", "pSD.i", "pSD.j",
         "NW.a", "NW.c", "NW.d", "NW.e", "NW.f",
         "Cnt.a", "Cnt.b", "Cnt.c", "Cnt.d", "Cnt.e", "Cnt.f", "Cnt.g1", "Cnt.g2",
-        "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d",
+        "M1.a", "M1.b", "M1.c", "M1.c1", "M1.d", "M1.e", "M1.e_w", "M1.e_cr",
         "V1.a", "V1.b", "V1.c", "V1.c1",
         "M2.a", "M2.b", "M2.c", "M2.c1", "M2.d",
         "CoreSite.width", "CoreSite.height", "Rail.width", "Tap.height", "NWell.y",
@@ -414,6 +422,12 @@ Rules Rules::parse(std::istream& in, const std::string& name,
     for (const auto& [l, k] : order) {
         const double v = values.at(k);
         auto m = kit_table.find(k);
+        // a condition of a rule, not a minimum: a larger value would loosen it
+        if (condition_keys().count(k) && (m == kit_table.end() || std::abs(v - m->second) > 1e-9))
+            throw RulesError(name, l,
+                             "key '" + k + "' = " + fmt(v) + " is a condition of a rule and must equal the kit's " +
+                                 (m == kit_table.end() ? std::string("figure, which the kit table lacks")
+                                                       : fmt(m->second)));
         if (m != kit_table.end() && v < m->second - 1e-9)
             throw RulesError(name, l,
                              "key '" + k + "' = " + fmt(v) + " is below the kit minimum " +

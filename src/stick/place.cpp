@@ -165,6 +165,8 @@ Placement place(const Stick& stick, const Rules& r) {
                                           gate_to_contact(c + 1) + 2 * contact_to_edge + r.nm("Act.b"));
             }
         }
+        auto extra = stick.space.find(c + 1);
+        if (extra != stick.space.end()) need += to_nm(extra->second);
         p.gate_x[c + 1] = p.gate_x[c] + round_up(need, 2 * grid);
 
         // a row with empty columns between two devices keeps Act.b between them

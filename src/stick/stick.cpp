@@ -147,6 +147,15 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
             d.right = words[8];
             d.line = line;
             add_device(d, "");
+        } else if (key == "space") {
+            // space COLUMN UM: room for wiring before a column
+            if (words.size() != 3) throw StickError(file, line, "space takes column and width");
+            const int column = integer(file, line, words[1], "column");
+            const double width = number(file, line, words[2], "width");
+            if (column < 1) throw StickError(file, line, "space goes before a column after the first");
+            if (width <= 0 || width > 5) throw StickError(file, line, "space must lie between 0 and 5 um");
+            if (!s.space.emplace(column, width).second)
+                throw StickError(file, line, "space before column " + words[1] + " given twice");
         } else if (key == "use") {
             // use CELL COLUMN SUFFIX inner=outer...: the device lines of
             // another cell's stick file, moved right by COLUMN columns, each
@@ -224,6 +233,8 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
     for (const auto& d : s.devices) used[d.column] = true;
     for (size_t c = 0; c < used.size(); ++c)
         if (!used[c]) throw StickError(file, line, "column " + std::to_string(c) + " is empty");
+    for (const auto& [column, width] : s.space)
+        if (column >= s.columns()) throw StickError(file, line, "space before column " + std::to_string(column) + ", which holds no device");
     return s;
 }
 

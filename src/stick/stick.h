@@ -4,6 +4,7 @@
 #pragma once
 
 #include <istream>
+#include <map>
 #include <optional>
 #include <stdexcept>
 #include <string>
@@ -51,6 +52,7 @@ struct Stick {
     std::vector<std::string> nets; // signal nets, pins first
     std::vector<Device> devices;
     std::vector<PinBar> pins;
+    std::map<int, double> space;   // extra um before a column, for wiring
 
     bool is_supply(const std::string& net) const { return net == "VDD" || net == "VSS"; }
     bool known(const std::string& net) const;

@@ -11,7 +11,11 @@ module usted_phases (
     xor2_side,
     xor2_out,
     clkdly_in,
-    clkdly_out
+    clkdly_out,
+    tedl_d,
+    tedl_clk,
+    tedl_q,
+    tedl_error
 );
     input  inv_in;
     output inv_out;
@@ -23,11 +27,16 @@ module usted_phases (
     output xor2_out;
     input  clkdly_in;
     output clkdly_out;
+    input  tedl_d;
+    input  tedl_clk;
+    output tedl_q;
+    output [6:0] tedl_error;
 
     wire inv_1, inv_2, inv_3, inv_4, inv_5, inv_6;
     wire nand2_1, nand2_2, nand2_3, nand2_4, nand2_5, nand2_6;
     wire xor2_1, xor2_2, xor2_3, xor2_4, xor2_5, xor2_6;
     wire clkdly_1, clkdly_2, clkdly_3, clkdly_4, clkdly_5, clkdly_6;
+    wire tedl_1, tedl_2, tedl_3, tedl_4, tedl_5, tedl_6;
 
     // inverter chain
     usted_inv_1 inv_stage0 (.A(inv_in), .Y(inv_1));
@@ -64,4 +73,13 @@ module usted_phases (
     usted_clkdly_1 clkdly_stage4 (.CLK(clkdly_4),  .CLKd(clkdly_5));
     usted_clkdly_1 clkdly_stage5 (.CLK(clkdly_5),  .CLKd(clkdly_6));
     usted_clkdly_1 clkdly_stage6 (.CLK(clkdly_6),  .CLKd(clkdly_out));
+
+    // TED latch chain
+    usted_tedl_1 tedl_stage0 (.D(tedl_d), .CLK(tedl_clk), .Q(tedl_1),  .ERROR(tedl_error[0]));
+    usted_tedl_1 tedl_stage1 (.D(tedl_1), .CLK(tedl_clk), .Q(tedl_2),  .ERROR(tedl_error[1]));
+    usted_tedl_1 tedl_stage2 (.D(tedl_2), .CLK(tedl_clk), .Q(tedl_3),  .ERROR(tedl_error[2]));
+    usted_tedl_1 tedl_stage3 (.D(tedl_3), .CLK(tedl_clk), .Q(tedl_4),  .ERROR(tedl_error[3]));
+    usted_tedl_1 tedl_stage4 (.D(tedl_4), .CLK(tedl_clk), .Q(tedl_5),  .ERROR(tedl_error[4]));
+    usted_tedl_1 tedl_stage5 (.D(tedl_5), .CLK(tedl_clk), .Q(tedl_6),  .ERROR(tedl_error[5]));
+    usted_tedl_1 tedl_stage6 (.D(tedl_6), .CLK(tedl_clk), .Q(tedl_q),  .ERROR(tedl_error[6]));
 endmodule

@@ -24,13 +24,13 @@ MACRO usted_tedl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 19.555 1.395 20.02 1.605 ;
-        RECT 19.58 1.42 19.74 1.92 ;
-        RECT 19.58 1.76 19.74 2.26 ;
-        RECT 19.53 2.1 19.79 2.26 ;
+        RECT 19.81 1.395 20.27 1.605 ;
+        RECT 19.835 1.08 19.995 1.58 ;
+        RECT 19.58 1.08 19.995 1.24 ;
+        RECT 19.53 1.08 19.79 1.24 ;
         RECT 20.325 1.42 20.585 1.58 ;
         RECT 20.085 1.42 20.535 1.58 ;
-        RECT 19.835 1.42 20.245 1.58 ;
+        RECT 19.81 1.24 19.835 1.395 ;
     END
   END CLK
   PIN Q
@@ -41,21 +41,17 @@ MACRO usted_tedl_1
         RECT 15.295 0.585 15.455 0.845 ;
         RECT 15.295 2.27 15.455 3.21 ;
         RECT 15.025 1.395 15.48 1.605 ;
-        RECT 15.295 1.42 15.455 1.92 ;
-        RECT 15.295 1.76 15.745 1.92 ;
-        RECT 15.585 1.76 16 1.92 ;
-        RECT 15.84 1.76 16.215 1.92 ;
-        RECT 16.005 1.76 16.265 1.92 ;
-        RECT 15.05 0.74 15.455 0.9 ;
-        RECT 15.05 0.74 15.21 1.24 ;
-        RECT 15.05 1.08 15.21 1.58 ;
-        RECT 15.05 2.44 15.455 2.6 ;
-        RECT 15.05 2.1 15.21 2.6 ;
-        RECT 15.05 1.76 15.21 2.26 ;
+        RECT 15.295 2.1 15.455 2.6 ;
+        RECT 15.295 2.1 15.745 2.26 ;
+        RECT 15.585 2.1 16 2.26 ;
+        RECT 15.84 2.1 16.215 2.26 ;
+        RECT 16.055 2.1 16.47 2.26 ;
+        RECT 16.26 2.1 16.52 2.26 ;
         RECT 15.05 1.42 15.21 1.92 ;
-        RECT 15.21 1.605 15.295 1.92 ;
-        RECT 15.455 1.605 15.48 1.76 ;
-        RECT 15.21 2.27 15.295 2.44 ;
+        RECT 15.05 1.76 15.21 2.26 ;
+        RECT 15.05 2.1 15.455 2.26 ;
+        RECT 15.295 0.74 15.455 1.24 ;
+        RECT 15.295 1.08 15.455 1.58 ;
     END
   END Q
   PIN ERROR
@@ -66,22 +62,19 @@ MACRO usted_tedl_1
         RECT 36.8 0.5 36.96 0.76 ;
         RECT 36.8 2.27 36.96 3.21 ;
         RECT 35.805 1.395 36.23 1.605 ;
-        RECT 35.83 1.42 35.99 1.92 ;
-        RECT 35.78 1.76 36.04 1.92 ;
-        RECT 36.515 2.44 36.96 2.6 ;
-        RECT 36.3 2.44 36.675 2.6 ;
-        RECT 36.045 2.44 36.46 2.6 ;
-        RECT 36.045 2.1 36.205 2.6 ;
+        RECT 35.78 1.42 36.04 1.58 ;
+        RECT 36.8 2.1 36.96 2.6 ;
+        RECT 36.515 2.1 36.96 2.26 ;
+        RECT 36.3 2.1 36.675 2.26 ;
+        RECT 36.045 2.1 36.46 2.26 ;
         RECT 36.045 1.76 36.205 2.26 ;
-        RECT 35.83 1.76 36.205 1.92 ;
+        RECT 36.045 1.42 36.205 1.92 ;
         RECT 36.515 0.74 36.96 0.9 ;
         RECT 36.515 0.74 36.675 1.24 ;
         RECT 36.3 1.08 36.675 1.24 ;
         RECT 36.045 1.08 36.46 1.24 ;
         RECT 36.045 1.08 36.205 1.58 ;
         RECT 36.205 1.24 36.23 1.395 ;
-        RECT 35.805 1.605 35.83 1.76 ;
-        RECT 35.99 1.605 36.205 1.76 ;
     END
   END ERROR
   PIN VDD
@@ -209,12 +202,14 @@ MACRO usted_tedl_1
         RECT 32.075 -0.08 32.235 0.56 ;
         RECT 38.575 0.4 38.735 0.9 ;
         RECT 38.575 -0.08 38.735 0.56 ;
-        RECT 6.625 0.74 7.075 0.9 ;
-        RECT 6.915 0.4 7.075 0.9 ;
-        RECT 6.915 -0.08 7.075 0.56 ;
-        RECT 9.405 0.4 9.565 0.9 ;
-        RECT 9.405 -0.08 9.565 0.56 ;
-        RECT 6.785 0.585 6.915 0.74 ;
+        RECT 6.425 0.74 6.785 0.9 ;
+        RECT 6.425 0.4 6.585 0.9 ;
+        RECT 6.425 -0.08 6.585 0.56 ;
+        RECT 9.115 0.74 9.565 0.9 ;
+        RECT 9.115 0.4 9.275 0.9 ;
+        RECT 9.115 -0.08 9.275 0.56 ;
+        RECT 6.585 0.585 6.625 0.74 ;
+        RECT 9.275 0.585 9.405 0.74 ;
     END
   END VSS
   OBS
@@ -281,11 +276,11 @@ MACRO usted_tedl_1
       RECT 37.695 3.02 37.855 3.28 ;
       RECT 34.425 3.12 34.84 3.28 ;
       RECT 34.68 2.78 34.84 3.28 ;
-      RECT 34.68 2.78 35.055 2.94 ;
-      RECT 34.895 2.44 35.055 2.94 ;
-      RECT 34.895 2.1 35.055 2.6 ;
-      RECT 34.895 1.76 35.055 2.26 ;
-      RECT 34.895 1.42 35.055 1.92 ;
+      RECT 34.68 2.44 34.84 2.94 ;
+      RECT 34.68 2.1 34.84 2.6 ;
+      RECT 34.68 1.76 34.84 2.26 ;
+      RECT 34.68 1.42 34.84 1.92 ;
+      RECT 34.68 1.42 35.055 1.58 ;
       RECT 34.895 1.08 35.055 1.58 ;
       RECT 34.895 0.74 35.055 1.24 ;
       RECT 34.68 0.74 35.055 0.9 ;
@@ -398,40 +393,28 @@ MACRO usted_tedl_1
       RECT 3.59 0.74 3.75 1.24 ;
       RECT 3.59 1.08 3.75 1.58 ;
       RECT 3.54 1.42 3.8 1.58 ;
-      RECT 16.525 3.12 17.005 3.28 ;
-      RECT 16.525 2.78 16.685 3.28 ;
-      RECT 16.525 2.44 16.685 2.94 ;
-      RECT 16.525 2.1 16.685 2.6 ;
-      RECT 16.525 1.76 16.685 2.26 ;
-      RECT 16.525 1.42 16.685 1.92 ;
-      RECT 16.525 1.08 16.685 1.58 ;
-      RECT 16.525 0.74 16.685 1.24 ;
-      RECT 16.525 0.74 17.005 0.9 ;
-      RECT 16.845 0.4 17.005 0.9 ;
-      RECT 16.845 0.4 17.26 0.56 ;
-      RECT 17.1 0.4 17.395 0.56 ;
-      RECT 19.07 2.78 19.23 3.28 ;
-      RECT 19.005 2.755 19.295 2.965 ;
+      RECT 16.845 3.12 17.26 3.28 ;
+      RECT 17.1 3.12 17.395 3.28 ;
+      RECT 17.185 3.12 17.445 3.28 ;
+      RECT 17.05 1.08 17.31 1.24 ;
+      RECT 17.1 0.74 17.26 1.24 ;
+      RECT 17.1 0.74 17.395 0.9 ;
+      RECT 18.815 3.12 19.23 3.28 ;
+      RECT 18.75 3.095 19.04 3.305 ;
     LAYER Metal2 ;
-      RECT 19.05 2.715 19.25 3.005 ;
-      RECT 18.795 2.76 19.25 2.96 ;
-      RECT 18.615 2.76 18.995 2.96 ;
-      RECT 18.615 2.42 18.815 2.96 ;
-      RECT 18.36 2.42 18.815 2.62 ;
-      RECT 18.18 2.42 18.56 2.62 ;
-      RECT 17.925 2.42 18.38 2.62 ;
-      RECT 17.64 2.42 18.125 2.62 ;
-      RECT 17.47 2.42 17.84 2.62 ;
-      RECT 17.215 2.42 17.67 2.62 ;
-      RECT 17.08 2.42 17.415 2.62 ;
-      RECT 16.825 2.42 17.28 2.62 ;
+      RECT 18.795 3.055 18.995 3.345 ;
+      RECT 18.615 3.1 18.995 3.3 ;
+      RECT 18.36 3.1 18.815 3.3 ;
+      RECT 18.18 3.1 18.56 3.3 ;
+      RECT 17.925 3.1 18.38 3.3 ;
+      RECT 17.64 3.1 18.125 3.3 ;
+      RECT 17.47 3.1 17.84 3.3 ;
+      RECT 17.215 3.1 17.67 3.3 ;
     LAYER Metal1 ;
-      RECT 16.78 2.415 17.07 2.625 ;
+      RECT 17.17 3.095 17.46 3.305 ;
     LAYER Metal2 ;
-      RECT 16.825 2.375 17.025 2.665 ;
+      RECT 17.215 3.055 17.415 3.345 ;
     LAYER Metal1 ;
-      RECT 16.845 2.44 17.005 2.94 ;
-      RECT 16.525 2.78 17.005 2.94 ;
       RECT 31.565 2.1 31.725 2.6 ;
       RECT 31.565 1.76 31.725 2.26 ;
       RECT 31.565 1.76 31.98 1.92 ;
@@ -440,53 +423,48 @@ MACRO usted_tedl_1
       RECT 31.565 1.08 31.98 1.24 ;
       RECT 31.82 1.08 31.98 1.58 ;
       RECT 31.82 1.42 31.98 1.92 ;
+      RECT 18.2 0.74 18.54 0.9 ;
+      RECT 17.945 0.74 18.36 0.9 ;
+      RECT 17.66 0.74 18.105 0.9 ;
+      RECT 17.66 0.74 17.82 1.24 ;
+      RECT 17.49 1.08 17.82 1.24 ;
+      RECT 17.49 1.08 17.65 1.58 ;
+      RECT 17.235 1.42 17.65 1.58 ;
+      RECT 17.1 1.42 17.395 1.58 ;
+      RECT 16.845 1.42 17.26 1.58 ;
+      RECT 16.525 1.42 17.005 1.58 ;
+      RECT 16.31 1.42 16.685 1.58 ;
+      RECT 16.055 1.42 16.47 1.58 ;
+      RECT 16.005 1.42 16.265 1.58 ;
       RECT 18.2 3.12 18.54 3.28 ;
-      RECT 18.135 3.095 18.425 3.305 ;
+      RECT 18.2 2.78 18.36 3.28 ;
+      RECT 18.2 2.44 18.36 2.94 ;
+      RECT 18.135 2.415 18.425 2.625 ;
     LAYER Metal2 ;
-      RECT 18.18 3.055 18.38 3.345 ;
-      RECT 17.925 3.1 18.38 3.3 ;
-      RECT 17.64 3.1 18.125 3.3 ;
-      RECT 17.47 3.1 17.84 3.3 ;
-      RECT 17.215 3.1 17.67 3.3 ;
-      RECT 17.08 3.1 17.415 3.3 ;
-      RECT 16.825 3.1 17.28 3.3 ;
-      RECT 16.505 3.1 17.025 3.3 ;
-      RECT 16.29 3.1 16.705 3.3 ;
-      RECT 16.035 3.1 16.49 3.3 ;
-      RECT 15.82 3.1 16.235 3.3 ;
-      RECT 15.565 3.1 16.02 3.3 ;
-      RECT 15.275 3.1 15.765 3.3 ;
-      RECT 15.03 3.1 15.475 3.3 ;
-      RECT 14.775 3.1 15.23 3.3 ;
+      RECT 18.18 2.375 18.38 2.665 ;
+      RECT 17.925 2.42 18.38 2.62 ;
+      RECT 17.64 2.42 18.125 2.62 ;
+      RECT 17.64 2.08 17.84 2.62 ;
+      RECT 17.64 1.74 17.84 2.28 ;
+      RECT 17.47 1.74 17.84 1.94 ;
     LAYER Metal1 ;
-      RECT 14.73 3.095 15.02 3.305 ;
+      RECT 17.425 1.735 17.715 1.945 ;
     LAYER Metal2 ;
-      RECT 14.775 3.055 14.975 3.345 ;
+      RECT 17.47 1.695 17.67 1.985 ;
     LAYER Metal1 ;
-      RECT 14.795 2.78 14.955 3.28 ;
-      RECT 14.745 2.78 15.005 2.94 ;
-      RECT 18.38 0.74 18.795 0.9 ;
-      RECT 18.635 0.74 18.795 1.24 ;
-      RECT 18.635 1.08 18.795 1.58 ;
-      RECT 18.635 1.42 18.795 1.92 ;
-      RECT 18.635 1.76 18.795 2.26 ;
-      RECT 18.635 2.1 18.795 2.6 ;
-      RECT 18.635 2.44 18.795 2.94 ;
-      RECT 18.635 2.78 18.795 3.28 ;
-      RECT 18.38 3.12 18.795 3.28 ;
-      RECT 20.6 2.755 20.89 2.965 ;
+      RECT 17.49 1.42 17.65 1.92 ;
+      RECT 20.6 2.415 20.89 2.625 ;
     LAYER Metal2 ;
-      RECT 20.645 2.715 20.845 3.005 ;
-      RECT 20.355 2.76 20.845 2.96 ;
-      RECT 20.065 2.76 20.555 2.96 ;
-      RECT 19.815 2.76 20.265 2.96 ;
-      RECT 19.56 2.76 20.015 2.96 ;
-      RECT 19.56 2.42 19.76 2.96 ;
+      RECT 20.645 2.375 20.845 2.665 ;
+      RECT 20.355 2.42 20.845 2.62 ;
+      RECT 20.065 2.42 20.555 2.62 ;
+      RECT 19.815 2.42 20.265 2.62 ;
+      RECT 19.56 2.42 20.015 2.62 ;
       RECT 19.56 2.08 19.76 2.62 ;
       RECT 19.305 2.08 19.76 2.28 ;
       RECT 19.05 2.08 19.505 2.28 ;
-      RECT 19.05 1.74 19.25 2.28 ;
-      RECT 18.795 1.74 19.25 1.94 ;
+      RECT 18.795 2.08 19.25 2.28 ;
+      RECT 18.795 1.74 18.995 2.28 ;
       RECT 18.615 1.74 18.995 1.94 ;
       RECT 18.36 1.74 18.815 1.94 ;
       RECT 18.18 1.74 18.56 1.94 ;
@@ -505,18 +483,18 @@ MACRO usted_tedl_1
       RECT 20.665 2.1 20.825 2.6 ;
       RECT 21.125 1.76 21.385 1.92 ;
       RECT 20.92 1.76 21.335 1.92 ;
-      RECT 7.88 3.12 8.175 3.28 ;
-      RECT 7.815 3.095 8.105 3.305 ;
+      RECT 7.88 2.78 8.175 2.94 ;
+      RECT 7.815 2.755 8.105 2.965 ;
     LAYER Metal2 ;
-      RECT 7.86 3.055 8.06 3.345 ;
-      RECT 7.605 3.1 8.06 3.3 ;
-      RECT 7.25 3.1 7.805 3.3 ;
-      RECT 6.895 3.1 7.45 3.3 ;
-      RECT 6.605 3.1 7.095 3.3 ;
+      RECT 7.86 2.715 8.06 3.005 ;
+      RECT 7.605 2.76 8.06 2.96 ;
+      RECT 7.25 2.76 7.805 2.96 ;
+      RECT 6.895 2.76 7.45 2.96 ;
+      RECT 6.605 2.76 7.095 2.96 ;
     LAYER Metal1 ;
-      RECT 6.56 3.095 6.85 3.305 ;
+      RECT 6.56 2.755 6.85 2.965 ;
     LAYER Metal2 ;
-      RECT 6.605 3.055 6.805 3.345 ;
+      RECT 6.605 2.715 6.805 3.005 ;
     LAYER Metal1 ;
       RECT 9.405 3.12 9.63 3.28 ;
       RECT 9.34 3.095 9.63 3.305 ;
@@ -526,48 +504,43 @@ MACRO usted_tedl_1
       RECT 8.74 3.1 9.295 3.3 ;
       RECT 8.385 3.1 8.94 3.3 ;
       RECT 8.25 3.1 8.585 3.3 ;
-      RECT 7.995 3.1 8.45 3.3 ;
-      RECT 7.86 3.1 8.195 3.3 ;
     LAYER Metal1 ;
+      RECT 8.205 3.095 8.495 3.305 ;
+    LAYER Metal2 ;
+      RECT 8.25 3.055 8.45 3.345 ;
+    LAYER Metal1 ;
+      RECT 8.015 3.12 8.43 3.28 ;
       RECT 10.89 2.1 11.05 2.6 ;
-      RECT 10.825 2.075 11.115 2.285 ;
-    LAYER Metal2 ;
-      RECT 10.87 2.035 11.07 2.325 ;
-      RECT 10.87 1.74 11.07 2.28 ;
-      RECT 10.515 1.74 11.07 1.94 ;
-      RECT 10.16 1.74 10.715 1.94 ;
-      RECT 9.805 1.74 10.36 1.94 ;
-    LAYER Metal1 ;
-      RECT 9.76 1.735 10.05 1.945 ;
-    LAYER Metal2 ;
-      RECT 9.805 1.695 10.005 1.985 ;
-    LAYER Metal1 ;
+      RECT 10.535 2.1 11.05 2.26 ;
+      RECT 10.535 1.76 10.695 2.26 ;
+      RECT 10.18 1.76 10.695 1.92 ;
+      RECT 9.825 1.76 10.34 1.92 ;
       RECT 9.825 1.76 9.985 2.26 ;
       RECT 9.47 2.1 9.985 2.26 ;
       RECT 9.47 2.1 9.63 2.6 ;
-      RECT 12.21 2.1 12.37 2.6 ;
-      RECT 12.145 2.075 12.435 2.285 ;
+      RECT 11.955 2.44 12.37 2.6 ;
+      RECT 11.955 2.1 12.115 2.6 ;
+      RECT 11.955 1.76 12.115 2.26 ;
+      RECT 11.6 1.76 12.115 1.92 ;
+      RECT 11.245 1.76 11.76 1.92 ;
+      RECT 11.245 1.76 11.405 2.26 ;
+      RECT 11.245 2.1 11.405 2.6 ;
+      RECT 11.245 2.44 11.405 2.94 ;
+      RECT 10.89 2.78 11.405 2.94 ;
+      RECT 5.915 2.1 6.075 2.6 ;
+      RECT 5.85 2.075 6.14 2.285 ;
     LAYER Metal2 ;
-      RECT 12.19 2.035 12.39 2.325 ;
-      RECT 11.935 2.08 12.39 2.28 ;
-      RECT 11.58 2.08 12.135 2.28 ;
-      RECT 11.225 2.08 11.78 2.28 ;
-      RECT 10.87 2.08 11.425 2.28 ;
-    LAYER Metal1 ;
-      RECT 5.85 2.415 6.14 2.625 ;
-    LAYER Metal2 ;
-      RECT 5.895 2.375 6.095 2.665 ;
-      RECT 5.895 2.42 6.35 2.62 ;
-      RECT 6.15 2.42 6.605 2.62 ;
-      RECT 6.405 2.42 6.805 2.62 ;
-      RECT 6.605 2.42 7.095 2.62 ;
-      RECT 6.895 2.42 7.45 2.62 ;
-      RECT 7.25 2.42 7.805 2.62 ;
-      RECT 7.605 2.08 7.805 2.62 ;
+      RECT 5.895 2.035 6.095 2.325 ;
+      RECT 5.895 2.08 6.35 2.28 ;
+      RECT 6.15 2.08 6.605 2.28 ;
+      RECT 6.405 2.08 6.805 2.28 ;
+      RECT 6.605 2.08 7.095 2.28 ;
+      RECT 6.895 2.08 7.45 2.28 ;
+      RECT 7.25 2.08 7.805 2.28 ;
       RECT 7.605 2.08 8.06 2.28 ;
       RECT 7.86 2.08 8.195 2.28 ;
-      RECT 7.995 2.08 8.45 2.28 ;
-      RECT 8.25 1.74 8.45 2.28 ;
+      RECT 7.995 1.74 8.195 2.28 ;
+      RECT 7.995 1.74 8.45 1.94 ;
       RECT 8.25 1.74 8.585 1.94 ;
       RECT 8.385 1.74 8.94 1.94 ;
       RECT 8.74 1.74 9.295 1.94 ;
@@ -578,20 +551,15 @@ MACRO usted_tedl_1
     LAYER Metal1 ;
       RECT 9.065 1.76 9.325 1.92 ;
       RECT 5.915 0.74 6.075 1.24 ;
-      RECT 5.625 1.08 6.075 1.24 ;
-      RECT 5.625 1.08 5.785 1.58 ;
-      RECT 5.625 1.42 5.785 1.92 ;
-      RECT 5.625 1.76 6.075 1.92 ;
+      RECT 5.915 1.08 6.075 1.58 ;
+      RECT 5.915 1.42 6.075 1.92 ;
       RECT 5.915 1.76 6.075 2.26 ;
-      RECT 5.915 2.1 6.075 2.6 ;
       RECT 37.315 0.74 37.475 1.24 ;
       RECT 37.055 1.08 37.475 1.24 ;
       RECT 37.055 1.08 37.215 1.58 ;
       RECT 37.005 1.42 37.265 1.58 ;
-      RECT 39.835 0.4 39.995 0.9 ;
-      RECT 39.545 0.4 39.995 0.56 ;
-      RECT 39.28 0.4 39.705 0.56 ;
-      RECT 39.28 0.4 39.44 0.9 ;
+      RECT 39.545 0.74 39.995 0.9 ;
+      RECT 39.28 0.74 39.705 0.9 ;
       RECT 39.215 0.715 39.505 0.925 ;
     LAYER Metal2 ;
       RECT 39.26 0.675 39.46 0.965 ;
@@ -622,92 +590,95 @@ MACRO usted_tedl_1
       RECT 38.37 3.1 38.755 3.3 ;
       RECT 38.555 3.1 39.01 3.3 ;
       RECT 38.81 3.1 39.195 3.3 ;
-      RECT 38.995 3.1 39.46 3.3 ;
-      RECT 39.26 3.1 39.725 3.3 ;
-      RECT 39.525 2.76 39.725 3.3 ;
-      RECT 39.525 2.42 39.725 2.96 ;
-      RECT 39.525 2.08 39.725 2.62 ;
-      RECT 39.525 1.74 39.725 2.28 ;
-      RECT 39.26 1.74 39.725 1.94 ;
-      RECT 39.26 1.4 39.46 1.94 ;
-      RECT 39.26 1.06 39.46 1.6 ;
-      RECT 39.26 0.72 39.46 1.26 ;
     LAYER Metal1 ;
-      RECT 33.67 2.78 33.83 3.28 ;
-      RECT 33.42 2.78 33.83 2.94 ;
-      RECT 33.42 2.44 33.58 2.94 ;
+      RECT 38.95 3.095 39.24 3.305 ;
+    LAYER Metal2 ;
+      RECT 38.995 3.055 39.195 3.345 ;
+    LAYER Metal1 ;
+      RECT 39.015 3.12 39.44 3.28 ;
+      RECT 39.28 3.12 39.705 3.28 ;
+      RECT 39.545 3.12 39.995 3.28 ;
+      RECT 39.835 2.78 39.995 3.28 ;
+      RECT 39.835 2.44 39.995 2.94 ;
+      RECT 39.835 2.1 39.995 2.6 ;
+      RECT 39.835 1.76 39.995 2.26 ;
+      RECT 39.835 1.42 39.995 1.92 ;
+      RECT 39.835 1.08 39.995 1.58 ;
+      RECT 39.835 0.74 39.995 1.24 ;
+      RECT 33.67 3.12 34.115 3.28 ;
+      RECT 33.89 3.095 34.18 3.305 ;
+    LAYER Metal2 ;
+      RECT 33.935 3.055 34.135 3.345 ;
+      RECT 33.935 3.1 34.39 3.3 ;
+      RECT 34.19 3.1 34.605 3.3 ;
+      RECT 34.405 3.1 34.86 3.3 ;
+      RECT 34.66 3.1 35.075 3.3 ;
+      RECT 34.875 3.1 35.415 3.3 ;
+      RECT 35.215 3.1 35.755 3.3 ;
+      RECT 35.555 3.1 36.01 3.3 ;
+      RECT 35.81 3.1 36.225 3.3 ;
+      RECT 36.025 3.1 36.48 3.3 ;
+      RECT 36.28 3.1 36.695 3.3 ;
+      RECT 36.495 3.1 36.98 3.3 ;
+      RECT 36.78 3.1 37.235 3.3 ;
+      RECT 37.035 3.1 37.495 3.3 ;
+    LAYER Metal1 ;
+      RECT 37.25 3.095 37.54 3.305 ;
+    LAYER Metal2 ;
+      RECT 37.295 3.055 37.495 3.345 ;
+    LAYER Metal1 ;
+      RECT 37.315 3.12 37.765 3.28 ;
+      RECT 37.605 3.12 37.855 3.28 ;
+      RECT 33.67 0.74 33.83 1.24 ;
+      RECT 33.67 1.08 33.83 1.58 ;
+      RECT 33.67 1.42 33.83 1.92 ;
+      RECT 33.67 1.76 33.83 2.26 ;
+      RECT 33.42 2.1 33.83 2.26 ;
       RECT 33.42 2.1 33.58 2.6 ;
-      RECT 33.42 1.76 33.58 2.26 ;
-      RECT 33.355 1.735 33.645 1.945 ;
+      RECT 33.42 2.44 33.58 2.94 ;
+      RECT 33.42 2.78 33.58 3.28 ;
+      RECT 33.42 3.12 33.83 3.28 ;
+      RECT 32.655 0.74 33.07 0.9 ;
+      RECT 32.91 0.74 33.07 1.24 ;
+      RECT 32.91 1.08 33.325 1.24 ;
+      RECT 33.1 1.055 33.39 1.265 ;
     LAYER Metal2 ;
-      RECT 33.4 1.695 33.6 1.985 ;
-      RECT 33.4 1.74 33.85 1.94 ;
-      RECT 33.65 1.74 34.135 1.94 ;
-      RECT 33.935 1.74 34.39 1.94 ;
-      RECT 34.19 1.74 34.605 1.94 ;
-      RECT 34.405 1.74 34.86 1.94 ;
-      RECT 34.66 1.74 35.075 1.94 ;
-      RECT 34.875 1.74 35.075 2.28 ;
-      RECT 34.875 2.08 35.415 2.28 ;
-      RECT 35.215 2.08 35.755 2.28 ;
-      RECT 35.555 2.08 36.01 2.28 ;
-      RECT 35.81 2.08 36.225 2.28 ;
-      RECT 36.025 2.08 36.48 2.28 ;
-      RECT 36.28 2.08 36.695 2.28 ;
-      RECT 36.495 1.74 36.695 2.28 ;
-    LAYER Metal1 ;
-      RECT 36.45 1.735 36.74 1.945 ;
-    LAYER Metal2 ;
-      RECT 36.495 1.695 36.695 1.985 ;
-    LAYER Metal1 ;
-      RECT 36.465 1.76 36.725 1.92 ;
-      RECT 33.42 0.74 33.83 0.9 ;
-      RECT 33.42 0.74 33.58 1.24 ;
-      RECT 33.42 1.08 33.58 1.58 ;
-      RECT 33.42 1.42 33.58 1.92 ;
-      RECT 34.16 1.08 34.42 1.24 ;
-      RECT 34.145 1.055 34.435 1.265 ;
-    LAYER Metal2 ;
-      RECT 34.19 1.015 34.39 1.305 ;
+      RECT 33.145 1.015 33.345 1.305 ;
+      RECT 33.145 1.06 33.6 1.26 ;
+      RECT 33.4 1.06 33.85 1.26 ;
+      RECT 33.65 1.06 34.135 1.26 ;
+      RECT 33.935 1.06 34.39 1.26 ;
       RECT 34.19 1.06 34.605 1.26 ;
       RECT 34.405 1.06 34.86 1.26 ;
       RECT 34.66 1.06 35.075 1.26 ;
-      RECT 34.875 0.72 35.075 1.26 ;
-      RECT 34.875 0.72 35.415 0.92 ;
-      RECT 35.215 0.38 35.415 0.92 ;
-      RECT 35.215 0.38 35.755 0.58 ;
-      RECT 35.555 0.38 36.01 0.58 ;
-      RECT 35.81 0.38 36.225 0.58 ;
-      RECT 36.025 0.38 36.48 0.58 ;
-      RECT 36.28 0.38 36.695 0.58 ;
-      RECT 36.495 0.38 36.98 0.58 ;
-      RECT 36.78 0.38 37.235 0.58 ;
-      RECT 37.035 0.38 37.495 0.58 ;
-      RECT 37.295 0.38 37.785 0.58 ;
-      RECT 37.585 0.38 37.875 0.58 ;
-      RECT 37.675 0.38 37.875 0.92 ;
+      RECT 34.875 1.06 35.415 1.26 ;
+      RECT 35.215 0.72 35.415 1.26 ;
+      RECT 35.215 0.72 35.755 0.92 ;
+      RECT 35.555 0.72 36.01 0.92 ;
+      RECT 35.81 0.72 36.225 0.92 ;
+      RECT 36.025 0.72 36.48 0.92 ;
+      RECT 36.28 0.72 36.695 0.92 ;
+      RECT 36.495 0.72 36.98 0.92 ;
+      RECT 36.78 0.72 37.235 0.92 ;
+      RECT 37.035 0.72 37.495 0.92 ;
+      RECT 37.295 0.72 37.785 0.92 ;
+      RECT 37.585 0.72 37.875 0.92 ;
       RECT 37.675 0.72 37.875 1.26 ;
       RECT 37.675 1.06 37.875 1.6 ;
       RECT 37.675 1.4 38.05 1.6 ;
       RECT 37.85 1.4 38.315 1.6 ;
-      RECT 38.115 1.4 38.57 1.6 ;
-      RECT 38.37 1.4 38.755 1.6 ;
-      RECT 38.555 1.4 39.01 1.6 ;
     LAYER Metal1 ;
-      RECT 38.765 1.395 39.055 1.605 ;
+      RECT 38.07 1.395 38.36 1.605 ;
     LAYER Metal2 ;
-      RECT 38.81 1.355 39.01 1.645 ;
+      RECT 38.115 1.355 38.315 1.645 ;
     LAYER Metal1 ;
-      RECT 38.78 1.42 39.04 1.58 ;
-      RECT 32.655 0.4 32.815 0.9 ;
-      RECT 32.655 0.4 33.07 0.56 ;
-      RECT 32.91 0.4 33.325 0.56 ;
-      RECT 33.115 0.4 33.375 0.56 ;
+      RECT 38.085 1.42 38.345 1.58 ;
+      RECT 33.115 1.08 33.375 1.24 ;
       RECT 32.655 2.1 32.815 2.6 ;
       RECT 32.655 1.76 32.815 2.26 ;
       RECT 32.655 1.42 32.815 1.92 ;
       RECT 32.655 1.08 32.815 1.58 ;
-      RECT 32.655 0.74 32.815 1.24 ;
+      RECT 32.655 1.08 33.07 1.24 ;
       RECT 4.625 2.44 5.04 2.6 ;
       RECT 4.88 2.1 5.04 2.6 ;
       RECT 4.88 1.76 5.04 2.26 ;
@@ -717,15 +688,15 @@ MACRO usted_tedl_1
       RECT 4.88 1.08 5.04 1.58 ;
       RECT 4.83 1.42 5.09 1.58 ;
       RECT 11.905 1.42 12.165 1.58 ;
-      RECT 11.89 1.395 12.18 1.605 ;
+      RECT 11.955 1.08 12.115 1.58 ;
+      RECT 11.955 0.74 12.115 1.24 ;
+      RECT 11.89 0.715 12.18 0.925 ;
     LAYER Metal2 ;
-      RECT 11.935 1.355 12.135 1.645 ;
-      RECT 11.935 1.06 12.135 1.6 ;
-      RECT 11.58 1.06 12.135 1.26 ;
-      RECT 11.58 0.72 11.78 1.26 ;
+      RECT 11.935 0.675 12.135 0.965 ;
+      RECT 11.58 0.72 12.135 0.92 ;
       RECT 11.225 0.72 11.78 0.92 ;
-      RECT 11.225 0.38 11.425 0.92 ;
-      RECT 10.87 0.38 11.425 0.58 ;
+      RECT 10.87 0.72 11.425 0.92 ;
+      RECT 10.87 0.38 11.07 0.92 ;
       RECT 10.515 0.38 11.07 0.58 ;
       RECT 10.16 0.38 10.715 0.58 ;
       RECT 9.805 0.38 10.36 0.58 ;
@@ -741,14 +712,14 @@ MACRO usted_tedl_1
       RECT 7.25 0.38 7.805 0.58 ;
       RECT 6.895 0.38 7.45 0.58 ;
       RECT 6.605 0.38 7.095 0.58 ;
-      RECT 6.405 0.38 6.805 0.58 ;
-      RECT 6.15 0.38 6.605 0.58 ;
-      RECT 5.895 0.38 6.35 0.58 ;
-      RECT 5.605 0.38 6.095 0.58 ;
-      RECT 5.315 0.38 5.805 0.58 ;
-      RECT 5.115 0.38 5.515 0.58 ;
-      RECT 4.86 0.38 5.315 0.58 ;
-      RECT 4.86 0.38 5.06 0.92 ;
+      RECT 6.605 0.38 6.805 0.92 ;
+      RECT 6.405 0.72 6.805 0.92 ;
+      RECT 6.15 0.72 6.605 0.92 ;
+      RECT 5.895 0.72 6.35 0.92 ;
+      RECT 5.605 0.72 6.095 0.92 ;
+      RECT 5.315 0.72 5.805 0.92 ;
+      RECT 5.115 0.72 5.515 0.92 ;
+      RECT 4.86 0.72 5.315 0.92 ;
     LAYER Metal1 ;
       RECT 4.815 0.715 5.105 0.925 ;
     LAYER Metal2 ;
@@ -776,34 +747,35 @@ MACRO usted_tedl_1
       RECT 14.285 1.42 14.7 1.58 ;
       RECT 14.285 1.08 14.445 1.58 ;
       RECT 13.995 1.08 14.445 1.24 ;
-      RECT 17.49 2.78 17.82 2.94 ;
-      RECT 17.235 2.78 17.65 2.94 ;
-      RECT 17.185 2.78 17.445 2.94 ;
-      RECT 17.05 1.76 17.31 1.92 ;
-      RECT 17.035 1.735 17.325 1.945 ;
+      RECT 17.49 2.44 17.82 2.6 ;
+      RECT 17.235 2.44 17.65 2.6 ;
+      RECT 17.17 2.415 17.46 2.625 ;
     LAYER Metal2 ;
-      RECT 17.08 1.695 17.28 1.985 ;
-      RECT 16.825 1.74 17.28 1.94 ;
-      RECT 16.505 1.74 17.025 1.94 ;
-      RECT 16.29 1.74 16.705 1.94 ;
-      RECT 16.035 1.74 16.49 1.94 ;
-      RECT 15.82 1.74 16.235 1.94 ;
-      RECT 15.82 1.74 16.02 2.28 ;
-      RECT 15.565 2.08 16.02 2.28 ;
-      RECT 15.275 2.08 15.765 2.28 ;
-      RECT 15.03 2.08 15.475 2.28 ;
-      RECT 14.775 2.08 15.23 2.28 ;
-      RECT 14.52 2.08 14.975 2.28 ;
+      RECT 17.215 2.375 17.415 2.665 ;
+      RECT 17.08 2.42 17.415 2.62 ;
+      RECT 16.825 2.42 17.28 2.62 ;
+      RECT 16.505 2.42 17.025 2.62 ;
+      RECT 16.29 2.42 16.705 2.62 ;
+      RECT 16.035 2.42 16.49 2.62 ;
+      RECT 16.035 2.42 16.235 2.96 ;
+      RECT 16.035 2.76 16.235 3.3 ;
+      RECT 15.82 3.1 16.235 3.3 ;
+      RECT 15.565 3.1 16.02 3.3 ;
+      RECT 15.275 3.1 15.765 3.3 ;
+      RECT 15.03 3.1 15.475 3.3 ;
+      RECT 14.775 3.1 15.23 3.3 ;
     LAYER Metal1 ;
-      RECT 14.475 2.075 14.765 2.285 ;
+      RECT 14.73 3.095 15.02 3.305 ;
     LAYER Metal2 ;
-      RECT 14.52 2.035 14.72 2.325 ;
+      RECT 14.775 3.055 14.975 3.345 ;
     LAYER Metal1 ;
-      RECT 19.07 0.74 19.23 1.24 ;
-      RECT 19.005 1.055 19.295 1.265 ;
+      RECT 14.54 3.12 14.955 3.28 ;
+      RECT 14.285 3.12 14.7 3.28 ;
+      RECT 18.815 0.74 19.23 0.9 ;
+      RECT 18.815 0.74 18.975 1.24 ;
+      RECT 18.75 1.055 19.04 1.265 ;
     LAYER Metal2 ;
-      RECT 19.05 1.015 19.25 1.305 ;
-      RECT 18.795 1.06 19.25 1.26 ;
+      RECT 18.795 1.015 18.995 1.305 ;
       RECT 18.615 1.06 18.995 1.26 ;
       RECT 18.36 1.06 18.815 1.26 ;
       RECT 18.18 1.06 18.56 1.26 ;
@@ -811,9 +783,13 @@ MACRO usted_tedl_1
       RECT 17.64 1.06 18.125 1.26 ;
       RECT 17.47 1.06 17.84 1.26 ;
       RECT 17.215 1.06 17.67 1.26 ;
-      RECT 17.215 1.06 17.415 1.6 ;
-      RECT 17.08 1.4 17.415 1.6 ;
-      RECT 17.08 1.4 17.28 1.94 ;
+      RECT 17.08 1.06 17.415 1.26 ;
+      RECT 16.825 1.06 17.28 1.26 ;
+      RECT 16.825 1.06 17.025 1.6 ;
+      RECT 16.825 1.4 17.025 1.94 ;
+      RECT 16.505 1.74 17.025 1.94 ;
+      RECT 16.505 1.74 16.705 2.28 ;
+      RECT 16.505 2.08 16.705 2.62 ;
     LAYER Metal1 ;
       RECT 7.575 1.42 7.835 1.58 ;
       RECT 7.27 1.42 7.785 1.58 ;
@@ -827,8 +803,8 @@ MACRO usted_tedl_1
       RECT 5.895 1.4 6.35 1.6 ;
       RECT 5.605 1.4 6.095 1.6 ;
       RECT 5.315 1.4 5.805 1.6 ;
-      RECT 5.115 1.4 5.515 1.6 ;
-      RECT 5.115 1.4 5.315 1.94 ;
+      RECT 5.315 1.4 5.515 1.94 ;
+      RECT 5.115 1.74 5.515 1.94 ;
       RECT 4.86 1.74 5.315 1.94 ;
       RECT 4.86 1.74 5.06 2.28 ;
       RECT 4.86 2.08 5.06 2.62 ;
@@ -859,12 +835,12 @@ MACRO usted_tedl_1
     LAYER Metal1 ;
       RECT 0.125 1.76 0.385 1.92 ;
       RECT 10.84 1.42 11.1 1.58 ;
-      RECT 10.89 1.08 11.05 1.58 ;
-      RECT 10.535 1.08 11.05 1.24 ;
-      RECT 10.47 1.055 10.76 1.265 ;
+      RECT 10.825 1.395 11.115 1.605 ;
     LAYER Metal2 ;
-      RECT 10.515 1.015 10.715 1.305 ;
-      RECT 10.16 1.06 10.715 1.26 ;
+      RECT 10.87 1.355 11.07 1.645 ;
+      RECT 10.515 1.4 11.07 1.6 ;
+      RECT 10.16 1.4 10.715 1.6 ;
+      RECT 10.16 1.06 10.36 1.6 ;
       RECT 9.805 1.06 10.36 1.26 ;
       RECT 9.45 1.06 10.005 1.26 ;
       RECT 9.385 1.06 9.65 1.26 ;
@@ -876,25 +852,33 @@ MACRO usted_tedl_1
       RECT 7.86 1.06 8.195 1.26 ;
       RECT 7.605 1.06 8.06 1.26 ;
       RECT 7.25 1.06 7.805 1.26 ;
-      RECT 6.895 1.06 7.45 1.26 ;
-      RECT 6.605 1.06 7.095 1.26 ;
-      RECT 6.405 1.06 6.805 1.26 ;
-      RECT 6.405 1.06 6.605 1.6 ;
+      RECT 7.25 1.06 7.45 1.6 ;
     LAYER Metal1 ;
-      RECT 12.72 0.74 13.085 0.9 ;
-      RECT 12.465 0.74 12.88 0.9 ;
-      RECT 12.21 0.74 12.625 0.9 ;
-      RECT 11.955 0.74 12.37 0.9 ;
-      RECT 11.6 0.74 12.115 0.9 ;
-      RECT 11.245 0.74 11.76 0.9 ;
-      RECT 11.245 0.74 11.405 1.24 ;
-      RECT 10.89 1.08 11.405 1.24 ;
+      RECT 7.205 1.395 7.495 1.605 ;
+    LAYER Metal2 ;
+      RECT 7.25 1.355 7.45 1.645 ;
+    LAYER Metal1 ;
+      RECT 12.86 0.715 13.15 0.925 ;
+    LAYER Metal2 ;
+      RECT 12.905 0.675 13.105 0.965 ;
+      RECT 12.7 0.72 13.105 0.92 ;
+      RECT 12.7 0.72 12.9 1.26 ;
+      RECT 12.7 1.06 12.9 1.6 ;
+      RECT 12.445 1.4 12.9 1.6 ;
+      RECT 12.19 1.4 12.645 1.6 ;
+      RECT 11.935 1.4 12.39 1.6 ;
+      RECT 11.58 1.4 12.135 1.6 ;
+      RECT 11.225 1.4 11.78 1.6 ;
+      RECT 10.87 1.4 11.425 1.6 ;
+    LAYER Metal1 ;
       RECT 12.72 2.44 13.085 2.6 ;
       RECT 12.72 2.1 12.88 2.6 ;
       RECT 12.72 1.76 12.88 2.26 ;
-      RECT 12.72 1.42 12.88 1.92 ;
-      RECT 12.72 1.08 12.88 1.58 ;
-      RECT 12.72 0.74 12.88 1.24 ;
+      RECT 12.655 1.735 12.945 1.945 ;
+    LAYER Metal2 ;
+      RECT 12.7 1.695 12.9 1.985 ;
+      RECT 12.7 1.4 12.9 1.94 ;
+    LAYER Metal1 ;
       RECT 10.115 2.415 10.405 2.625 ;
     LAYER Metal2 ;
       RECT 10.16 2.375 10.36 2.665 ;
@@ -915,99 +899,93 @@ MACRO usted_tedl_1
       RECT 8.27 1.76 8.565 1.92 ;
       RECT 8.405 1.76 8.565 2.26 ;
       RECT 8.405 2.1 8.565 2.6 ;
-      RECT 8.405 2.44 8.565 2.94 ;
-      RECT 8.405 2.78 8.92 2.94 ;
-      RECT 39.785 1.42 40.045 1.58 ;
-      RECT 39.835 1.42 39.995 1.92 ;
-      RECT 39.835 1.76 39.995 2.26 ;
-      RECT 39.835 2.1 39.995 2.6 ;
-      RECT 39.545 2.44 39.995 2.6 ;
-      RECT 39.28 2.44 39.705 2.6 ;
-      RECT 39.015 2.44 39.44 2.6 ;
-      RECT 38.95 2.415 39.24 2.625 ;
+      RECT 8.405 2.44 8.92 2.6 ;
+      RECT 39.23 1.76 39.49 1.92 ;
+      RECT 39.28 1.76 39.44 2.26 ;
+      RECT 39.28 2.1 39.44 2.6 ;
+      RECT 39.215 2.415 39.505 2.625 ;
     LAYER Metal2 ;
-      RECT 38.995 2.375 39.195 2.665 ;
+      RECT 39.26 2.375 39.46 2.665 ;
+      RECT 38.995 2.42 39.46 2.62 ;
       RECT 38.81 2.42 39.195 2.62 ;
       RECT 38.555 2.42 39.01 2.62 ;
       RECT 38.37 2.42 38.755 2.62 ;
       RECT 38.115 2.42 38.57 2.62 ;
       RECT 37.85 2.42 38.315 2.62 ;
       RECT 37.675 2.42 38.05 2.62 ;
-      RECT 37.675 2.42 37.875 2.96 ;
-      RECT 37.585 2.76 37.875 2.96 ;
-      RECT 37.295 2.76 37.785 2.96 ;
-      RECT 37.035 2.76 37.495 2.96 ;
-      RECT 36.78 2.76 37.235 2.96 ;
-      RECT 36.495 2.76 36.98 2.96 ;
-      RECT 36.28 2.76 36.695 2.96 ;
-      RECT 36.025 2.76 36.48 2.96 ;
-      RECT 35.81 2.76 36.225 2.96 ;
-      RECT 35.555 2.76 36.01 2.96 ;
-      RECT 35.215 2.76 35.755 2.96 ;
-      RECT 34.875 2.76 35.415 2.96 ;
-      RECT 34.66 2.76 35.075 2.96 ;
-      RECT 34.405 2.76 34.86 2.96 ;
-      RECT 34.405 2.42 34.605 2.96 ;
-      RECT 34.19 2.42 34.605 2.62 ;
-      RECT 33.935 2.42 34.39 2.62 ;
-      RECT 33.65 2.42 34.135 2.62 ;
-      RECT 33.4 2.42 33.85 2.62 ;
-      RECT 33.145 2.42 33.6 2.62 ;
-      RECT 32.89 2.42 33.345 2.62 ;
-      RECT 32.635 2.42 33.09 2.62 ;
-      RECT 32.345 2.42 32.835 2.62 ;
-      RECT 32.055 2.42 32.545 2.62 ;
-      RECT 31.8 2.42 32.255 2.62 ;
-      RECT 31.545 2.42 32 2.62 ;
-      RECT 31.255 2.42 31.745 2.62 ;
-      RECT 30.965 2.42 31.455 2.62 ;
-      RECT 30.71 2.42 31.165 2.62 ;
-      RECT 30.455 2.42 30.91 2.62 ;
-      RECT 30.165 2.42 30.655 2.62 ;
-      RECT 29.875 2.42 30.365 2.62 ;
-      RECT 29.62 2.42 30.075 2.62 ;
-      RECT 29.365 2.42 29.82 2.62 ;
-      RECT 29.075 2.42 29.565 2.62 ;
-      RECT 28.785 2.42 29.275 2.62 ;
-      RECT 28.53 2.42 28.985 2.62 ;
-      RECT 28.275 2.42 28.73 2.62 ;
-      RECT 27.985 2.42 28.475 2.62 ;
-      RECT 27.695 2.42 28.185 2.62 ;
-      RECT 27.44 2.42 27.895 2.62 ;
-      RECT 27.185 2.42 27.64 2.62 ;
-      RECT 26.895 2.42 27.385 2.62 ;
-      RECT 26.605 2.42 27.095 2.62 ;
-      RECT 26.35 2.42 26.805 2.62 ;
-      RECT 26.095 2.42 26.55 2.62 ;
-      RECT 25.805 2.42 26.295 2.62 ;
-      RECT 25.515 2.42 26.005 2.62 ;
-      RECT 25.26 2.42 25.715 2.62 ;
-      RECT 25.005 2.42 25.46 2.62 ;
-      RECT 24.715 2.42 25.205 2.62 ;
-      RECT 24.425 2.42 24.915 2.62 ;
-      RECT 24.17 2.42 24.625 2.62 ;
-      RECT 23.915 2.42 24.37 2.62 ;
-      RECT 23.625 2.42 24.115 2.62 ;
-      RECT 23.335 2.42 23.825 2.62 ;
-      RECT 23.08 2.42 23.535 2.62 ;
-      RECT 22.825 2.42 23.28 2.62 ;
-      RECT 22.535 2.42 23.025 2.62 ;
-      RECT 22.245 2.42 22.735 2.62 ;
-      RECT 21.99 2.42 22.445 2.62 ;
-      RECT 21.735 2.42 22.19 2.62 ;
-      RECT 21.445 2.42 21.935 2.62 ;
-      RECT 21.445 2.08 21.645 2.62 ;
-      RECT 21.155 2.08 21.645 2.28 ;
-      RECT 20.9 2.08 21.355 2.28 ;
-      RECT 20.645 2.08 21.1 2.28 ;
-      RECT 20.355 2.08 20.845 2.28 ;
-      RECT 20.355 1.74 20.555 2.28 ;
-      RECT 20.355 1.4 20.555 1.94 ;
-      RECT 20.355 1.06 20.555 1.6 ;
-      RECT 20.355 0.72 20.555 1.26 ;
-      RECT 20.065 0.72 20.555 0.92 ;
-      RECT 19.815 0.72 20.265 0.92 ;
-      RECT 19.815 0.38 20.015 0.92 ;
+      RECT 37.585 2.42 37.875 2.62 ;
+      RECT 37.295 2.42 37.785 2.62 ;
+      RECT 37.035 2.42 37.495 2.62 ;
+      RECT 36.78 2.42 37.235 2.62 ;
+      RECT 36.495 2.42 36.98 2.62 ;
+      RECT 36.28 2.42 36.695 2.62 ;
+      RECT 36.025 2.42 36.48 2.62 ;
+      RECT 35.81 2.42 36.225 2.62 ;
+      RECT 35.555 2.42 36.01 2.62 ;
+      RECT 35.215 2.42 35.755 2.62 ;
+      RECT 34.875 2.42 35.415 2.62 ;
+      RECT 34.875 2.08 35.075 2.62 ;
+      RECT 34.66 2.08 35.075 2.28 ;
+      RECT 34.405 2.08 34.86 2.28 ;
+      RECT 34.19 2.08 34.605 2.28 ;
+      RECT 33.935 2.08 34.39 2.28 ;
+      RECT 33.65 2.08 34.135 2.28 ;
+      RECT 33.4 2.08 33.85 2.28 ;
+      RECT 33.145 2.08 33.6 2.28 ;
+      RECT 32.89 2.08 33.345 2.28 ;
+      RECT 32.635 2.08 33.09 2.28 ;
+      RECT 32.345 2.08 32.835 2.28 ;
+      RECT 32.055 2.08 32.545 2.28 ;
+      RECT 31.8 2.08 32.255 2.28 ;
+      RECT 31.545 2.08 32 2.28 ;
+      RECT 31.255 2.08 31.745 2.28 ;
+      RECT 30.965 2.08 31.455 2.28 ;
+      RECT 30.71 2.08 31.165 2.28 ;
+      RECT 30.455 2.08 30.91 2.28 ;
+      RECT 30.165 2.08 30.655 2.28 ;
+      RECT 29.875 2.08 30.365 2.28 ;
+      RECT 29.62 2.08 30.075 2.28 ;
+      RECT 29.365 2.08 29.82 2.28 ;
+      RECT 29.075 2.08 29.565 2.28 ;
+      RECT 28.785 2.08 29.275 2.28 ;
+      RECT 28.53 2.08 28.985 2.28 ;
+      RECT 28.275 2.08 28.73 2.28 ;
+      RECT 27.985 2.08 28.475 2.28 ;
+      RECT 27.695 2.08 28.185 2.28 ;
+      RECT 27.44 2.08 27.895 2.28 ;
+      RECT 27.185 2.08 27.64 2.28 ;
+      RECT 26.895 2.08 27.385 2.28 ;
+      RECT 26.605 2.08 27.095 2.28 ;
+      RECT 26.35 2.08 26.805 2.28 ;
+      RECT 26.095 2.08 26.55 2.28 ;
+      RECT 25.805 2.08 26.295 2.28 ;
+      RECT 25.515 2.08 26.005 2.28 ;
+      RECT 25.26 2.08 25.715 2.28 ;
+      RECT 25.005 2.08 25.46 2.28 ;
+      RECT 24.715 2.08 25.205 2.28 ;
+      RECT 24.425 2.08 24.915 2.28 ;
+      RECT 24.17 2.08 24.625 2.28 ;
+      RECT 23.915 2.08 24.37 2.28 ;
+      RECT 23.625 2.08 24.115 2.28 ;
+      RECT 23.335 2.08 23.825 2.28 ;
+      RECT 23.08 2.08 23.535 2.28 ;
+      RECT 22.825 2.08 23.28 2.28 ;
+      RECT 22.535 2.08 23.025 2.28 ;
+      RECT 22.245 2.08 22.735 2.28 ;
+      RECT 21.99 2.08 22.445 2.28 ;
+      RECT 21.735 2.08 22.19 2.28 ;
+      RECT 21.445 2.08 21.935 2.28 ;
+      RECT 21.445 1.74 21.645 2.28 ;
+      RECT 21.155 1.74 21.645 1.94 ;
+      RECT 20.9 1.74 21.355 1.94 ;
+      RECT 20.645 1.74 21.1 1.94 ;
+      RECT 20.645 1.4 20.845 1.94 ;
+      RECT 20.645 1.06 20.845 1.6 ;
+      RECT 20.645 0.72 20.845 1.26 ;
+      RECT 20.355 0.72 20.845 0.92 ;
+      RECT 20.355 0.38 20.555 0.92 ;
+      RECT 20.065 0.38 20.555 0.58 ;
+      RECT 19.815 0.38 20.265 0.58 ;
       RECT 19.56 0.38 20.015 0.58 ;
       RECT 19.305 0.38 19.76 0.58 ;
       RECT 19.05 0.38 19.505 0.58 ;
@@ -1030,72 +1008,64 @@ MACRO usted_tedl_1
       RECT 15.03 0.38 15.475 0.58 ;
       RECT 14.775 0.38 15.23 0.58 ;
       RECT 14.52 0.38 14.975 0.58 ;
-      RECT 14.265 0.38 14.72 0.58 ;
-      RECT 13.975 0.38 14.465 0.58 ;
-      RECT 13.84 0.38 14.175 0.58 ;
-      RECT 13.585 0.38 14.04 0.58 ;
-      RECT 13.45 0.38 13.785 0.58 ;
-      RECT 13.195 0.38 13.65 0.58 ;
-      RECT 13.195 0.38 13.395 0.92 ;
-      RECT 13.195 0.72 13.395 1.26 ;
-      RECT 13.195 1.06 13.395 1.6 ;
-      RECT 13.195 1.4 13.395 1.94 ;
-      RECT 13.195 1.74 13.395 2.28 ;
-      RECT 13.195 2.08 13.395 2.62 ;
+      RECT 14.52 0.38 14.72 0.92 ;
+      RECT 14.52 0.72 14.72 1.26 ;
+      RECT 14.52 1.06 14.72 1.6 ;
+      RECT 14.52 1.4 14.72 1.94 ;
+      RECT 14.52 1.74 14.72 2.28 ;
+      RECT 14.52 2.08 14.72 2.62 ;
+      RECT 14.265 2.42 14.72 2.62 ;
+      RECT 13.975 2.42 14.465 2.62 ;
+      RECT 13.84 2.42 14.175 2.62 ;
+      RECT 13.585 2.42 14.04 2.62 ;
+      RECT 13.45 2.42 13.785 2.62 ;
+      RECT 13.195 2.42 13.65 2.62 ;
       RECT 12.905 2.42 13.395 2.62 ;
-      RECT 12.905 2.42 13.105 2.96 ;
-      RECT 12.905 2.76 13.105 3.3 ;
-      RECT 12.7 3.1 13.105 3.3 ;
-      RECT 12.445 3.1 12.9 3.3 ;
-      RECT 12.19 3.1 12.645 3.3 ;
-      RECT 11.935 3.1 12.39 3.3 ;
-      RECT 11.58 3.1 12.135 3.3 ;
-      RECT 11.225 3.1 11.78 3.3 ;
-      RECT 10.87 3.1 11.425 3.3 ;
-      RECT 10.515 3.1 11.07 3.3 ;
-      RECT 10.16 3.1 10.715 3.3 ;
-    LAYER Metal1 ;
-      RECT 10.115 3.095 10.405 3.305 ;
-    LAYER Metal2 ;
-      RECT 10.16 3.055 10.36 3.345 ;
+      RECT 12.7 2.42 13.105 2.62 ;
+      RECT 12.445 2.42 12.9 2.62 ;
+      RECT 12.19 2.42 12.645 2.62 ;
+      RECT 11.935 2.42 12.39 2.62 ;
+      RECT 11.58 2.42 12.135 2.62 ;
+      RECT 11.225 2.42 11.78 2.62 ;
+      RECT 10.87 2.42 11.425 2.62 ;
+      RECT 10.515 2.42 11.07 2.62 ;
+      RECT 10.16 2.42 10.715 2.62 ;
     LAYER Metal1 ;
       RECT 37.555 2.44 37.815 2.6 ;
-      RECT 37.605 2.44 37.855 2.6 ;
-      RECT 37.63 2.415 37.92 2.625 ;
+      RECT 37.54 2.415 37.83 2.625 ;
     LAYER Metal2 ;
-      RECT 37.675 2.375 37.875 2.665 ;
+      RECT 37.585 2.375 37.785 2.665 ;
     LAYER Metal1 ;
+      RECT 33.07 1.055 33.1 1.08 ;
       RECT 38.07 0.56 38.135 0.715 ;
-      RECT 39.44 0.56 39.505 0.715 ;
+      RECT 33.58 3.02 33.67 3.12 ;
+      RECT 33.83 3.095 33.89 3.12 ;
+      RECT 37.54 3.095 37.695 3.12 ;
       RECT 34.585 0.56 34.68 0.76 ;
       RECT 34.585 3.02 34.68 3.12 ;
-      RECT 14.745 2.94 14.795 3.095 ;
-      RECT 14.955 2.94 15.005 3.095 ;
-      RECT 18.54 2.99 18.635 3.12 ;
-      RECT 8.565 2.415 8.695 2.625 ;
-      RECT 8.565 2.625 8.76 2.78 ;
-      RECT 16.685 2.415 16.78 2.625 ;
-      RECT 16.685 2.625 16.845 2.78 ;
-      RECT 16.685 2.94 17.005 2.99 ;
-      RECT 16.685 2.99 16.845 3.12 ;
-      RECT 14.445 2.26 14.475 2.285 ;
-      RECT 9.76 1.945 9.825 2.1 ;
-      RECT 10.76 1.24 10.89 1.265 ;
-      RECT 10.84 1.265 10.89 1.42 ;
+      RECT 17.425 1.58 17.49 1.735 ;
+      RECT 18.36 2.99 18.38 3.12 ;
+      RECT 8.565 2.415 8.695 2.44 ;
+      RECT 17.005 3.095 17.17 3.12 ;
+      RECT 19.04 3.095 19.07 3.12 ;
+      RECT 18.975 0.9 19.04 1.055 ;
+      RECT 12.115 2.27 12.21 2.44 ;
+      RECT 8.175 3.095 8.205 3.12 ;
       RECT 12.88 2.27 12.925 2.44 ;
       RECT 0.915 2.27 1.01 2.44 ;
       RECT 2.205 2.27 2.3 2.44 ;
       RECT 3.495 2.27 3.59 2.44 ;
       RECT 4.785 0.715 4.815 0.74 ;
       RECT 4.785 2.27 4.88 2.44 ;
+    LAYER Metal2 ;
+      RECT 12.9 0.92 12.905 0.965 ;
+    LAYER Metal1 ;
       RECT 18.135 1.735 18.425 2.05 ;
-      RECT 34.145 1.055 34.435 1.37 ;
-      RECT 38.765 1.395 39.055 1.71 ;
-      RECT 36.45 1.735 36.74 2.05 ;
-      RECT 37.445 2.44 37.815 2.6 ;
-      RECT 17.035 1.735 17.325 2.05 ;
+      RECT 38.07 1.395 38.36 1.71 ;
+      RECT 37.54 2.415 37.83 2.73 ;
+      RECT 12.925 0.53 13.085 0.845 ;
       RECT 0.11 1.735 0.4 2.05 ;
-      RECT 11.89 1.395 12.18 1.71 ;
+      RECT 10.825 1.29 11.115 1.605 ;
       RECT 9.05 1.63 9.34 1.945 ;
   END
 END usted_tedl_1

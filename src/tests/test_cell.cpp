@@ -41,7 +41,7 @@ bool starts(const std::string& text, const std::string& file, int line) {
 // A root with one cell, built from case files. Returns write_cell's error,
 // and checks that no view was left behind.
 std::string write_error(const std::string& rules, const std::string& stick, const std::string& cdl,
-                        const std::string& cell) {
+                        const std::string& cell, const std::vector<std::string>& used = {}) {
     fs::path out = fs::temp_directory_path() / ("usted_test_cell_" + cell);
     fs::remove_all(out);
     fs::path fake = out / "root";
@@ -50,6 +50,11 @@ std::string write_error(const std::string& rules, const std::string& stick, cons
     fs::copy_file(rules, fake / "rules" / "sg13g2.rules");
     fs::copy_file(stick, fake / "cells" / cell / (cell + ".stk"));
     if (!cdl.empty()) fs::copy_file(cdl, fake / "cells" / cell / (cell + ".cdl"));
+    // stick files that 'use' statements read
+    for (const auto& other : used) {
+        fs::create_directories(fake / "cells" / other);
+        fs::copy_file(root + "/cells/" + other + "/" + other + ".stk", fake / "cells" / other / (other + ".stk"));
+    }
     std::string error;
     try {
         write_cell(fake.string(), cell, (out / "build").string());
@@ -306,15 +311,15 @@ BOOST_AUTO_TEST_CASE(garbled_transistor_cards_fail) {
 BOOST_AUTO_TEST_CASE(latch_with_a_net_left_out_is_refused) {
     const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
     std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_missing_net.stk"), tedl + ".cdl",
-                                "usted_tedl_1");
-    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 106), e);
+                                "usted_tedl_1", {"usted_clkdly_1"});
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 45), e);
     BOOST_TEST(has(e, "unknown net 'pulse'"), e);
 }
 
 BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused) {
     const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
     std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_wrong_diffusion.stk"),
-                                tedl + ".cdl", "usted_tedl_1");
-    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 103), e);
+                                tedl + ".cdl", "usted_tedl_1", {"usted_clkdly_1"});
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 68), e);
     BOOST_TEST(has(e, "MPX2b on n diffusion, but MPX2 is a PMOS (usted_tedl_1.cdl:33)"), e);
 }

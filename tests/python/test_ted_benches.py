@@ -17,11 +17,13 @@ import ngspice  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ted"
 SCHEMATIC = ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.cdl"
+EXTRACTED = ROOT / "build" / "extracted" / "usted_tedl_1.spice"
 WORKERS = min(int(os.environ.get("JOBS", os.cpu_count() or 1)), os.cpu_count() or 1)
 
 # Every run, as (bench, netlist); "schematic" is the cell's CDL as X lines.
 RUNS = {
     "detect_schematic":    ("ted_detect.sp", "schematic"),
+    "detect_extracted":    ("ted_detect.sp", "extracted"),
     "detect_error_low":    ("ted_detect.sp", "error_low.sp"),
     "detect_error_high":   ("ted_detect.sp", "error_high.sp"),
     "detect_error_sticky": ("ted_detect.sp", "error_sticky.sp"),
@@ -83,6 +85,9 @@ def simulate(name):
     bench, netlist = RUNS[name]
     if netlist == "schematic":
         path = schematic_netlist(folder / f"{name}.sp")
+    elif netlist == "extracted":
+        # a missing netlist leaves the run void, which its test reports
+        path = EXTRACTED
     else:
         path = CASES / netlist
     title, body = deck(bench, path)
@@ -110,6 +115,45 @@ class BenchCase(unittest.TestCase):
 
     def counts(self, run):
         return {name: run.figures.get(name) for name in COUNTS}
+
+
+# ----------------------------------------------------------------------------
+# Extracted latch against its schematic
+# ----------------------------------------------------------------------------
+
+class ExtractedAgainstSchematic(BenchCase):
+    """
+    One point, tt 25 C 1.2 V. In this test's runs of the current layout,
+    wiring slows the extracted latch by up to 20% (d 0.98, t_start 1.16,
+    D-to-Q 1.17 of the schematic's) and K's discharge by half again (t_dis
+    1.49), so a ratio outside 0.8 to 1.4 (1.9 for t_dis) is a factor of 2,
+    a lost stage or a wrong netlist.
+    """
+
+    BOUNDS = {"d_ns": 1.4, "t_start_ns": 1.4, "w_ns": 1.4, "dq_rise_ns": 1.4, "dq_fall_ns": 1.4,
+              "setup_fall_clk_ns": 1.4, "t_dis_ns": 1.9}
+
+    def test_figures_agree(self):
+        self.assertTrue(EXTRACTED.exists(), f"{EXTRACTED} is missing; run make extract")
+        schematic = self.valid("detect_schematic")
+        extracted = self.valid("detect_extracted")
+        for name, upper in self.BOUNDS.items():
+            ratio = extracted.figures[name] / schematic.figures[name]
+            self.assertTrue(0.8 <= ratio <= upper, f"{name}: extracted/schematic = {ratio:.3f}")
+
+    def test_edges_keep_their_order(self):
+        # D rising is the slower edge to Q in both, by more than the noise of
+        # the search (a swapped edge would turn the sign)
+        schematic = self.valid("detect_schematic")
+        extracted = self.valid("detect_extracted")
+        for run in (schematic, extracted):
+            rise, fall = run.figures["dq_rise_ns"], run.figures["dq_fall_ns"]
+            self.assertGreater(rise / fall, 1.1)
+
+    def test_counts(self):
+        run = self.valid("detect_extracted")
+        self.assertEqual(self.counts(run), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                            "clear_faults": 0, "q_errors": 0})
 
 
 # ----------------------------------------------------------------------------

@@ -14,11 +14,7 @@ TOOL = ROOT / "build" / "tools" / "usted-cell"
 
 class Layout(unittest.TestCase):
 
-    # Listed miss: the 64-site stick file is placed but not routed. Every
-    # output beside a shared supply must cross between the rows, and the gap
-    # holds too few tracks for its gate contacts and vias (net CLK, 40
-    # rip-ups). The latch stays schematic-only until this passes.
-    @unittest.expectedFailure
+    # The latch routes only by negotiation, which takes about a minute.
     def test_latch_routes(self):
         if not TOOL.exists():
             raise AssertionError(f"{TOOL} is not built (make tools)")

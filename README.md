@@ -53,7 +53,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
 | `length-study` | `doc/length_study.rst`, the kit's LV devices against gate length |
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
-| `ted-table` | `doc/ted_schematic.rst` from the last `signoff run` |
+| `ted-table` | `doc/ted_extracted.rst` from the last `signoff run` (`char/ted_table.py --netlist schematic` writes `doc/ted_schematic.rst`) |
 | `window` | the timing-window check of the last `signoff run` (`char/window.py`) |
 | `signoff` | `build/signoff/usted/report.json` |
 | `pending` | prints `signoff/pending` |
@@ -75,3 +75,21 @@ The folders of the repository are listed below.
 | `signoff/` | `usted.toml`, the locked specification and the pending list |
 | `tests/` | Python tests, `cases/` (own inputs), `fixtures/`, `faults/` |
 | `doc/` | datasheet documents and the design review table |
+
+## 5. Stick files
+
+A stick file lists one device a line (name, column, n or p, gate net, width,
+length, the nets on its left and right) and the cell's pins as Metal1 bars
+on the routing grid. Devices of one column share their gate where both
+rows hold one, and neighbours that name the same net on their facing sides
+share that diffusion region. Two further statements serve large cells.
+
+| statement | effect |
+|---|---|
+| `use CELL COLUMN SUFFIX inner=outer ...` | the device lines of `cells/CELL/CELL.stk`, moved right by COLUMN columns, each name followed by SUFFIX and each pin net renamed; the TED latch draws its delay chain this way |
+| `space COLUMN UM` | UM of room for wiring before a column |
+
+`usted-cell` routes a cell with rip-up and reroute first, and where that
+fails by negotiation, in which every net is rerouted each round and may
+cross others at a price that grows from round to round. Both are limited
+by counts, and a cell that does not route is refused with the net named.

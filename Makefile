@@ -47,8 +47,18 @@ tools:
 # ----------------------------------------------------------------------------
 # Cells and views
 # ----------------------------------------------------------------------------
+# A cell is drawn again only when its stick file, a stick file it uses, its
+# schematic, the rules or the tool is newer than its GDS, because the latch
+# takes about a minute to route.
 cells: tools
-	@for cell in $(CELLS); do $(TOOLS)/usted-cell $$cell --out $(BUILD) || exit 1; done
+	@for cell in $(CELLS); do \
+	  stick=cells/$$cell/$$cell.stk; \
+	  used=$$(awk '$$1 == "use" { print "cells/" $$2 "/" $$2 ".stk" }' $$stick); \
+	  if [ -f $(BUILD)/gds/$$cell.gds ] && [ -f $(BUILD)/lef/$$cell.lef ] && \
+	     [ -z "$$(find $$stick cells/$$cell/$$cell.cdl $$used rules/sg13g2.rules $(TOOLS)/usted-cell \
+	              -newer $(BUILD)/gds/$$cell.gds)" ]; then continue; fi; \
+	  $(TOOLS)/usted-cell $$cell --out $(BUILD) || exit 1; \
+	done
 
 # committed LEF are copies of the built ones; signoff's rebuilt check compares
 views: cells

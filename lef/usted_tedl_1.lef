@@ -14,8 +14,8 @@ MACRO usted_tedl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 25.7 1.735 26.2 1.945 ;
-        RECT 25.965 1.76 26.225 1.92 ;
+        RECT 25.71 1.735 26.21 1.945 ;
+        RECT 25.975 1.76 26.235 1.92 ;
     END
   END D
   PIN CLK
@@ -60,29 +60,29 @@ MACRO usted_tedl_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 21.68 0.5 21.84 0.76 ;
-        RECT 21.68 2.27 21.84 3.21 ;
-        RECT 21.37 2.755 21.865 2.965 ;
-        RECT 21.395 2.44 21.84 2.6 ;
+        RECT 21.695 0.5 21.855 0.76 ;
+        RECT 21.695 2.27 21.855 3.21 ;
+        RECT 21.37 2.755 21.88 2.965 ;
+        RECT 21.395 2.44 21.855 2.6 ;
         RECT 21.18 2.44 21.555 2.6 ;
         RECT 20.925 2.44 21.34 2.6 ;
         RECT 20.71 2.44 21.085 2.6 ;
         RECT 20.455 2.44 20.87 2.6 ;
         RECT 20.405 2.44 20.665 2.6 ;
-        RECT 21.395 0.74 21.84 0.9 ;
+        RECT 21.395 0.74 21.855 0.9 ;
         RECT 21.395 0.74 21.555 1.24 ;
         RECT 21.395 1.08 21.555 1.58 ;
         RECT 21.395 1.42 21.555 1.92 ;
         RECT 21.395 1.76 21.555 2.26 ;
-        RECT 21.395 2.1 21.84 2.26 ;
-        RECT 21.68 2.1 22.095 2.26 ;
-        RECT 21.935 2.1 22.095 2.6 ;
-        RECT 21.935 2.44 22.095 2.94 ;
-        RECT 21.68 2.78 22.095 2.94 ;
-        RECT 21.68 2.26 21.935 2.27 ;
-        RECT 21.84 2.27 21.935 2.755 ;
-        RECT 21.37 2.6 21.68 2.755 ;
-        RECT 21.865 2.755 21.935 2.78 ;
+        RECT 21.395 2.1 21.855 2.26 ;
+        RECT 21.695 2.1 22.11 2.26 ;
+        RECT 21.95 2.1 22.11 2.6 ;
+        RECT 21.95 2.44 22.11 2.94 ;
+        RECT 21.695 2.78 22.11 2.94 ;
+        RECT 21.695 2.26 21.95 2.27 ;
+        RECT 21.855 2.27 21.95 2.755 ;
+        RECT 21.37 2.6 21.695 2.755 ;
+        RECT 21.88 2.755 21.95 2.78 ;
     END
   END ERROR
   PIN VDD
@@ -105,15 +105,15 @@ MACRO usted_tedl_1
         RECT 15.865 2.27 16.025 3.21 ;
         RECT 16.955 2.27 17.115 3.21 ;
         RECT 20.925 3.02 21.085 3.28 ;
-        RECT 23.455 3.02 23.615 3.28 ;
-        RECT 26.405 2.27 26.565 3.21 ;
-        RECT 28.41 2.27 28.57 3.21 ;
-        RECT 32.74 2.27 32.9 3.21 ;
-        RECT 34.675 2.27 34.835 3.21 ;
-        RECT 35.965 2.27 36.125 3.21 ;
-        RECT 37.255 2.27 37.415 3.21 ;
-        RECT 38.545 2.27 38.705 3.21 ;
-        RECT 39.835 2.27 39.995 3.21 ;
+        RECT 23.465 3.02 23.625 3.28 ;
+        RECT 26.415 2.27 26.575 3.21 ;
+        RECT 28.42 2.27 28.58 3.21 ;
+        RECT 32.75 2.27 32.91 3.21 ;
+        RECT 34.685 2.27 34.845 3.21 ;
+        RECT 35.975 2.27 36.135 3.21 ;
+        RECT 37.265 2.27 37.425 3.21 ;
+        RECT 38.555 2.27 38.715 3.21 ;
+        RECT 39.845 2.27 40.005 3.21 ;
         RECT 0 3.56 40.32 4 ;
         RECT 0.935 3.12 1.095 3.86 ;
         RECT 4.965 3.12 5.125 3.86 ;
@@ -129,15 +129,15 @@ MACRO usted_tedl_1
         RECT 15.865 3.12 16.025 3.86 ;
         RECT 16.955 3.12 17.115 3.86 ;
         RECT 20.925 3.12 21.085 3.86 ;
-        RECT 23.455 3.12 23.615 3.86 ;
-        RECT 26.405 3.12 26.565 3.86 ;
-        RECT 28.41 3.12 28.57 3.86 ;
-        RECT 32.74 3.12 32.9 3.86 ;
-        RECT 34.675 3.12 34.835 3.86 ;
-        RECT 35.965 3.12 36.125 3.86 ;
-        RECT 37.255 3.12 37.415 3.86 ;
-        RECT 38.545 3.12 38.705 3.86 ;
-        RECT 39.835 3.12 39.995 3.86 ;
+        RECT 23.465 3.12 23.625 3.86 ;
+        RECT 26.415 3.12 26.575 3.86 ;
+        RECT 28.42 3.12 28.58 3.86 ;
+        RECT 32.75 3.12 32.91 3.86 ;
+        RECT 34.685 3.12 34.845 3.86 ;
+        RECT 35.975 3.12 36.135 3.86 ;
+        RECT 37.265 3.12 37.425 3.86 ;
+        RECT 38.555 3.12 38.715 3.86 ;
+        RECT 39.845 3.12 40.005 3.86 ;
     END
   END VDD
   PIN VSS
@@ -160,15 +160,15 @@ MACRO usted_tedl_1
         RECT 15.865 0.585 16.025 0.845 ;
         RECT 16.955 0.585 17.115 0.845 ;
         RECT 20.925 0.5 21.085 0.76 ;
-        RECT 23.455 0.6 23.615 0.86 ;
-        RECT 26.405 0.585 26.565 0.845 ;
-        RECT 30.605 0.585 30.765 0.845 ;
-        RECT 33.385 0.585 33.545 0.845 ;
-        RECT 34.675 0.585 34.835 0.845 ;
-        RECT 35.965 0.585 36.125 0.845 ;
-        RECT 37.255 0.585 37.415 0.845 ;
-        RECT 38.545 0.585 38.705 0.845 ;
-        RECT 39.835 0.585 39.995 0.845 ;
+        RECT 23.465 0.6 23.625 0.86 ;
+        RECT 26.415 0.585 26.575 0.845 ;
+        RECT 30.615 0.585 30.775 0.845 ;
+        RECT 33.395 0.585 33.555 0.845 ;
+        RECT 34.685 0.585 34.845 0.845 ;
+        RECT 35.975 0.585 36.135 0.845 ;
+        RECT 37.265 0.585 37.425 0.845 ;
+        RECT 38.555 0.585 38.715 0.845 ;
+        RECT 39.845 0.585 40.005 0.845 ;
         RECT 0 -0.22 40.32 0.22 ;
         RECT 0.935 -0.08 1.095 0.56 ;
         RECT 20.925 -0.08 21.085 0.56 ;
@@ -196,28 +196,28 @@ MACRO usted_tedl_1
         RECT 15.865 -0.08 16.025 0.56 ;
         RECT 16.955 0.4 17.115 0.9 ;
         RECT 16.955 -0.08 17.115 0.56 ;
-        RECT 23.455 0.4 23.615 0.9 ;
-        RECT 23.455 -0.08 23.615 0.56 ;
-        RECT 26.405 0.4 26.565 0.9 ;
-        RECT 26.405 -0.08 26.565 0.56 ;
-        RECT 34.675 0.4 34.835 0.9 ;
-        RECT 34.675 -0.08 34.835 0.56 ;
-        RECT 35.965 0.4 36.125 0.9 ;
-        RECT 35.965 -0.08 36.125 0.56 ;
-        RECT 37.255 0.4 37.415 0.9 ;
-        RECT 37.255 -0.08 37.415 0.56 ;
-        RECT 38.545 0.4 38.705 0.9 ;
-        RECT 38.545 -0.08 38.705 0.56 ;
-        RECT 39.835 0.4 39.995 0.9 ;
-        RECT 39.835 -0.08 39.995 0.56 ;
-        RECT 30.605 0.74 31.055 0.9 ;
-        RECT 30.895 0.4 31.055 0.9 ;
-        RECT 30.895 -0.08 31.055 0.56 ;
-        RECT 33.385 0.74 33.8 0.9 ;
-        RECT 33.64 0.4 33.8 0.9 ;
-        RECT 33.64 -0.08 33.8 0.56 ;
-        RECT 30.765 0.585 30.895 0.74 ;
-        RECT 33.545 0.585 33.64 0.74 ;
+        RECT 23.465 0.4 23.625 0.9 ;
+        RECT 23.465 -0.08 23.625 0.56 ;
+        RECT 26.415 0.4 26.575 0.9 ;
+        RECT 26.415 -0.08 26.575 0.56 ;
+        RECT 34.685 0.4 34.845 0.9 ;
+        RECT 34.685 -0.08 34.845 0.56 ;
+        RECT 35.975 0.4 36.135 0.9 ;
+        RECT 35.975 -0.08 36.135 0.56 ;
+        RECT 37.265 0.4 37.425 0.9 ;
+        RECT 37.265 -0.08 37.425 0.56 ;
+        RECT 38.555 0.4 38.715 0.9 ;
+        RECT 38.555 -0.08 38.715 0.56 ;
+        RECT 39.845 0.4 40.005 0.9 ;
+        RECT 39.845 -0.08 40.005 0.56 ;
+        RECT 30.615 0.74 31.065 0.9 ;
+        RECT 30.905 0.4 31.065 0.9 ;
+        RECT 30.905 -0.08 31.065 0.56 ;
+        RECT 33.395 0.74 33.81 0.9 ;
+        RECT 33.65 0.4 33.81 0.9 ;
+        RECT 33.65 -0.08 33.81 0.56 ;
+        RECT 30.775 0.585 30.905 0.74 ;
+        RECT 33.555 0.585 33.65 0.74 ;
     END
   END VSS
   OBS
@@ -239,16 +239,16 @@ MACRO usted_tedl_1
       RECT 17.535 0.585 17.695 0.845 ;
       RECT 18.55 0.5 18.71 0.76 ;
       RECT 19.305 0.5 19.465 0.76 ;
-      RECT 22.195 0.6 22.355 0.86 ;
-      RECT 24.715 0.6 24.875 0.86 ;
-      RECT 25.725 0.585 25.885 0.845 ;
-      RECT 27.085 0.585 27.245 0.845 ;
-      RECT 31.995 0.585 32.155 0.845 ;
-      RECT 34.095 0.585 34.255 0.845 ;
-      RECT 35.385 0.585 35.545 0.845 ;
-      RECT 36.675 0.585 36.835 0.845 ;
-      RECT 37.965 0.585 38.125 0.845 ;
-      RECT 39.255 0.585 39.415 0.845 ;
+      RECT 22.205 0.6 22.365 0.86 ;
+      RECT 24.725 0.6 24.885 0.86 ;
+      RECT 25.735 0.585 25.895 0.845 ;
+      RECT 27.095 0.585 27.255 0.845 ;
+      RECT 32.005 0.585 32.165 0.845 ;
+      RECT 34.105 0.585 34.265 0.845 ;
+      RECT 35.395 0.585 35.555 0.845 ;
+      RECT 36.685 0.585 36.845 0.845 ;
+      RECT 37.975 0.585 38.135 0.845 ;
+      RECT 39.265 0.585 39.425 0.845 ;
       RECT 1.725 2.99 1.885 3.25 ;
       RECT 2.54 2.27 2.7 3.21 ;
       RECT 3.26 2.99 3.42 3.25 ;
@@ -267,21 +267,21 @@ MACRO usted_tedl_1
       RECT 17.535 2.27 17.695 3.21 ;
       RECT 18.55 3.02 18.71 3.28 ;
       RECT 19.305 3.02 19.465 3.28 ;
-      RECT 22.575 3.02 22.735 3.28 ;
-      RECT 25.725 2.27 25.885 3.21 ;
-      RECT 27.085 2.27 27.245 3.21 ;
-      RECT 27.8 2.27 27.96 3.21 ;
-      RECT 29.12 2.27 29.28 3.21 ;
-      RECT 29.83 2.27 29.99 3.21 ;
-      RECT 30.54 2.27 30.7 3.21 ;
-      RECT 31.25 2.27 31.41 3.21 ;
-      RECT 31.995 2.27 32.155 3.21 ;
-      RECT 33.385 2.27 33.545 3.21 ;
-      RECT 34.095 2.27 34.255 3.21 ;
-      RECT 35.385 2.27 35.545 3.21 ;
-      RECT 36.675 2.27 36.835 3.21 ;
-      RECT 37.965 2.27 38.125 3.21 ;
-      RECT 39.255 2.27 39.415 3.21 ;
+      RECT 22.585 3.02 22.745 3.28 ;
+      RECT 25.735 2.27 25.895 3.21 ;
+      RECT 27.095 2.27 27.255 3.21 ;
+      RECT 27.81 2.27 27.97 3.21 ;
+      RECT 29.13 2.27 29.29 3.21 ;
+      RECT 29.84 2.27 30 3.21 ;
+      RECT 30.55 2.27 30.71 3.21 ;
+      RECT 31.26 2.27 31.42 3.21 ;
+      RECT 32.005 2.27 32.165 3.21 ;
+      RECT 33.395 2.27 33.555 3.21 ;
+      RECT 34.105 2.27 34.265 3.21 ;
+      RECT 35.395 2.27 35.555 3.21 ;
+      RECT 36.685 2.27 36.845 3.21 ;
+      RECT 37.975 2.27 38.135 3.21 ;
+      RECT 39.265 2.27 39.425 3.21 ;
       RECT 19.09 3.12 19.465 3.28 ;
       RECT 19.09 2.78 19.25 3.28 ;
       RECT 19.09 2.44 19.25 2.94 ;
@@ -364,36 +364,36 @@ MACRO usted_tedl_1
       RECT 6.635 1.08 6.795 1.58 ;
       RECT 6.635 1.42 7.05 1.58 ;
       RECT 6.89 1.42 7.05 1.92 ;
-      RECT 39.055 2.44 39.415 2.6 ;
-      RECT 39.055 2.1 39.215 2.6 ;
-      RECT 39.055 1.76 39.215 2.26 ;
-      RECT 39.005 1.76 39.265 1.92 ;
-      RECT 39.055 0.74 39.415 0.9 ;
-      RECT 39.055 0.74 39.215 1.24 ;
-      RECT 39.055 1.08 39.215 1.58 ;
-      RECT 39.005 1.42 39.265 1.58 ;
-      RECT 37.765 0.74 38.125 0.9 ;
-      RECT 37.765 0.74 37.925 1.24 ;
-      RECT 37.51 1.08 37.925 1.24 ;
-      RECT 37.51 1.08 37.67 1.58 ;
-      RECT 37.255 1.42 37.67 1.58 ;
-      RECT 37.205 1.42 37.465 1.58 ;
-      RECT 37.765 2.44 38.125 2.6 ;
-      RECT 37.765 2.1 37.925 2.6 ;
-      RECT 37.765 1.76 37.925 2.26 ;
-      RECT 37.765 1.42 37.925 1.92 ;
-      RECT 37.51 1.42 37.925 1.58 ;
-      RECT 36.475 0.74 36.835 0.9 ;
-      RECT 36.475 0.74 36.635 1.24 ;
-      RECT 36.22 1.08 36.635 1.24 ;
-      RECT 36.22 1.08 36.38 1.58 ;
-      RECT 35.965 1.42 36.38 1.58 ;
-      RECT 35.915 1.42 36.175 1.58 ;
-      RECT 36.475 2.44 36.835 2.6 ;
-      RECT 36.475 2.1 36.635 2.6 ;
-      RECT 36.475 1.76 36.635 2.26 ;
-      RECT 36.475 1.42 36.635 1.92 ;
-      RECT 36.22 1.42 36.635 1.58 ;
+      RECT 39.065 2.44 39.425 2.6 ;
+      RECT 39.065 2.1 39.225 2.6 ;
+      RECT 39.065 1.76 39.225 2.26 ;
+      RECT 39.015 1.76 39.275 1.92 ;
+      RECT 39.065 0.74 39.425 0.9 ;
+      RECT 39.065 0.74 39.225 1.24 ;
+      RECT 39.065 1.08 39.225 1.58 ;
+      RECT 39.015 1.42 39.275 1.58 ;
+      RECT 37.775 0.74 38.135 0.9 ;
+      RECT 37.775 0.74 37.935 1.24 ;
+      RECT 37.52 1.08 37.935 1.24 ;
+      RECT 37.52 1.08 37.68 1.58 ;
+      RECT 37.265 1.42 37.68 1.58 ;
+      RECT 37.215 1.42 37.475 1.58 ;
+      RECT 37.775 2.44 38.135 2.6 ;
+      RECT 37.775 2.1 37.935 2.6 ;
+      RECT 37.775 1.76 37.935 2.26 ;
+      RECT 37.775 1.42 37.935 1.92 ;
+      RECT 37.52 1.42 37.935 1.58 ;
+      RECT 36.485 0.74 36.845 0.9 ;
+      RECT 36.485 0.74 36.645 1.24 ;
+      RECT 36.23 1.08 36.645 1.24 ;
+      RECT 36.23 1.08 36.39 1.58 ;
+      RECT 35.975 1.42 36.39 1.58 ;
+      RECT 35.925 1.42 36.185 1.58 ;
+      RECT 36.485 2.44 36.845 2.6 ;
+      RECT 36.485 2.1 36.645 2.6 ;
+      RECT 36.485 1.76 36.645 2.26 ;
+      RECT 36.485 1.42 36.645 1.92 ;
+      RECT 36.23 1.42 36.645 1.58 ;
       RECT 1.405 3.12 1.885 3.28 ;
       RECT 1.34 3.095 1.63 3.305 ;
     LAYER Metal2 ;
@@ -511,78 +511,78 @@ MACRO usted_tedl_1
       RECT 5.545 1.08 5.96 1.24 ;
       RECT 5.8 1.08 5.96 1.58 ;
       RECT 5.8 1.42 5.96 1.92 ;
-      RECT 29.055 2.415 29.345 2.625 ;
+      RECT 29.065 2.415 29.355 2.625 ;
     LAYER Metal2 ;
-      RECT 29.1 2.375 29.3 2.665 ;
-      RECT 28.745 2.42 29.3 2.62 ;
-      RECT 28.39 2.42 28.945 2.62 ;
-      RECT 28.035 2.42 28.59 2.62 ;
-      RECT 27.78 2.42 28.235 2.62 ;
+      RECT 29.11 2.375 29.31 2.665 ;
+      RECT 28.755 2.42 29.31 2.62 ;
+      RECT 28.4 2.42 28.955 2.62 ;
+      RECT 28.045 2.42 28.6 2.62 ;
+      RECT 27.79 2.42 28.245 2.62 ;
     LAYER Metal1 ;
-      RECT 27.735 2.415 28.025 2.625 ;
+      RECT 27.745 2.415 28.035 2.625 ;
     LAYER Metal2 ;
-      RECT 27.78 2.375 27.98 2.665 ;
+      RECT 27.79 2.375 27.99 2.665 ;
     LAYER Metal1 ;
-      RECT 30.54 2.1 30.7 2.6 ;
-      RECT 30.185 2.1 30.7 2.26 ;
-      RECT 30.185 1.76 30.345 2.26 ;
-      RECT 29.83 1.76 30.345 1.92 ;
-      RECT 29.475 1.76 29.99 1.92 ;
-      RECT 29.475 1.76 29.635 2.26 ;
-      RECT 29.12 2.1 29.635 2.26 ;
-      RECT 29.12 2.1 29.28 2.6 ;
-      RECT 31.86 3.12 32.155 3.28 ;
-      RECT 31.795 3.095 32.085 3.305 ;
+      RECT 30.55 2.1 30.71 2.6 ;
+      RECT 30.195 2.1 30.71 2.26 ;
+      RECT 30.195 1.76 30.355 2.26 ;
+      RECT 29.84 1.76 30.355 1.92 ;
+      RECT 29.485 1.76 30 1.92 ;
+      RECT 29.485 1.76 29.645 2.26 ;
+      RECT 29.13 2.1 29.645 2.26 ;
+      RECT 29.13 2.1 29.29 2.6 ;
+      RECT 31.87 3.12 32.165 3.28 ;
+      RECT 31.805 3.095 32.095 3.305 ;
     LAYER Metal2 ;
-      RECT 31.84 3.055 32.04 3.345 ;
-      RECT 31.585 3.1 32.04 3.3 ;
-      RECT 31.23 3.1 31.785 3.3 ;
-      RECT 30.875 3.1 31.43 3.3 ;
-      RECT 30.585 3.1 31.075 3.3 ;
+      RECT 31.85 3.055 32.05 3.345 ;
+      RECT 31.595 3.1 32.05 3.3 ;
+      RECT 31.24 3.1 31.795 3.3 ;
+      RECT 30.885 3.1 31.44 3.3 ;
+      RECT 30.595 3.1 31.085 3.3 ;
     LAYER Metal1 ;
-      RECT 30.54 3.095 30.83 3.305 ;
+      RECT 30.55 3.095 30.84 3.305 ;
     LAYER Metal2 ;
-      RECT 30.585 3.055 30.785 3.345 ;
+      RECT 30.595 3.055 30.795 3.345 ;
     LAYER Metal1 ;
-      RECT 30.54 3.12 30.765 3.28 ;
-      RECT 33.32 3.095 33.61 3.305 ;
+      RECT 30.55 3.12 30.775 3.28 ;
+      RECT 33.33 3.095 33.62 3.305 ;
     LAYER Metal2 ;
-      RECT 33.365 3.055 33.565 3.345 ;
-      RECT 33.075 3.1 33.565 3.3 ;
-      RECT 32.72 3.1 33.275 3.3 ;
-      RECT 32.365 3.1 32.92 3.3 ;
-      RECT 32.23 3.1 32.565 3.3 ;
-      RECT 31.975 3.1 32.43 3.3 ;
-      RECT 31.84 3.1 32.175 3.3 ;
+      RECT 33.375 3.055 33.575 3.345 ;
+      RECT 33.085 3.1 33.575 3.3 ;
+      RECT 32.73 3.1 33.285 3.3 ;
+      RECT 32.375 3.1 32.93 3.3 ;
+      RECT 32.24 3.1 32.575 3.3 ;
+      RECT 31.985 3.1 32.44 3.3 ;
+      RECT 31.85 3.1 32.185 3.3 ;
     LAYER Metal1 ;
-      RECT 33.895 2.44 34.255 2.6 ;
-      RECT 33.83 2.415 34.12 2.625 ;
+      RECT 33.905 2.44 34.265 2.6 ;
+      RECT 33.84 2.415 34.13 2.625 ;
     LAYER Metal2 ;
-      RECT 33.875 2.375 34.075 2.665 ;
-      RECT 33.62 2.42 34.075 2.62 ;
-      RECT 33.365 2.42 33.82 2.62 ;
-      RECT 33.075 2.42 33.565 2.62 ;
-      RECT 32.72 2.42 33.275 2.62 ;
-      RECT 32.365 2.42 32.92 2.62 ;
-      RECT 32.23 2.42 32.565 2.62 ;
-      RECT 31.975 2.42 32.43 2.62 ;
-      RECT 31.975 2.08 32.175 2.62 ;
-      RECT 31.84 2.08 32.175 2.28 ;
-      RECT 31.84 1.74 32.04 2.28 ;
-      RECT 31.585 1.74 32.04 1.94 ;
-      RECT 31.23 1.74 31.785 1.94 ;
-      RECT 30.875 1.74 31.43 1.94 ;
+      RECT 33.885 2.375 34.085 2.665 ;
+      RECT 33.63 2.42 34.085 2.62 ;
+      RECT 33.375 2.42 33.83 2.62 ;
+      RECT 33.085 2.42 33.575 2.62 ;
+      RECT 32.73 2.42 33.285 2.62 ;
+      RECT 32.375 2.42 32.93 2.62 ;
+      RECT 32.24 2.42 32.575 2.62 ;
+      RECT 31.985 2.42 32.44 2.62 ;
+      RECT 31.985 2.08 32.185 2.62 ;
+      RECT 31.85 2.08 32.185 2.28 ;
+      RECT 31.85 1.74 32.05 2.28 ;
+      RECT 31.595 1.74 32.05 1.94 ;
+      RECT 31.24 1.74 31.795 1.94 ;
+      RECT 30.885 1.74 31.44 1.94 ;
     LAYER Metal1 ;
-      RECT 30.83 1.735 31.12 1.945 ;
+      RECT 30.84 1.735 31.13 1.945 ;
     LAYER Metal2 ;
-      RECT 30.875 1.695 31.075 1.985 ;
+      RECT 30.885 1.695 31.085 1.985 ;
     LAYER Metal1 ;
-      RECT 30.845 1.76 31.105 1.92 ;
-      RECT 34.095 0.74 34.255 1.24 ;
-      RECT 34.095 1.08 34.255 1.58 ;
-      RECT 34.095 1.42 34.255 1.92 ;
-      RECT 34.095 1.76 34.255 2.26 ;
-      RECT 34.095 2.1 34.255 2.6 ;
+      RECT 30.855 1.76 31.115 1.92 ;
+      RECT 34.105 0.74 34.265 1.24 ;
+      RECT 34.105 1.08 34.265 1.58 ;
+      RECT 34.105 1.42 34.265 1.92 ;
+      RECT 34.105 1.76 34.265 2.26 ;
+      RECT 34.105 2.1 34.265 2.6 ;
       RECT 18.55 2.78 18.71 3.28 ;
       RECT 18.485 2.755 18.775 2.965 ;
     LAYER Metal2 ;
@@ -612,45 +612,45 @@ MACRO usted_tedl_1
       RECT 18.55 1.76 18.71 2.26 ;
       RECT 18.55 2.1 18.71 2.6 ;
       RECT 18.55 2.44 18.71 2.94 ;
-      RECT 22.195 0.74 22.355 1.24 ;
-      RECT 22.195 1.08 22.355 1.58 ;
-      RECT 21.935 1.42 22.355 1.58 ;
-      RECT 21.885 1.42 22.145 1.58 ;
-      RECT 24.715 0.74 24.875 1.24 ;
-      RECT 24.425 1.08 24.875 1.24 ;
-      RECT 24.16 1.08 24.585 1.24 ;
-      RECT 23.895 1.08 24.32 1.24 ;
-      RECT 23.71 1.08 24.055 1.24 ;
-      RECT 23.455 1.08 23.87 1.24 ;
-      RECT 23.27 1.08 23.615 1.24 ;
-      RECT 23.015 1.08 23.43 1.24 ;
-      RECT 23.015 0.74 23.175 1.24 ;
-      RECT 23.015 0.4 23.175 0.9 ;
-      RECT 22.75 0.4 23.175 0.56 ;
-      RECT 22.575 0.4 22.91 0.56 ;
-      RECT 22.485 0.4 22.735 0.56 ;
-      RECT 22.195 0.4 22.645 0.56 ;
-      RECT 22.195 0.4 22.355 0.9 ;
-      RECT 22.575 3.12 22.91 3.28 ;
-      RECT 22.75 3.12 23.175 3.28 ;
-      RECT 22.95 3.095 23.24 3.305 ;
+      RECT 22.205 0.74 22.365 1.24 ;
+      RECT 22.205 1.08 22.365 1.58 ;
+      RECT 21.95 1.42 22.365 1.58 ;
+      RECT 21.9 1.42 22.16 1.58 ;
+      RECT 24.725 0.74 24.885 1.24 ;
+      RECT 24.435 1.08 24.885 1.24 ;
+      RECT 24.17 1.08 24.595 1.24 ;
+      RECT 23.905 1.08 24.33 1.24 ;
+      RECT 23.72 1.08 24.065 1.24 ;
+      RECT 23.465 1.08 23.88 1.24 ;
+      RECT 23.28 1.08 23.625 1.24 ;
+      RECT 23.025 1.08 23.44 1.24 ;
+      RECT 23.025 0.74 23.185 1.24 ;
+      RECT 23.025 0.4 23.185 0.9 ;
+      RECT 22.76 0.4 23.185 0.56 ;
+      RECT 22.585 0.4 22.92 0.56 ;
+      RECT 22.495 0.4 22.745 0.56 ;
+      RECT 22.205 0.4 22.655 0.56 ;
+      RECT 22.205 0.4 22.365 0.9 ;
+      RECT 22.585 3.12 22.92 3.28 ;
+      RECT 22.76 3.12 23.185 3.28 ;
+      RECT 22.96 3.095 23.25 3.305 ;
     LAYER Metal2 ;
-      RECT 22.995 3.055 23.195 3.345 ;
-      RECT 22.995 3.1 23.45 3.3 ;
-      RECT 23.25 3.1 23.635 3.3 ;
-      RECT 23.435 3.1 23.89 3.3 ;
-      RECT 23.69 3.1 24.075 3.3 ;
-      RECT 23.875 2.76 24.075 3.3 ;
-      RECT 23.875 2.42 24.075 2.96 ;
-      RECT 23.875 2.08 24.075 2.62 ;
-      RECT 23.875 1.74 24.075 2.28 ;
-      RECT 23.875 1.4 24.075 1.94 ;
+      RECT 23.005 3.055 23.205 3.345 ;
+      RECT 23.005 3.1 23.46 3.3 ;
+      RECT 23.26 3.1 23.645 3.3 ;
+      RECT 23.445 3.1 23.9 3.3 ;
+      RECT 23.7 3.1 24.085 3.3 ;
+      RECT 23.885 2.76 24.085 3.3 ;
+      RECT 23.885 2.42 24.085 2.96 ;
+      RECT 23.885 2.08 24.085 2.62 ;
+      RECT 23.885 1.74 24.085 2.28 ;
+      RECT 23.885 1.4 24.085 1.94 ;
     LAYER Metal1 ;
-      RECT 23.83 1.395 24.12 1.605 ;
+      RECT 23.84 1.395 24.13 1.605 ;
     LAYER Metal2 ;
-      RECT 23.875 1.355 24.075 1.645 ;
+      RECT 23.885 1.355 24.085 1.645 ;
     LAYER Metal1 ;
-      RECT 23.895 1.08 24.055 1.58 ;
+      RECT 23.905 1.08 24.065 1.58 ;
       RECT 17.535 0.74 17.95 0.9 ;
       RECT 17.79 0.74 18.205 0.9 ;
       RECT 18.045 0.74 18.205 1.24 ;
@@ -672,21 +672,21 @@ MACRO usted_tedl_1
       RECT 21.16 1.06 21.575 1.26 ;
       RECT 21.375 1.06 21.575 1.6 ;
       RECT 21.375 1.4 21.575 1.94 ;
-      RECT 21.375 1.74 21.86 1.94 ;
-      RECT 21.66 1.74 22.115 1.94 ;
-      RECT 21.915 1.74 22.375 1.94 ;
-      RECT 22.175 1.74 22.665 1.94 ;
-      RECT 22.465 1.74 22.755 1.94 ;
-      RECT 22.555 1.74 22.93 1.94 ;
-      RECT 22.73 1.74 23.195 1.94 ;
-      RECT 22.995 1.74 23.45 1.94 ;
-      RECT 23.25 1.74 23.635 1.94 ;
+      RECT 21.375 1.74 21.875 1.94 ;
+      RECT 21.675 1.74 22.13 1.94 ;
+      RECT 21.93 1.74 22.385 1.94 ;
+      RECT 22.185 1.74 22.675 1.94 ;
+      RECT 22.475 1.74 22.765 1.94 ;
+      RECT 22.565 1.74 22.94 1.94 ;
+      RECT 22.74 1.74 23.205 1.94 ;
+      RECT 23.005 1.74 23.46 1.94 ;
+      RECT 23.26 1.74 23.645 1.94 ;
     LAYER Metal1 ;
-      RECT 23.39 1.735 23.68 1.945 ;
+      RECT 23.4 1.735 23.69 1.945 ;
     LAYER Metal2 ;
-      RECT 23.435 1.695 23.635 1.985 ;
+      RECT 23.445 1.695 23.645 1.985 ;
     LAYER Metal1 ;
-      RECT 23.405 1.76 23.665 1.92 ;
+      RECT 23.415 1.76 23.675 1.92 ;
       RECT 17.535 2.1 17.695 2.6 ;
       RECT 17.535 2.1 17.95 2.26 ;
       RECT 17.725 2.075 18.015 2.285 ;
@@ -698,212 +698,212 @@ MACRO usted_tedl_1
       RECT 18.025 1.06 18.225 1.6 ;
     LAYER Metal1 ;
       RECT 17.995 0.74 18.255 0.9 ;
-      RECT 35.185 0.74 35.545 0.9 ;
-      RECT 35.185 0.74 35.345 1.24 ;
-      RECT 35.185 1.08 35.345 1.58 ;
-      RECT 35.135 1.42 35.395 1.58 ;
-      RECT 35.185 2.44 35.545 2.6 ;
-      RECT 35.185 2.1 35.345 2.6 ;
-      RECT 35.185 1.76 35.345 2.26 ;
-      RECT 35.185 1.42 35.345 1.92 ;
-      RECT 28.005 1.76 28.265 1.92 ;
-      RECT 27.99 1.735 28.28 1.945 ;
+      RECT 35.195 0.74 35.555 0.9 ;
+      RECT 35.195 0.74 35.355 1.24 ;
+      RECT 35.195 1.08 35.355 1.58 ;
+      RECT 35.145 1.42 35.405 1.58 ;
+      RECT 35.195 2.44 35.555 2.6 ;
+      RECT 35.195 2.1 35.355 2.6 ;
+      RECT 35.195 1.76 35.355 2.26 ;
+      RECT 35.195 1.42 35.355 1.92 ;
+      RECT 28.015 1.76 28.275 1.92 ;
+      RECT 28 1.735 28.29 1.945 ;
     LAYER Metal2 ;
-      RECT 28.035 1.695 28.235 1.985 ;
-      RECT 28.035 1.74 28.59 1.94 ;
-      RECT 28.39 1.74 28.945 1.94 ;
-      RECT 28.745 1.74 29.3 1.94 ;
-      RECT 29.1 1.74 29.655 1.94 ;
-      RECT 29.455 1.74 30.01 1.94 ;
-      RECT 29.81 1.4 30.01 1.94 ;
-      RECT 29.81 1.4 30.365 1.6 ;
-      RECT 30.165 1.06 30.365 1.6 ;
-      RECT 30.165 1.06 30.72 1.26 ;
-      RECT 30.52 1.06 30.785 1.26 ;
-      RECT 30.585 1.06 31.075 1.26 ;
-      RECT 30.875 1.06 31.43 1.26 ;
-      RECT 31.23 1.06 31.785 1.26 ;
-      RECT 31.585 1.06 32.04 1.26 ;
-      RECT 31.84 1.06 32.175 1.26 ;
-      RECT 31.975 1.06 32.43 1.26 ;
-      RECT 32.23 1.06 32.43 1.6 ;
-      RECT 32.23 1.4 32.565 1.6 ;
-      RECT 32.365 1.4 32.92 1.6 ;
-      RECT 32.72 1.4 33.275 1.6 ;
+      RECT 28.045 1.695 28.245 1.985 ;
+      RECT 28.045 1.74 28.6 1.94 ;
+      RECT 28.4 1.74 28.955 1.94 ;
+      RECT 28.755 1.74 29.31 1.94 ;
+      RECT 29.11 1.74 29.665 1.94 ;
+      RECT 29.465 1.74 30.02 1.94 ;
+      RECT 29.82 1.4 30.02 1.94 ;
+      RECT 29.82 1.4 30.375 1.6 ;
+      RECT 30.175 1.06 30.375 1.6 ;
+      RECT 30.175 1.06 30.73 1.26 ;
+      RECT 30.53 1.06 30.795 1.26 ;
+      RECT 30.595 1.06 31.085 1.26 ;
+      RECT 30.885 1.06 31.44 1.26 ;
+      RECT 31.24 1.06 31.795 1.26 ;
+      RECT 31.595 1.06 32.05 1.26 ;
+      RECT 31.85 1.06 32.185 1.26 ;
+      RECT 31.985 1.06 32.44 1.26 ;
+      RECT 32.24 1.06 32.44 1.6 ;
+      RECT 32.24 1.4 32.575 1.6 ;
+      RECT 32.375 1.4 32.93 1.6 ;
+      RECT 32.73 1.4 33.285 1.6 ;
     LAYER Metal1 ;
-      RECT 33.03 1.395 33.32 1.605 ;
+      RECT 33.04 1.395 33.33 1.605 ;
     LAYER Metal2 ;
-      RECT 33.075 1.355 33.275 1.645 ;
+      RECT 33.085 1.355 33.285 1.645 ;
     LAYER Metal1 ;
-      RECT 33.045 1.42 33.305 1.58 ;
-      RECT 24.375 2.44 24.635 2.6 ;
-      RECT 24.425 2.44 24.585 2.94 ;
-      RECT 24.425 2.78 24.875 2.94 ;
-      RECT 24.715 2.78 25.13 2.94 ;
-      RECT 24.97 2.78 25.385 2.94 ;
-      RECT 25.225 2.78 25.385 3.28 ;
-      RECT 25.16 3.095 25.45 3.305 ;
+      RECT 33.055 1.42 33.315 1.58 ;
+      RECT 24.385 2.44 24.645 2.6 ;
+      RECT 24.435 2.44 24.595 2.94 ;
+      RECT 24.435 2.78 24.885 2.94 ;
+      RECT 24.725 2.78 25.14 2.94 ;
+      RECT 24.98 2.78 25.395 2.94 ;
+      RECT 25.235 2.78 25.395 3.28 ;
+      RECT 25.17 3.095 25.46 3.305 ;
     LAYER Metal2 ;
-      RECT 25.205 3.055 25.405 3.345 ;
-      RECT 25.205 3.1 25.66 3.3 ;
-      RECT 25.46 3.1 25.905 3.3 ;
-      RECT 25.705 3.1 26.195 3.3 ;
-      RECT 25.995 3.1 26.45 3.3 ;
-      RECT 26.25 3.1 26.585 3.3 ;
-      RECT 26.385 3.1 26.84 3.3 ;
-      RECT 26.64 3.1 26.975 3.3 ;
-      RECT 26.775 3.1 27.265 3.3 ;
-      RECT 27.065 3.1 27.52 3.3 ;
-      RECT 27.32 3.1 27.775 3.3 ;
-      RECT 27.575 3.1 27.98 3.3 ;
-      RECT 27.78 3.1 28.235 3.3 ;
-      RECT 28.035 3.1 28.59 3.3 ;
-      RECT 28.39 3.1 28.945 3.3 ;
-      RECT 28.745 3.1 29.3 3.3 ;
-      RECT 29.1 3.1 29.655 3.3 ;
-      RECT 29.455 3.1 30.01 3.3 ;
+      RECT 25.215 3.055 25.415 3.345 ;
+      RECT 25.215 3.1 25.67 3.3 ;
+      RECT 25.47 3.1 25.915 3.3 ;
+      RECT 25.715 3.1 26.205 3.3 ;
+      RECT 26.005 3.1 26.46 3.3 ;
+      RECT 26.26 3.1 26.595 3.3 ;
+      RECT 26.395 3.1 26.85 3.3 ;
+      RECT 26.65 3.1 26.985 3.3 ;
+      RECT 26.785 3.1 27.275 3.3 ;
+      RECT 27.075 3.1 27.53 3.3 ;
+      RECT 27.33 3.1 27.785 3.3 ;
+      RECT 27.585 3.1 27.99 3.3 ;
+      RECT 27.79 3.1 28.245 3.3 ;
+      RECT 28.045 3.1 28.6 3.3 ;
+      RECT 28.4 3.1 28.955 3.3 ;
+      RECT 28.755 3.1 29.31 3.3 ;
+      RECT 29.11 3.1 29.665 3.3 ;
+      RECT 29.465 3.1 30.02 3.3 ;
     LAYER Metal1 ;
-      RECT 29.765 3.095 30.055 3.305 ;
+      RECT 29.775 3.095 30.065 3.305 ;
     LAYER Metal2 ;
-      RECT 29.81 3.055 30.01 3.345 ;
+      RECT 29.82 3.055 30.02 3.345 ;
     LAYER Metal1 ;
-      RECT 22.435 2.44 22.695 2.6 ;
-      RECT 22.485 2.44 22.735 2.6 ;
-      RECT 22.575 2.44 22.91 2.6 ;
-      RECT 22.75 2.44 23.175 2.6 ;
-      RECT 23.015 2.44 23.43 2.6 ;
-      RECT 23.27 2.44 23.615 2.6 ;
-      RECT 23.455 2.44 23.87 2.6 ;
-      RECT 23.71 2.44 24.055 2.6 ;
-      RECT 23.895 2.44 24.32 2.6 ;
-      RECT 24.16 2.44 24.585 2.6 ;
-      RECT 31.185 2.415 31.475 2.625 ;
+      RECT 22.445 2.44 22.705 2.6 ;
+      RECT 22.495 2.44 22.745 2.6 ;
+      RECT 22.585 2.44 22.92 2.6 ;
+      RECT 22.76 2.44 23.185 2.6 ;
+      RECT 23.025 2.44 23.44 2.6 ;
+      RECT 23.28 2.44 23.625 2.6 ;
+      RECT 23.465 2.44 23.88 2.6 ;
+      RECT 23.72 2.44 24.065 2.6 ;
+      RECT 23.905 2.44 24.33 2.6 ;
+      RECT 24.17 2.44 24.595 2.6 ;
+      RECT 31.195 2.415 31.485 2.625 ;
     LAYER Metal2 ;
-      RECT 31.23 2.375 31.43 2.665 ;
-      RECT 30.875 2.42 31.43 2.62 ;
-      RECT 30.585 2.42 31.075 2.62 ;
-      RECT 30.52 2.42 30.785 2.62 ;
-      RECT 30.165 2.42 30.72 2.62 ;
-      RECT 29.81 2.42 30.365 2.62 ;
+      RECT 31.24 2.375 31.44 2.665 ;
+      RECT 30.885 2.42 31.44 2.62 ;
+      RECT 30.595 2.42 31.085 2.62 ;
+      RECT 30.53 2.42 30.795 2.62 ;
+      RECT 30.175 2.42 30.73 2.62 ;
+      RECT 29.82 2.42 30.375 2.62 ;
     LAYER Metal1 ;
-      RECT 29.765 2.415 30.055 2.625 ;
+      RECT 29.775 2.415 30.065 2.625 ;
     LAYER Metal2 ;
-      RECT 29.81 2.375 30.01 2.665 ;
+      RECT 29.82 2.375 30.02 2.665 ;
     LAYER Metal1 ;
-      RECT 31.995 0.74 32.155 1.24 ;
-      RECT 31.995 1.08 32.155 1.58 ;
-      RECT 31.995 1.42 32.155 1.92 ;
-      RECT 31.86 1.76 32.155 1.92 ;
-      RECT 31.605 1.76 32.02 1.92 ;
-      RECT 31.605 1.76 31.765 2.26 ;
-      RECT 31.605 2.1 31.765 2.6 ;
-      RECT 31.25 2.44 31.765 2.6 ;
-      RECT 39.495 1.42 39.755 1.58 ;
-      RECT 39.48 1.395 39.77 1.605 ;
+      RECT 32.005 0.74 32.165 1.24 ;
+      RECT 32.005 1.08 32.165 1.58 ;
+      RECT 32.005 1.42 32.165 1.92 ;
+      RECT 31.87 1.76 32.165 1.92 ;
+      RECT 31.615 1.76 32.03 1.92 ;
+      RECT 31.615 1.76 31.775 2.26 ;
+      RECT 31.615 2.1 31.775 2.6 ;
+      RECT 31.26 2.44 31.775 2.6 ;
+      RECT 39.505 1.42 39.765 1.58 ;
+      RECT 39.49 1.395 39.78 1.605 ;
     LAYER Metal2 ;
-      RECT 39.525 1.355 39.725 1.645 ;
-      RECT 39.235 1.4 39.725 1.6 ;
-      RECT 39.035 1.4 39.435 1.6 ;
-      RECT 38.78 1.4 39.235 1.6 ;
-      RECT 38.525 1.4 38.98 1.6 ;
-      RECT 38.235 1.4 38.725 1.6 ;
-      RECT 37.945 1.4 38.435 1.6 ;
-      RECT 37.745 1.4 38.145 1.6 ;
-      RECT 37.49 1.4 37.945 1.6 ;
-      RECT 37.235 1.4 37.69 1.6 ;
-      RECT 36.945 1.4 37.435 1.6 ;
-      RECT 36.655 1.4 37.145 1.6 ;
-      RECT 36.455 1.4 36.855 1.6 ;
-      RECT 36.2 1.4 36.655 1.6 ;
-      RECT 35.945 1.4 36.4 1.6 ;
-      RECT 35.655 1.4 36.145 1.6 ;
-      RECT 35.365 1.4 35.855 1.6 ;
-      RECT 35.165 1.4 35.565 1.6 ;
-      RECT 34.91 1.4 35.365 1.6 ;
-      RECT 34.91 1.06 35.11 1.6 ;
-      RECT 34.655 1.06 35.11 1.26 ;
-      RECT 34.365 1.06 34.855 1.26 ;
-      RECT 34.365 0.72 34.565 1.26 ;
-      RECT 34.075 0.72 34.565 0.92 ;
-      RECT 33.875 0.72 34.275 0.92 ;
-      RECT 33.62 0.72 34.075 0.92 ;
-      RECT 33.365 0.72 33.82 0.92 ;
-      RECT 33.075 0.72 33.565 0.92 ;
-      RECT 32.72 0.72 33.275 0.92 ;
+      RECT 39.535 1.355 39.735 1.645 ;
+      RECT 39.245 1.4 39.735 1.6 ;
+      RECT 39.045 1.4 39.445 1.6 ;
+      RECT 38.79 1.4 39.245 1.6 ;
+      RECT 38.535 1.4 38.99 1.6 ;
+      RECT 38.245 1.4 38.735 1.6 ;
+      RECT 37.955 1.4 38.445 1.6 ;
+      RECT 37.755 1.4 38.155 1.6 ;
+      RECT 37.5 1.4 37.955 1.6 ;
+      RECT 37.245 1.4 37.7 1.6 ;
+      RECT 36.955 1.4 37.445 1.6 ;
+      RECT 36.665 1.4 37.155 1.6 ;
+      RECT 36.465 1.4 36.865 1.6 ;
+      RECT 36.21 1.4 36.665 1.6 ;
+      RECT 35.955 1.4 36.41 1.6 ;
+      RECT 35.665 1.4 36.155 1.6 ;
+      RECT 35.375 1.4 35.865 1.6 ;
+      RECT 35.175 1.4 35.575 1.6 ;
+      RECT 34.92 1.4 35.375 1.6 ;
+      RECT 34.92 1.06 35.12 1.6 ;
+      RECT 34.665 1.06 35.12 1.26 ;
+      RECT 34.375 1.06 34.865 1.26 ;
+      RECT 34.375 0.72 34.575 1.26 ;
+      RECT 34.085 0.72 34.575 0.92 ;
+      RECT 33.885 0.72 34.285 0.92 ;
+      RECT 33.63 0.72 34.085 0.92 ;
+      RECT 33.375 0.72 33.83 0.92 ;
+      RECT 33.085 0.72 33.575 0.92 ;
+      RECT 32.73 0.72 33.285 0.92 ;
     LAYER Metal1 ;
-      RECT 32.675 0.715 32.965 0.925 ;
+      RECT 32.685 0.715 32.975 0.925 ;
     LAYER Metal2 ;
-      RECT 32.72 0.675 32.92 0.965 ;
+      RECT 32.73 0.675 32.93 0.965 ;
     LAYER Metal1 ;
-      RECT 32.385 0.74 32.9 0.9 ;
-      RECT 32.385 0.74 32.545 1.24 ;
-      RECT 32.385 1.08 32.545 1.58 ;
-      RECT 32.335 1.42 32.595 1.58 ;
-      RECT 27.02 0.715 27.31 0.925 ;
+      RECT 32.395 0.74 32.91 0.9 ;
+      RECT 32.395 0.74 32.555 1.24 ;
+      RECT 32.395 1.08 32.555 1.58 ;
+      RECT 32.345 1.42 32.605 1.58 ;
+      RECT 27.03 0.715 27.32 0.925 ;
     LAYER Metal2 ;
-      RECT 27.065 0.675 27.265 0.965 ;
-      RECT 27.065 0.38 27.265 0.92 ;
-      RECT 27.065 0.38 27.52 0.58 ;
-      RECT 27.32 0.38 27.775 0.58 ;
-      RECT 27.575 0.38 27.98 0.58 ;
-      RECT 27.78 0.38 28.235 0.58 ;
-      RECT 28.035 0.38 28.59 0.58 ;
-      RECT 28.39 0.38 28.945 0.58 ;
-      RECT 28.745 0.38 29.3 0.58 ;
-      RECT 29.1 0.38 29.655 0.58 ;
-      RECT 29.455 0.38 30.01 0.58 ;
-      RECT 29.81 0.38 30.365 0.58 ;
-      RECT 30.165 0.38 30.72 0.58 ;
-      RECT 30.52 0.38 30.785 0.58 ;
-      RECT 30.585 0.38 31.075 0.58 ;
-      RECT 30.875 0.38 31.43 0.58 ;
-      RECT 31.23 0.38 31.785 0.58 ;
-      RECT 31.585 0.38 32.04 0.58 ;
-      RECT 31.84 0.38 32.175 0.58 ;
-      RECT 31.975 0.38 32.43 0.58 ;
-      RECT 32.23 0.38 32.565 0.58 ;
-      RECT 32.365 0.38 32.92 0.58 ;
-      RECT 32.72 0.38 32.92 0.92 ;
+      RECT 27.075 0.675 27.275 0.965 ;
+      RECT 27.075 0.38 27.275 0.92 ;
+      RECT 27.075 0.38 27.53 0.58 ;
+      RECT 27.33 0.38 27.785 0.58 ;
+      RECT 27.585 0.38 27.99 0.58 ;
+      RECT 27.79 0.38 28.245 0.58 ;
+      RECT 28.045 0.38 28.6 0.58 ;
+      RECT 28.4 0.38 28.955 0.58 ;
+      RECT 28.755 0.38 29.31 0.58 ;
+      RECT 29.11 0.38 29.665 0.58 ;
+      RECT 29.465 0.38 30.02 0.58 ;
+      RECT 29.82 0.38 30.375 0.58 ;
+      RECT 30.175 0.38 30.73 0.58 ;
+      RECT 30.53 0.38 30.795 0.58 ;
+      RECT 30.595 0.38 31.085 0.58 ;
+      RECT 30.885 0.38 31.44 0.58 ;
+      RECT 31.24 0.38 31.795 0.58 ;
+      RECT 31.595 0.38 32.05 0.58 ;
+      RECT 31.85 0.38 32.185 0.58 ;
+      RECT 31.985 0.38 32.44 0.58 ;
+      RECT 32.24 0.38 32.575 0.58 ;
+      RECT 32.375 0.38 32.93 0.58 ;
+      RECT 32.73 0.38 32.93 0.92 ;
     LAYER Metal1 ;
-      RECT 27.085 2.1 27.245 2.6 ;
-      RECT 27.085 1.76 27.245 2.26 ;
-      RECT 27.085 1.42 27.245 1.92 ;
-      RECT 27.085 1.08 27.245 1.58 ;
-      RECT 27.085 0.74 27.245 1.24 ;
-      RECT 28.715 1.42 28.975 1.58 ;
-      RECT 28.41 1.42 28.925 1.58 ;
-      RECT 28.41 1.08 28.57 1.58 ;
-      RECT 28.055 1.08 28.57 1.24 ;
-      RECT 27.8 1.08 28.215 1.24 ;
-      RECT 27.595 1.08 27.96 1.24 ;
-      RECT 27.595 0.74 27.755 1.24 ;
-      RECT 27.34 0.74 27.755 0.9 ;
-      RECT 27.085 0.74 27.5 0.9 ;
-      RECT 25.66 2.415 25.95 2.625 ;
+      RECT 27.095 2.1 27.255 2.6 ;
+      RECT 27.095 1.76 27.255 2.26 ;
+      RECT 27.095 1.42 27.255 1.92 ;
+      RECT 27.095 1.08 27.255 1.58 ;
+      RECT 27.095 0.74 27.255 1.24 ;
+      RECT 28.725 1.42 28.985 1.58 ;
+      RECT 28.42 1.42 28.935 1.58 ;
+      RECT 28.42 1.08 28.58 1.58 ;
+      RECT 28.065 1.08 28.58 1.24 ;
+      RECT 27.81 1.08 28.225 1.24 ;
+      RECT 27.605 1.08 27.97 1.24 ;
+      RECT 27.605 0.74 27.765 1.24 ;
+      RECT 27.35 0.74 27.765 0.9 ;
+      RECT 27.095 0.74 27.51 0.9 ;
+      RECT 25.67 2.415 25.96 2.625 ;
     LAYER Metal2 ;
-      RECT 25.705 2.375 25.905 2.665 ;
-      RECT 25.705 2.42 26.195 2.62 ;
-      RECT 25.995 2.42 26.45 2.62 ;
-      RECT 26.25 2.42 26.585 2.62 ;
-      RECT 26.385 2.42 26.84 2.62 ;
-      RECT 26.64 2.08 26.84 2.62 ;
-      RECT 26.64 1.74 26.84 2.28 ;
+      RECT 25.715 2.375 25.915 2.665 ;
+      RECT 25.715 2.42 26.205 2.62 ;
+      RECT 26.005 2.42 26.46 2.62 ;
+      RECT 26.26 2.42 26.595 2.62 ;
+      RECT 26.395 2.42 26.85 2.62 ;
+      RECT 26.65 2.08 26.85 2.62 ;
+      RECT 26.65 1.74 26.85 2.28 ;
     LAYER Metal1 ;
-      RECT 26.595 1.735 26.885 1.945 ;
+      RECT 26.605 1.735 26.895 1.945 ;
     LAYER Metal2 ;
-      RECT 26.64 1.695 26.84 1.985 ;
+      RECT 26.65 1.695 26.85 1.985 ;
     LAYER Metal1 ;
-      RECT 26.61 1.76 26.87 1.92 ;
-      RECT 25.66 0.715 25.95 0.925 ;
+      RECT 26.62 1.76 26.88 1.92 ;
+      RECT 25.67 0.715 25.96 0.925 ;
     LAYER Metal2 ;
-      RECT 25.705 0.675 25.905 0.965 ;
-      RECT 25.705 0.72 26.195 0.92 ;
-      RECT 25.995 0.72 26.45 0.92 ;
-      RECT 26.25 0.72 26.585 0.92 ;
-      RECT 26.385 0.72 26.585 1.26 ;
-      RECT 26.385 1.06 26.84 1.26 ;
-      RECT 26.64 1.06 26.84 1.6 ;
-      RECT 26.64 1.4 26.84 1.94 ;
+      RECT 25.715 0.675 25.915 0.965 ;
+      RECT 25.715 0.72 26.205 0.92 ;
+      RECT 26.005 0.72 26.46 0.92 ;
+      RECT 26.26 0.72 26.595 0.92 ;
+      RECT 26.395 0.72 26.595 1.26 ;
+      RECT 26.395 1.06 26.85 1.26 ;
+      RECT 26.65 1.06 26.85 1.6 ;
+      RECT 26.65 1.4 26.85 1.94 ;
     LAYER Metal1 ;
       RECT 3.95 0.74 4.365 0.9 ;
       RECT 4.14 0.715 4.43 0.925 ;
@@ -974,25 +974,25 @@ MACRO usted_tedl_1
       RECT 20.69 0.38 21.105 0.58 ;
       RECT 20.905 0.38 21.36 0.58 ;
       RECT 21.16 0.38 21.575 0.58 ;
-      RECT 21.375 0.38 21.86 0.58 ;
-      RECT 21.66 0.38 22.115 0.58 ;
-      RECT 21.915 0.38 22.375 0.58 ;
-      RECT 22.175 0.38 22.665 0.58 ;
-      RECT 22.465 0.38 22.665 0.92 ;
-      RECT 22.465 0.72 22.755 0.92 ;
-      RECT 22.555 0.72 22.93 0.92 ;
-      RECT 22.73 0.72 23.195 0.92 ;
-      RECT 22.995 0.72 23.45 0.92 ;
-      RECT 23.25 0.72 23.635 0.92 ;
-      RECT 23.435 0.72 23.89 0.92 ;
-      RECT 23.69 0.72 24.075 0.92 ;
-      RECT 23.875 0.72 24.34 0.92 ;
-      RECT 24.14 0.72 24.605 0.92 ;
-      RECT 24.405 0.72 24.895 0.92 ;
-      RECT 24.695 0.72 25.15 0.92 ;
-      RECT 24.95 0.72 25.405 0.92 ;
-      RECT 25.205 0.72 25.66 0.92 ;
-      RECT 25.46 0.72 25.905 0.92 ;
+      RECT 21.375 0.38 21.875 0.58 ;
+      RECT 21.675 0.38 22.13 0.58 ;
+      RECT 21.93 0.38 22.385 0.58 ;
+      RECT 22.185 0.38 22.675 0.58 ;
+      RECT 22.475 0.38 22.675 0.92 ;
+      RECT 22.475 0.72 22.765 0.92 ;
+      RECT 22.565 0.72 22.94 0.92 ;
+      RECT 22.74 0.72 23.205 0.92 ;
+      RECT 23.005 0.72 23.46 0.92 ;
+      RECT 23.26 0.72 23.645 0.92 ;
+      RECT 23.445 0.72 23.9 0.92 ;
+      RECT 23.7 0.72 24.085 0.92 ;
+      RECT 23.885 0.72 24.35 0.92 ;
+      RECT 24.15 0.72 24.615 0.92 ;
+      RECT 24.415 0.72 24.905 0.92 ;
+      RECT 24.705 0.72 25.16 0.92 ;
+      RECT 24.96 0.72 25.415 0.92 ;
+      RECT 25.215 0.72 25.67 0.92 ;
+      RECT 25.47 0.72 25.915 0.92 ;
     LAYER Metal1 ;
       RECT 2.37 2.44 2.7 2.6 ;
       RECT 2.37 2.1 2.53 2.6 ;
@@ -1015,49 +1015,49 @@ MACRO usted_tedl_1
       RECT 3.675 0.38 4.13 0.58 ;
       RECT 3.93 0.38 4.385 0.58 ;
     LAYER Metal1 ;
-      RECT 31.555 1.42 31.815 1.58 ;
-      RECT 31.605 1.08 31.765 1.58 ;
-      RECT 31.25 1.08 31.765 1.24 ;
-      RECT 30.895 1.08 31.41 1.24 ;
-      RECT 30.605 1.08 31.055 1.24 ;
-      RECT 30.54 1.08 30.765 1.24 ;
-      RECT 30.185 1.08 30.7 1.24 ;
-      RECT 29.83 1.08 30.345 1.24 ;
-      RECT 29.78 1.08 30.04 1.24 ;
+      RECT 31.565 1.42 31.825 1.58 ;
+      RECT 31.615 1.08 31.775 1.58 ;
+      RECT 31.26 1.08 31.775 1.24 ;
+      RECT 30.905 1.08 31.42 1.24 ;
+      RECT 30.615 1.08 31.065 1.24 ;
+      RECT 30.55 1.08 30.775 1.24 ;
+      RECT 30.195 1.08 30.71 1.24 ;
+      RECT 29.84 1.08 30.355 1.24 ;
+      RECT 29.79 1.08 30.05 1.24 ;
       RECT 17.98 0.9 18.045 1.055 ;
       RECT 18.205 0.9 18.255 1.055 ;
       RECT 17.695 2.26 17.725 2.285 ;
-      RECT 23.83 1.24 23.895 1.395 ;
-      RECT 24.055 1.24 24.12 1.395 ;
+      RECT 23.84 1.24 23.905 1.395 ;
+      RECT 24.065 1.24 24.13 1.395 ;
       RECT 20.615 1.58 20.68 1.735 ;
       RECT 19.25 0.56 19.305 0.76 ;
       RECT 19.25 3.02 19.305 3.12 ;
       RECT 3.24 2.99 3.26 3.12 ;
-      RECT 31.475 2.415 31.605 2.44 ;
-      RECT 25.16 2.94 25.225 3.095 ;
+      RECT 31.485 2.415 31.615 2.44 ;
+      RECT 25.17 2.94 25.235 3.095 ;
       RECT 1.63 0.715 1.725 0.74 ;
       RECT 1.63 3.095 1.725 3.12 ;
       RECT 1.885 3.095 2.05 3.12 ;
       RECT 4.11 0.715 4.14 0.74 ;
       RECT 2.53 2.285 2.54 2.44 ;
-      RECT 29.28 2.26 29.345 2.415 ;
-      RECT 32.545 0.9 32.675 0.925 ;
-      RECT 39.215 2.27 39.255 2.44 ;
-      RECT 37.925 2.27 37.965 2.44 ;
-      RECT 36.635 2.27 36.675 2.44 ;
-      RECT 35.345 2.27 35.385 2.44 ;
+      RECT 29.29 2.26 29.355 2.415 ;
+      RECT 32.555 0.9 32.685 0.925 ;
+      RECT 39.225 2.27 39.265 2.44 ;
+      RECT 37.935 2.27 37.975 2.44 ;
+      RECT 36.645 2.27 36.685 2.44 ;
+      RECT 35.355 2.27 35.395 2.44 ;
     LAYER Metal2 ;
       RECT 2.295 2.035 2.35 2.08 ;
     LAYER Metal1 ;
-      RECT 23.39 1.735 23.68 2.05 ;
+      RECT 23.4 1.735 23.69 2.05 ;
       RECT 17.98 2.755 18.27 3.07 ;
       RECT 3.95 2.91 4.11 3.25 ;
-      RECT 25.725 0.53 25.885 0.845 ;
-      RECT 26.595 1.735 26.885 2.05 ;
-      RECT 39.48 1.395 39.77 1.71 ;
-      RECT 27.99 1.735 28.28 2.05 ;
-      RECT 33.03 1.395 33.32 1.71 ;
-      RECT 30.83 1.63 31.12 1.945 ;
+      RECT 25.735 0.53 25.895 0.845 ;
+      RECT 26.605 1.735 26.895 2.05 ;
+      RECT 39.49 1.395 39.78 1.71 ;
+      RECT 28 1.735 28.29 2.05 ;
+      RECT 33.04 1.395 33.33 1.71 ;
+      RECT 30.84 1.63 31.13 1.945 ;
   END
 END usted_tedl_1
 

@@ -82,8 +82,10 @@ MNK1b  kmb    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
 MNK2b  kmb    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 
 * inverter 6 drives ERROR; a weak NMOS raises its threshold, so that a
-* small dip of K sets ERROR
-MNE    ERROR  k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
+* small dip of K sets ERROR. At 0.13 um it left ERROR above half VDD at the
+* end of the CLK low after an error cycle in the extracted cell (sf, -40 C,
+* 0.35 V); 0.16 um clears it in time.
+MNE    ERROR  k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.16u
 MPE    ERROR  k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * keeper inverter 5, stacked, back to K through a TG open while CLKd is high

@@ -109,28 +109,40 @@ BOOST_AUTO_TEST_CASE(one_off_statement_twice_fails) {
 }
 
 BOOST_AUTO_TEST_CASE(sites_over_the_limit_fail_before_placement) {
-    BOOST_TEST(max_sites == 64);
-    BOOST_TEST(has(case_error("too_many_sites.stk", 2), "more than the 64"));
+    BOOST_TEST(max_sites == 96);
+    BOOST_TEST(has(case_error("too_many_sites.stk", 2), "97 sites, more than the 96"));
     BOOST_CHECK_THROW(parse(inverter("sites 100000\n")), StickError);
     BOOST_CHECK_THROW(parse(inverter("sites 99999999999\n")), StickError);
-    BOOST_TEST(parse(inverter("sites 64\n")).sites == 64);
+    Stick widest = parse(inverter("sites 96\n"));
+    BOOST_TEST(widest.sites == 96);
+    BOOST_TEST(place(widest, rules()).width == 96 * rules().nm("CoreSite.width"));
 }
 
-BOOST_AUTO_TEST_CASE(placement_over_the_limit_fails) {
-    // 140 chained NMOS need more than 64 sites when none are stated
+namespace {
+
+// NMOS in a chain, one per column, with no sites stated
+std::string chain(int devices) {
     std::string text = "cell long\nnets A";
-    for (int i = 0; i <= 140; ++i) text += " n" + std::to_string(i);
+    for (int i = 0; i <= devices; ++i) text += " n" + std::to_string(i);
     text += "\n";
-    for (int i = 0; i < 140; ++i)
+    for (int i = 0; i < devices; ++i)
         text += "device MN" + std::to_string(i) + " " + std::to_string(i) + " n A 0.74 0.13 n" + std::to_string(i) +
                 " n" + std::to_string(i + 1) + "\n";
-    text += "end\n";
+    return text + "end\n";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(placement_over_the_limit_fails) {
+    // 146 chained NMOS fill 96 sites, 147 need 97
+    Rules r = rules();
+    BOOST_TEST(place(parse(chain(146)), r).width == 96 * r.nm("CoreSite.width"));
     try {
-        place(parse(text), rules());
+        place(parse(chain(147)), r);
         BOOST_FAIL("no error");
     } catch (const StickError& e) {
         BOOST_TEST(has(e.what(), "inline.stk:1: "), e.what());
-        BOOST_TEST(has(e.what(), "more than the 64"), e.what());
+        BOOST_TEST(has(e.what(), "needs 97 sites, more than the 96"), e.what());
     }
 }
 
@@ -156,6 +168,93 @@ BOOST_AUTO_TEST_CASE(device_sides_on_one_net_fail) {
     BOOST_CHECK_THROW(parse(inverter("", "VDD   VSS")), StickError);
     BOOST_CHECK_THROW(parse(inverter("", "VSS   VSS")), StickError);
     BOOST_CHECK_NO_THROW(parse(inverter("", "Y   VSS")));
+}
+
+// ----------------------------------------------------------------------------
+// Subcells
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(use_pulls_in_the_devices_of_another_cell) {
+    const std::string path = case_path("use/A/A.stk");
+    Stick s = load_stick(path);
+    BOOST_REQUIRE(s.devices.size() == 6u);
+    BOOST_TEST(s.columns() == 3);
+    BOOST_TEST(s.pins.size() == 2u);
+
+    struct Expected {
+        const char* name;
+        int column;
+        const char* gate;
+        const char* left;
+        const char* right;
+        int line;
+    };
+    const Expected expected[] = {{"MN0",  0, "X",   "xb",  "VSS", 3}, {"MN0U", 1, "xb",  "mid", "VSS", 4},
+                                 {"MN1U", 2, "mid", "VSS", "Y",   4}, {"MP0U", 1, "xb",  "mid", "VDD", 4},
+                                 {"MP1U", 2, "mid", "VDD", "Y",   4}, {"MP0",  0, "X",   "xb",  "VDD", 5}};
+    for (size_t i = 0; i < s.devices.size(); ++i) {
+        const Device& d = s.devices[i];
+        const Expected& e = expected[i];
+        BOOST_TEST(d.name == e.name);
+        BOOST_TEST(d.column == e.column, d.name);
+        BOOST_TEST(d.gate == e.gate, d.name);
+        BOOST_TEST(d.left == e.left, d.name);
+        BOOST_TEST(d.right == e.right, d.name);
+        BOOST_TEST(d.line == e.line, d.name);
+        BOOST_TEST(d.type == (d.name[1] == 'N' ? 'n' : 'p'), d.name);
+    }
+    BOOST_CHECK_NO_THROW(place(s, rules()));
+}
+
+BOOST_AUTO_TEST_CASE(use_errors_name_the_line_of_the_use) {
+    const std::string dir = "use/bad/";
+    BOOST_TEST(has(case_error(dir + "missing_cell.stk", 4),
+                   "cannot open " + case_path("use/bad/../C/C.stk") + " for 'use C'"));
+    BOOST_TEST(has(case_error(dir + "pin_not_renamed.stk", 4), "pin O of B is not renamed"));
+    BOOST_TEST(has(case_error(dir + "not_inner_outer.stk", 4), "'O' is not inner=outer"));
+    BOOST_TEST(has(case_error(dir + "not_a_net.stk", 4), "'Q' is no signal net of B"));
+    BOOST_TEST(has(case_error(dir + "renamed_twice.stk", 4), "'I' renamed twice"));
+    BOOST_TEST(has(case_error(dir + "undeclared_outer.stk", 4), "unknown net 'W' (from B)"));
+    BOOST_TEST(has(case_error(dir + "column_taken.stk", 4), "column 0 holds two n devices (from B)"));
+}
+
+BOOST_AUTO_TEST_CASE(malformed_use_words_fail) {
+    // the file need not exist, its folder places the used cell
+    const std::string path = case_path("use/bad/inline.stk");
+    const std::string head = "cell c\nnets X Y xb mid\n";
+    for (const char* use : {"use B 1 U I=xb =Y", "use B 1 U I=xb O=", "use B 1 U I=xb =", "use B 1",
+                            "use B 1 U I=xb O=Y VSS=X", "use B x U I=xb O=Y"}) {
+        std::istringstream in(head + use + "\nend\n");
+        try {
+            parse_stick(in, path);
+            BOOST_ERROR("no error for '" << use << "'");
+        } catch (const StickError& e) {
+            BOOST_TEST(has(e.what(), path + ":3: "), e.what());
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(garbled_used_cell_fails) {
+    // the error names the used file, at its last line
+    const std::string used = case_path("use/bad/../T/T.stk");
+    std::string e = error_of(case_path("use/bad/garbled_use.stk"));
+    BOOST_TEST(has(e, used + ":11: file ends without 'end'"), e);
+}
+
+BOOST_AUTO_TEST_CASE(use_nests_four_deep_and_no_deeper) {
+    // L4 uses L3 and so on down to L0, four statements deep
+    Stick four = load_stick(case_path("use/L4/L4.stk"));
+    BOOST_REQUIRE(four.devices.size() == 2u);
+    BOOST_TEST(four.devices[0].name == "MN0aaaa");
+    BOOST_TEST(four.devices[0].line == 3);
+
+    // the fifth 'use', in L1 as read from L5, is refused at its line
+    const std::string l1 = case_path("use/L5/../L4/../L3/../L2/../L1/L1.stk");
+    std::string e = error_of(case_path("use/L5/L5.stk"));
+    BOOST_TEST(has(e, l1 + ":3: 'use' nested more than four deep"), e);
+
+    // a cell that uses itself stops at the same depth
+    e = error_of(case_path("use/self/self.stk"));
+    BOOST_TEST(has(e, "self.stk:3: 'use' nested more than four deep"), e);
 }
 
 // ----------------------------------------------------------------------------

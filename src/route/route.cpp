@@ -8,6 +8,7 @@
 #include <deque>
 #include <limits>
 #include <map>
+#include <optional>
 #include <queue>
 #include <set>
 
@@ -510,33 +511,83 @@ struct NetResult {
 };
 
 // A path is searched with the net's earlier cuts in view, but its own cuts
-// only show once it is found. A path whose layer change lies within cut
-// spacing of another of the net's cuts is searched again without that
-// change, a bounded number of times.
+// only show once it is found. When two cuts of one path clash, the later
+// layer change is banned and the path searched again; if that leaves no
+// path, the earlier one is banned instead, because the later cut may be the
+// only way into its terminal. A clash with a cut of an earlier path can
+// only ban the later change. The searches are bounded by count.
+using Change = std::pair<Node, Node>;
+constexpr int own_cut_searches = 32;
+
+struct Clash {
+    bool found = false;
+    std::optional<Change> earlier;  // absent for a cut of an earlier path
+    Change later;
+};
+
+Clash first_clash(const Board& board, const std::vector<Node>& path, const std::string& net,
+                  const std::vector<Shape>& own_cuts) {
+    Clash clash;
+    std::vector<std::pair<Shape, Change>> cuts;
+    for (size_t k = 0; k + 1 < path.size(); ++k) {
+        if (path[k].level == path[k + 1].level) continue;
+        const Change change = ordered(path[k], path[k + 1]);
+        for (const auto& s : board.edge_shapes(path[k], path[k + 1], net)) {
+            if (!(s.shape.layer == kit::Cont) && !(s.shape.layer == kit::Via1)) continue;
+            if (board.too_close_to_own(s.shape, own_cuts)) {
+                clash.found = true;
+                clash.later = change;
+                return clash;
+            }
+            for (const auto& [cut, at] : cuts)
+                if (board.too_close_to_own(s.shape, {cut})) {
+                    clash.found = true;
+                    clash.earlier = at;
+                    clash.later = change;
+                    return clash;
+                }
+            cuts.push_back({s.shape, change});
+        }
+    }
+    return clash;
+}
+
+// find(banned) returns the cheapest path that makes none of the banned
+// layer changes, or an empty one
+template <class Find>
+std::vector<Node> search_apart(const Find& find, const Board& board, const std::string& net,
+                               const std::vector<Shape>& own_cuts) {
+    std::vector<std::set<Change>> todo{{}};
+    std::set<std::set<Change>> tried;
+    for (int searches = 0; searches < own_cut_searches && !todo.empty();) {
+        std::set<Change> banned = todo.back();
+        todo.pop_back();
+        if (!tried.insert(banned).second) continue;
+        ++searches;
+        auto path = find(banned);
+        if (path.empty()) continue;
+        const Clash clash = first_clash(board, path, net, own_cuts);
+        if (!clash.found) return path;
+
+        // the later change is popped first
+        if (clash.earlier) {
+            std::set<Change> other = banned;
+            other.insert(*clash.earlier);
+            todo.push_back(other);
+        }
+        banned.insert(clash.later);
+        todo.push_back(banned);
+    }
+    return {};
+}
+
 std::vector<Node> own_search(const Search& search, const Board& board, const Node& start,
                              const std::set<Key>& tree, const std::string& net, bool fixed_only, double& cost,
                              const std::vector<Shape>& own_cuts, double present) {
-    std::set<std::pair<Node, Node>> banned;
-    for (int attempt = 0; attempt < 32; ++attempt) {
-        auto path = search.find(start, tree, net, fixed_only, cost, own_cuts, banned, present);
-        if (path.empty()) return path;
-        std::vector<Shape> cuts = own_cuts;
-        bool clash = false;
-        for (size_t k = 0; k + 1 < path.size() && !clash; ++k) {
-            if (path[k].level == path[k + 1].level) continue;
-            for (const auto& s : board.edge_shapes(path[k], path[k + 1], net)) {
-                if (!(s.shape.layer == kit::Cont) && !(s.shape.layer == kit::Via1)) continue;
-                if (board.too_close_to_own(s.shape, cuts)) {
-                    banned.insert(ordered(path[k], path[k + 1]));
-                    clash = true;
-                    break;
-                }
-                cuts.push_back(s.shape);
-            }
-        }
-        if (!clash) return path;
-    }
-    return {};
+    auto find = [&](const std::set<Change>& banned) {
+        return search.find(start, tree, net, fixed_only, cost, own_cuts, banned, present);
+    };
+    return search_apart(find, board, net, own_cuts);
 }
 
 // present > 0: negotiation, in which other nets' wiring may be crossed at a
@@ -565,29 +616,11 @@ NetResult route_net(const std::string& net, const std::vector<const Terminal*>& 
                 sources.push_back(n);
                 owner.emplace(key(n), i);
             }
-        std::vector<Node> path;
-        std::set<std::pair<Node, Node>> banned;
-        for (int attempt = 0; attempt < 32; ++attempt) {
+        auto find = [&](const std::set<Change>& banned) {
             double cost = 0;
-            path = search.find_from_any(sources, tree, net, cost, own_cuts, banned, present);
-            if (path.empty()) break;
-            std::vector<Shape> cuts = own_cuts;
-            bool clash = false;
-            for (size_t k = 0; k + 1 < path.size() && !clash; ++k) {
-                if (path[k].level == path[k + 1].level) continue;
-                for (const auto& sh : board.edge_shapes(path[k], path[k + 1], net)) {
-                    if (!(sh.shape.layer == kit::Cont) && !(sh.shape.layer == kit::Via1)) continue;
-                    if (board.too_close_to_own(sh.shape, cuts)) {
-                        banned.insert(ordered(path[k], path[k + 1]));
-                        clash = true;
-                        break;
-                    }
-                    cuts.push_back(sh.shape);
-                }
-            }
-            if (!clash) break;
-            path.clear();
-        }
+            return search.find_from_any(sources, tree, net, cost, own_cuts, banned, present);
+        };
+        const std::vector<Node> path = search_apart(find, board, net, own_cuts);
         if (path.empty()) {
             result.failed = left.front()->what;
             return result;
@@ -677,8 +710,8 @@ double union_area(const std::vector<Rect>& rects) {
 
 // Closing with a square: every gap under the spacing rule between shapes of
 // one net is filled, which also removes notches inside one polygon. The
-// square is space wide less one grid step, so that a gap of exactly the
-// spacing, which is legal, stays open.
+// square is exactly the spacing wide, so the widest gap it fills is one grid
+// step under the spacing and a gap of the spacing, which is legal, stays open.
 std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coord grid) {
     Coord x0 = rects[0].x0, y0 = rects[0].y0, x1 = rects[0].x1, y1 = rects[0].y1;
     for (const auto& r : rects) {
@@ -692,7 +725,7 @@ std::vector<Rect> closing_fill(const std::vector<Rect>& rects, Coord space, Coor
     x1 += 2 * space;
     y1 += 2 * space;
     const long nx = long((x1 - x0) / grid), ny = long((y1 - y0) / grid);
-    // square offsets -low..high in grid steps, low + high + 1 = space / grid - 1 + 1
+    // square of space / grid steps, offsets -low..high
     const long size = std::max<long>(1, long(space / grid));
     const long low = size / 2, high = size - 1 - low;
     std::vector<unsigned char> in(size_t(nx * ny), 0);
@@ -864,7 +897,9 @@ RouteError with_partial(RouteError error, const Board& board) {
 // All nets, with rip-up and reroute
 // ----------------------------------------------------------------------------
 // A cell that does not route with plain costs is routed once more with
-// history costs, so that cells which route plainly keep their wiring.
+// history costs, so that cells which route plainly keep their wiring, and
+// then by negotiation. A history of 0 leaves out the second stage and 0
+// rounds the third.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options) {
     RouteOptions plain = options;
     plain.history = 0;
@@ -989,7 +1024,11 @@ Routed finish(Board& board, const Placement& placement, const Rules& rules, int 
     routed.rip_ups = rip_ups;
     for (const auto& s : board.placed())
         if (!s.fixed) routed.shapes.push_back(s.shape);
-    check_cut_spacing(placement.shapes, routed.shapes, rules);
+    try {
+        check_cut_spacing(placement.shapes, routed.shapes, rules);
+    } catch (const RouteError& error) {
+        throw with_partial(error, board);
+    }
     return routed;
 }
 
@@ -1078,7 +1117,7 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
                      [&](const std::string& a, const std::string& b) { return span(a) < span(b); });
     std::deque<std::string> queue(order.begin(), order.end());
 
-    Routed routed;
+    int rip_ups = 0;
     while (!queue.empty()) {
         std::string net = queue.front();
         queue.pop_front();
@@ -1086,7 +1125,7 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
 
         NetResult result = route_net(net, terminals[net], board, search, false);
         if (!result.ok) {
-            if (++routed.rip_ups > options.rip_up_limit)
+            if (++rip_ups > options.rip_up_limit)
                 throw with_partial(RouteError(net, "not routed within " + std::to_string(options.rip_up_limit) +
                                                         " rip-ups"),
                                    board);
@@ -1107,24 +1146,13 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
         }
         board.commit(result.shapes);
     }
-
-    try {
-        fill_gaps(board, rules);
-        fix_areas(board, rules);
-        fill_gaps(board, rules);
-    } catch (const RouteError& error) {
-        throw with_partial(error, board);
-    }
-    for (const auto& s : board.placed())
-        if (!s.fixed) routed.shapes.push_back(s.shape);
-    check_cut_spacing(placement.shapes, routed.shapes, rules);
-    return routed;
+    return finish(board, placement, rules, rip_ups);
 }
 
 }  // namespace
 
-// A net's path is searched against the board only, so two cuts of one path
-// can land on neighbouring columns. Such a cell is refused rather than drawn.
+// The search already keeps every cut at its spacing, so this is the last
+// check on the finished wiring. A cell that fails it is refused, not drawn.
 void check_cut_spacing(const std::vector<Shape>& fixed, const std::vector<Shape>& routed, const Rules& rules) {
     auto space = [&](const Shape& s) -> Coord {
         if (s.layer == kit::Cont) return rules.nm("Cnt.b");

@@ -15,8 +15,8 @@ namespace usted {
 struct RouteError : std::runtime_error {
     RouteError(const std::string& net, const std::string& what);
     std::string net;
-    // what the router had drawn when it gave up, for 'usted-cell --debug';
-    // never written as a view of the cell
+    // what the router had drawn when it gave up, to be looked at in tests
+    // and by hand; never written as a view of the cell
     std::vector<Shape> partial;
 };
 
@@ -36,13 +36,15 @@ struct Routed {
     int rip_ups = 0;
 };
 
-// Routes every net of the placement. A net that cannot be routed within the
-// rip-up count throws RouteError naming it; nothing partial is returned.
+// Routes every net of the placement, by rip-up and reroute and then by
+// negotiation. A cell that cannot be routed, or whose wiring breaks a rule
+// checked afterwards, throws RouteError naming a net, with the wiring drawn so
+// far in its partial shapes. No Routed is returned for it.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options = {});
 
 // Throws RouteError, naming the routed cut's net, when a routed cut lies
-// closer than Cnt.b or V1.b to another cut. Fixed cuts are not checked
-// against each other.
+// closer than Cnt.b or V1.b to another cut on its layer. Fixed cuts are not
+// checked against each other.
 void check_cut_spacing(const std::vector<Shape>& fixed, const std::vector<Shape>& routed, const Rules& rules);
 
 // Distance between two rectangles (0 when they touch or overlap).

@@ -249,7 +249,7 @@ const std::string p_line = "device MP0 0 p A 1.12 0.13 Y VDD";
 }  // namespace
 
 BOOST_AUTO_TEST_CASE(own_cells_match_their_transistors) {
-    for (const char* cell : {"usted_inv_1", "usted_nand2_1", "usted_xor2_1", "usted_clkdly_1"}) {
+    for (const char* cell : {"usted_inv_1", "usted_nand2_1", "usted_xor2_1", "usted_clkdly_1", "usted_tedl_1"}) {
         const std::string base = root + "/cells/" + cell + "/" + cell;
         BOOST_CHECK_NO_THROW(check_devices(load_stick(base + ".stk"), read_subckt(base + ".cdl", cell)));
     }
@@ -258,14 +258,6 @@ BOOST_AUTO_TEST_CASE(own_cells_match_their_transistors) {
     BOOST_TEST(devices_error("cell c\nnets A Y\n" + n_line + "\ndevice MP0a 0 p A 0.56 0.13 Y VDD\n" +
                                  "device MP0b 1 p A 0.56 0.13 VDD Y\nend\n",
                              inverter_cdl) == "");
-}
-
-// Expected to fail: the latch schematic names its delay chain MN0C to MP11C
-// and splits MNK1 and MNK2 into halves, while the latch stick file still
-// has MNC1 to MPC12 and whole MNK1 and MNK2, so line 35 (MNC1) is refused.
-BOOST_AUTO_TEST_CASE(latch_matches_its_transistors, *boost::unit_test::expected_failures(1)) {
-    const std::string base = root + "/cells/usted_tedl_1/usted_tedl_1";
-    BOOST_CHECK_NO_THROW(check_devices(load_stick(base + ".stk"), read_subckt(base + ".cdl", "usted_tedl_1")));
 }
 
 BOOST_AUTO_TEST_CASE(transistor_mismatches_name_the_line) {
@@ -324,11 +316,7 @@ BOOST_AUTO_TEST_CASE(latch_with_a_net_left_out_is_refused) {
     BOOST_TEST(has(e, "unknown net 'pulse'"), e);
 }
 
-// Expected to fail twice: the case is a copy of the latch stick file, which
-// no longer matches the latch schematic (see latch_matches_its_transistors),
-// so MNC1 on line 35 is refused before MPX2b on line 103 is reached.
-BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused,
-                     *boost::unit_test::expected_failures(2)) {
+BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused) {
     const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
     std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_wrong_diffusion.stk"),
                                 tedl + ".cdl", "usted_tedl_1", {"usted_clkdly_1"});

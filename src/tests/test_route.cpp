@@ -139,9 +139,10 @@ BOOST_AUTO_TEST_CASE(routed_cut_near_a_fixed_cut_names_its_net) {
     }
 }
 
-// Expected to fail: since the router keeps a net's own cuts apart while
-// searching, close_cuts routes with every contact at Cnt.b or more, and the
-// refusal checked here no longer happens (close_cuts_routes_with_own_contacts_apart).
+// Expected to fail: the router now keeps a net's own cuts apart while it
+// searches, so close_cuts routes with every contact at Cnt.b or more and is
+// not refused. What the case shows now is checked in
+// close_cuts_routes_with_own_contacts_apart.
 BOOST_AUTO_TEST_CASE(cell_with_close_cuts_is_refused, *boost::unit_test::expected_failures(1)) {
     Rules r = rules();
     Placement p = place(load_stick(root + "/tests/cases/stick/close_cuts.stk"), r);
@@ -179,13 +180,19 @@ BOOST_AUTO_TEST_CASE(pmos_gate_is_led_into_the_gap) {
 }
 
 BOOST_AUTO_TEST_CASE(shared_supplies_route_with_history_only) {
-    // the nets take each other's nodes in turn until history costs part them
+    // the nets take each other's nodes in turn until history costs part them;
+    // negotiation is off, because it routes the cell without history too
     Rules r = rules();
     Placement p = place(load_stick(root + "/tests/cases/stick/shared_supplies.stk"), r);
-    BOOST_CHECK_NO_THROW(route(p, r));
-    RouteOptions plain;
+    RouteOptions rip_up;
+    rip_up.rounds = 0;
+    BOOST_CHECK_NO_THROW(route(p, r, rip_up));
+    RouteOptions plain = rip_up;
     plain.history = 0;
     BOOST_CHECK_THROW(route(p, r, plain), RouteError);
+    RouteOptions negotiated;
+    negotiated.history = 0;
+    BOOST_CHECK_NO_THROW(route(p, r, negotiated));
 }
 
 // ----------------------------------------------------------------------------
@@ -349,12 +356,9 @@ BOOST_AUTO_TEST_CASE(own_vias_keep_v1b_searching_from_the_pocket) {
     check_own_vias_apart(true);
 }
 
-// Expected to fail: the search from (1,1) first finds the diagonal pair,
-// and own_search then bans the second via of the pair, on (0,0). That via is
-// the only way into (0,0), so no path is left and the net is refused
-// ("no legal path reaches X end"), although the path down on column 2 is
-// legal and is found when the search runs the other way.
-BOOST_AUTO_TEST_CASE(own_vias_keep_v1b_searching_into_the_pocket, *boost::unit_test::expected_failures(1)) {
+BOOST_AUTO_TEST_CASE(own_vias_keep_v1b_searching_into_the_pocket) {
+    // from (1,1): the later via of the diagonal pair, on (0,0), is the only
+    // way in, so the earlier one on (1,1) must be the one given up
     check_own_vias_apart(false);
 }
 
@@ -526,4 +530,176 @@ BOOST_AUTO_TEST_CASE(partial_wiring_after_negotiation_finds_a_gap) {
         BOOST_TEST(only_nets(e.partial, {"A", "B"}));
         BOOST_TEST(e.partial.size() > 2u);
     }
+}
+
+// ----------------------------------------------------------------------------
+// Metal1 beside a wider shape (M1.e)
+// ----------------------------------------------------------------------------
+namespace {
+
+struct Beside {
+    Coord run = 1005;        // of X's wire, end to end
+    Coord gap = 215;         // from the wire to the wide shape
+    Coord thickness = 440;   // of the wide shape, a rail by default
+    Coord overlap = 0;       // of the wide shape along the wire; 0 for all the board
+    bool above = false;      // wide shape above (or right of) the wire
+    bool vertical = false;
+};
+
+// X's wire on one track from its first node to its last, drawn in two
+// pieces that are each shorter than M1.e_cr, and the wide shape of VSS
+// beside it with a track of its own, as a rail has. Only Metal1 is open and
+// the wide shape covers its track, so X has no other way.
+Placement beside(const Beside& b) {
+    const Coord track = 1000;
+    const std::vector<Coord> along = {500, 900, 500 + b.run - 160};
+    const Coord length = along.back() + 500;
+    const Coord near = b.above ? track + 80 + b.gap : track - 80 - b.gap;
+    const Coord far = b.above ? near + b.thickness : near - b.thickness;
+    const std::vector<Coord> tracks = b.above ? std::vector<Coord>{track, (near + far) / 2}
+                                              : std::vector<Coord>{(near + far) / 2, track};
+    const int row = b.above ? 0 : 1;
+    const Coord start = b.overlap ? along.front() - 80 : 0;
+    const Coord stop = b.overlap ? start + b.overlap : length;
+
+    Placement p;
+    p.cell = "beside";
+    if (b.vertical) {
+        p.xs = tracks;
+        p.ys = along;
+        p.width = 2 * track;
+        p.height = length;
+        p.shapes = {{kit::Activ, {0, 0, p.width, p.height}, ""},
+                    {kit::Metal1, {std::min(near, far), start, std::max(near, far), stop}, "VSS"}};
+        p.terminals = {{"X", "X bottom", {{Metal1, row, 0}}}, {"X", "X top", {{Metal1, row, 2}}}};
+    } else {
+        p.xs = along;
+        p.ys = tracks;
+        p.width = length;
+        p.height = 2 * track;
+        p.shapes = {{kit::Activ, {0, 0, p.width, p.height}, ""},
+                    {kit::Metal1, {start, std::min(near, far), stop, std::max(near, far)}, "VSS"}};
+        p.terminals = {{"X", "X left", {{Metal1, 0, row}}}, {"X", "X right", {{Metal1, 2, row}}}};
+    }
+    p.nets = {"X"};
+    return p;
+}
+
+RouteOptions metal1_only(int rounds) {
+    RouteOptions options;
+    options.allow_metal2 = false;
+    options.rounds = rounds;
+    return options;
+}
+
+std::string label(const Beside& b) {
+    return "run " + std::to_string(b.run) + " gap " + std::to_string(b.gap) + " thickness " +
+           std::to_string(b.thickness) + " overlap " + std::to_string(b.overlap) + (b.above ? " above" : " below") +
+           (b.vertical ? " vertical" : " horizontal");
+}
+
+// route() without negotiation: the error of finish(), which names X and
+// holds X's wire
+void check_refused(const Beside& b) {
+    try {
+        route(beside(b), rules(), metal1_only(0));
+        BOOST_ERROR(label(b) << ": routed");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "X", label(b) << ": " << e.what());
+        BOOST_TEST(says(e, "alongside a wider shape, closer than M1.e"), label(b) << ": " << e.what());
+        BOOST_TEST(!e.partial.empty(), label(b));
+        BOOST_TEST(only_nets(e.partial, {"X"}), label(b));
+    }
+}
+
+void check_accepted(const Beside& b) {
+    Routed r;
+    try {
+        r = route(beside(b), rules(), metal1_only(0));
+    } catch (const RouteError& e) {
+        BOOST_ERROR(label(b) << ": " << e.what());
+        return;
+    }
+    BOOST_TEST(r.shapes.size() == 2u, label(b));
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(long_run_beside_a_rail_is_refused) {
+    const Rules r = rules();
+    BOOST_REQUIRE(r.nm("M1.e") == 220);
+    BOOST_REQUIRE(r.nm("M1.e_w") == 300);
+    BOOST_REQUIRE(r.nm("M1.e_cr") == 1000);
+    for (bool vertical : {false, true})
+        for (bool above : {false, true}) {
+            Beside b;
+            b.vertical = vertical;
+            b.above = above;
+            check_refused(b);
+        }
+}
+
+BOOST_AUTO_TEST_CASE(run_beside_a_rail_at_its_limits) {
+    for (bool vertical : {false, true}) {
+        Beside b;
+        b.vertical = vertical;
+        Beside short_run = b, at_length = b, at_space = b, long_at_space = b;
+        short_run.run = 995;
+        at_length.run = 1000;
+        at_space.gap = 220;
+        long_at_space.run = 5000;
+        long_at_space.gap = 220;
+        check_accepted(short_run);
+        check_accepted(at_length);
+        check_accepted(at_space);
+        check_accepted(long_at_space);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(only_a_shape_wider_than_m1e_w_counts) {
+    Beside thin, wide;
+    thin.thickness = 300;
+    wide.thickness = 305;
+    check_accepted(thin);
+    check_refused(wide);
+}
+
+BOOST_AUTO_TEST_CASE(only_the_run_alongside_the_shape_counts) {
+    // the wire is longer than the shape beside it
+    Beside short_side, long_side;
+    short_side.run = long_side.run = 1400;
+    short_side.overlap = 1000;
+    long_side.overlap = 1005;
+    check_accepted(short_side);
+    check_refused(long_side);
+}
+
+BOOST_AUTO_TEST_CASE(negotiation_cannot_leave_a_rail_it_must_follow) {
+    try {
+        route(beside({}), rules(), metal1_only(3));
+        BOOST_FAIL("routed");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "X");
+        BOOST_TEST(says(e, "still overlaps net a wider shape (M1.e) after 3 rounds of negotiation"), e.what());
+        BOOST_TEST(only_nets(e.partial, {"X"}));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(negotiation_moves_a_run_off_the_rail) {
+    // a third track 340 nm further out lets X step away from the rail
+    Placement p = beside({});
+    p.ys.push_back(p.ys.back() + 340);
+    p.height += 340;
+    p.shapes[0].rect.y1 = p.height;
+    const Rules r = rules();
+    BOOST_CHECK_THROW(route(p, r, metal1_only(0)), RouteError);
+    Routed routed;
+    BOOST_REQUIRE_NO_THROW(routed = route(p, r, metal1_only(20)));
+    const Rect rail = p.shapes[1].rect;
+    int beside_rail = 0;
+    for (const auto& s : routed.shapes) {
+        if (!(s.layer == kit::Metal1)) continue;
+        if (rect_distance(s.rect, rail) < double(r.nm("M1.e"))) beside_rail += s.rect.width();
+    }
+    BOOST_TEST(beside_rail <= r.nm("M1.e_cr"));
 }

@@ -8,6 +8,7 @@
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
+#include <map>
 #include <optional>
 #include <set>
 #include <sstream>
@@ -67,6 +68,36 @@ std::string slurp(const std::string& path)
     std::stringstream s;
     s << in.rdbuf();
     return s.str();
+}
+
+// the kit's figures for the condition keys, which every parse must be given
+std::map<std::string, double> with_conditions(std::map<std::string, double> table)
+{
+    table.emplace("M1.e_w", 0.3);
+    table.emplace("M1.e_cr", 1.0);
+    return table;
+}
+
+// line of the key in the text, 0 if absent
+int line_of(const std::string& text, const std::string& key)
+{
+    std::istringstream in(text);
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        if (line.rfind(key + " ", 0) == 0) return number;
+    }
+    return 0;
+}
+
+// the text with the key's line replaced by "key value"
+std::string edit(std::string text, const std::string& key, const std::string& value)
+{
+    const auto at = text.find("\n" + key + " ");
+    if (at == std::string::npos) throw std::logic_error("no key " + key);
+    const auto end = text.find('\n', at + 1);
+    text.replace(at + 1, end - at - 1, key + " " + value);
+    return text;
 }
 
 struct EnvGuard {
@@ -242,7 +273,7 @@ BOOST_AUTO_TEST_CASE(garbled_numbers)
 BOOST_AUTO_TEST_CASE(missing_keys)
 {
     // reported at the last line of the file, naming every missing key
-    check_error("missing_key.rules", 51, {"Cnt.e", "Track.M2.pitch", "missing"});
+    check_error("missing_key.rules", 54, {"Cnt.e", "Track.M2.pitch", "missing"});
 }
 
 BOOST_AUTO_TEST_CASE(below_kit_minimum)
@@ -253,7 +284,7 @@ BOOST_AUTO_TEST_CASE(below_kit_minimum)
 BOOST_AUTO_TEST_CASE(off_grid)
 {
     check_error("off_grid.rules", 32, {"M1.b", "0.183", "grid"});
-    check_error("area_off_grid.rules", 44, {"M2.d", "0.14401", "grid"});
+    check_error("area_off_grid.rules", 47, {"M2.d", "0.14401", "grid"});
 }
 
 BOOST_AUTO_TEST_CASE(kit_minimum_boundary)
@@ -261,20 +292,20 @@ BOOST_AUTO_TEST_CASE(kit_minimum_boundary)
     const std::string text = slurp(real_rules);
     {
         std::istringstream in(text);
-        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", {{"M1.a", 0.16}}));  // equal is fine
+        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", with_conditions({{"M1.a", 0.16}})));  // equal is fine
     }
     {
         std::istringstream in(text);
-        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", {{"M1.a", 0.16 + 1e-10}}));  // within 1e-9
+        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", with_conditions({{"M1.a", 0.16 + 1e-10}})));  // within 1e-9
     }
     {
         std::istringstream in(text);
-        BOOST_CHECK_THROW(Rules::parse(in, "mem", {{"M1.a", 0.165}}), RulesError);
+        BOOST_CHECK_THROW(Rules::parse(in, "mem", with_conditions({{"M1.a", 0.165}})), RulesError);
     }
     {
         // keys the table does not hold are not compared
         std::istringstream in(text);
-        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", {{"NoSuch.key", 99.0}}));
+        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", with_conditions({{"NoSuch.key", 99.0}})));
     }
 }
 
@@ -368,8 +399,77 @@ BOOST_AUTO_TEST_CASE(comments_and_blank_lines)
     BOOST_REQUIRE(pos != std::string::npos);
     text.insert(pos + std::string("M1.a                0.16").size(), "   # kit M1.a");
     std::istringstream in(text);
-    const Rules r = Rules::parse(in, "mem");
+    const Rules r = Rules::parse(in, "mem", with_conditions({}));
     BOOST_TEST(r.nm("M1.a") == 160);
+}
+
+// ----------------------------------------------------------------------------
+// Condition keys
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(condition_keys_take_the_kit_figure)
+{
+    const std::string text = slurp(real_rules);
+    const auto table = Rules::read_kit_table(Rules::default_kit_table());
+    const KitTemplate kit = read_kit_template(kit_files().lef, kit_files().gds);
+    BOOST_TEST(table.at("M1.e_w") == 0.3);
+    BOOST_TEST(table.at("M1.e_cr") == 1.0);
+
+    // the figures themselves, however written
+    const Rules real = Rules::load(real_rules);
+    BOOST_TEST(real.nm("M1.e_w") == 300);
+    BOOST_TEST(real.nm("M1.e_cr") == 1000);
+    for (const auto& [key, value] : std::vector<std::pair<std::string, std::string>>{
+             {"M1.e_w", "0.3"}, {"M1.e_w", "3e-1"}, {"M1.e_cr", "1"}, {"M1.e_cr", "1.000"}}) {
+        std::istringstream in(edit(text, key, value));
+        BOOST_CHECK_NO_THROW(Rules::parse(in, "mem", table, &kit));
+    }
+
+    // a grid step either way, refused at the key's line
+    struct Case {
+        const char* key;
+        const char* value;
+        const char* figure;
+    };
+    const Case cases[] = {{"M1.e_w", "0.305", "0.3"},
+                          {"M1.e_w", "0.295", "0.3"},
+                          {"M1.e_cr", "1.005", "1"},
+                          {"M1.e_cr", "0.995", "1"}};
+    for (const auto& c : cases) {
+        const int line = line_of(text, c.key);
+        BOOST_REQUIRE(line > 0);
+        std::istringstream in(edit(text, c.key, c.value));
+        try {
+            Rules::parse(in, "mem", table, &kit);
+            BOOST_ERROR(c.key << " " << c.value << " accepted");
+        } catch (const RulesError& e) {
+            const std::string what = e.what();
+            BOOST_TEST(e.line == line, what);
+            BOOST_TEST(what.rfind("mem:" + std::to_string(line) + ": ", 0) == 0u, what);
+            BOOST_TEST(contains(what, std::string("key '") + c.key + "' = " + c.value), what);
+            BOOST_TEST(contains(what, std::string("must equal the kit's ") + c.figure), what);
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(condition_key_without_a_kit_figure_fails)
+{
+    const std::string text = slurp(real_rules);
+    for (const char* key : {"M1.e_w", "M1.e_cr"}) {
+        auto table = Rules::read_kit_table(Rules::default_kit_table());
+        table.erase(key);
+        std::istringstream in(text);
+        try {
+            Rules::parse(in, "mem", table);
+            BOOST_ERROR("no kit figure for " << key << " accepted");
+        } catch (const RulesError& e) {
+            BOOST_TEST(e.line == line_of(text, key), e.what());
+            BOOST_TEST(contains(e.what(), "which the kit table lacks"), e.what());
+        }
+    }
+
+    // and a parse without any kit table
+    std::istringstream in(text);
+    BOOST_CHECK_THROW(Rules::parse(in, "mem"), RulesError);
 }
 
 // ----------------------------------------------------------------------------
@@ -384,7 +484,7 @@ BOOST_AUTO_TEST_CASE(ten_times_the_kit_figure)
 {
     check_error("ten_times.rules", 5, {"Gat.a", "1.305", "ten times"});
     check_error("zero_figure.rules", 33, {"M1.c", "0.055", "ten grid steps"});
-    check_error("no_figure.rules", 43, {"M2.c1", "3.785", "row height 3.78", "sg13g2_stdcell.lef:30"});
+    check_error("no_figure.rules", 46, {"M2.c1", "3.785", "row height 3.78", "sg13g2_stdcell.lef:30"});
 
     // the limits themselves are accepted
     const std::string text = slurp(real_rules);
@@ -414,7 +514,7 @@ BOOST_AUTO_TEST_CASE(ten_times_the_kit_figure)
 
 BOOST_AUTO_TEST_CASE(track_value_in_nm_fails)
 {
-    check_error("track_in_nm.rules", 50, {"Track.M2.pitch", "420", "M2.a + M2.b"});
+    check_error("track_in_nm.rules", 53, {"Track.M2.pitch", "420", "M2.a + M2.b"});
 
     // the kit's Metal2 pitch and ten times it load, and just past either fails
     const std::string text = slurp(real_rules);
@@ -458,12 +558,12 @@ BOOST_AUTO_TEST_CASE(kit_template_figures)
 
 BOOST_AUTO_TEST_CASE(template_unlike_the_kit_fails)
 {
-    check_error("site_width.rules", 45, {"CoreSite.width", "0.485", "0.48", "sg13g2_stdcell.lef:30"});
-    check_error("site_height.rules", 46, {"CoreSite.height", "3.775", "3.78", "sg13g2_stdcell.lef:30"});
-    check_error("rail_width.rules", 47, {"Rail.width", "0.445", "0.44", "sg13g2_stdcell.lef"});
-    check_error("tap_height.rules", 48, {"Tap.height", "0.295", "0.3", "sg13g2_stdcell.gds"});
-    check_error("nwell_low.rules", 49, {"NWell.y", "1.59", "1.595", "sg13g2_dlhq_1", "1.75"});
-    check_error("nwell_high.rules", 49, {"NWell.y", "1.755", "1.595", "1.75"});
+    check_error("site_width.rules", 48, {"CoreSite.width", "0.485", "0.48", "sg13g2_stdcell.lef:30"});
+    check_error("site_height.rules", 49, {"CoreSite.height", "3.775", "3.78", "sg13g2_stdcell.lef:30"});
+    check_error("rail_width.rules", 50, {"Rail.width", "0.445", "0.44", "sg13g2_stdcell.lef"});
+    check_error("tap_height.rules", 51, {"Tap.height", "0.295", "0.3", "sg13g2_stdcell.gds"});
+    check_error("nwell_low.rules", 52, {"NWell.y", "1.59", "1.595", "sg13g2_dlhq_1", "1.75"});
+    check_error("nwell_high.rules", 52, {"NWell.y", "1.755", "1.595", "1.75"});
 
     // the ends of the range are accepted
     const auto table = Rules::read_kit_table(Rules::default_kit_table());

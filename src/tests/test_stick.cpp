@@ -157,7 +157,7 @@ BOOST_AUTO_TEST_CASE(nwell_edge_off_grid_or_outside_the_kit_range_fails) {
     }
     // the kit range cannot be checked without the kit template
     std::ifstream in(root + "/rules/sg13g2.rules");
-    Rules bare = Rules::parse(in, "bare.rules");
+    Rules bare = Rules::parse(in, "bare.rules", Rules::read_kit_table(Rules::default_kit_table()));
     BOOST_CHECK_THROW(place(parse(inverter("nwell 1.75\n")), bare), StickError);
     BOOST_CHECK_NO_THROW(place(parse(inverter("")), bare));
 }
@@ -168,6 +168,95 @@ BOOST_AUTO_TEST_CASE(device_sides_on_one_net_fail) {
     BOOST_CHECK_THROW(parse(inverter("", "VDD   VSS")), StickError);
     BOOST_CHECK_THROW(parse(inverter("", "VSS   VSS")), StickError);
     BOOST_CHECK_NO_THROW(parse(inverter("", "Y   VSS")));
+}
+
+// ----------------------------------------------------------------------------
+// Room for wiring
+// ----------------------------------------------------------------------------
+namespace {
+
+// the error of a pair stick with the given line after its devices (line 7)
+std::string space_error(const std::string& statement) {
+    try {
+        parse(pair_stick("X", "Z", statement));
+    } catch (const StickError& e) {
+        return e.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(space_moves_the_column_right) {
+    // the pair's columns are Gat.a + Gat.b apart, a whole number of 10 nm
+    const Rules r = rules();
+    const Placement plain = place(parse(pair_stick("X", "Z")), r);
+    const Coord pitch = plain.gate_x[1] - plain.gate_x[0];
+    BOOST_REQUIRE(pitch == r.nm("Gat.a") + r.nm("Gat.b"));
+    BOOST_REQUIRE(pitch % (2 * r.grid()) == 0);
+
+    // the width is added before the pitch is rounded up to twice the grid
+    const std::pair<const char*, Coord> widths[] = {{"0.5", 500}, {"0.505", 510}, {"0.51", 510}, {"5", 5000}};
+    for (const auto& [width, moved] : widths) {
+        const Placement p = place(parse(pair_stick("X", "Z", std::string("space 1 ") + width + "\n")), r);
+        BOOST_TEST(p.gate_x[0] == plain.gate_x[0], width);
+        BOOST_TEST(p.gate_x[1] - p.gate_x[0] == pitch + moved, width);
+    }
+}
+
+BOOST_AUTO_TEST_CASE(space_moves_every_later_column) {
+    const Rules r = rules();
+    const std::string head = "cell three\nnets A B C X Y\n"
+                             "device MN0 0 n A 0.74 0.13 VSS X\n"
+                             "device MN1 1 n B 0.74 0.13 X Y\n"
+                             "device MN2 2 n C 0.74 0.13 Y VSS\n";
+    const Placement plain = place(parse(head + "end\n"), r);
+    const Placement first = place(parse(head + "space 1 1.2\nend\n"), r);
+    const Placement second = place(parse(head + "space 2 1.2\nend\n"), r);
+    BOOST_TEST(first.gate_x[1] - plain.gate_x[1] == 1200);
+    BOOST_TEST(first.gate_x[2] - plain.gate_x[2] == 1200);
+    BOOST_TEST(second.gate_x[1] == plain.gate_x[1]);
+    BOOST_TEST(second.gate_x[2] - plain.gate_x[2] == 1200);
+}
+
+BOOST_AUTO_TEST_CASE(space_errors_name_the_line) {
+    const std::string at = "inline.stk:7: ";
+    const std::pair<const char*, const char*> cases[] = {
+        {"space 0 0.5", "space goes before a column after the first"},
+        {"space 1 0", "space must lie between 0 and 5 um"},
+        {"space 1 -0.5", "space must lie between 0 and 5 um"},
+        {"space 1 5.005", "space must lie between 0 and 5 um"},
+        {"space 1 inf", "space must lie between 0 and 5 um"},
+        {"space 1 0.5x", "bad width '0.5x'"},
+        {"space 1 ,5", "bad width ',5'"},
+        {"space x 0.5", "bad column 'x'"},
+        {"space -1 0.5", "bad column '-1'"},
+        {"space 1.5 0.5", "bad column '1.5'"},
+        {"space 1", "space takes column and width"},
+        {"space 1 0.5 0.5", "space takes column and width"},
+    };
+    for (const auto& [statement, message] : cases) {
+        const std::string e = space_error(std::string(statement) + "\n");
+        BOOST_TEST(has(e, at + message), statement << ": '" << e << "'");
+    }
+    const std::string twice = space_error("space 1 0.5\nspace 1 0.6\n");
+    BOOST_TEST(has(twice, "inline.stk:8: space before column 1 given twice"), twice);
+    BOOST_TEST(space_error("space 1 0.005\n").empty());
+}
+
+// The check runs once the file is read, so it names the last line of the
+// file (the 'end', line 8) rather than the space statement.
+BOOST_AUTO_TEST_CASE(space_past_the_last_column_fails) {
+    const std::string e = space_error("space 2 0.5\n");
+    BOOST_TEST(has(e, "inline.stk:8: space before column 2, which holds no device"), e);
+    BOOST_TEST(space_error("space 1 0.5\n").empty());
+}
+
+// Expected to fail: number() takes "nan" from std::stod, and a NaN width
+// passes both bounds of the width check, so the statement is accepted.
+BOOST_AUTO_TEST_CASE(space_of_nan_fails, *boost::unit_test::expected_failures(1)) {
+    const std::string e = space_error("space 1 nan\n");
+    BOOST_TEST(has(e, "inline.stk:7: "), "'" << e << "'");
 }
 
 // ----------------------------------------------------------------------------

@@ -323,3 +323,39 @@ BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused) {
     BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 68), e);
     BOOST_TEST(has(e, "MPX2b on n diffusion, but MPX2 is a PMOS (usted_tedl_1.cdl:33)"), e);
 }
+
+// ----------------------------------------------------------------------------
+// Cells that use other cells
+// ----------------------------------------------------------------------------
+BOOST_AUTO_TEST_CASE(cell_with_a_used_cell_matches_its_schematic_and_routes) {
+    Rules r = Rules::load(root + "/rules/sg13g2.rules");
+    const Stick s = load_stick(case_path("stick/use/A/A.stk"));
+    const Subckt schematic = read_subckt(case_path("stick/use/A/A.cdl"), "A");
+    BOOST_CHECK_NO_THROW(check_pins(s, schematic));
+    BOOST_CHECK_NO_THROW(check_devices(s, schematic));
+    CellViews v = build_cell(s, r);
+    BOOST_TEST(v.lef.width == 6 * r.nm("CoreSite.width"));
+    BOOST_TEST(v.lef.pins.size() == 4u);
+    for (const auto& pin : v.lef.pins) BOOST_TEST(!pin.ports.empty());
+    BOOST_CHECK_NO_THROW(check_cut_spacing(v.placement.shapes, v.routed.shapes, r));
+}
+
+BOOST_AUTO_TEST_CASE(used_device_without_a_schematic_transistor_fails) {
+    // the schematic of A without MN1U, which the stick file takes from B
+    const fs::path temp = fs::temp_directory_path() / "usted_test_cell_use.cdl";
+    std::ifstream in(case_path("stick/use/A/A.cdl"));
+    std::ofstream out(temp);
+    std::string line;
+    while (std::getline(in, line))
+        if (line.rfind("MN1U", 0) != 0) out << line << "\n";
+    out.close();
+    std::string e;
+    try {
+        check_devices(load_stick(case_path("stick/use/A/A.stk")), read_subckt(temp.string(), "A"));
+    } catch (const StickError& error) {
+        e = error.what();
+    }
+    fs::remove(temp);
+    BOOST_TEST(starts(e, case_path("stick/use/A/A.stk"), 4), e);
+    BOOST_TEST(has(e, "MN1U is no transistor of A"), e);
+}

@@ -119,7 +119,7 @@ CLKd-gated MN2          LVT          NMOS 1.00/0.50
 precharge MP1           HVT          PMOS 0.30/0.30
 keeper inverter 5       HVT          NMOS 0.15/0.13 stacked, PMOS 0.15/0.50 stacked
 keeper TG               (none)       NMOS 0.15/0.13, PMOS 0.15/0.13
-inverter 6              LVT          NMOS 0.15/0.13, PMOS 1.12/0.13
+inverter 6              LVT          NMOS 0.15/0.16, PMOS 1.12/0.13
 latch and pulse stages  (library)    NMOS 0.47/0.20, PMOS 1.12/0.13
 pulse AOI22             (XOR)        NMOS 0.47/0.20 stacked, PMOS 2.24/0.13 stacked
 delay chain             (inverters)  twelve stages, NMOS 0.47/0.20, PMOS 1.12/0.13
@@ -133,13 +133,15 @@ Three choices differ from the plan's mapping (USTED architecture, Section
   at half VDD, which is about two sigma of the mismatch spread that the
   design review quotes. At 1.00/0.20 the ratio is 6.62, and the leakage out
   of K stays 3.5 times below the keeper's current at fs and 125 C.
-- Inverter 6 has its NMOS at minimum length. An NMOS near 0.5 um is the
+- Inverter 6 has its NMOS near minimum length. An NMOS near 0.5 um is the
   strong device below threshold, so it pulls the inverter's threshold down.
   In a probe run of the first schematic (not kept), with 0.47/0.50 the
   stack drew K down to 0.10 V at 0.35 V, tt, and ERROR stayed below 0.05 V.
   With 0.15/0.13 the threshold lies between 0.16 V (fs, -40 C) and 0.26 V
   (sf, 125 C) at 0.35 V (DC sweeps of the inverter alone), and a small dip
-  of K sets ERROR.
+  of K sets ERROR. The drawn latch has 0.15/0.16, which clears ERROR in
+  time at sf, -40 C after extraction (Section 6.2); the DC sweeps were not
+  repeated at that length.
 - The pulse comes from an AOI22 on x and yd and their complements y1 and
   y5, rather than from the library's xor, whose two inputs pass through one
   and two stages. Both D edges then pass the same number of stages. At the
@@ -244,19 +246,18 @@ no_false_error    at most 0     0                   1 (tt, ss and fs, 0.35 V, 5 
 clears_in_low     at most 0     0                   0
 q_follows_d       at most 0     0                   0
 flag_gap          at most 2     1.68 (fs, -40 C)    1.35 (fs, -40 C, 0.35 V)
-hold_strobes      at least 8    22                  0 (sf, -40 C, 0.35 V)
+hold_strobes      at least 8    22                  22
 hold_low          at most 0     0                   0
 ================  ============  ==================  ====================================
 
-Two rows fail after extraction and stay open. The wire of x adds 4 fF to
+One row fails after extraction and stays open. The wire of x adds 4 fF to
 the node (extracted netlist), so each pulse starts later while d stays as
 it was. The pulse of a D edge at the no-error arrival then still overlaps
 the rise of CLKd at five points at 0.35 V (tt at -40 and 25 C, ss at -40 and
-25 C, fs at -40 C), and one cycle of the sequence raises ERROR. At sf,
--40 C and 0.35 V ERROR has fallen only to 0.177 V (half VDD is 0.175 V) at
-the end of the hold bench's opening CLK low, because inverter 6 clears it
-through its minimum NMOS and the ERROR wire adds 1.6 fF, so the bench
-counts no strobe. The detection bench's own clear row passes at that point.
+25 C, fs at -40 C), and one cycle of the sequence raises ERROR. Inverter
+6's NMOS is drawn at 0.15/0.16 um. At 0.13 um the extracted latch left
+ERROR at 0.177 V (half VDD is 0.175 V) at the end of the hold bench's
+opening CLK low at sf, -40 C and 0.35 V.
 
 6.3 Arrival times
 ~~~~~~~~~~~~~~~~~

@@ -451,7 +451,8 @@ the mapping is wrong as written in the entries below.
      - An NMOS near 0.5 um is the strong device below threshold and pulls
        the threshold down, so K must fall far before ERROR rises. In a probe
        run of the first schematic (not kept), K reached 0.10 V at 0.35 V, tt,
-       and ERROR stayed below 0.05 V. The NMOS is drawn at 0.15/0.13 um.
+       and ERROR stayed below 0.05 V. The NMOS is drawn at 0.15/0.16 um
+       (Section 6, item 6).
    * - MN1
      - NMOS at L = 0.13 um
      - At sf and -40 C the stack with MN1 at 2.00/0.13 um carried 2.45 times
@@ -480,3 +481,92 @@ not follow the AOI22's pulse across sf and fs, and a longer chain breaks
 the flag gap at fs and -40 C (1.68 now, at most 2). The check
 ``char/window.py`` (``make window``) reports the condition and fails on
 it. This stays a listed miss of the schematic.
+
+6. Review of the latch layout
+-----------------------------
+
+The latch was drawn from its schematic, routed by the cell tool, checked by
+``signoff run`` and placed in the phase block. Each serious find is given
+below with its repair and the test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 32 32 30
+
+   * - item
+     - failing case
+     - repair
+     - test
+   * - 1
+     - Rip-up and reroute did not route the latch in any order tried: the
+       64-site row with shared diffusions and twelve orders of its blocks
+       each left two nets taking the same nodes from each other.
+     - After rip-up fails, ``usted-cell`` routes by negotiation, rerouting
+       every net each round at a growing price for crossing another net.
+       The latch is drawn in 84 sites with wiring space before 20 columns.
+       The four smaller cells still route by rip-up, with their LEF
+       unchanged.
+     - ``test_route.cpp``: ``negotiation_routes_what_rip_up_cannot``,
+       ``unroutable_crossing_fails_after_its_rounds``,
+       ``no_rounds_keeps_rip_up_alone``.
+   * - 2
+     - Two vias of one net could be searched closer than V1.b, because a
+       path saw the net's earlier cuts only after it was found.
+     - The search keeps a net's own cuts at Cnt.b and V1.b, and on a clash
+       searches again without either via of the pair, within 32 searches.
+     - ``own_vias_keep_v1b_searching_into_the_pocket``,
+       ``close_cuts_routes_with_own_contacts_apart``.
+   * - 3
+     - The same-net fill also filled gaps of exactly the spacing rule, which
+       are legal. Between two keeper gates of 0.50 um, 0.18 um apart over
+       diffusion, the poly fill would have shorted the devices, so the
+       router refused the cell.
+     - The closing square is one grid step narrower than the rule. The
+       delay cell lost its fill at 0.18 um gaps, and its LEF and Liberty
+       were committed again.
+     - ``gap_of_the_spacing_stays_open_and_one_step_less_is_filled`` and
+       ``notch_beside_a_wire_follows_the_same_limit``, on Metal1 and poly.
+   * - 4
+     - A signal wire on the track next to a rail failed the kit's M1.e
+       (0.22 um beside Metal1 wider than 0.3 um over a run longer than
+       1 um), a rule that ``rules/sg13g2.rules`` did not hold.
+     - Keys M1.e, M1.e_w and M1.e_cr, the last two held equal to the kit's
+       figures. Negotiation counts such a run as an overlap, and every
+       routed cell is refused if one remains.
+     - ``long_run_beside_a_rail_is_refused``,
+       ``run_beside_a_rail_at_its_limits``,
+       ``negotiation_moves_a_run_off_the_rail`` and
+       ``condition_keys_take_the_kit_figure``.
+   * - 5
+     - The first drawn order put the pulse generator left of the latch, so
+       PULSE ran 20 um over the latch and the chain with 6.1 fF of wire.
+       After extraction detect_late, flag_gap, clears_in_low and
+       hold_strobes failed at fs and sf at 0.35 V.
+     - The detector sits between the delay lines, and PULSE runs a few
+       microns. x now runs back over the chain with 4 fF.
+     - The detection and hold rows of ``signoff run``;
+       ``test_ted_benches.py``, class ``ExtractedAgainstSchematic``.
+   * - 6
+     - With inverter 6's NMOS at 0.15/0.13 um the extracted latch left
+       ERROR at 0.177 V (half VDD 0.175 V) at the end of the CLK low after
+       an error cycle at sf, -40 C, 0.35 V.
+     - MNE at 0.15/0.16 um. hold_strobes then passes at all 12 points,
+       and no other row moved.
+     - Row hold_strobes of ``signoff run``.
+   * - 7
+     - The CLK pin of one drawn version had no access point in the phase
+       block (DRT-0073) although its bar met all seven Metal2 phases,
+       because other nets' Metal2 lay 0.318 um from it.
+     - The pins were chosen again from the cell routed without them, with
+       the nearest Metal2 at 0.305 um or more, and the block routes seven
+       latches with no violation. The cell tool does not check pin access,
+       so this stays a weakness that only the routed check of ``signoff
+       run`` finds.
+     - The routed check and ``block/phases.py``.
+
+One row still fails after extraction. A D edge at the no-error arrival
+raises ERROR once at five points at 0.35 V (tt at -40 and 25 C, ss at -40
+and 25 C, fs at -40 C), because the later pulse start leaves d/(t_start +
+w) between 0.84 and 0.91 there. Shifting the window by a longer chain or a
+shorter pulse would exceed the flag gap at fs, -40 C (1.35 now, at most 2),
+so the row stays open with its figures.

@@ -30,8 +30,9 @@ public:
     static Rules load(const std::string& path, const std::string& kit_table = "");
     static Rules load(const std::string& path, const KitFiles& kit);
 
-    // Without a kit table or template, the checks that need them are left
-    // out; load() always gives both.
+    // Without a kit table or template, the minimum and template checks are
+    // left out, but a condition key (M1.e_w, M1.e_cr) is refused, because it
+    // must equal the kit's figure; load() always gives both.
     static Rules parse(std::istream& in, const std::string& name,
                        const std::map<std::string, double>& kit_table = {},
                        const KitTemplate* kit = nullptr);

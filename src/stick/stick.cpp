@@ -4,6 +4,7 @@
 #include "stick/stick.h"
 
 #include <algorithm>
+#include <cmath>
 #include <fstream>
 #include <map>
 #include <set>
@@ -39,7 +40,7 @@ double number(const std::string& file, int line, const std::string& word, const 
     try {
         size_t used = 0;
         double v = std::stod(word, &used);
-        if (used != word.size()) throw std::invalid_argument(word);
+        if (used != word.size() || !std::isfinite(v)) throw std::invalid_argument(word);
         return v;
     } catch (const std::exception&) {
         throw StickError(file, line, "bad " + what + " '" + word + "'");
@@ -75,6 +76,7 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
     bool ended = false;
     std::set<std::string> names;
     std::map<std::string, int> given;  // line of each one-off statement
+    std::map<int, int> space_lines;     // line of each space statement, by column
 
     auto add_device = [&](const Device& d, const std::string& from) {
         const int at = d.line;
@@ -156,6 +158,7 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
             if (width <= 0 || width > 5) throw StickError(file, line, "space must lie between 0 and 5 um");
             if (!s.space.emplace(column, width).second)
                 throw StickError(file, line, "space before column " + words[1] + " given twice");
+            space_lines[column] = line;
         } else if (key == "use") {
             // use CELL COLUMN SUFFIX inner=outer...: the device lines of
             // another cell's stick file, moved right by COLUMN columns, each
@@ -234,7 +237,9 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
     for (size_t c = 0; c < used.size(); ++c)
         if (!used[c]) throw StickError(file, line, "column " + std::to_string(c) + " is empty");
     for (const auto& [column, width] : s.space)
-        if (column >= s.columns()) throw StickError(file, line, "space before column " + std::to_string(column) + ", which holds no device");
+        if (column >= s.columns())
+            throw StickError(file, space_lines[column],
+                             "space before column " + std::to_string(column) + ", which holds no device");
     return s;
 }
 

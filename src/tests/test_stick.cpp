@@ -244,19 +244,32 @@ BOOST_AUTO_TEST_CASE(space_errors_name_the_line) {
     BOOST_TEST(space_error("space 1 0.005\n").empty());
 }
 
-// The check runs once the file is read, so it names the last line of the
-// file (the 'end', line 8) rather than the space statement.
+// The check runs once the file is read, and names the space statement.
 BOOST_AUTO_TEST_CASE(space_past_the_last_column_fails) {
     const std::string e = space_error("space 2 0.5\n");
-    BOOST_TEST(has(e, "inline.stk:8: space before column 2, which holds no device"), e);
+    BOOST_TEST(has(e, "inline.stk:7: space before column 2, which holds no device"), e);
     BOOST_TEST(space_error("space 1 0.5\n").empty());
 }
 
-// Expected to fail: number() takes "nan" from std::stod, and a NaN width
-// passes both bounds of the width check, so the statement is accepted.
-BOOST_AUTO_TEST_CASE(space_of_nan_fails, *boost::unit_test::expected_failures(1)) {
-    const std::string e = space_error("space 1 nan\n");
-    BOOST_TEST(has(e, "inline.stk:7: "), "'" << e << "'");
+// std::stod reads "nan" and "inf", which no bound would stop
+BOOST_AUTO_TEST_CASE(device_of_nan_size_fails) {
+    for (const char* word : {"nan", "inf", "-inf"}) {
+        std::string text = inverter("");
+        text.replace(text.find("0.74"), 4, word);
+        try {
+            parse(text);
+            BOOST_ERROR("width " << word << " accepted");
+        } catch (const StickError& e) {
+            BOOST_TEST(std::string(e.what()).find("inline.stk:4: bad width") != std::string::npos, e.what());
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(space_of_nan_fails) {
+    for (const char* text : {"space 1 nan\n", "space 1 inf\n"}) {
+        const std::string e = space_error(text);
+        BOOST_TEST(has(e, "inline.stk:7: bad width"), "'" << e << "'");
+    }
 }
 
 // ----------------------------------------------------------------------------

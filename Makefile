@@ -145,6 +145,16 @@ length-study:
 	python3 char/length_study.py --workers $(JOBS)
 
 # ----------------------------------------------------------------------------
+# Leakage at K of the extracted TED latch
+# ----------------------------------------------------------------------------
+
+# needs build/extracted/usted_tedl_1.spice and the last sign-off run's
+# detection bench; the script runs at most three ngspice processes at once
+.PHONY: k-leak
+k-leak:
+	python3 char/k_leak.py
+
+# ----------------------------------------------------------------------------
 # Sign-off and tests
 # ----------------------------------------------------------------------------
 signoff: verilog block

@@ -1,0 +1,7 @@
+* usted_tedl_1 twice
+.subckt usted_tedl_1 D CLK Q ERROR VDD VSS
+X1 k pulse mid VSS sg13_lv_nmos w=1u l=0.2u
+.ends usted_tedl_1
+.subckt usted_tedl_1 D CLK Q ERROR VDD VSS
+X1 k pulse mid VSS sg13_lv_nmos w=1u l=0.2u
+.ends usted_tedl_1

@@ -52,6 +52,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `compare` | `doc/compare.rst` and `doc/compare_delay.png`, USTED cells against the kit's |
 | `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
 | `length-study` | `doc/length_study.rst`, the kit's LV devices against gate length |
+| `k-leak` | `doc/k_leak.rst`, leakage at K and detection margin of the extracted TED latch |
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
 | `ted-table` | `doc/ted_schematic.rst` from the last `signoff run` |
 | `window` | the timing-window check of the last `signoff run` (`char/window.py`) |

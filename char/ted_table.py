@@ -17,7 +17,9 @@ import textfile
 ROOT = ngspice.ROOT
 SPEC = ROOT / "build" / "signoff" / "usted" / "spec"
 OUT = {"schematic": ROOT / "doc" / "ted_schematic.rst", "layout": ROOT / "doc" / "ted_extracted.rst"}
-TITLE = {"schematic": ("TED latch on its schematic", "on the latch's schematic"),
+TITLE = {"schematic": ("TED latch on its schematic",
+                       "on the latch's schematic (the configuration listing the latch as a ``[[cell]]`` with "
+                       "``layout = \"\"``)"),
          "layout": ("TED latch after extraction", "on the netlist extracted from the latch's layout")}
 
 CORNERS = ("tt", "ss", "fs", "sf")

@@ -226,7 +226,7 @@ BOOST_AUTO_TEST_CASE(space_errors_name_the_line) {
         {"space 1 0", "space must lie between 0 and 5 um"},
         {"space 1 -0.5", "space must lie between 0 and 5 um"},
         {"space 1 5.005", "space must lie between 0 and 5 um"},
-        {"space 1 inf", "space must lie between 0 and 5 um"},
+        {"space 1 inf", "bad width 'inf'"},
         {"space 1 0.5x", "bad width '0.5x'"},
         {"space 1 ,5", "bad width ',5'"},
         {"space x 0.5", "bad column 'x'"},
@@ -260,7 +260,7 @@ BOOST_AUTO_TEST_CASE(device_of_nan_size_fails) {
             parse(text);
             BOOST_ERROR("width " << word << " accepted");
         } catch (const StickError& e) {
-            BOOST_TEST(std::string(e.what()).find("inline.stk:4: bad width") != std::string::npos, e.what());
+            BOOST_TEST(std::string(e.what()).find("inline.stk:3: bad width") != std::string::npos, e.what());
         }
     }
 }

@@ -565,8 +565,8 @@ below with its repair and the test that now covers it.
      - The routed check and ``block/phases.py``.
 
 One row still fails after extraction. A D edge at the no-error arrival
-raises ERROR once at five points at 0.35 V (tt at -40 and 25 C, ss at -40
-and 25 C, fs at -40 C), because the later pulse start leaves d/(t_start +
+raises ERROR once at five points at 0.35 V (tt at -40 C, ss and fs at -40
+and 25 C), because the later pulse start leaves d/(t_start +
 w) between 0.84 and 0.91 there. Shifting the window by a longer chain or a
 shorter pulse would exceed the flag gap at fs, -40 C (1.35 now, at most 2),
 so the row stays open with its figures.

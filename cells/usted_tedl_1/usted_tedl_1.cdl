@@ -4,9 +4,13 @@
 .SUBCKT usted_tedl_1 D CLK Q ERROR VDD VSS
 *.PININFO D:I CLK:I Q:O ERROR:O VDD:B VSS:B
 
-* input inverter 0, shared by the pulse path and the latch
+* input inverter 0 of the pulse path, and the latch's own input inverter,
+* so that x stays short beside the pulse generator and the latch, drawn
+* apart from it, takes D instead
 MN0    x      D      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MP0    x      D      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNI    xl     D      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPI    xl     D      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * pulse delay, six inverters
 MND0   y1     x      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
@@ -62,8 +66,8 @@ MN11C  clkd   clkdb  VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MP11C  clkd   clkdb  VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * latch, transparent while CLK is high
-MNT1   x      CLK    m     VSS  sg13_lv_nmos  w=0.47u l=0.13u
-MPT1   x      clkb   m     VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNT1   xl     CLK    m     VSS  sg13_lv_nmos  w=0.47u l=0.13u
+MPT1   xl     clkb   m     VDD  sg13_lv_pmos  w=1.12u l=0.13u
 MNQ    Q      m      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MPQ    Q      m      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 MNF    qb     Q      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u

@@ -75,14 +75,30 @@ def launch(title, body, folder):
     return done.returncode, log
 
 
+# An operating point that gmin stepping cannot reach is tried by source
+# stepping; once that completes, the point is solved and the gmin warnings
+# are no failure.
+GMIN_FAILED = re.compile(r"^\s*Warning: (?:Dynamic|True) gmin stepping failed\s*$", re.M)
+SOURCE_DONE = re.compile(r"^\s*Note: Source stepping completed\s*$", re.M)
+
+
+def failure(log):
+    """The first line of a log that tells of a failure, or None."""
+    for bad in FAILED.finditer(log):
+        if GMIN_FAILED.match(bad.group(0)) and SOURCE_DONE.search(log, bad.end()):
+            continue
+        return bad.group(0).strip()
+    return None
+
+
 def run(title, body, folder):
     """Runs one deck and returns its log; a failed run or measure stops here."""
     code, log = launch(title, body, folder)
     if code != 0:
         raise SimulationError(f"ngspice failed in {folder} (exit {code}):\n{log[-1500:]}")
-    bad = FAILED.search(log)
+    bad = failure(log)
     if bad:
-        raise SimulationError(f"ngspice reported '{bad.group(0).strip()}' in {folder}")
+        raise SimulationError(f"ngspice reported '{bad}' in {folder}")
     return log
 
 

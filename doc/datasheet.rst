@@ -23,7 +23,7 @@ usted_inv_1      Y = !A        3      5.4432      sg13g2_inv_1          1.00
 usted_nand2_1    Y = !(A & B)  4      7.2576      sg13g2_nand2_1        1.00
 usted_xor2_1     X = A ^ B     8      14.5152     sg13g2_xor2_1         1.00
 usted_clkdly_1   CLKd = CLK    28     50.8032     sg13g2_dlygate4sd3_1  3.11
-usted_tedl_1     latch, ERROR  84     152.4096    sg13g2_dlhq_1         4.94
+usted_tedl_1     latch, ERROR  86     156.0384    sg13g2_dlhq_1         5.06
 ===============  ============  =====  ==========  ====================  ========
 
 The xor is a NOR2 stage driving an AOI21 stage, with flat pin bars for A
@@ -180,7 +180,7 @@ except at sf, -40 C (2.18 times). Into K they lie between 1.19 and 1.24
 times at 25 C and above, but 3.90 times at tt, -40 C, 2.85 times at sf,
 -40 C and 7.07 times at 1.20 V, where the gate current of inverter 6's
 PMOS, which the deck above leaves out, dominates. The margin w/t_dis of the
-extracted latch at 0.35 V is at least 3.24 (fs, 25 C).
+extracted latch at 0.35 V is at least 3.38 (fs, 25 C).
 
 6. TED latch
 ------------
@@ -203,26 +203,27 @@ VDD      supply     core supply
 VSS      ground     ground
 =======  =========  ==============================================
 
-The cell contains the latch, the CLK delay chain of usted_clkdly_1 drawn
-flat (its first stage gives the latch's CLK complement and its eleventh
-the complement of CLKd for the keeper's TG), the pulse generator (inverter
-0, six delay inverters and an AOI22) and the detector of Section 5. Its
-schematic holds 65 transistors. The stack of MN1 over MN2 is drawn as two
+The cell contains the latch with an input inverter of its own, the CLK
+delay chain of usted_clkdly_1 drawn flat (its first stage gives the
+latch's CLK complement and its eleventh the complement of CLKd for the
+keeper's TG), the pulse generator (inverter 0, six delay inverters and an
+AOI22) and the detector of Section 5. Its schematic holds 67 transistors. The stack of MN1 over MN2 is drawn as two
 equal stacks of half width side by side.
 
 6.1 Layout
 ~~~~~~~~~~
 
-The cell is drawn flat in one row, 84 sites wide. From left to right it
-holds the latch, the delay chain (the device lines of usted_clkdly_1's own
-stick file, read by a ``use`` statement), the detector, inverter 0 and the
-pulse generator, whose delay inverters are folded round the AOI22. The
-detector sits between the two delay lines, so CLKd, its complement and
-PULSE stay within a few microns. The net x runs back over the detector and
-the chain to the latch on Metal2, which the cell's LEF gives as OBS. Every
-inverter of both delay lines has a diffusion of its own, and the stick file
-adds wiring space before 20 columns; a row of 64 sites with shared
-diffusions did not route. The cell passes drc, abutment, lvs, pex, lef and
+The cell is drawn flat in one row, 86 sites wide. From left to right it
+holds the latch and its input inverter, the delay chain (the device lines
+of usted_clkdly_1's own stick file, read by a ``use`` statement), the
+detector, inverter 0 and the pulse generator, whose delay inverters are
+folded round the AOI22. The detector sits between the two delay lines, so
+CLKd, its complement and PULSE stay within a few microns. D runs from its
+pin beside inverter 0 over the detector and the chain to the latch's input
+inverter on Metal2, which the cell's LEF gives as OBS, and x stays beside
+the pulse generator. Every inverter of both delay lines has a diffusion of
+its own, and the stick file adds wiring space before 21 columns; a row of
+64 sites with shared diffusions did not route. The cell passes drc, abutment, lvs, pex, lef and
 original, and the phase block places seven of them over four rows, one at
 each Metal2 track phase, and routes them with no violation.
 
@@ -231,7 +232,7 @@ The area is compared with the kit's latch below.
 ===============  ======  ===========  ==========
 cell             sites   area (um2)   against kit
 ===============  ======  ===========  ==========
-usted_tedl_1     84      152.41       4.94
+usted_tedl_1     86      156.04       5.06
 sg13g2_dlhq_1    17      30.84        1
 ===============  ======  ===========  ==========
 
@@ -252,22 +253,23 @@ row               limit         schematic           extracted
 ================  ============  ==================  ====================================
 detect_strobes    at least 16   55                  55
 detect_late       at most 0     0                   0
-no_false_error    at most 0     0                   1 (tt, ss and fs, 0.35 V, 5 points)
+no_false_error    at most 0     0                   0
 clears_in_low     at most 0     0                   0
 q_follows_d       at most 0     0                   0
-flag_gap          at most 2     1.68 (fs, -40 C)    1.35 (fs, -40 C, 0.35 V)
+flag_gap          at most 2     1.76 (fs, -40 C)    1.54 (fs, -40 C, 0.35 V)
 hold_strobes      at least 8    22                  22
 hold_low          at most 0     0                   0
 ================  ============  ==================  ====================================
 
-One row fails after extraction and stays open. The wire of x adds 4 fF to
-the node (extracted netlist), so each pulse starts later while d stays as
-it was. The pulse of a D edge at the no-error arrival then still overlaps
-the rise of CLKd at five points at 0.35 V (tt at -40 C, ss and fs at -40
-and 25 C), and one cycle of the sequence raises ERROR. Inverter
-6's NMOS is drawn at 0.15/0.16 um. At 0.13 um the extracted latch left
-ERROR at 0.177 V (half VDD is 0.175 V) at the end of the hold bench's
-opening CLK low at sf, -40 C and 0.35 V.
+Every row is met after extraction. Two changes of the drawn latch made it
+so. Inverter 0 first drove the latch as well, and x ran back over the
+chain with 4 fF of wire, so each pulse started later while d stayed as it
+was. The pulse of a D edge at the no-error arrival then overlapped the rise
+of CLKd at five points at 0.35 V, and one cycle raised ERROR. The latch now
+takes D through an input inverter of its own. Inverter 6's NMOS is drawn at
+0.15/0.16 um, because at 0.13 um the extracted latch left ERROR at 0.177 V
+(half VDD is 0.175 V) at the end of the hold bench's opening CLK low at sf,
+-40 C and 0.35 V.
 
 6.3 Arrival times
 ~~~~~~~~~~~~~~~~~
@@ -283,28 +285,28 @@ gap of the 12 points of that supply.
 =====  ==========  =========  ================  ===============  =================  ==============
 VDD    netlist     no-error   setup             flag gap         worst no-error     worst gap
 =====  ==========  =========  ================  ===============  =================  ==============
-1.20   schematic   0.0232     0.319             0.80             0.0218 (fs, -40)   0.84 (fs, 25)
-1.20   extracted   0.0098     0.381             0.63             0.0092 (fs, -40)   0.67 (fs, 125)
-0.50   schematic   0.192      6.79              0.64             -0.221 (ss, 25)    1.21 (fs, -40)
-0.50   extracted   -0.332     8.32              0.49             -3.51 (ss, -40)    0.93 (fs, -40)
-0.35   schematic   -4.58      97.7              0.54             -38.1 (ss, 25)     1.68 (fs, -40)
-0.35   extracted   -12.2      121               0.40             -870 (ss, -40)     1.35 (fs, -40)
+1.20   schematic   0.0627     0.293             1.41             0.0465 (fs, -40)   1.50 (fs, 25)
+1.20   extracted   0.0619     0.341             1.45             0.058 (tt, -40)    1.45 (tt, 25)
+0.50   schematic   0.968      5.93              1.01             0.481 (tt, 125)    1.55 (fs, -40)
+0.50   extracted   0.997      7.16              0.91             0.492 (tt, 125)    1.39 (fs, -40)
+0.35   schematic   9.93       85.6              0.76             1.57 (tt, 125)     1.76 (fs, -40)
+0.35   extracted   10.3       99.1              0.64             1.04 (tt, 125)     1.54 (fs, -40)
 =====  ==========  =========  ================  ===============  =================  ==============
 
-The longest setup to falling CLK lies at ss, -40 C at the two lower
-supplies (schematic 76.3 and 10500 ns, extracted 95.3 and 12900 ns) and at
-ss, 125 C at 1.20 V (0.426 and 0.515 ns).
+The no-error arrival lies after rising CLK at every point, as the bound of
+Section 5.1 asks. The longest setup to falling CLK lies at ss, -40 C at the
+two lower supplies (schematic 67.3 and 8970 ns, extracted 81.2 and
+10700 ns) and at ss, 125 C at 1.20 V (0.391 and 0.461 ns).
 
 The first condition of the architecture's timing window (Section 5.1), d
-greater than the later pulse end, is not met on the schematic at 31 of the
-36 points and after extraction at all 36, when every time is taken at half
-VDD. The ratio lies between 0.86 (sf, -40 C, 0.35 V) and 1.02 (fs, 25 C,
-0.35 V) on the schematic and between 0.76 (sf, -40 C, 0.35 V) and 0.91
-after extraction. The other two conditions hold everywhere: w over t_dis
-by at least 4.25 on the schematic and 2.90 after extraction, and d over
-t_start + t_dis by at least 1.41 and 1.13 (fs, -40 C, 0.35 V). An on-time
-edge is flagged only where the part of the pulse that overlaps the watch
-phase outlasts the discharge, which after extraction happens at the five
-points of the no_false_error row. The check is ``char/window.py`` (``make
-window``), and it stays a listed miss.
-
+greater than the later pulse end, is not met at 6 of the 36 points on the
+schematic and at 19 after extraction (ratio 1.00 or less in the tables),
+when every time is taken at half VDD. The ratio lies between 0.91 (sf,
+-40 C, 0.35 V) and 1.14 (fs, -40 C, 0.35 V) on the schematic and between
+0.84 (sf, -40 C, 0.35 V) and 1.12 (fs, -40 C, 0.35 V) after extraction. The
+other two conditions hold everywhere: w over t_dis by at least 4.21 on the
+schematic and 3.00 after extraction, and d over t_start + t_dis by at
+least 1.64 and 1.48 (all at fs, -40 C, 0.35 V). No on-time edge is flagged,
+because the part of the pulse that overlaps the watch phase is shorter
+than the discharge. The check is ``char/window.py`` (``make window``), and
+it stays a listed miss.

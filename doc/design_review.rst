@@ -473,12 +473,13 @@ the mapping is wrong as written in the entries below.
 The timing window's first condition of the architecture's Section 5.1, d
 greater than the later pulse end of the two D edges (t_start + w), with
 every time taken at half VDD, does not hold at most points of the
-schematic run: the ratio lies between 0.86 (sf, 0.35 V) and 1.03 (fs,
-0.35 V). No on-time edge is flagged all the same, because the overlap of
+schematic run: the ratio lies between 0.91 (sf, 0.35 V) and 1.14 (fs,
+0.35 V) on the current schematic, whose latch has an input inverter of its
+own (Section 6, item 8). No on-time edge is flagged all the same, because the overlap of
 the pulse and the watch phase is shorter than the discharge time, and the
 detection rows are met at every point. The delay chain of inverters does
 not follow the AOI22's pulse across sf and fs, and a longer chain breaks
-the flag gap at fs and -40 C (1.68 now, at most 2). The check
+the flag gap at fs and -40 C (1.76 now, at most 2). The check
 ``char/window.py`` (``make window``) reports the condition and fails on
 it. This stays a listed miss of the schematic.
 
@@ -503,7 +504,7 @@ below with its repair and the test that now covers it.
        each left two nets taking the same nodes from each other.
      - After rip-up fails, ``usted-cell`` routes by negotiation, rerouting
        every net each round at a growing price for crossing another net.
-       The latch is drawn in 84 sites with wiring space before 20 columns.
+       The latch is drawn in 86 sites with wiring space before 21 columns.
        The four smaller cells still route by rip-up, with their LEF
        unchanged.
      - ``test_route.cpp``: ``negotiation_routes_what_rip_up_cannot``,
@@ -543,7 +544,7 @@ below with its repair and the test that now covers it.
        After extraction detect_late, flag_gap, clears_in_low and
        hold_strobes failed at fs and sf at 0.35 V.
      - The detector sits between the delay lines, and PULSE runs a few
-       microns. x now runs back over the chain with 4 fF.
+       microns.
      - The detection and hold rows of ``signoff run``;
        ``test_ted_benches.py``, class ``ExtractedAgainstSchematic``.
    * - 6
@@ -558,15 +559,18 @@ below with its repair and the test that now covers it.
        block (DRT-0073) although its bar met all seven Metal2 phases,
        because other nets' Metal2 lay 0.318 um from it.
      - The pins were chosen again from the cell routed without them, with
-       the nearest Metal2 at 0.305 um or more, and the block routes seven
+       the nearest Metal2 at 0.337 um or more, and the block routes seven
        latches with no violation. The cell tool does not check pin access,
        so this stays a weakness that only the routed check of ``signoff
        run`` finds.
      - The routed check and ``block/phases.py``.
-
-One row still fails after extraction. A D edge at the no-error arrival
-raises ERROR once at five points at 0.35 V (tt at -40 C, ss and fs at -40
-and 25 C), because the later pulse start leaves d/(t_start +
-w) between 0.84 and 0.91 there. Shifting the window by a longer chain or a
-shorter pulse would exceed the flag gap at fs, -40 C (1.35 now, at most 2),
-so the row stays open with its figures.
+   * - 8
+     - With PULSE short, x ran back over the chain to the latch with 4 fF of
+       wire, and the later pulse start raised one false ERROR at five points
+       at 0.35 V (tt at -40 C, ss and fs at -40 and 25 C), where d/(t_start
+       + w) fell to between 0.84 and 0.91.
+     - The latch takes D through an input inverter of its own (MNI, MPI),
+       and D runs back over the chain instead of x. no_false_error passes at
+       all 36 points, the no-error arrival lies after rising CLK at every
+       point and the widest flag gap is 1.54 (fs, -40 C, 0.35 V).
+     - Rows no_false_error and flag_gap of ``signoff run``.

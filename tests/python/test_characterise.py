@@ -156,6 +156,17 @@ class RunnerErrors(unittest.TestCase):
         for line in ("error                              1.580000e-07", "error_at_fall = 3.5e-01"):
             self.assertFalse(ngspice.FAILED.search(line), line)
 
+    def test_gmin_failure_counts_only_without_source_stepping(self):
+        gmin = "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\n"
+        done = "Note: Starting source stepping\nNote: Source stepping completed\n"
+        self.assertIsNone(ngspice.failure(gmin + done))
+        self.assertEqual(ngspice.failure(gmin), "Warning: Dynamic gmin stepping failed")
+        self.assertEqual(ngspice.failure(gmin + "Warning: source stepping failed\n"),
+                         "Warning: Dynamic gmin stepping failed")
+        # a completion before the warning does not cover it
+        self.assertEqual(ngspice.failure(done + gmin), "Warning: Dynamic gmin stepping failed")
+        self.assertEqual(ngspice.failure(gmin + done + "Error: no such vector x\n"), "Error: no such vector x")
+
 
 class Lookup(unittest.TestCase):
 

@@ -124,10 +124,10 @@ class BenchCase(unittest.TestCase):
 class ExtractedAgainstSchematic(BenchCase):
     """
     One point, tt 25 C 1.2 V. In this test's runs of the current layout,
-    wiring slows the extracted latch by up to 20% (d 0.98, t_start 1.16,
-    D-to-Q 1.17 of the schematic's) and K's discharge by half again (t_dis
-    1.49), so a ratio outside 0.8 to 1.4 (1.9 for t_dis) is a factor of 2,
-    a lost stage or a wrong netlist.
+    wiring slows the extracted latch by up to 16% (d 0.99, t_start 1.08,
+    D-to-Q 1.10 and 1.08, setup 1.16 of the schematic's) and K's discharge
+    by a third (t_dis 1.36), so a ratio outside 0.8 to 1.4 (1.9 for t_dis)
+    is a factor of 2, a lost stage or a wrong netlist.
     """
 
     BOUNDS = {"d_ns": 1.4, "t_start_ns": 1.4, "w_ns": 1.4, "dq_rise_ns": 1.4, "dq_fall_ns": 1.4,
@@ -141,14 +141,22 @@ class ExtractedAgainstSchematic(BenchCase):
             ratio = extracted.figures[name] / schematic.figures[name]
             self.assertTrue(0.8 <= ratio <= upper, f"{name}: extracted/schematic = {ratio:.3f}")
 
-    def test_edges_keep_their_order(self):
-        # D rising is the slower edge to Q in both, by more than the noise of
-        # the search (a swapped edge would turn the sign)
+    def test_clock_edges_keep_their_order(self):
+        # the no-error arrival is taken at rising CLK and the setup at falling
+        # CLK; the second is the longer by far in both (0.06 against 0.34 ns
+        # after extraction), so a swapped CLK edge turns the order round
         schematic = self.valid("detect_schematic")
         extracted = self.valid("detect_extracted")
         for run in (schematic, extracted):
-            rise, fall = run.figures["dq_rise_ns"], run.figures["dq_fall_ns"]
-            self.assertGreater(rise / fall, 1.1)
+            self.assertLess(run.figures["no_error_setup_ns"], 0.5 * run.figures["setup_fall_clk_ns"])
+
+    def test_data_edges_keep_their_order(self):
+        # D falling needs the longer setup to falling CLK in both (1.32 and
+        # 1.30 times D rising), so a swapped D edge turns the ratio below 1
+        schematic = self.valid("detect_schematic")
+        extracted = self.valid("detect_extracted")
+        for run in (schematic, extracted):
+            self.assertGreater(run.figures["setup_fall_d_ns"] / run.figures["setup_rise_d_ns"], 1.15)
 
     def test_counts(self):
         run = self.valid("detect_extracted")

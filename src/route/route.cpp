@@ -901,6 +901,11 @@ RouteError with_partial(RouteError error, const Board& board) {
 // then by negotiation. A history of 0 leaves out the second stage and 0
 // rounds the third.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options) {
+    // the grid graph needs two nodes along each axis
+    if (placement.xs.size() < 2 || placement.ys.size() < 2)
+        throw RouteError(placement.nets.empty() ? std::string("(none)") : placement.nets.front(),
+                         "routing grid of " + std::to_string(placement.xs.size()) + " by " +
+                             std::to_string(placement.ys.size()) + " nodes is too small");
     RouteOptions plain = options;
     plain.history = 0;
     try {

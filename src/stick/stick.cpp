@@ -174,7 +174,14 @@ Stick parse_stick(std::istream& in, const std::string& file, int depth) {
             const std::string path = dir + "/../" + cell + "/" + cell + ".stk";
             std::ifstream sub_in(path);
             if (!sub_in) throw StickError(file, line, "cannot open " + path + " for 'use " + cell + "'");
-            const Stick sub = parse_stick(sub_in, path, depth + 1);
+            // an error inside the used file names this line too
+            const Stick sub = [&] {
+                try {
+                    return parse_stick(sub_in, path, depth + 1);
+                } catch (const StickError& error) {
+                    throw StickError(file, line, "in 'use " + cell + "': " + error.what());
+                }
+            }();
             std::map<std::string, std::string> rename;
             for (size_t i = 4; i < words.size(); ++i) {
                 auto eq = words[i].find('=');

@@ -703,3 +703,17 @@ BOOST_AUTO_TEST_CASE(negotiation_moves_a_run_off_the_rail) {
     }
     BOOST_TEST(beside_rail <= r.nm("M1.e_cr"));
 }
+
+BOOST_AUTO_TEST_CASE(grid_of_one_row_or_column_is_refused) {
+    for (auto [columns, rows] : {std::pair<int, int>{1, 3}, std::pair<int, int>{3, 1}}) {
+        Placement p = board(columns, rows);
+        p.terminals = {at("X", 0, 0)};
+        p.nets = {"X"};
+        try {
+            route(p, rules());
+            BOOST_ERROR("a grid of " << columns << " by " << rows << " routed");
+        } catch (const RouteError& e) {
+            BOOST_TEST(std::string(e.what()).find("too small") != std::string::npos, e.what());
+        }
+    }
+}

@@ -336,10 +336,13 @@ BOOST_AUTO_TEST_CASE(malformed_use_words_fail) {
 }
 
 BOOST_AUTO_TEST_CASE(garbled_used_cell_fails) {
-    // the error names the used file, at its last line
+    // the error names the use statement and the used file, at its last line
     const std::string used = case_path("use/bad/../T/T.stk");
-    std::string e = error_of(case_path("use/bad/garbled_use.stk"));
+    const std::string using_file = case_path("use/bad/garbled_use.stk");
+    std::string e = error_of(using_file);
     BOOST_TEST(has(e, used + ":11: file ends without 'end'"), e);
+    BOOST_TEST(e.rfind(using_file + ":", 0) == 0, e);
+    BOOST_TEST(has(e, "in 'use T': "), e);
 }
 
 BOOST_AUTO_TEST_CASE(use_nests_four_deep_and_no_deeper) {

@@ -157,15 +157,10 @@ def write_netlist(source, folder):
 # ----------------------------------------------------------------------------
 
 def deck_parts(path):
-    """Title and body of a deck; the body goes without its .end."""
     try:
-        lines = textfile.read(path, "deck").splitlines()
-    except textfile.TextFileError as error:
+        return ngspice.deck_parts(path)
+    except SimulationError as error:
         raise LeakError(str(error)) from None
-    if not lines or not lines[0].strip() or lines[0].lstrip()[0] in "*.":
-        raise LeakError(f"{path} does not begin with a title line")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    return lines[0].strip(), body
 
 
 def figures(log, names, where):

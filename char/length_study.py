@@ -119,15 +119,10 @@ def agrees(measured, quoted):
 # ----------------------------------------------------------------------------
 
 def deck_parts(path):
-    """Title and body of a deck; the body goes without its .end."""
-    path = Path(path)
-    if not path.exists():
-        raise StudyError(f"deck {path} is missing")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].strip() or lines[0].lstrip()[0] in "*.":
-        raise StudyError(f"{path} does not begin with a title line")
-    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
-    return lines[0].strip(), body
+    try:
+        return ngspice.deck_parts(path)
+    except SimulationError as error:
+        raise StudyError(str(error)) from None
 
 
 def expected_names():

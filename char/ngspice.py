@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import textfile
+
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
 MODELS = KIT / "libs.tech" / "ngspice" / "models" / "cornerMOSlv.lib"
@@ -54,6 +56,18 @@ def header(corner, netlists):
             raise SimulationError(f"netlist not found: {netlist} (run 'make extract' first)")
         lines.append(f".include {netlist.resolve()}")
     return "\n".join(lines) + "\n"
+
+
+def deck_parts(path):
+    """Title and body of a deck; the body goes without its .end."""
+    try:
+        lines = textfile.read(path, "deck").splitlines()
+    except textfile.TextFileError as error:
+        raise SimulationError(str(error)) from None
+    if not lines or not lines[0].strip() or lines[0].lstrip()[0] in "*.":
+        raise SimulationError(f"{path} does not begin with a title line")
+    body = "\n".join(line for line in lines[1:] if line.strip().lower() != ".end")
+    return lines[0].strip(), body
 
 
 def launch(title, body, folder):

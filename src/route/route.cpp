@@ -301,14 +301,7 @@ public:
             const std::vector<Shape>* own = nullptr;
             const std::set<std::pair<Node, Node>>* banned = nullptr;
             bool operator()(const Edge& e) const {
-                Node a = node(e.first), b = node(e.second);
-                if (!search->options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
-                if (a.level != b.level) {
-                    if (banned->count(ordered(a, b))) return false;
-                    for (const auto& s : search->board_.edge_shapes(a, b, *net))
-                        if (search->board_.too_close_to_own(s.shape, *own)) return false;
-                }
-                return search->board_.legal(a, b, *net, fixed_only);
+                return search->edge_ok(node(e.first), node(e.second), *net, fixed_only, *own, *banned);
             }
         };
         using Filtered = boost::filtered_graph<Grid, Legal, boost::keep_all>;
@@ -320,24 +313,8 @@ public:
         std::vector<double> distance(count), rank(count);
         std::vector<boost::default_color_type> color(count);
 
-        // In negotiation an edge may overlap other nets' wiring at a price
-        // per net that it would violate.
-        auto shared = [this, &net, present](const Node& a, const Node& b) {
-            if (present <= 0) return 0.0;
-            std::set<std::string> nets;
-            for (const auto& s : board_.edge_shapes(a, b, net)) board_.conflicts(s, false, nets);
-            nets.erase("");
-            nets.erase(net);
-            return present * double(nets.size()) * double(contact_cost_);
-        };
-        auto weight = boost::make_function_property_map<Edge, double>([this, shared](const Edge& e) {
-            Node a = node(e.first), b = node(e.second);
-            if (a.level != b.level)
-                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + penalty(b) +
-                       shared(a, b);
-            double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) +
-                                   std::llabs(p_.ys[a.row] - p_.ys[b.row]));
-            return length * cost_[a.level] + penalty(b) + shared(a, b);
+        auto weight = boost::make_function_property_map<Edge, double>([this, &net, present](const Edge& e) {
+            return edge_cost(node(e.first), node(e.second), net, present);
         });
 
         std::vector<std::pair<Coord, Coord>> goal;
@@ -410,29 +387,6 @@ public:
             Coord x = p_.xs[n.column], y = p_.ys[n.row];
             return double(std::max<Coord>({0, bx0 - x, x - bx1}) + std::max<Coord>({0, by0 - y, y - by1}));
         };
-        auto edge_cost = [&](const Node& a, const Node& b) {
-            double extra = penalty(b);
-            if (present > 0) {
-                std::set<std::string> nets;
-                for (const auto& sh : board_.edge_shapes(a, b, net)) board_.conflicts(sh, false, nets);
-                nets.erase("");
-                nets.erase(net);
-                extra += present * double(nets.size()) * double(contact_cost_);
-            }
-            if (a.level != b.level)
-                return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + extra;
-            double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) + std::llabs(p_.ys[a.row] - p_.ys[b.row]));
-            return length * cost_[a.level] + extra;
-        };
-        auto edge_ok = [&](const Node& a, const Node& b) {
-            if (!options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
-            if (a.level != b.level) {
-                if (banned.count(ordered(a, b))) return false;
-                for (const auto& sh : board_.edge_shapes(a, b, net))
-                    if (board_.too_close_to_own(sh.shape, own)) return false;
-            }
-            return board_.legal(a, b, net, true);
-        };
         std::vector<double> g(count, std::numeric_limits<double>::infinity());
         std::vector<long> from(count, -1);
         std::vector<char> done(count, 0);
@@ -469,8 +423,8 @@ public:
                     continue;
                 size_t j = index(m);
                 if (done[j]) continue;
-                if (!edge_ok(n, m)) continue;
-                double t = g[i] + edge_cost(n, m);
+                if (!edge_ok(n, m, net, true, own, banned)) continue;
+                double t = g[i] + edge_cost(n, m, net, present);
                 if (t < g[j]) {
                     g[j] = t;
                     from[j] = long(i);
@@ -482,6 +436,36 @@ public:
     }
 
 private:
+    // An edge may not change layers where the search bans it or within cut
+    // spacing of the net's own cuts, nor break a rule against the board.
+    bool edge_ok(const Node& a, const Node& b, const std::string& net, bool fixed_only,
+                 const std::vector<Shape>& own, const std::set<std::pair<Node, Node>>& banned) const {
+        if (!options_.allow_metal2 && (a.level == Metal2 || b.level == Metal2)) return false;
+        if (a.level != b.level) {
+            if (banned.count(ordered(a, b))) return false;
+            for (const auto& s : board_.edge_shapes(a, b, net))
+                if (board_.too_close_to_own(s.shape, own)) return false;
+        }
+        return board_.legal(a, b, net, fixed_only);
+    }
+
+    // Wire length or cut cost, the node's history, and in negotiation
+    // (present > 0) a price for each other net whose wiring the edge crosses.
+    double edge_cost(const Node& a, const Node& b, const std::string& net, double present) const {
+        double extra = penalty(b);
+        if (present > 0) {
+            std::set<std::string> nets;
+            for (const auto& s : board_.edge_shapes(a, b, net)) board_.conflicts(s, false, nets);
+            nets.erase("");
+            nets.erase(net);
+            extra += present * double(nets.size()) * double(contact_cost_);
+        }
+        if (a.level != b.level)
+            return double(std::max(a.level, b.level) == Metal2 ? via_cost_ : contact_cost_) + extra;
+        double length = double(std::llabs(p_.xs[a.column] - p_.xs[b.column]) + std::llabs(p_.ys[a.row] - p_.ys[b.row]));
+        return length * cost_[a.level] + extra;
+    }
+
     double penalty(const Node& n) const {
         auto it = history_.find({n.level, n.column, n.row});
         return it == history_.end() ? 0 : it->second;
@@ -1098,35 +1082,14 @@ Routed route_once(const Placement& placement, const Rules& rules, const RouteOpt
     History history;
     Search search(placement, rules, board, options, history);
 
-    std::map<std::string, std::vector<const Terminal*>> terminals;
-    for (const auto& t : placement.terminals) terminals[t.net].push_back(&t);
-    for (const auto& t : placement.terminals)
-        if (std::find(placement.nets.begin(), placement.nets.end(), t.net) == placement.nets.end())
-            throw RouteError(t.net, "terminal " + t.what + " on an undeclared net");
-
-    // short nets first
-    auto span = [&](const std::string& net) {
-        Coord x0 = std::numeric_limits<Coord>::max(), x1 = std::numeric_limits<Coord>::min();
-        Coord y0 = x0, y1 = x1;
-        for (const auto* t : terminals[net])
-            for (const auto& n : t->nodes) {
-                x0 = std::min(x0, placement.xs[n.column]);
-                x1 = std::max(x1, placement.xs[n.column]);
-                y0 = std::min(y0, placement.ys[n.row]);
-                y1 = std::max(y1, placement.ys[n.row]);
-            }
-        return terminals[net].size() < 2 ? Coord(0) : (x1 - x0) + (y1 - y0);
-    };
-    std::vector<std::string> order = placement.nets;
-    std::stable_sort(order.begin(), order.end(),
-                     [&](const std::string& a, const std::string& b) { return span(a) < span(b); });
+    Terminals terminals;
+    const std::vector<std::string> order = net_order(placement, terminals);
     std::deque<std::string> queue(order.begin(), order.end());
 
     int rip_ups = 0;
     while (!queue.empty()) {
         std::string net = queue.front();
         queue.pop_front();
-        if (terminals[net].empty()) throw RouteError(net, "has no terminal");
 
         NetResult result = route_net(net, terminals[net], board, search, false);
         if (!result.ok) {

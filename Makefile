@@ -5,8 +5,6 @@ SHELL    := /bin/bash
 BUILD    := build
 TOOLS    := $(BUILD)/tools
 CELLS    := usted_inv_1 usted_nand2_1 usted_xor2_1 usted_clkdly_1 usted_tedl_1
-# the TED latch is judged by its own benches until its Liberty is written
-LIB_CELLS = $(filter-out usted_tedl_1,$(CELLS))
 CONFIG   := signoff/usted.toml
 JOBS     ?= $(shell nproc)
 PACKAGES := cmake g++ make libboost-dev libboost-graph-dev libboost-test-dev python3
@@ -74,11 +72,11 @@ LIB_CORNERS := tt ss
 
 lib: extract
 	@for corner in $(LIB_CORNERS); do \
-	  python3 char/characterise.py --corner $$corner --cells $(LIB_CELLS) --out $(BUILD)/lib || exit 1; done
+	  python3 char/characterise.py --corner $$corner --cells $(CELLS) --out $(BUILD)/lib || exit 1; done
 
 # Verilog models with specify delays from the built tt Liberty
 verilog: lib
-	python3 char/specify.py $(BUILD)/lib/usted_tt_1p20V_25C.lib cells --out $(BUILD)/verilog --cells $(LIB_CELLS)
+	python3 char/specify.py $(BUILD)/lib/usted_tt_1p20V_25C.lib cells --out $(BUILD)/verilog --cells $(CELLS)
 
 # committed Liberty and models are copies of the built ones
 lib-views: verilog

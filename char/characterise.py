@@ -341,9 +341,7 @@ def stick_size(path):
         if words[0] in found:
             raise InputError(f"{path}:{number}: '{words[0]}' is given twice")
         found[words[0]] = (int(words[1]), number)
-    if "sites" not in found:
-        raise InputError(f"{path}: no 'sites' line")
-    return found["sites"], found.get("rows", (1, None))
+    return found.get("sites", (None, None)), found.get("rows", (1, None))
 
 
 def on_grid(value):
@@ -352,7 +350,11 @@ def on_grid(value):
 
 
 def cell_area(name, lef_folder, cells):
-    """Area in um2 from the LEF SIZE, which must agree with the stick file's sites and rows."""
+    """Area in um2 from the LEF SIZE, which must agree with the stick file's sites and rows.
+
+    A stick file without a sites line takes its width from its columns, and
+    the LEF width must then be a whole number of sites.
+    """
     lef = lef_folder / f"{name}.lef"
     try:
         width, height, size_line = sized_macro(lef, name)
@@ -368,6 +370,11 @@ def cell_area(name, lef_folder, cells):
         if steps is None:
             raise InputError(f"{lef}:{size_line}: SIZE {width:g} BY {height:g} of {name} is off the "
                              f"{GRID_UM * 1000:g} nm grid")
+        if count is None:
+            if steps % round(pitch / GRID_UM):
+                raise InputError(f"{lef}:{size_line}: SIZE {width:g} BY {height:g} of {name} is no whole number "
+                                 f"of {pitch:g} um {unit}, and {stick} gives none")
+            continue
         if steps != round(count * pitch / GRID_UM):
             declared = f"{stick}:{line}" if line else f"{stick} (one row, by default)"
             raise InputError(f"{lef}:{size_line}: SIZE {width:g} BY {height:g} of {name} disagrees with "
@@ -376,6 +383,9 @@ def cell_area(name, lef_folder, cells):
 
 
 def load_cell(name, extracted=EXTRACTED, lef_folder=LEF, cells=CELLS):
+    import latch
+    if latch.is_latch(name):
+        return latch.load_latch(name, extracted, lef_folder, cells)
     module, inputs, outputs, functions = read_verilog(cells / name / f"{name}.v")
     if module != name:
         raise CharacterisationError(f"{name}: its Verilog defines module {module}")
@@ -726,6 +736,7 @@ def table_text(kind, template, grid, values, indent):
 
 
 def header_text(corner, grid):
+    import latch
     name = library_name(corner)
     slew_index, load_index = indices(grid)
     return f"""/*
@@ -740,6 +751,18 @@ def header_text(corner, grid):
  * drawn from VDD and, on a rising output, less the load's C * VDD^2.
  * Leakage is the static power delivered by VDD and by every input held
  * high, in each input state.
+ *
+ * TED latch: the setup to falling CLK is the latest D edge for which Q
+ * takes the new value and ERROR is above 90% of VDD at falling CLK; the
+ * hold is the earliest D edge after falling CLK for which Q keeps its value
+ * and ERROR stays below 10%; the setup to rising CLK is the latest D edge
+ * that raises no ERROR (negative: D may arrive that long after rising CLK).
+ * They are scalar, found at a slew of {latch.CONSTRAINT_SLEW:g} ns on D and CLK and a
+ * load of {latch.CONSTRAINT_LOAD:g} pF on Q and ERROR, the passing side of a bisection.
+ * The latch's D and CLK carry the energy of an edge that switches no
+ * output, D's while CLK is low. Q's energy from D is that of the whole D
+ * edge with ERROR already set; ERROR's from D, Q's from CLK and ERROR's
+ * from CLK are the energy beyond that of the same edge without them.
  */
 library ({name}) {{
   delay_model : table_lookup;
@@ -788,6 +811,10 @@ library ({name}) {{
     variable_2 : total_output_net_capacitance;
     {slew_index}
     {load_index}
+  }}
+  power_lut_template (passive_energy_template_7) {{
+    variable_1 : input_transition_time;
+    {slew_index}
   }}
 """
 
@@ -877,19 +904,30 @@ def characterise(cells, corner, grid=GRID, runs=RUNS, workers=None):
     points = grid.points()
     reference = min(REFERENCE[0], len(grid.slews) - 1) * len(grid.loads) + min(REFERENCE[1], len(grid.loads) - 1)
 
-    # one ngspice run per leakage set and per arc state
-    jobs = [("leakage", cell) for cell in cells] + [("arc", arc) for cell in cells for arc in plan(cell)]
+    # one ngspice run per leakage set and per arc state; a latch has runs of its own
+    import latch
+    latches = [cell for cell in cells if isinstance(cell, latch.Latch)]
+    gates = [cell for cell in cells if not isinstance(cell, latch.Latch)]
+    # the latch's runs are the longest, so they go first
+    jobs = [("latch", job) for cell in latches for job in latch.jobs(cell)]
+    jobs += [("leakage", cell) for cell in gates] + [("arc", arc) for cell in gates for arc in plan(cell)]
 
     def work(job):
         kind, item = job
         if kind == "leakage":
             return simulate_leakage(item, corner, runs)
+        if kind == "latch":
+            return latch.work(item, corner, grid, runs)
         return simulate_settled(item, corner, points, runs)
 
     done = list(zip(jobs, ngspice.pool_map(work, jobs, workers)))
+    latch_done = {item: result for (kind, item), result in done if kind == "latch"}
 
     lines = header_text(corner, grid).splitlines()
     for cell in cells:
+        if isinstance(cell, latch.Latch):
+            lines += latch.liberty_lines(cell, corner, grid, latch_done)
+            continue
         supply, leakage = next(result for (kind, item), result in done if kind == "leakage" and item is cell)
         simulated = [(arc, reduce_arc(arc, corner, points, result, supply))
                      for (kind, item), (arc, result) in ((job, outcome) for job, outcome in done

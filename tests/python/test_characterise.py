@@ -412,9 +412,11 @@ class InputFiles(unittest.TestCase):
         self.resize("1.44 BY 7.56")
         self.assertAlmostEqual(self.load().area, 1.44 * 7.56)
 
-    def test_stick_file_without_sites_is_refused(self):
+    def test_stick_file_without_sites_takes_whole_sites(self):
         self.stick.write_text(self.stick.read_text().replace("sites   3\n", ""))
-        with self.assertRaisesRegex(InputError, rf"{re.escape(str(self.stick))}: no 'sites' line"):
+        self.assertAlmostEqual(self.load().area, 1.44 * 3.78)
+        self.resize("1.445 BY 3.78")
+        with self.assertRaisesRegex(InputError, r"no whole number of 0.48 um sites"):
             self.load()
         self.stick.unlink()
         with self.assertRaisesRegex(InputError, rf"stick file {re.escape(str(self.stick))} is missing"):
@@ -525,6 +527,72 @@ class Specify(unittest.TestCase):
         self.assertEqual(written, [out / "usted_inv_1" / "usted_inv_1.v"])
         self.assertEqual(source.read_text(), before)
         self.assertIn("(A => Y) = (0.057, 0.043);", written[0].read_text())
+
+
+class LatchSpecify(unittest.TestCase):
+    """The latch's model from tedl_only.lib, whose D constraints are setup
+    0.249163 (rise) and 0.330077 (fall), hold 0.268694 and 0.190569, and
+    setup to rising CLK -0.131975 and -0.0929132 ns."""
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="specify_latch_"))
+        (self.folder / "usted_tedl_1").mkdir()
+        self.model = self.folder / "usted_tedl_1" / "usted_tedl_1.v"
+        shutil.copy(ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.v", self.model)
+        self.library = self.folder / "tedl.lib"
+        self.library.write_text((CASES / "tedl_only.lib").read_text())
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def written(self):
+        specify.write(self.library, self.folder)
+        return self.model.read_text()
+
+    def test_paths_checks_and_delayed_clock(self):
+        text = self.written()
+        for line in ("(D => Q) = (0.211, 0.219);", "(CLK => Q) = (0.186, 0.239);",
+                     "(D => ERROR) = (0.370, 0.370);", "(CLK => ERROR) = (0.910, 0.910);",
+                     "$setup(D, negedge CLK, 0.330);", "$hold(negedge CLK, D, 0.269);",
+                     "parameter real CLKD_NS = 0.093;"):
+            with self.subTest(line=line):
+                self.assertEqual(text.count(line), 1)
+        self.assertNotIn("posedge CLK", text)
+        self.assertEqual(text, self.written())
+
+    def test_larger_constraint_of_either_order(self):
+        text = self.library.read_text()
+        for rise, fall in (("0.4", "0.3"), ("0.3", "0.4")):
+            with self.subTest(rise=rise, fall=fall):
+                self.library.write_text(text.replace('values ("0.249163")', f'values ("{rise}")')
+                                        .replace('values ("0.330077")', f'values ("{fall}")'))
+                self.assertIn("$setup(D, negedge CLK, 0.400);", self.written())
+        for rise, fall, arrival in (("-0.05", "-0.2", "0.050"), ("-0.2", "-0.05", "0.050")):
+            with self.subTest(rise=rise, fall=fall):
+                self.library.write_text(text.replace('values ("-0.131975")', f'values ("{rise}")')
+                                        .replace('values ("-0.0929132")', f'values ("{fall}")'))
+                self.assertIn(f"parameter real CLKD_NS = {arrival};", self.written())
+
+    def test_model_without_parameter_block_is_refused(self):
+        source = self.model.read_text()
+        self.model.write_text(source.replace(f"    {specify.PARAMETERS}\n", "")
+                              .replace(f"    {specify.PARAMETERS_END}\n", ""))
+        with self.assertRaisesRegex(specify.SpecifyError, "no generated parameter block"):
+            self.written()
+
+    def test_parameter_block_without_constraint_is_refused(self):
+        text = self.library.read_text()
+        start = text.index("timing_type : setup_rising;")
+        begin = text.rindex("timing () {", 0, start)
+        end = text.index("}\n      }\n", start) + len("}\n      }\n")
+        self.library.write_text(text[:begin] + text[end:])
+        with self.assertRaisesRegex(specify.SpecifyError, "gives no no-error setup"):
+            self.written()
+
+    def test_garbled_constraint_is_refused(self):
+        self.library.write_text(self.library.read_text().replace('values ("0.268694")', 'values ("0.2, 0.3")'))
+        with self.assertRaisesRegex(specify.SpecifyError, "holds 2 values, not one"):
+            self.written()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,258 @@
+# ----------------------------------------------------------------------------
+# test_latch.py    TED latch constraint searches and its Liberty
+# ----------------------------------------------------------------------------
+
+import shutil
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+CASES = ROOT / "tests" / "cases" / "char"
+BEHAVE = ROOT / "tests" / "cases" / "ted" / "behave.sp"
+sys.path.insert(0, str(ROOT / "char"))
+
+import latch  # noqa: E402
+import liberty  # noqa: E402
+import ngspice  # noqa: E402
+from latch import Latch, LatchError  # noqa: E402
+
+PORTS = ("D", "CLK", "Q", "ERROR", "VDD", "VSS")
+EXTRACTED = ROOT / "build" / "extracted" / "usted_tedl_1.spice"
+LIBRARIES = {"tt": ROOT / "build" / "lib" / "usted_tt_1p20V_25C.lib",
+             "ss": ROOT / "build" / "lib" / "usted_ss_1p08V_125C.lib"}
+TT = ngspice.CORNERS["tt"]
+
+
+def stand_in(folder, **values):
+    """A behavioural latch netlist with its bh_ parameters, as in latch_behave.sp."""
+    params = {"bh_delay": "300p", "bh_start": "60p", "bh_width": "90p", "bh_discharge": "40p", "bh_dq": "100p"}
+    params.update(values)
+    path = Path(folder) / "stand_in.sp"
+    path.write_text("* stand-in latch\n" + "".join(f".param {name} = {value}\n" for name, value in params.items())
+                    + f".include {BEHAVE}\n")
+    return Latch("usted_tedl_1", "D", "CLK", "Q", "ERROR", PORTS, path, 1.0)
+
+
+# ----------------------------------------------------------------------------
+# Searches on the behavioural latch
+# ----------------------------------------------------------------------------
+
+class ConstraintSearches(unittest.TestCase):
+    """Hand values of the stand-in (CLKd 300 ps after CLK, PULSE 60 ps to
+    150 ps after D, K at half VDD 40 ps into PULSE, ERROR at 90% of VDD when
+    K is 2% of VDD below half):
+
+    - setup to falling CLK: the pulse must start and discharge K before CLK
+      falls, so 60 + 40 ps and 2 ps for the last 2% of K, which falls at
+      0.37 VDD per 40 ps there;
+    - hold: the pulse must not overlap CLKd for the 40 ps that take K to
+      half VDD, so 300 - 60 - 40 ps, up to 300 - 60 ps where any overlap
+      counts;
+    - no-error arrival: the pulse end may reach into CLKd by up to that
+      time, so between 300 - 150 and 300 - 150 + 40 ps.
+    """
+
+    def setUp(self):
+        self.folder = Path(tempfile.mkdtemp(prefix="test_latch_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def search(self, which, sense, cell):
+        good, bad = latch.simulate_constraint(cell, which, sense, TT, self.folder / "runs",
+                                              latch.CONSTRAINT_SLEW, latch.CONSTRAINT_LOAD)
+        self.assertNotEqual(good, bad)
+        return good
+
+    def test_setup_to_falling_clk(self):
+        cell = stand_in(self.folder)
+        for sense in (1, 0):
+            with self.subTest(sense=sense):
+                self.assertAlmostEqual(-self.search("setup", sense, cell), 0.102, delta=0.006)
+
+    def test_hold_to_falling_clk(self):
+        cell = stand_in(self.folder)
+        for sense in (1, 0):
+            with self.subTest(sense=sense):
+                self.assertGreater(self.search("hold", sense, cell), 0.195)
+                self.assertLess(self.search("hold", sense, cell), 0.245)
+
+    def test_no_error_arrival(self):
+        cell = stand_in(self.folder)
+        for sense in (1, 0):
+            with self.subTest(sense=sense):
+                arrival = self.search("quiet", sense, cell)
+                self.assertGreater(arrival, 0.145)
+                self.assertLess(arrival, 0.195)
+
+    def test_arrival_just_inside_the_longer_sweep(self):
+        # no ERROR up to about 7.77 ns, inside the 8 ns end of the second
+        # allowance's sweep and past the first's
+        arrival = self.search("quiet", 1, stand_in(self.folder, bh_delay="7.9n"))
+        self.assertGreater(arrival, 7.9 - 0.155)
+        self.assertLess(arrival, 7.9 - 0.105)
+
+    def test_arrival_just_past_the_sweep_fails(self):
+        with self.assertRaisesRegex(LatchError, "passes over the whole coarse sweep"):
+            self.search("quiet", 1, stand_in(self.folder, bh_delay="8.3n"))
+
+    def test_failing_passing_bound_fails(self):
+        # CLKd falls 12 ns after CLK, later than the hold search's passing
+        # bound at either allowance
+        with self.assertRaisesRegex(LatchError, "fails at its passing bound"):
+            self.search("hold", 1, stand_in(self.folder, bh_delay="12n"))
+
+    def test_garbled_netlist_fails(self):
+        path = self.folder / "garbled.sp"
+        path.write_text("* garbled\n.subckt usted_tedl_1 D CLK Q ERROR VDD VSS\nr1 D\n.ends\n")
+        cell = Latch("usted_tedl_1", "D", "CLK", "Q", "ERROR", PORTS, path, 1.0)
+        with self.assertRaises(LatchError):
+            self.search("setup", 1, cell)
+
+    def test_missing_netlist_fails(self):
+        cell = Latch("usted_tedl_1", "D", "CLK", "Q", "ERROR", PORTS, self.folder / "none.sp", 1.0)
+        with self.assertRaises(Exception):
+            self.search("setup", 1, cell)
+
+
+# ----------------------------------------------------------------------------
+# The built Liberty against a deck of this test's own
+# ----------------------------------------------------------------------------
+
+def cell_group(corner):
+    path = LIBRARIES[corner]
+    if not path.exists():
+        raise AssertionError(f"{path} is missing; run 'make lib' first")
+    found = liberty.read(path).child("cell", "usted_tedl_1")
+    if found is None:
+        raise AssertionError(f"{path} has no cell usted_tedl_1")
+    return found
+
+
+def constraints(corner):
+    """{(timing type, sense): ns} of pin D against CLK."""
+    values = {}
+    pin = cell_group(corner).child("pin", "D")
+    for timing in pin.children("timing"):
+        kind = timing.attributes["timing_type"]
+        for way, sense in (("rise_constraint", 1), ("fall_constraint", 0)):
+            (value,) = liberty.numbers(timing.children(way)[0].complex["values"][0], kind)
+            values[(kind, sense)] = value
+    return values
+
+
+def trial_deck(corner, kind, sense, arrivals):
+    """One cycle per arrival of D (ns after the clock edge's 50% crossing):
+    CLK falls, rises and falls again; returns the deck and the edge times."""
+    vdd = corner.vdd
+    ramp = latch.CONSTRAINT_SLEW / 0.6
+    load = latch.CONSTRAINT_LOAD
+    # the first CLK low precharges K and clears ERROR from the operating point
+    high, low = (2.0, 1.5) if corner.name == "tt" else (3.0, 3.0)
+    rise, fall = low, low + high
+    end = fall + 3.0
+    against = (rise if kind == "setup_rising" else fall) + ramp / 2
+    start, new = 1 - sense, sense
+    lines = [f".lib {ngspice.MODELS} {corner.section}", f".temp {corner.temp}", f".param vdd={vdd}",
+             f".include {EXTRACTED}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
+             f"vclock clk 0 pwl(0 {vdd} 0.1n {vdd} {0.1 + ramp:.6g}n 0 {rise}n 0 {rise + ramp:.6g}n {vdd}"
+             f" {fall}n {vdd} {fall + ramp:.6g}n 0)",
+             ".param at=1n",
+             f"vdata d 0 pwl(0 {start * vdd} {{at}} {start * vdd} {{at+{ramp * 1e-9:.6g}}} {new * vdd})",
+             "xdut d clk q error vdd vss usted_tedl_1",
+             f"cq q 0 {load}p", f"cerror error 0 {load}p", ".control"]
+    for k, arrival in enumerate(arrivals):
+        lines += [f"alterparam at={against + arrival - ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2}n",
+                  f"meas tran error_at_{k} find v(error) at={fall + ramp / 2:.6g}n",
+                  f"meas tran peak_{k} max v(error) from={against - 0.2:.6g}n to={end}n",
+                  f"meas tran q_{k} find v(q) at={end}n"]
+    # quit before batch mode runs the circuit once more on its own
+    lines += ["quit 0", ".endc"]
+    return "\n".join(lines)
+
+
+def passes(corner, kind, sense, found, k):
+    vdd = corner.vdd
+    if kind == "setup_falling":
+        return found[f"error_at_{k}"][0] > 0.9 * vdd and (found[f"q_{k}"][0] > vdd / 2) == bool(sense)
+    if kind == "hold_falling":
+        return found[f"peak_{k}"][0] < 0.1 * vdd and (found[f"q_{k}"][0] > vdd / 2) == (not sense)
+    return found[f"peak_{k}"][0] < 0.1 * vdd
+
+
+# This deck steps time by 2 ps, where the characteriser leaves the step to
+# the truncation error, and ERROR's peak near the no-error arrival grows by
+# about 12 mV per ps, so the bound is tried 2 ps to its passing side.
+SLACK = 0.002
+
+
+class LibertyConstraints(unittest.TestCase):
+    """Each constraint of the built Liberty holds at its value, less 2 ps of
+    numerical slack, and fails just past it, by 2% or 5 ps, whichever is more."""
+
+    def setUp(self):
+        if not EXTRACTED.exists():
+            raise AssertionError(f"{EXTRACTED} is missing; run 'make extract' first")
+        self.folder = Path(tempfile.mkdtemp(prefix="test_latch_lib_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def check(self, corner_name):
+        corner = ngspice.CORNERS[corner_name]
+        for (kind, sense), value in constraints(corner_name).items():
+            with self.subTest(corner=corner_name, kind=kind, sense=sense):
+                past = max(0.02 * abs(value), 0.005)
+                # arrival of D after the clock edge at the bound, and just past it
+                if kind == "hold_falling":
+                    arrivals = (value + SLACK, value - past)
+                else:
+                    arrivals = (-value - SLACK, -value + past)
+                deck = trial_deck(corner, kind, sense, arrivals)
+                log = ngspice.run(f"usted_tedl_1 {kind} check", deck,
+                                  self.folder / f"{corner_name}_{kind}_{sense}")
+                found = ngspice.values(log)
+                self.assertTrue(passes(corner, kind, sense, found, 0), f"{kind} fails at {value} ns")
+                self.assertFalse(passes(corner, kind, sense, found, 1), f"{kind} still holds {past:.3g} ns past")
+
+    def test_typical(self):
+        self.check("tt")
+
+    def test_slow(self):
+        self.check("ss")
+
+
+class DataToQ(unittest.TestCase):
+    """D-to-Q delays of the tt Liberty at slew 0.035 ns and load 0.09 pF
+    against a transparent latch in a deck of this test's own, within 3%;
+    rise and fall differ by about 20% there."""
+
+    def test_typical_point(self):
+        if not EXTRACTED.exists():
+            raise AssertionError(f"{EXTRACTED} is missing; run 'make extract' first")
+        q = cell_group("tt").child("pin", "Q")
+        timing = next(group for group in q.children("timing") if group.attributes["related_pin"] == "D")
+        tables = {kind: liberty.table(timing.children(kind)[0]) for kind in ("cell_rise", "cell_fall")}
+        i, j = tables["cell_rise"].slews.index(0.035), tables["cell_rise"].loads.index(0.09)
+        vdd, ramp = TT.vdd, 0.035 / 0.6
+        deck = "\n".join([
+            f".lib {ngspice.MODELS} mos_tt", ".temp 25", f".param vdd={vdd}", f".include {EXTRACTED}",
+            "vsupply vdd 0 {vdd}", "vground vss 0 0",
+            f"vclock clk 0 pwl(0 {vdd} 0.1n {vdd} 0.12n 0 1.5n 0 1.52n {vdd})",
+            f"vdata d 0 pwl(0 0 3n 0 {3 + ramp:.6g}n {vdd} 6n {vdd} {6 + ramp:.6g}n 0)",
+            "xdut d clk q error vdd vss usted_tedl_1", "cq q 0 0.09p",
+            ".control", "tran 1p 9n",
+            f"meas tran rise trig v(d) val={vdd / 2} rise=1 targ v(q) val={vdd / 2} rise=1",
+            f"meas tran fall trig v(d) val={vdd / 2} fall=1 targ v(q) val={vdd / 2} fall=1", "quit 0", ".endc"])
+        with tempfile.TemporaryDirectory(prefix="test_latch_dq_") as folder:
+            found = ngspice.values(ngspice.run("usted_tedl_1 D to Q check", deck, folder))
+        for kind, name in (("cell_rise", "rise"), ("cell_fall", "fall")):
+            with self.subTest(edge=name):
+                self.assertAlmostEqual(tables[kind].values[i][j], found[name][0] * 1e9,
+                                       delta=0.03 * found[name][0] * 1e9)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -19,7 +19,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper window ted-table signoff pending test clean
+.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -116,6 +116,13 @@ window:
 
 ted-table:
 	python3 char/ted_table.py
+
+# failing Monte Carlo samples by seed, and the probe's spread against the kit
+mc-failures:
+	python3 char/mc_failures.py $(BUILD)/signoff/usted/spec/values.csv
+
+mismatch-probe:
+	python3 char/mismatch_probe.py $(BUILD)/signoff/usted/spec/values.csv
 
 # ----------------------------------------------------------------------------
 # TED latch stack against keeper

@@ -1,0 +1,3 @@
+* threshold mismatch coefficients, as the kit sets them
+.param sg13g2_lv_nmos_delvto_mm  = 0.0039
+.param sg13g2_lv_pmos_delvto_mm  = 0.0022

@@ -56,6 +56,8 @@ The Makefile has one target per step. The table below lists those built so far.
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
 | `ted-table` | `doc/ted_extracted.rst` from the last `signoff run` (`char/ted_table.py --netlist schematic` writes `doc/ted_schematic.rst`) |
 | `window` | the timing-window check of the last `signoff run` (`char/window.py`) |
+| `mc-failures` | every failing or void Monte Carlo sample of the last `signoff run`, by seed (`char/mc_failures.py`) |
+| `mismatch-probe` | threshold spread of the last `signoff run`'s samples against the kit's mismatch parameters (`char/mismatch_probe.py`) |
 | `signoff` | `build/signoff/usted/report.json` |
 | `pending` | prints `signoff/pending` |
 | `test` | the whole check, as CI runs it |

@@ -313,3 +313,106 @@ least 1.64 and 1.48 (all at fs, -40 C, 0.35 V). No on-time edge is flagged,
 because the part of the pulse that overlaps the watch phase is shorter
 than the discharge. The check is ``char/window.py`` (``make window``), and
 it stays a listed miss.
+
+6.4 Monte Carlo
+~~~~~~~~~~~~~~~
+
+The Monte Carlo rows run ``benches/ted_mc.sp`` on the extracted latch at
+0.35 V, once per sample. signoff draws each sample from the kit's
+``mos_*_mismatch`` sections with the sample's seed, so every device of the
+cell has its own threshold, width, length and mobility shift. The deck
+measures the CLK-to-CLKd delay d of the sample in the same run and sets
+every time from it. A phase lasts 3d, edges take d/12 and the time step is
+d/20. The sequence has the ten cycles given below, with the ERROR that
+each must show at falling CLK.
+
+=====  ==================================================  ========
+cycle  D edge                                              ERROR
+=====  ==================================================  ========
+0      rises mid-window                                    high
+1      falls at rising CLK                                 low
+2      rises at rising CLK                                 low
+3      falls 1.1d after rising CLK, rises in the CLK low   high
+4      none                                                low
+5      falls 1.2d before falling CLK                       high
+6      rises 1.1d after rising CLK, falls in the CLK low   high
+7      none                                                low
+8      rises 1.2d before falling CLK                       high
+9      falls mid-window                                    high
+=====  ==================================================  ========
+
+ERROR is strobed at falling CLK and at the end of CLK low, Q at the end of
+CLK low, and ERROR once more at three quarters of CLK high in cycles 0, 3,
+6 and 9, which makes 34 strobes. Each strobe is read against half VDD, as
+in the detection bench. A run prints ``correct = 1`` only when all 34
+strobes were taken and its missed errors, false errors, clear faults and Q
+errors are all 0, and a measure that fails voids the run. The bench cannot
+afford the detection bench's search for the setup to falling CLK, so its
+late edges arrive at a fixed 1.2d before falling CLK. The detection bench
+puts that setup, with its guard, at 1.08d at fs and 25 C, 0.90d at tt and
+0.87d at sf and -40 C. A run takes about 3.3 s of one core (150 runs,
+494 s). Halving the time step gave the same verdict for 19 samples of the
+three rows, among them all 15 that fail.
+
+The samples were first shown to differ as the kit's parameters predict.
+``benches/mismatch_probe.sp`` measures the constant-current threshold
+(100 nA times W/L at 0.05 V) of two devices of each of six sizes that the
+latch uses, and the switching threshold of the extracted usted_inv_1, over
+the same 50 seeds at tt. ``char/mismatch_probe.py`` (``make mismatch-probe``)
+compares each spread with the kit's sigma, 3.9 mV um / sqrt(WL) for NMOS
+and 2.2 mV um / sqrt(WL) for PMOS. The spreads are given below in mV.
+
+==========  ==========  =========  ========  ========  ===========
+device      W/L (um)    kit        a         b         (a-b)/sqrt2
+==========  ==========  =========  ========  ========  ===========
+NMOS        0.15/0.13   27.93      25.37     27.94     27.05
+NMOS        0.47/0.20   12.72      13.09     13.54     15.15
+NMOS        0.50/0.50   7.80       9.09      8.79      9.38
+PMOS        0.15/0.13   15.75      16.94     17.72     18.16
+PMOS        0.30/0.30   7.33       8.21      8.71      8.56
+PMOS        1.12/0.13   5.77       5.22      6.14      6.23
+==========  ==========  =========  ========  ========  ===========
+
+Every ratio lies between 0.90 and 1.21, inside the band of 0.68 to 1.34
+that 50 samples allow at 99.9%. The spread between the two devices of a
+pair shows that each instance draws its own shift. The inverter's
+switching threshold spreads by 6.57 mV against an estimate of 6.98 mV, so
+the devices of the extracted cells are drawn as well.
+
+The results of the three rows are given below. ``char/mc_failures.py``
+(``make mc-failures``) lists every failing or void sample by seed, with
+the counts from its run's log.
+
+=======  ======  ===========  ==============  ===========================================
+row      corner  temperature  correct of 50   failing seeds
+=======  ======  ===========  ==============  ===========================================
+mc_tt    tt      25 C         49              9
+mc_skew  fs      25 C         48              23, 40
+mc_cold  sf      -40 C        38              9, 16, 17, 22, 27, 28, 34, 40, 41, 42, 45, 47
+=======  ======  ===========  ==============  ===========================================
+
+No row is met. The failing samples show four kinds of failure, listed
+below by row.
+
+======================================  =======================  ==============================
+failure                                 row                      seeds
+======================================  =======================  ==============================
+D edge at rising CLK raises ERROR       mc_tt                    9 (0.198 V at falling CLK)
+D edge at rising CLK raises ERROR       mc_cold                  9, 16, 22, 27, 28, 34, 40, 41
+ERROR above half VDD at the end of      mc_cold                  16, 17, 28, 45, 47 (every
+CLK low after an error cycle                                     error cycle), 9 (two)
+Q misses the late rising D edge         mc_cold                  27, 42
+falling D edge not flagged              mc_skew                  40 (all three late cases),
+                                                                 23 (the late edge only)
+======================================  =======================  ==============================
+
+The first kind is the pulse of an on-time edge reaching into the watch
+phase, the same margin that the window check of Section 6.3 finds short at
+sf and -40 C. In the second, K is recharged inside CLK low, but inverter
+6's NMOS pulls ERROR down too slowly (sample 17: 0.228 V at the end of CLK
+low, below half VDD only after the next rising CLK). In the third, the
+latch's setup to falling CLK for a rising D exceeds 1.2d. Sample 23 at fs
+misses only the edge 1.2d before falling CLK, so its setup to falling CLK
+is longer than 1.2d, while sample 40 misses every falling edge. The
+figures come from ``signoff sim signoff/usted.toml ted_mc mismatch_probe``
+at commit 486882f.

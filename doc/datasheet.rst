@@ -188,9 +188,11 @@ extracted latch at 0.35 V is at least 3.38 (fs, 25 C).
 usted_tedl_1 is a positive latch with a transition detector. Q follows D
 while CLK is high. ERROR rises when D changes while the delayed clock CLKd
 is high, stays high for the rest of that phase and clears after CLKd has
-fallen. The Verilog model holds a delayed clock and a sticky ERROR state,
-with the CLK-to-CLKd delay of the schematic at tt, 1.20 V and 25 C
-(0.382 ns) until the latch's Liberty gives it. The ports are listed below.
+fallen. The Verilog model holds a delayed clock and a sticky ERROR state.
+Its delayed clock follows CLK by the earlier no-error arrival of the tt
+Liberty (Section 6.5), and its specify block holds the Liberty's delays,
+setup and hold, all written by ``char/specify.py``. The ports are listed
+below.
 
 =======  =========  ==============================================
 port     direction  function
@@ -416,3 +418,62 @@ misses only the edge 1.2d before falling CLK, so its setup to falling CLK
 is longer than 1.2d, while sample 40 misses every falling edge. The
 figures come from ``signoff sim signoff/usted.toml ted_mc mismatch_probe``
 at commit 486882f.
+
+6.5 Liberty
+~~~~~~~~~~~
+
+The latch is characterised at tt and ss like every other cell, on the
+netlist that ``signoff extract`` writes, with 7 by 7 tables of input slew
+and load. Q is a latch output (``latch`` group, enable CLK) with a D-to-Q
+arc and a CLK-to-Q arc on rising CLK. ERROR is the internal node of a
+``statetable`` over CLK and D, which sets it on a D edge while CLK is high
+and clears it while CLK is low. It has a D-to-ERROR arc for its rise and a
+CLK-to-ERROR arc on falling CLK for its fall. The tables of D to Q are
+taken with ERROR already set, and those of D to ERROR from the first D
+edge of a watch phase, the worse of the two D edges.
+
+Three scalar constraints of D are given, each for both D edges, found by a
+coarse sweep of eight arrivals and eight halvings of the step in which the
+cell first fails. They are taken at a slew of 0.075 ns on D and CLK and a
+load of 3.5 fF on Q and ERROR, and they are defined below.
+
+===================  =============  ===============================================================
+constraint           Liberty        passing side of the boundary
+===================  =============  ===============================================================
+setup, CLK fall      setup_falling  Q takes the new value and ERROR is above 90% of VDD at falling CLK
+hold, CLK fall       hold_falling   Q keeps its value and ERROR stays below 10% of VDD
+no-error, CLK rise   setup_rising   ERROR stays below 10% of VDD (negative: D may follow rising CLK)
+===================  =============  ===============================================================
+
+The figures of the committed Liberty files are given below, delays at a
+slew of 0.16 ns and a load of 18 fF, in ns, capacitances in fF and
+leakage in pW. Where two figures are given, the first is for a rising and
+the second for a falling D, or for the rising and falling output.
+
+===============  ==============  ==============
+figure           tt, 1.20 V      ss, 1.08 V
+===============  ==============  ==============
+D to Q           0.211, 0.219    0.316, 0.331
+CLK to Q         0.186, 0.239    0.271, 0.361
+D to ERROR       0.370           0.584
+CLK to ERROR     0.910           1.476
+setup            0.249, 0.330    0.401, 0.527
+hold             0.269, 0.191    0.428, 0.304
+no-error         -0.132, -0.093  -0.217, -0.158
+D, CLK           8.71, 4.84      8.44, 4.64
+leakage, mean    2165            12147
+===============  ==============  ==============
+
+Every figure was read from the Liberty files that ``make lib`` wrote and
+that were committed at 136a02b. The sign-off command's ``rebuilt`` check
+holds them equal to a fresh run in every CI run. The hold is longer than the latch needs
+for Q, because an edge soon after falling CLK still meets CLKd high and
+would raise ERROR in the CLK low, where it is captured. The arcs check of
+the sign-off command passes every delay, slew, capacitance, energy,
+leakage, hold and no-error item of the latch. It judges the setup to
+falling CLK by Q alone and finds Q still right 30% short of the Liberty's
+figure, so those four items stay open in a ``tool:`` row of
+``signoff/pending``. The project's own test (``tests/python/test_latch.py``)
+holds the extracted latch to each constraint of both files at its value
+and fails it 2% or 5 ps past it, in a deck of its own.
+

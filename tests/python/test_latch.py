@@ -254,5 +254,51 @@ class DataToQ(unittest.TestCase):
                                        delta=0.03 * found[name][0] * 1e9)
 
 
+class ErrorEnergy(unittest.TestCase):
+    """ERROR's energies of the tt Liberty at slew 0.035 ns and load 18 fF,
+    which the sign-off command does not simulate, against supply charges of
+    a deck of this test's own within 15%: the D edge that sets ERROR less
+    the same edge with ERROR set and the load's C V^2, and the falling CLK
+    that clears ERROR less a falling CLK with ERROR low."""
+
+    def test_typical_point(self):
+        if not EXTRACTED.exists():
+            raise AssertionError(f"{EXTRACTED} is missing; run 'make extract' first")
+        cell = cell_group("tt")
+        error = cell.child("pin", "ERROR")
+        liberty_energy = {}
+        for group in error.children("internal_power"):
+            for kind in ("rise_power", "fall_power"):
+                for table_group in group.children(kind):
+                    table = liberty.table(table_group)
+                    i, j = table.slews.index(0.035), table.loads.index(0.018)
+                    liberty_energy[group.attributes["related_pin"]] = table.values[i][j]
+        vdd, ramp, load = TT.vdd, 0.035 / 0.6, 0.018
+        clock = [(0, 1), (0.1, 0), (1.5, 1), (7.5, 0), (13.5, 1), (15.0, 0)]
+        data = [(0, 0), (3.0, 1), (4.5, 0), (6.0, 1)]
+
+        def source(name, node, edges):
+            words = [f"0 {edges[0][1] * vdd}"]
+            for (time, level), (_, before) in zip(edges[1:], edges):
+                words.append(f"{time}n {before * vdd} {time + ramp:.6g}n {level * vdd}")
+            return f"{name} {node} 0 pwl({' '.join(words)})"
+
+        windows = {"set": (3.0, 4.5), "again": (6.0, 7.5), "clear": (7.5, 13.5), "quiet": (15.0, 21.0)}
+        lines = [f".lib {ngspice.MODELS} mos_tt", ".temp 25", f".param vdd={vdd}", f".include {EXTRACTED}",
+                 "vsupply vdd 0 {vdd}", "vground vss 0 0", source("vclock", "clk", clock),
+                 source("vdata", "d", data), "xdut d clk q error vdd vss usted_tedl_1", f"cerror error 0 {load}p",
+                 ".control", "tran 2p 21.2n"]
+        lines += [f"meas tran charge_{name} integ i(vsupply) from={begin}n to={end}n"
+                  for name, (begin, end) in windows.items()]
+        lines += ["quit 0", ".endc"]
+        with tempfile.TemporaryDirectory(prefix="test_latch_energy_") as folder:
+            found = ngspice.values(ngspice.run("usted_tedl_1 ERROR energy check", "\n".join(lines), folder))
+        energy = {name: -vdd * found[f"charge_{name}"][0] * 1e12 for name in windows}
+        measured = {"D": energy["set"] - energy["again"] - load * vdd ** 2, "CLK": energy["clear"] - energy["quiet"]}
+        for pin, value in measured.items():
+            with self.subTest(related=pin):
+                self.assertAlmostEqual(liberty_energy[pin], value, delta=0.15 * abs(value))
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -189,6 +189,9 @@ test:
 	@$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
 	  $(MAKE) --no-print-directory pending; \
 	  tail -n 1 $(BUILD)/signoff.txt | grep -qE '^SIGNOFF (PASS|OPEN)')
+	@# the failure list exits 1 for a failing sample, which pending holds, and 2 for input it cannot read
+	@$(call timed,mismatch,python3 char/mismatch_probe.py $(BUILD)/signoff/usted/spec/values.csv && \
+	  { python3 char/mc_failures.py $(BUILD)/signoff/usted/spec/values.csv; test $$? -le 1; })
 
 clean:
 	rm -rf $(BUILD)

@@ -477,3 +477,41 @@ figure, so those four items stay open in a ``tool:`` row of
 holds the extracted latch to each constraint of both files at its value
 and fails it 2% or 5 ps past it, in a deck of its own.
 
+
+6.6 Planted faults
+~~~~~~~~~~~~~~~~~~
+
+The four faults of the architecture (Section 8) are patches in
+``tests/faults/`` that change the latch's stick file and schematic
+together. Each is a ``[[fault]]`` entry of ``signoff/usted.toml``, which
+the sign-off command plants in a copy of the project, draws and extracts
+again, and holds to the row it names. The figures below are from the
+fault runs and bench runs of the patched copies made for this section at
+817eca6, against the clean latch of the same commit.
+
+=====================  ============  ========  ==============================================================
+fault                  row named     caught    figures with the fault (clean)
+=====================  ============  ========  ==============================================================
+keeper TG removed      mc_skew       no        4 of 50 samples correct at fs (48 of 50)
+keeper TG removed      hold_strobes  yes       0 strobes at fs at every temperature (22)
+MN2 at L = 0.13 um     hold_strobes  yes       0 strobes at sf, -40 and 25 C (22); hold_low 0 (0)
+MN1 at L = 0.5 um      hold_low      no        0 false errors; K falls by 88.7 mV at fs, 125 C (16.5 mV)
+D and CLKd swapped     hold_low      no        0 false errors; K falls by 79.9 mV at fs, 125 C (16.5 mV)
+=====================  ============  ========  ==============================================================
+
+The keeper fault fails mc_skew, as the specification asks, but mc_skew also
+fails on the clean latch (Section 6.4), so the faults check cannot count
+it, and a second entry holds the same patch to hold_strobes. MN2 at minimum
+length was expected to leak K down and raise a false ERROR at low supply.
+The kit's NMOS leaks less at 0.13 um, and MN2 is on in the watch phase, so
+the leakage out of K at fs, 125 C and 0.35 V is 4990 pA with the fault
+against 5009 pA clean (128.6 pA into K in both). The weaker stack instead
+never discharges K in the hold bench's error cycle at sf, which leaves that
+bench without a strobe. The expected false ERROR stays a listed miss. MN1
+at 0.5 um leaks 15.0 nA out of K against 5.01 nA clean. With the long MN1
+and with the swapped stack the keeper still holds K within 89 mV of VDD,
+so neither raises ERROR, and both faults stay listed misses in
+``signoff/pending``. The fault runs draw no DRC, and the
+patched layouts of the long MN1, the swapped stack and the keeper fault
+each hold one or two Metal1 or Metal2 spacing errors that the cell tool did
+not find.

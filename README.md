@@ -17,8 +17,10 @@ does only that).
     make test      # views, phase block, ctest (C++ and Python tests), signoff run
 
 `make test` ends with `signoff run signoff/usted.toml` and then prints every
-row of `signoff/pending`. Only a last line of `SIGNOFF PASS` from the sign-off
-command is signed off. `SIGNOFF OPEN` means that everything that failed is
+row of `signoff/pending`. It then checks that the run's Monte Carlo samples
+spread as the kit's mismatch parameters predict, and lists every failing
+sample by seed. Only a last line of `SIGNOFF PASS` from the sign-off command
+is signed off. `SIGNOFF OPEN` means that everything that failed is
 listed in `signoff/pending`, which CI accepts while the library is built.
 
 ## 2. Tools the project needs

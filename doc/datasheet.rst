@@ -29,8 +29,8 @@ usted_tedl_1     latch, ERROR  86     156.0384    sg13g2_dlhq_1         5.06
 The xor is a NOR2 stage driving an AOI21 stage, with flat pin bars for A
 and X. The delay cell is the TED latch's CLK delay chain of twelve
 inverters, each on a diffusion of its own, so it is far larger than the
-kit's delay cell. The TED latch (Section 6) has its layout but no Liberty
-yet.
+kit's delay cell. The TED latch (Section 6) has every view of the other
+cells, its Liberty included (Section 6.5).
 
 2. Devices
 ----------

@@ -59,6 +59,22 @@ PAIRS = (
 )
 
 
+@dataclass(frozen=True)
+class LatchPair:
+    usted: str
+    kit: str
+    clock: str
+    kit_clock: str
+    flags: tuple = ()
+
+
+# flags are USTED outputs that the kit's latch lacks; they are left open and
+# must stay low in every cycle without a late D edge
+LATCH_PAIRS = (
+    LatchPair("usted_tedl_1", "sg13g2_dlhq_1", "CLK", "GATE", ("ERROR",)),
+)
+
+
 # ----------------------------------------------------------------------------
 # Corners and bench settings
 # ----------------------------------------------------------------------------
@@ -90,6 +106,46 @@ EXPECTED_DELAY = (
 SECTION_FACTOR = {"mos_ss": 2.0}
 WINDOW_UNITS = 40
 STEPS_PER_UNIT = 20
+
+# Every ideal clock source of the latch benches starts low, so that the TED
+# latch's K is precharged at the operating point, and the copies around the
+# cell under test are clocked from 1 unit on. In the D-to-Q bench the cell's
+# own clock rises later, once the chain has settled, because a copy that
+# stored Q = 1 at the operating point would give its D an edge, which the
+# TED latch flags.
+LEAD_UNITS = 30
+DATA_CLOCK_UNITS = 10
+
+# Clock bench, in units from the D edge that opens each window; a first
+# window with D low stores Q = 0. The clock reaches the cell through three
+# latches, which take up to 25 units at 0.35 V, so the windows are twice
+# as long as the FO4 bench's.
+CLOCK_WINDOW_UNITS = 80
+CLOCK_RISE_UNITS = 10
+CLOCK_FALL_UNITS = 50
+CLOCK_WINDOWS = (
+    ("rise", 0, 1),
+    ("fall", 1, 0),
+    ("static", 0, 0),
+)
+
+# leakage states of a latch: clock, D and the stored Q
+LATCH_STATES = (
+    (1, 0, 0),
+    (1, 1, 1),
+    (0, 0, 0),
+    (0, 1, 0),
+    (0, 0, 1),
+    (0, 1, 1),
+)
+
+# leakage bench: clock high, clock low for the opaque states and D to its
+# held level, in units, then a hold sampled twice, in seconds
+LEAK_RISE_UNITS = 2
+LEAK_FALL_UNITS = 12
+LEAK_DATA_UNITS = 27
+LEAK_SAMPLES = (("early", 0.1), ("late", 1.0))
+LEAK_SETTLED = 0.02
 
 
 class CompareError(RuntimeError):
@@ -155,6 +211,36 @@ def check_netlists(cells):
     missing = [str(cell.netlist) for cell in cells if not cell.netlist.exists()]
     if missing:
         raise CompareError("extracted netlists missing: " + ", ".join(missing) + "; run 'make extract' first")
+
+
+@dataclass(frozen=True)
+class Latch:
+    name: str
+    netlist: Path
+    lef: Path
+    clock: str
+    flags: tuple = ()
+    data: str = "D"
+    output: str = "Q"
+
+    @property
+    def ports(self):
+        ports = subckt_ports(self.netlist, self.name)
+        expected = sorted([self.data, self.clock, self.output, *self.flags, "VDD", "VSS"])
+        found = sorted(port.upper() if port.upper() in ("VDD", "VSS") else port for port in ports)
+        if found != expected:
+            raise CompareError(f"{self.name}: ports {' '.join(ports)} in {self.netlist}, expected "
+                               f"{' '.join(expected)}")
+        return ports
+
+
+def latch_sides(pairs):
+    """Latches of each pair: {"usted": Latch, "kit": Latch}, per pair."""
+    return [{
+        "usted": Latch(pair.usted, BUILD / "extracted" / f"{pair.usted}.spice", BUILD / "lef" / f"{pair.usted}.lef",
+                       pair.clock, pair.flags),
+        "kit": Latch(pair.kit, KIT_NETLISTS / f"{pair.kit}.spice", KIT_LEF, pair.kit_clock),
+    } for pair in pairs]
 
 
 # ----------------------------------------------------------------------------
@@ -312,15 +398,52 @@ def first_levels(inverting):
     return source, source ^ inverting
 
 
+def edge_ramp(timing, vdd):
+    first, second, _ = timing.edges
+    unit = timing.unit
+    return f"pwl(0 0 {seconds(first)} 0 {seconds(first + unit)} {vdd} {seconds(second)} {vdd} {seconds(second + unit)} 0)"
+
+
+def edge_measures(timing, vdd, inverting, after=None):
+    """Delay, slew, crossings, charge and settling of n2 to y over the two windows.
+
+    With after, every crossing is looked for from that time on only.
+    """
+    first, second, end = timing.edges
+    half = f"{vdd / 2:.6g}"
+    low, high = f"{SLEW_LOW * vdd:.6g}", f"{SLEW_HIGH * vdd:.6g}"
+    rise, fall = ("fall", "rise") if inverting else ("rise", "fall")
+    td = "" if after is None else f" td={seconds(after)}"
+    return [
+        f".meas tran delay_rise trig v(n2) val={half}{td} {rise}=1 targ v(y) val={half}{td} rise=1",
+        f".meas tran delay_fall trig v(n2) val={half}{td} {fall}=1 targ v(y) val={half}{td} fall=1",
+        f".meas tran slew_rise trig v(y) val={low}{td} rise=1 targ v(y) val={high}{td} rise=1",
+        f".meas tran slew_fall trig v(y) val={high}{td} fall=1 targ v(y) val={low}{td} fall=1",
+        f".meas tran in_slew_rise trig v(n2) val={low}{td} rise=1 targ v(n2) val={high}{td} rise=1",
+        f".meas tran in_slew_fall trig v(n2) val={high}{td} fall=1 targ v(n2) val={low}{td} fall=1",
+        f".meas tran cross_1 when v(y)={half}{td} cross=1",
+        f".meas tran cross_2 when v(y)={half}{td} cross=2",
+        f".meas tran charge_1 integ i(vdut) from={seconds(first)} to={seconds(second)}",
+        f".meas tran charge_2 integ i(vdut) from={seconds(second)} to={seconds(end)}",
+        f".meas tran static_0 find i(vdut) at={seconds(first)}",
+        f".meas tran static_1 find i(vdut) at={seconds(second)}",
+        f".meas tran static_2 find i(vdut) at={seconds(end)}",
+        f".meas tran cin_1 integ i(vcin) from={seconds(first)} to={seconds(second)}",
+        f".meas tran cin_2 integ i(vcin) from={seconds(second)} to={seconds(end)}",
+        f".meas tran out_end_1 find v(y) at={seconds(second)}",
+        f".meas tran out_end_2 find v(y) at={seconds(end)}",
+        f".meas tran in_end_1 find v(n2) at={seconds(second)}",
+        f".meas tran in_end_2 find v(n2) at={seconds(end)}",
+    ]
+
+
 def fo4_body(cell, arc, corner):
     """The input ramp rises at the start of the first window and falls at the start of the second."""
     pin, levels, inverting = arc.pin, arc.levels, arc.inverting
     timing = fo4_timing(corner)
-    first, second, end = timing.edges
+    end = timing.edges[2]
     unit, vdd = timing.unit, corner.vdd
-    half = f"{vdd / 2:.6g}"
-    ramp = f"pwl(0 0 {seconds(first)} 0 {seconds(first + unit)} {vdd} {seconds(second)} {vdd} {seconds(second + unit)} 0)"
-    rise, fall = ("fall", "rise") if inverting else ("rise", "fall")
+    ramp = edge_ramp(timing, vdd)
 
     lines = [
         "* supplies and source",
@@ -342,25 +465,7 @@ def fo4_body(cell, arc, corner):
         instance("cin", cell, pin, "cin", "cout", "vdd", levels),
         "",
         f".tran {seconds(unit / STEPS_PER_UNIT)} {seconds(end)}",
-        f".meas tran delay_rise trig v(n2) val={half} {rise}=1 targ v(y) val={half} rise=1",
-        f".meas tran delay_fall trig v(n2) val={half} {fall}=1 targ v(y) val={half} fall=1",
-        f".meas tran slew_rise trig v(y) val={SLEW_LOW * vdd:.6g} rise=1 targ v(y) val={SLEW_HIGH * vdd:.6g} rise=1",
-        f".meas tran slew_fall trig v(y) val={SLEW_HIGH * vdd:.6g} fall=1 targ v(y) val={SLEW_LOW * vdd:.6g} fall=1",
-        f".meas tran in_slew_rise trig v(n2) val={SLEW_LOW * vdd:.6g} rise=1 targ v(n2) val={SLEW_HIGH * vdd:.6g} rise=1",
-        f".meas tran in_slew_fall trig v(n2) val={SLEW_HIGH * vdd:.6g} fall=1 targ v(n2) val={SLEW_LOW * vdd:.6g} fall=1",
-        f".meas tran cross_1 when v(y)={half} cross=1",
-        f".meas tran cross_2 when v(y)={half} cross=2",
-        f".meas tran charge_1 integ i(vdut) from={seconds(first)} to={seconds(second)}",
-        f".meas tran charge_2 integ i(vdut) from={seconds(second)} to={seconds(end)}",
-        f".meas tran static_0 find i(vdut) at={seconds(first)}",
-        f".meas tran static_1 find i(vdut) at={seconds(second)}",
-        f".meas tran static_2 find i(vdut) at={seconds(end)}",
-        f".meas tran cin_1 integ i(vcin) from={seconds(first)} to={seconds(second)}",
-        f".meas tran cin_2 integ i(vcin) from={seconds(second)} to={seconds(end)}",
-        f".meas tran out_end_1 find v(y) at={seconds(second)}",
-        f".meas tran out_end_2 find v(y) at={seconds(end)}",
-        f".meas tran in_end_1 find v(n2) at={seconds(second)}",
-        f".meas tran in_end_2 find v(n2) at={seconds(end)}",
+        *edge_measures(timing, vdd, inverting),
     ]
     return "\n".join(lines) + "\n", timing, inverting
 
@@ -477,6 +582,412 @@ def leakage(cell, corner, folder):
 
 
 # ----------------------------------------------------------------------------
+# Latch benches
+# ----------------------------------------------------------------------------
+
+def latch_instance(name, cell, supply, data, clock, output):
+    """One copy of a latch; each flag goes on an open net of its own, name_flag."""
+    roles = {cell.data: data, cell.clock: clock, cell.output: output}
+    nodes = []
+    for port in cell.ports:
+        if port.upper() == "VDD":
+            nodes.append(supply)
+        elif port.upper() == "VSS":
+            nodes.append("0")
+        elif port in roles:
+            nodes.append(roles[port])
+        else:
+            nodes.append(f"{name}_{port.lower()}")
+    return f"x{name} {' '.join(nodes)} {cell.name}"
+
+
+def latch_tree(name, cell, net, count, rank, clock):
+    """count copies with D on net, each loaded by four more D inputs, rank levels deep."""
+    lines = []
+    for index in range(1, count + 1):
+        output = f"{net}_{index}"
+        lines.append(latch_instance(f"{name}{index}", cell, "vdd", net, clock, output))
+        if rank:
+            lines += latch_tree(f"{name}{index}_", cell, output, FANOUT, rank - 1, clock)
+    return lines
+
+
+def flag_levels(raw, cell, names, vdd, where):
+    """Each flag sample as 0 or 1; a level off both rails by more than SETTLED stops the run."""
+    levels = {}
+    for flag in cell.flags:
+        for name in names:
+            value = raw[f"{flag.lower()}_{name}"]
+            if abs(value) <= SETTLED * vdd:
+                levels[f"{flag}_{name}"] = 0
+            elif abs(value - vdd) <= SETTLED * vdd:
+                levels[f"{flag}_{name}"] = 1
+            else:
+                raise CompareError(f"{where}: {flag} = {value:.4g} V at {name} is at neither rail")
+    return levels
+
+
+def clock_start(unit, vdd, units=1):
+    return f"pwl(0 0 {seconds(units * unit)} 0 {seconds((units + 1) * unit)} {vdd})"
+
+
+# ----------------------------------------------------------------------------
+# D to Q bench, latch transparent
+# ----------------------------------------------------------------------------
+
+FLAG_SAMPLES = ("first", "second", "end")
+
+
+def latch_data_timing(corner):
+    unit = time_unit(corner)
+    return Timing(unit, LEAD_UNITS * unit, WINDOW_UNITS * unit)
+
+
+def latch_data_body(cell, corner):
+    """The FO4 chain of transparent latches; every clock rises long before the first D edge."""
+    timing = latch_data_timing(corner)
+    first, _, end = timing.edges
+    unit, vdd = timing.unit, corner.vdd
+    ramp = edge_ramp(timing, vdd)
+
+    lines = [
+        "* supplies, clocks and source",
+        f"vsupply vdd 0 {vdd}",
+        f"vdut vdut 0 {vdd}",
+        f"vstage stage 0 {clock_start(unit, vdd)}",
+        f"vclock clk 0 {clock_start(unit, vdd, DATA_CLOCK_UNITS)}",
+        f"vsource in 0 {ramp}",
+        f"vcin cin 0 {ramp}",
+        "",
+        "* chain of transparent latches, each stage at fanout four",
+        latch_instance("shape", cell, "vdd", "in", "stage", "n0"),
+        latch_instance("pre", cell, "vdd", "n0", "stage", "n1"),
+        *latch_tree("preside", cell, "n1", FANOUT - 1, 1, "stage"),
+        latch_instance("driver", cell, "vdd", "n1", "stage", "n2"),
+        *latch_tree("side", cell, "n2", FANOUT - 1, 1, "stage"),
+        latch_instance("dut", cell, "vdut", "n2", "clk", "y"),
+        *latch_tree("load", cell, "y", FANOUT, 1, "stage"),
+        "",
+        "* input charge",
+        latch_instance("cin", cell, "vdd", "cin", "stage", "cout"),
+        "",
+        f".tran {seconds(unit / STEPS_PER_UNIT)} {seconds(end)}",
+        *edge_measures(timing, vdd, False, after=first),
+        *[f".meas tran {flag.lower()}_{name} find v(dut_{flag.lower()}) at={seconds(at)}"
+          for flag in cell.flags for name, at in zip(FLAG_SAMPLES, timing.edges)],
+    ]
+    return "\n".join(lines) + "\n", timing
+
+
+def latch_data_run(cell, corner, folder):
+    """Measures of the D-to-Q bench, its timing and its title."""
+    body, timing = latch_data_body(cell, corner)
+    title = f"latch d to q {cell.name} {corner.name} {corner.vdd:.2f} V"
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
+    names = [*FO4_MEASURES, *[f"{flag.lower()}_{name}" for flag in cell.flags for name in FLAG_SAMPLES]]
+    return single(ngspice.values(log), names, title), timing, title
+
+
+def latch_data(cell, corner, folder):
+    raw, timing, title = latch_data_run(cell, corner, folder)
+    figures = fo4_figures(raw, timing, False, corner.vdd, title)
+    figures["load"] = FANOUT * figures["cin"]
+    figures["flags"] = flag_levels(raw, cell, FLAG_SAMPLES, corner.vdd, title)
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# CLK to Q bench, D changed while opaque
+# ----------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class ClockTiming:
+    unit: float
+    start: float
+    window: float
+
+    def window_times(self, index):
+        """D edge, clock source rise, clock source fall and end of a window; window 0 stores Q = 0."""
+        opens = self.start + index * self.window
+        return (opens, opens + CLOCK_RISE_UNITS * self.unit, opens + CLOCK_FALL_UNITS * self.unit,
+                opens + self.window)
+
+    @property
+    def end(self):
+        return self.window_times(len(CLOCK_WINDOWS))[3]
+
+
+def clock_timing(corner):
+    unit = time_unit(corner)
+    return ClockTiming(unit, 2 * unit, CLOCK_WINDOW_UNITS * unit)
+
+
+def clock_waveforms(timing, vdd):
+    """Clock source and D source; the clock pulses once a window, D changes where a window opens."""
+    unit = timing.unit
+    clock, data, level = ["0 0"], ["0 0"], 0
+    for index in range(len(CLOCK_WINDOWS) + 1):
+        opens, rise, fall, _ = timing.window_times(index)
+        clock += [f"{seconds(rise)} 0", f"{seconds(rise + unit)} {vdd}", f"{seconds(fall)} {vdd}",
+                  f"{seconds(fall + unit)} 0"]
+        after = CLOCK_WINDOWS[index - 1][2] if index else 0
+        if after != level:
+            data += [f"{seconds(opens)} {level * vdd}", f"{seconds(opens + unit)} {after * vdd}"]
+            level = after
+    return f"pwl({' '.join(clock)})", f"pwl({' '.join(data)})"
+
+
+def clock_measures(cell, timing, vdd):
+    half = f"{vdd / 2:.6g}"
+    low, high = f"{SLEW_LOW * vdd:.6g}", f"{SLEW_HIGH * vdd:.6g}"
+    closes = seconds(timing.window_times(0)[3])
+    lines = [f".meas tran out_end_0 find v(y) at={closes}"]
+    lines += [f".meas tran {flag.lower()}_end_0 find v(dut_{flag.lower()}) at={closes}" for flag in cell.flags]
+    for index, (name, before, after) in enumerate(CLOCK_WINDOWS, start=1):
+        opens, rise, fall, closes = (seconds(at) for at in timing.window_times(index))
+        lines += [
+            f".meas tran clock_rise_{index} when v(n2)={half} rise=1 td={opens}",
+            f".meas tran clock_fall_{index} when v(n2)={half} fall=1 td={opens}",
+            f".meas tran charge_{index} integ i(vdut) from={opens} to={closes}",
+            f".meas tran static_low_{index} find i(vdut) at={rise}",
+            f".meas tran static_high_{index} find i(vdut) at={fall}",
+            f".meas tran static_end_{index} find i(vdut) at={closes}",
+            f".meas tran out_low_{index} find v(y) at={rise}",
+            f".meas tran out_high_{index} find v(y) at={fall}",
+            f".meas tran out_end_{index} find v(y) at={closes}",
+            f".meas tran clock_low_{index} find v(n2) at={rise}",
+            f".meas tran clock_high_{index} find v(n2) at={fall}",
+            f".meas tran clock_end_{index} find v(n2) at={closes}",
+        ]
+        for flag in cell.flags:
+            lines += [f".meas tran {flag.lower()}_max_{index} max v(dut_{flag.lower()}) from={opens} to={closes}",
+                      f".meas tran {flag.lower()}_high_{index} find v(dut_{flag.lower()}) at={fall}"]
+        if before != after:
+            edge = "rise" if after else "fall"
+            start, stop = (low, high) if after else (high, low)
+            lines += [
+                f".meas tran delay_{index} trig v(n2) val={half} td={opens} rise=1 "
+                f"targ v(y) val={half} td={opens} {edge}=1",
+                f".meas tran slew_{index} trig v(y) val={start} td={opens} {edge}=1 "
+                f"targ v(y) val={stop} td={opens} {edge}=1",
+            ]
+        if name == "static":
+            lines += [f".meas tran cin_rise integ i(vcin) from={opens} to={fall}",
+                      f".meas tran cin_fall integ i(vcin) from={fall} to={closes}"]
+    return lines
+
+
+def clock_measure_names(cell):
+    names = ["out_end_0", *[f"{flag.lower()}_end_0" for flag in cell.flags]]
+    for index, (name, before, after) in enumerate(CLOCK_WINDOWS, start=1):
+        names += [f"{kind}_{index}" for kind in (
+            "clock_rise", "clock_fall", "charge", "static_low", "static_high", "static_end",
+            "out_low", "out_high", "out_end", "clock_low", "clock_high", "clock_end")]
+        names += [f"{flag.lower()}_{kind}_{index}" for flag in cell.flags for kind in ("max", "high")]
+        if before != after:
+            names += [f"delay_{index}", f"slew_{index}"]
+        if name == "static":
+            names += ["cin_rise", "cin_fall"]
+    return names
+
+
+def latch_clock_body(cell, corner):
+    """The clock at the cell under test is a latch copy's Q at fanout four on clock pins; D comes from an ideal source."""
+    timing = clock_timing(corner)
+    unit, vdd = timing.unit, corner.vdd
+    clock, data = clock_waveforms(timing, vdd)
+
+    lines = [
+        "* supplies, stage clock and sources",
+        f"vsupply vdd 0 {vdd}",
+        f"vdut vdut 0 {vdd}",
+        f"vstage stage 0 {clock_start(unit, vdd)}",
+        f"vsource in 0 {clock}",
+        f"vcin cin 0 {clock}",
+        f"vdata d 0 {data}",
+        "",
+        "* clock chain of transparent latches, the driver at fanout four on clock pins",
+        latch_instance("shape", cell, "vdd", "in", "stage", "n0"),
+        latch_instance("pre", cell, "vdd", "n0", "stage", "n1"),
+        *latch_tree("preside", cell, "n1", FANOUT - 1, 1, "stage"),
+        latch_instance("driver", cell, "vdd", "n1", "stage", "n2"),
+        *[latch_instance(f"side{index}", cell, "vdd", "0", "n2", f"side{index}_q") for index in range(1, FANOUT)],
+        "",
+        "* cell under test and its load of four D inputs",
+        latch_instance("dut", cell, "vdut", "d", "n2", "y"),
+        *latch_tree("load", cell, "y", FANOUT, 1, "stage"),
+        "",
+        "* clock charge",
+        latch_instance("cin", cell, "vdd", "0", "cin", "cout"),
+        "",
+        f".tran {seconds(unit / STEPS_PER_UNIT)} {seconds(timing.end + unit)}",
+        *clock_measures(cell, timing, vdd),
+    ]
+    return "\n".join(lines) + "\n", timing
+
+
+def settled(raw, measure, target, vdd, where):
+    if abs(raw[measure] - target * vdd) > SETTLED * vdd:
+        raise CompareError(f"{where}: {measure} = {raw[measure]:.4g} V has not settled to {target * vdd:.4g} V")
+
+
+def clock_figures(raw, timing, cell, vdd, where):
+    """CLK-to-Q delays, slews, energies and clock capacitance from the clock bench's measures."""
+    settled(raw, "out_end_0", 0, vdd, where)
+    for flag in cell.flags:
+        settled(raw, f"{flag.lower()}_end_0", 0, vdd, where)
+
+    figures = {}
+    for index, (name, before, after) in enumerate(CLOCK_WINDOWS, start=1):
+        opens, rise, fall, closes = timing.window_times(index)
+        for measure, target in ((f"out_low_{index}", before), (f"out_high_{index}", after),
+                                (f"out_end_{index}", after), (f"clock_low_{index}", 0),
+                                (f"clock_high_{index}", 1), (f"clock_end_{index}", 0)):
+            settled(raw, measure, target, vdd, where)
+        clock_rise, clock_fall = raw[f"clock_rise_{index}"], raw[f"clock_fall_{index}"]
+        if not rise < clock_rise < fall < clock_fall < closes:
+            raise CompareError(f"{where}: the clock at the cell crosses half VDD outside its phases in window {index}")
+        for flag in cell.flags:
+            peak = raw[f"{flag.lower()}_max_{index}"]
+            if peak > vdd / 2:
+                raise CompareError(f"{where}: {flag} rose to {peak:.4g} V in window {index}, without a late D edge")
+            settled(raw, f"{flag.lower()}_high_{index}", 0, vdd, where)
+
+        # static current of each phase taken out, as in the FO4 bench
+        static = (raw[f"static_low_{index}"] * (clock_rise - opens)
+                  + raw[f"static_high_{index}"] * (clock_fall - clock_rise)
+                  + raw[f"static_end_{index}"] * (closes - clock_fall))
+        figures[f"energy_{name}"] = -vdd * (raw[f"charge_{index}"] - static)
+        if before != after:
+            for measure in (f"delay_{index}", f"slew_{index}"):
+                if not 0 < raw[measure] < fall - clock_rise:
+                    raise CompareError(f"{where}: {measure} = {raw[measure]:.4g} s lies outside the clock's high phase")
+            figures[f"delay_{name}"] = raw[f"delay_{index}"]
+            figures[f"slew_{name}"] = raw[f"slew_{index}"]
+
+    charge_rise, charge_fall = -raw["cin_rise"], -raw["cin_fall"]
+    if charge_rise <= 0 or charge_fall >= 0:
+        raise CompareError(f"{where}: clock charge {charge_rise:.4g} C on the rise and {charge_fall:.4g} C "
+                           f"on the fall has the wrong sign")
+    figures["cin"] = (charge_rise - charge_fall) / (2 * vdd)
+    return figures
+
+
+def latch_clock_run(cell, corner, folder):
+    """Measures of the CLK-to-Q bench, its timing and its title."""
+    body, timing = latch_clock_body(cell, corner)
+    title = f"latch clock to q {cell.name} {corner.name} {corner.vdd:.2f} V"
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
+    return single(ngspice.values(log), clock_measure_names(cell), title), timing, title
+
+
+def latch_clock(cell, corner, folder):
+    raw, timing, title = latch_clock_run(cell, corner, folder)
+    return clock_figures(raw, timing, cell, corner.vdd, title)
+
+
+# ----------------------------------------------------------------------------
+# Latch leakage bench
+# ----------------------------------------------------------------------------
+
+def latch_state(cell, state):
+    clock, data, stored = state
+    return f"{cell.clock}={clock} D={data} Q={stored}"
+
+
+def latch_leakage_waveforms(state, unit, vdd):
+    """Clock and D of one state: Q is written while the clock is high, then the clock and D take their levels."""
+    clock, data, stored = state
+    at = {name: seconds(units * unit) for name, units in (
+        ("rise", LEAK_RISE_UNITS), ("rose", LEAK_RISE_UNITS + 1), ("fall", LEAK_FALL_UNITS),
+        ("fell", LEAK_FALL_UNITS + 1), ("data", LEAK_DATA_UNITS), ("moved", LEAK_DATA_UNITS + 1))}
+    clock_points = ["0 0", f"{at['rise']} 0", f"{at['rose']} {vdd}"]
+    if not clock:
+        clock_points += [f"{at['fall']} {vdd}", f"{at['fell']} 0"]
+    data_points = [f"0 {stored * vdd}"]
+    if data != stored:
+        data_points += [f"{at['data']} {stored * vdd}", f"{at['moved']} {data * vdd}"]
+    return f"pwl({' '.join(clock_points)})", f"pwl({' '.join(data_points)})"
+
+
+LEAK_PROBES = (("supply", "vsupply"), ("clock", "vclock"), ("data", "vdata"))
+
+
+def latch_leakage_body(cell, corner):
+    """One copy per state, each with supply and inputs of its own, sampled twice in the hold."""
+    unit, vdd = time_unit(corner), corner.vdd
+    lines = []
+    for index, state in enumerate(LATCH_STATES):
+        clock, data = latch_leakage_waveforms(state, unit, vdd)
+        lines += [
+            f"vsupply{index} vdd{index} 0 {vdd}",
+            f"vclock{index} clk{index} 0 {clock}",
+            f"vdata{index} d{index} 0 {data}",
+            latch_instance(f"state{index}", cell, f"vdd{index}", f"d{index}", f"clk{index}", f"q{index}"),
+        ]
+
+    # The hold ends long after the leakage of isolated nodes has settled,
+    # and the time step may grow over it. Gear integration keeps the large
+    # steps from ringing in the capacitor currents.
+    end = LEAK_SAMPLES[-1][1]
+    lines += ["", ".option method=gear", f".tran {seconds(unit / STEPS_PER_UNIT)} {seconds(1.1 * end)} 0 {seconds(end / 10)}"]
+    for index in range(len(LATCH_STATES)):
+        for kind, source in LEAK_PROBES:
+            for sample, at in LEAK_SAMPLES:
+                lines.append(f".meas tran leak_{index}_{kind}_{sample} find i({source}{index}) at={seconds(at)}")
+        lines.append(f".meas tran level_{index} find v(q{index}) at={seconds(end)}")
+        lines += [f".meas tran {flag.lower()}_{index} find v(state{index}_{flag.lower()}) at={seconds(end)}"
+                  for flag in cell.flags]
+    return "\n".join(lines) + "\n"
+
+
+def latch_leakage_names(cell):
+    names = []
+    for index in range(len(LATCH_STATES)):
+        names += [f"leak_{index}_{kind}_{sample}" for kind, _ in LEAK_PROBES for sample, _ in LEAK_SAMPLES]
+        names += [f"level_{index}", *[f"{flag.lower()}_{index}" for flag in cell.flags]]
+    return names
+
+
+def latch_leakage_figures(raw, cell, vdd, where):
+    """Static power per state, delivered by VDD and by the inputs held high; Q and every flag must hold."""
+    powers = {}
+    for index, state in enumerate(LATCH_STATES):
+        clock, data, stored = state
+        name = latch_state(cell, state)
+        if abs(raw[f"level_{index}"] - stored * vdd) > SETTLED * vdd:
+            raise CompareError(f"{where}: Q = {raw[f'level_{index}']:.4g} V in {name} does not hold {stored * vdd:.4g} V")
+        for flag in cell.flags:
+            if abs(raw[f"{flag.lower()}_{index}"]) > SETTLED * vdd:
+                raise CompareError(f"{where}: {flag} = {raw[f'{flag.lower()}_{index}']:.4g} V in {name} is not low")
+        samples = {}
+        for sample, _ in LEAK_SAMPLES:
+            drawn = -(raw[f"leak_{index}_supply_{sample}"] + clock * raw[f"leak_{index}_clock_{sample}"]
+                      + data * raw[f"leak_{index}_data_{sample}"])
+            samples[sample] = vdd * drawn
+        (early, _), (late, _) = LEAK_SAMPLES
+        if samples[late] <= 0:
+            raise CompareError(f"{where}: no power delivered to the cell in {name}")
+        if abs(samples[late] - samples[early]) > LEAK_SETTLED * samples[late]:
+            raise CompareError(f"{where}: static power in {name} moved from {samples[early]:.4g} W to "
+                               f"{samples[late]:.4g} W between the two samples of the hold")
+        powers[state] = samples[late]
+    return powers
+
+
+def latch_leakage_run(cell, corner, folder):
+    """Measures of the leakage bench and its title."""
+    title = f"latch leakage {cell.name} {corner.name} {corner.vdd:.2f} V"
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + latch_leakage_body(cell, corner), folder)
+    return single(ngspice.values(log), latch_leakage_names(cell), title), title
+
+
+def latch_leakage(cell, corner, folder):
+    raw, title = latch_leakage_run(cell, corner, folder)
+    return latch_leakage_figures(raw, cell, corner.vdd, title)
+
+
+# ----------------------------------------------------------------------------
 # Summaries
 # ----------------------------------------------------------------------------
 
@@ -507,6 +1018,12 @@ def leakage_summary(powers):
     return {"mean": sum(powers.values()) / len(powers), "worst": highest, "state": state}
 
 
+def latch_summary(figures):
+    """Rise and fall delay of one latch arc, with the worst of the two and its edge."""
+    edge, delay = worst({"rise": figures["delay_rise"], "fall": figures["delay_fall"]})
+    return {"rise": figures["delay_rise"], "fall": figures["delay_fall"], "worst": delay, "edge": edge}
+
+
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
@@ -521,7 +1038,7 @@ class Job:
     @property
     def folder(self):
         supply = f"{self.corner.vdd:.2f}".replace(".", "p")
-        return RUNS / f"{self.cell.name}.{self.corner.name}_{supply}.{self.arc.slug if self.arc else 'leakage'}"
+        return RUNS / f"{self.cell.name}.{self.corner.name}_{supply}.{self.arc.slug if self.arc else self.kind}"
 
     @property
     def key(self):
@@ -531,7 +1048,8 @@ class Job:
 def run_job(job):
     if job.kind == "fo4":
         return fo4(job.cell, job.arc, job.corner, job.folder)
-    return leakage(job.cell, job.corner, job.folder)
+    bench = {"leakage": leakage, "latch_data": latch_data, "latch_clock": latch_clock, "latch_leakage": latch_leakage}
+    return bench[job.kind](job.cell, job.corner, job.folder)
 
 
 def points():
@@ -545,8 +1063,12 @@ def corner_at(name, vdd):
     return ngspice.CORNERS[name].with_vdd(vdd)
 
 
-def simulate(pairs, workers):
+def simulate(pairs, latches, workers):
+    # the long latch runs go first, so that the short ones fill in behind them
     jobs = []
+    for kind in ("latch_clock", "latch_data", "latch_leakage"):
+        jobs += [Job(kind, latch, corner_at(name, vdd)) for name, vdd in REPORTED
+                 for pair in latches for latch in pair.values()]
     for pair in pairs:
         for cell in pair.values():
             jobs += [Job("fo4", cell, corner_at(name, vdd), arc) for name, vdd in points() for arc in cell_arcs(cell)]
@@ -584,6 +1106,10 @@ def logic(cell):
     return f"{cell.output} = {text}"
 
 
+def latch_logic(cell):
+    return f"{cell.output} = {cell.data} while {cell.clock} = 1"
+
+
 def devices(cell):
     """Transistor sizes of an extracted netlist, as counts of W/L per model."""
     found = {}
@@ -599,7 +1125,7 @@ def devices(cell):
     return ", ".join(f"{kind} {count} x {width:.2f}/{length:.2f}" for (kind, width, length), count in sorted(found.items()))
 
 
-def document(pairs, results, record, runs, elapsed, workers, figure):
+def document(pairs, latches, results, record, runs, elapsed, workers, figure):
     cells = [cell for pair in pairs for cell in pair.values()]
     reported = [(name, vdd, f"{name}, {vdd:.2f} V") for name, vdd in REPORTED]
 
@@ -614,7 +1140,7 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
         "the USTED architecture (Section 4). Both cells of a pair are extracted by the same ``signoff extract`` "
         "from their own GDS and schematic, and both are simulated by the same ngspice testbenches with the "
         "kit's ``cornerMOSlv.lib`` models. The kit's layouts and schematics are read where the PDK installs "
-        "them. This document is generated by char/compare.py, and Section 8 names the run that made it.\n")
+        "them. This document is generated by char/compare.py, and Section 9 names the run that made it.\n")
 
     # pairs
     add(heading("1. Cell pairs", "="))
@@ -627,10 +1153,17 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
             area = lef_area(cell.lef, cell.name)
             ratio = area / lef_area(pair["kit"].lef, pair["kit"].name)
             rows.append([f"``{cell.name}``", logic(cell), devices(cell), f"{area:.4f}", f"{ratio:.2f}"])
+    for pair in latches:
+        for side in ("usted", "kit"):
+            cell = pair[side]
+            area = lef_area(cell.lef, cell.name)
+            ratio = area / lef_area(pair["kit"].lef, pair["kit"].name)
+            rows.append([f"``{cell.name}``", latch_logic(cell), devices(cell), f"{area:.4f}", f"{ratio:.2f}"])
     add(table(["cell", "function", "transistors", "area (um2)", "to kit"], rows))
 
     # benches
     add(heading("2. Testbenches", "="))
+    add(heading("2.1 Combinational cells", "-"))
     add(f"In the delay bench the cell under test is driven by a copy of itself and drives the same input of "
         f"{FANOUT} further copies (FO{FANOUT}). The two stages ahead of it carry the same load, and every "
         f"copy that loads a stage drives {FANOUT} copies of its own, so each edge in the chain has an "
@@ -663,6 +1196,8 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
         f"edge has a window of {WINDOW_UNITS} such units, and the time step is 1/{STEPS_PER_UNIT} of a unit, "
         f"so every run has the same number of steps. A run whose input or output has not settled within "
         f"{SETTLED:.0%} of the rail at the end of a window stops the script, as does a measure that fails.\n")
+    out += latch_benches(latches)
+    add(heading("2.3 Corners", "-"))
     add("The corners are listed below.\n")
     rows = []
     for name, vdd in REPORTED:
@@ -758,8 +1293,10 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
         add(table(["cell", "arc", "output rise", "output fall", "per transition", "load",
                    "load C V2", "per transition without load"], rows))
 
+    out += latch_results(latches, results, reported)
+
     # run
-    add(heading("8. Run", "="))
+    add(heading("9. Run", "="))
     add("This document and its figure were generated by char/compare.py in the run below.\n")
     add(table(["item", "value"], [
         ["command", f"``{record['command']}``"],
@@ -770,6 +1307,157 @@ def document(pairs, results, record, runs, elapsed, workers, figure):
         ["extraction and simulation", f"{elapsed:.0f} s"],
     ]))
     return "\n".join(out)
+
+
+# ----------------------------------------------------------------------------
+# Document, latches
+# ----------------------------------------------------------------------------
+
+def latch_benches(latches):
+    out = []
+    add = out.append
+    flagged = [latch for pair in latches for latch in pair.values() if latch.flags]
+    add(heading("2.2 Latches", "-"))
+    add(f"The latch benches use the same chain with copies of the latch, the same time units and the same "
+        f"time step. Every ideal clock source in a latch bench starts low, so that each latch on it is opaque "
+        f"at the operating point and the TED latch's K is precharged, and the copies around the cell under "
+        f"test are clocked from 1 unit on. Q of the cell under test drives the D inputs of {FANOUT} copies, "
+        f"each loaded by {FANOUT} more, and the cell under test has a supply of its own.\n")
+    add(f"In the D-to-Q bench every copy is transparent, and D reaches the cell under test through three "
+        f"copies as in the FO4 bench, with the same side loads. The clock of the cell under test rises at "
+        f"{DATA_CLOCK_UNITS} units, after the chain has settled, and the first D edge comes at {LEAD_UNITS} "
+        f"units. Each D edge has a window of {WINDOW_UNITS} units, over which the energy is integrated.\n")
+    add(f"In the CLK-to-Q bench the clock pin of the cell under test is driven by the Q of a transparent "
+        f"copy, which also drives the clock pins of {FANOUT - 1} more copies and is fed through two copies "
+        f"from an ideal ramp, so the clock edge is a latch output at a fanout of {FANOUT} clock pins. D comes "
+        f"from an ideal source with a 1 unit ramp. The bench runs four windows of {CLOCK_WINDOW_UNITS} units. "
+        f"In each, D changes at the start while the latch is opaque, the clock source rises at "
+        f"{CLOCK_RISE_UNITS} units and falls at {CLOCK_FALL_UNITS} units. The first window stores Q = 0, the "
+        f"second raises Q, the third lowers it, and the fourth clocks the latch with D and Q low, which gives "
+        f"the energy of a clock cycle with D static. Each energy window runs from one D edge to the next, so "
+        f"it holds the D edge, both clock edges and the Q edge. The static current is sampled where the clock "
+        f"source starts to rise and to fall and at the end of the window, and subtracted phase by phase. A "
+        f"window in which Q or the clock has not settled within {SETTLED:.0%} of the rail at these three "
+        f"samples, or in which the clock crosses half VDD outside its phase, stops the script.\n")
+    add(f"The leakage bench holds one copy of the latch per state, each with a supply and inputs of its own. "
+        f"Each state is written by operating the latch: the clock rises at {LEAK_RISE_UNITS} units with D at "
+        f"the stored value, falls at {LEAK_FALL_UNITS} units in the opaque states, and D then moves to its "
+        f"held level at {LEAK_DATA_UNITS} units. The static power is sampled at "
+        f"{LEAK_SAMPLES[0][1]:g} s and {LEAK_SAMPLES[1][1]:g} s, with a time step that may grow over the hold "
+        f"and gear integration, and the two samples must agree within {LEAK_SETTLED:.0%}, because isolated "
+        f"nodes settle by leakage alone. Q must hold its level within {SETTLED:.0%} of the supply in every "
+        f"state. The mean is taken over the {len(LATCH_STATES)} states with equal weight.\n")
+    for latch in flagged:
+        flags = ", ".join(latch.flags)
+        add(f"The {flags} output of ``{latch.name}``, which the kit's latch lacks, is left open in every bench, "
+            f"so it carries only its own wiring capacitance. In the leakage bench and in the CLK-to-Q bench it "
+            f"must be low, because no D edge arrives while CLKd is high. In the CLK-to-Q bench it must stay below "
+            f"half VDD over every window and be low where the clock source starts to fall, else the script stops. "
+            f"In the D-to-Q bench the clock is high long before the first D edge, so every D edge is a late edge "
+            f"for the detector. The "
+            f"level of {flags} at the first D edge and at the end of each window is given with the energies, "
+            f"and the energy of its rise is part of the figure of that window.\n")
+    add("The latch figures are defined as follows.\n")
+    add(table(["figure", "definition"], [
+        ["D to Q", "50% of D to 50% of Q with the latch transparent, for the rising and the falling Q"],
+        ["CLK to Q", "50% of the rising clock to 50% of Q, with D changed while the latch was opaque"],
+        ["worst", "the larger of the rise and the fall delay of an arc"],
+        ["slew", f"{SLEW_LOW:.0%} to {SLEW_HIGH:.0%} of the supply at Q"],
+        ["input capacitance", "charge drawn from an ideal ramp over a full swing, divided by the swing, for D "
+                              "(transparent) and for the clock (D low)"],
+        ["load", f"{FANOUT} times the input capacitance of D"],
+        ["leakage", "static power delivered by VDD and by the inputs held high, per state and as the mean"],
+        ["energy", "energy drawn from the supply of the cell under test over one window"],
+    ]))
+    return out
+
+
+def latch_results(latches, results, reported):
+    out = []
+    add = out.append
+    cells = [latch for pair in latches for latch in pair.values()]
+
+    def figures(kind, cell, name, vdd):
+        return results[(kind, cell.name, name, vdd, "")]
+
+    add(heading("8. Latches", "="))
+    add("The latches are compared below with the benches of Section 2.2.\n")
+    for number, (name, vdd, title) in enumerate(reported, start=1):
+        scale, unit = (1e9, "ns") if vdd < 0.5 else (1e12, "ps")
+        add(heading(f"8.{number} Delay, {title}", "-"))
+        add(f"At {name} and {vdd:.2f} V the delays and slews of Q, in {unit}, are as follows.\n")
+        rows = []
+        for cell in cells:
+            for arc, kind in ((f"{cell.data} to {cell.output}", "latch_data"),
+                              (f"{cell.clock} to {cell.output}", "latch_clock")):
+                found = figures(kind, cell, name, vdd)
+                summary = latch_summary(found)
+                rows.append([f"``{cell.name}``", arc, *[significant(summary[key] * scale, 4) for key in ("rise", "fall", "worst")],
+                             summary["edge"], significant(found["slew_rise"] * scale, 4),
+                             significant(found["slew_fall"] * scale, 4)])
+        add(table(["cell", "arc", "rise", "fall", "worst", "worst edge", "rise slew", "fall slew"], rows))
+
+    number = len(reported) + 1
+    add(heading(f"8.{number} Input capacitance", "-"))
+    add("The input capacitance of D and of the clock pin is given below in fF.\n")
+    rows = []
+    for cell in cells:
+        for pin, kind in ((cell.data, "latch_data"), (cell.clock, "latch_clock")):
+            rows.append([f"``{cell.name}``", pin,
+                         *[significant(figures(kind, cell, name, vdd)["cin"] * 1e15, 3) for name, vdd, _ in reported]])
+    add(table(["cell", "pin", *[title for _, _, title in reported]], rows))
+
+    add(heading(f"8.{number + 1} Leakage", "-"))
+    add("The static power of each state is given below in pW, with the mean over the states. The clock level "
+        "sets the phase, and Q is the stored value.\n")
+    rows = []
+    for cell in cells:
+        powers = {(name, vdd): figures("latch_leakage", cell, name, vdd) for name, vdd, _ in reported}
+        for state in LATCH_STATES:
+            clock, data, stored = state
+            rows.append([f"``{cell.name}``", "transparent" if clock else "opaque", str(data), str(stored),
+                         *[significant(powers[(name, vdd)][state] * 1e12, 3) for name, vdd, _ in reported]])
+        rows.append([f"``{cell.name}``", "mean", "", "",
+                     *[significant(leakage_summary(powers[(name, vdd)])["mean"] * 1e12, 3) for name, vdd, _ in reported]])
+    add(table(["cell", "phase", "D", "Q", *[title for _, _, title in reported]], rows))
+
+    add(heading(f"8.{number + 2} Energy", "-"))
+    add("The energy per transition of Q is given below in fJ for each corner and arc, with the load in fF. "
+        "A CLK-to-Q window holds a whole clock cycle, so the last column gives the energy per transition "
+        "above that of a clock cycle with D static.\n")
+    rows = []
+    for cell in cells:
+        for name, vdd, title in reported:
+            data, clock = figures("latch_data", cell, name, vdd), figures("latch_clock", cell, name, vdd)
+            load = data["load"] * vdd ** 2
+            for arc, found in ((f"{cell.data} to {cell.output}", data), (f"{cell.clock} to {cell.output}", clock)):
+                cycle = found["energy_rise"] + found["energy_fall"]
+                above = cycle / 2 - clock["energy_static"] if found is clock else None
+                rows.append([f"``{cell.name}``", title, arc,
+                             *[significant(value * 1e15, 3) for value in
+                               (found["energy_rise"], found["energy_fall"], cycle / 2, data["load"], load)],
+                             significant((cycle - load) / 2 * 1e15, 3),
+                             significant(above * 1e15, 3) if above is not None else ""])
+    add(table(["cell", "corner", "arc", "Q rise", "Q fall", "per transition", "load", "load C V2",
+               "without load", "above static cycle"], rows))
+    add("The energy of a clock cycle with D and Q low is given below in fJ.\n")
+    rows = [[f"``{cell.name}``", *[significant(figures("latch_clock", cell, name, vdd)["energy_static"] * 1e15, 3)
+                                   for name, vdd, _ in reported]] for cell in cells]
+    add(table(["cell", *[title for _, _, title in reported]], rows))
+
+    flagged = [cell for cell in cells if cell.flags]
+    if flagged:
+        add("The flags in the D-to-Q bench, at the first D edge and at the end of the windows of the rising "
+            "and the falling Q, are given below (1 is high).\n")
+        rows = []
+        for cell in flagged:
+            for flag in cell.flags:
+                for name, vdd, title in reported:
+                    levels = figures("latch_data", cell, name, vdd)["flags"]
+                    rows.append([f"``{cell.name}``", flag, title,
+                                 *[str(levels[f"{flag}_{sample}"]) for sample in FLAG_SAMPLES]])
+        add(table(["cell", "flag", "corner", "first D edge", "after Q rise", "after Q fall"], rows))
+    return out
 
 
 # ----------------------------------------------------------------------------
@@ -964,15 +1652,18 @@ def main(argv=None):
     began = time.monotonic()
 
     try:
-        pairs = sides(PAIRS)
-        check_netlists([pair["usted"] for pair in pairs])
-        for pair in pairs:
+        pairs, latches = sides(PAIRS), latch_sides(LATCH_PAIRS)
+        check_netlists([pair["usted"] for pair in pairs + latches])
+        for pair in pairs + latches:
             lef_area(pair["usted"].lef, pair["usted"].name)
             lef_area(pair["kit"].lef, pair["kit"].name)
-        extract_kit([pair.kit for pair in PAIRS], KIT_NETLISTS)
-        check_netlists([pair["kit"] for pair in pairs])
+        extract_kit([pair.kit for pair in PAIRS + LATCH_PAIRS], KIT_NETLISTS)
+        check_netlists([pair["kit"] for pair in pairs + latches])
+        for pair in latches:
+            for latch in pair.values():
+                latch.ports
         record = run_record(command)
-        results, runs = simulate(pairs, args.jobs)
+        results, runs = simulate(pairs, latches, args.jobs)
         elapsed = time.monotonic() - began
 
         figure = Path(args.figure)
@@ -983,7 +1674,7 @@ def main(argv=None):
                 values = [(vdd, fo4_of_cell(results, cell, "tt", vdd)["fo4"]) for vdd in SWEEP]
                 series.append((cell.name, COLOURS[index % len(COLOURS)], dashed, values))
         plot(series, record, figure)
-        Path(args.doc).write_text(document(pairs, results, record, runs, elapsed, args.jobs, figure))
+        Path(args.doc).write_text(document(pairs, latches, results, record, runs, elapsed, args.jobs, figure))
     except (CompareError, SimulationError) as error:
         sys.exit(f"compare: {error}")
 

@@ -2,6 +2,7 @@
 # test_compare.py    checks of the library comparison against the kit
 # ----------------------------------------------------------------------------
 
+import math
 import re
 import subprocess
 import sys
@@ -300,6 +301,327 @@ class Parsing(unittest.TestCase):
             self.assertNotEqual(done.returncode, 0)
             self.assertRegex(done.stderr, r"usted_inv_1\.spice.*make extract")
             self.assertFalse(doc.exists())
+
+
+# ----------------------------------------------------------------------------
+# Latch benches on the behavioural stand-in
+# ----------------------------------------------------------------------------
+
+# element values of ideal_latch in tests/cases/compare/ideal_latch.spice
+IDEAL_UP, IDEAL_DOWN = 20e3, 40e3
+IDEAL_CQ, IDEAL_CD, IDEAL_CCLK = 1e-15, 1e-15, 2e-15
+IDEAL_GATE_TAU = 20e3 * 2e-15
+IDEAL_GATE_ON = 0.6
+IDEAL_LEAK, IDEAL_QHOLD, IDEAL_CLKHOLD = 1e9, 1e9, 2e9
+IDEAL_DELAY = 0.03
+
+
+def ideal_figures(vdd):
+    """Hand figures of ideal_latch with four of its D inputs on Q."""
+    load = IDEAL_CQ + compare.FANOUT * IDEAL_CD
+    data = {"rise": IDEAL_UP * load * math.log(2), "fall": IDEAL_DOWN * load * math.log(2)}
+    gate = IDEAL_GATE_TAU * math.log(1 / (1 - IDEAL_GATE_ON))
+    return {
+        "data": data,
+        "clock": {edge: gate + delay for edge, delay in data.items()},
+        "slew": {"rise": IDEAL_UP * load * math.log(4), "fall": IDEAL_DOWN * load * math.log(4)},
+        "energy_rise": load * vdd ** 2,
+    }
+
+
+def ideal_leakage(state, vdd):
+    clock, _, stored = state
+    return vdd ** 2 * (1 / IDEAL_LEAK + stored / IDEAL_QHOLD + clock / IDEAL_CLKHOLD)
+
+
+def ideal(name="ideal_latch", flags=()):
+    return compare.Latch(name, CASES / "ideal_latch.spice", compare.KIT_LEF, "CLK", flags)
+
+
+class LatchBenches(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.scratch = tempfile.TemporaryDirectory(prefix="compare_latch_")
+        cls.folder = Path(cls.scratch.name)
+        cls.corner = ngspice.CORNERS["tt"]
+        cls.latch = ideal()
+        cls.flagged = ideal("ideal_flagged_latch", ("ERROR",))
+        cls.data_raw, cls.data_timing, _ = compare.latch_data_run(cls.latch, cls.corner, cls.folder / "data")
+        cls.clock_raw, cls.clock_timing, _ = compare.latch_clock_run(cls.flagged, cls.corner, cls.folder / "clock")
+        cls.leakage_raw, _ = compare.latch_leakage_run(cls.flagged, cls.corner, cls.folder / "leakage")
+
+    @classmethod
+    def tearDownClass(cls):
+        cls.scratch.cleanup()
+
+    def data_figures(self, **changes):
+        raw = {**self.data_raw, **changes}
+        return compare.fo4_figures(raw, self.data_timing, False, self.corner.vdd, "case")
+
+    def clock_figures(self, **changes):
+        raw = {**self.clock_raw, **changes}
+        return compare.clock_figures(raw, self.clock_timing, self.flagged, self.corner.vdd, "case")
+
+    def leakage_figures(self, **changes):
+        raw = {**self.leakage_raw, **changes}
+        return compare.latch_leakage_figures(raw, self.flagged, self.corner.vdd, "case")
+
+    def assert_near(self, found, expected, tolerance, what):
+        self.assertLessEqual(abs(found / expected - 1), tolerance, f"{what}: {found:.4g} against {expected:.4g}")
+
+    # known figures
+
+    def test_d_to_q_against_hand_calculation(self):
+        # rise and fall differ by a factor of 2, so a swapped edge fails as a doubled delay does
+        expected = ideal_figures(self.corner.vdd)
+        figures = self.data_figures()
+        for edge in ("rise", "fall"):
+            self.assert_near(figures[f"delay_{edge}"], expected["data"][edge], IDEAL_DELAY, f"D to Q {edge}")
+            self.assert_near(figures[f"slew_{edge}"], expected["slew"][edge], IDEAL_DELAY, f"slew {edge}")
+        self.assert_near(figures["cin"], IDEAL_CD, 0.02, "D capacitance")
+
+    def test_clock_to_q_against_hand_calculation(self):
+        expected = ideal_figures(self.corner.vdd)
+        figures = self.clock_figures()
+        for edge in ("rise", "fall"):
+            self.assert_near(figures[f"delay_{edge}"], expected["clock"][edge], IDEAL_DELAY, f"CLK to Q {edge}")
+        self.assert_near(figures["cin"], IDEAL_CCLK, 0.02, "clock capacitance")
+
+    def test_energy_against_charge_of_the_load(self):
+        # Q is pulled up from VDD and down to VSS, so only the rise draws energy
+        expected = ideal_figures(self.corner.vdd)["energy_rise"]
+        data, clock = self.data_figures(), self.clock_figures()
+        for figures in (data, clock):
+            self.assert_near(figures["energy_rise"], expected, 0.02, "energy of the rise")
+            self.assertLess(abs(figures["energy_fall"]), 0.01 * expected)
+        self.assertLess(abs(clock["energy_static"]), 0.01 * expected)
+
+    def test_leakage_per_state_against_resistors(self):
+        powers = self.leakage_figures()
+        self.assertEqual(list(powers), list(compare.LATCH_STATES))
+        for state, power in powers.items():
+            self.assert_near(power, ideal_leakage(state, self.corner.vdd), 0.01, str(state))
+        summary = compare.leakage_summary(powers)
+        self.assertAlmostEqual(summary["mean"], sum(powers.values()) / 6)
+        self.assertEqual(summary["state"], (1, 1, 1))
+
+    def test_flags_of_the_data_bench(self):
+        figures = compare.latch_data(self.flagged, self.corner, self.folder / "flagged_data")
+        self.assertEqual(figures["flags"], {"ERROR_first": 0, "ERROR_second": 0, "ERROR_end": 0})
+
+    def test_kit_latch_holds_every_state(self):
+        with tempfile.TemporaryDirectory(prefix="compare_kit_") as folder:
+            compare.extract_kit(["sg13g2_dlhq_1"], Path(folder))
+            kit = compare.Latch("sg13g2_dlhq_1", Path(folder) / "sg13g2_dlhq_1.spice", compare.KIT_LEF, "GATE")
+            powers = compare.latch_leakage(kit, self.corner, Path(folder) / "leakage")
+        self.assertEqual(len(powers), len(compare.LATCH_STATES))
+        self.assertNotAlmostEqual(powers[(0, 0, 0)] / powers[(0, 0, 1)], 1.0, delta=0.01)
+
+    # bounds of the D-to-Q bench
+
+    def test_data_settle_bound(self):
+        vdd = self.corner.vdd
+        self.data_figures(out_end_1=vdd * (1 - compare.SETTLED) + 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, "out_end_1 .* has not settled"):
+            self.data_figures(out_end_1=vdd * (1 - compare.SETTLED) - 1e-6)
+        self.data_figures(in_end_2=vdd * compare.SETTLED - 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, "in_end_2 .* has not settled"):
+            self.data_figures(in_end_2=vdd * compare.SETTLED + 1e-6)
+
+    def test_data_delay_inside_window(self):
+        window = self.data_timing.window
+        self.data_figures(delay_fall=window * 0.999)
+        with self.assertRaisesRegex(compare.CompareError, "delay_fall .* outside its window"):
+            self.data_figures(delay_fall=window * 1.001)
+        with self.assertRaisesRegex(compare.CompareError, "delay_rise .* outside its window"):
+            self.data_figures(delay_rise=-1e-15)
+
+    def test_data_crossings_inside_windows(self):
+        first, second, _ = self.data_timing.edges
+        self.data_figures(cross_1=first * 1.0001)
+        with self.assertRaisesRegex(compare.CompareError, "crossings lie outside"):
+            self.data_figures(cross_1=first * 0.9999)
+        with self.assertRaisesRegex(compare.CompareError, "crossings lie outside"):
+            self.data_figures(cross_2=second * 0.9999)
+
+    def test_flag_level_at_a_rail(self):
+        vdd = self.corner.vdd
+        raw = {"error_first": compare.SETTLED * vdd - 1e-6, "error_second": vdd * (1 - compare.SETTLED) + 1e-6,
+               "error_end": 0.0}
+        levels = compare.flag_levels(raw, self.flagged, compare.FLAG_SAMPLES, vdd, "case")
+        self.assertEqual(levels, {"ERROR_first": 0, "ERROR_second": 1, "ERROR_end": 0})
+        for value in (compare.SETTLED * vdd + 1e-6, vdd * (1 - compare.SETTLED) - 1e-6):
+            with self.assertRaisesRegex(compare.CompareError, "at neither rail"):
+                compare.flag_levels({**raw, "error_end": value}, self.flagged, compare.FLAG_SAMPLES, vdd, "case")
+
+    # bounds of the CLK-to-Q bench
+
+    def test_clock_settle_bounds(self):
+        vdd = self.corner.vdd
+        limit = compare.SETTLED * vdd
+        for measure, target in (("out_low_1", 0), ("out_high_1", vdd), ("out_end_2", 0), ("clock_high_3", vdd),
+                                ("out_end_0", 0), ("error_end_0", 0), ("error_high_2", 0)):
+            inside = target - limit + 1e-6 if target else limit - 1e-6
+            outside = target - limit - 1e-6 if target else limit + 1e-6
+            self.clock_figures(**{measure: inside})
+            with self.assertRaisesRegex(compare.CompareError, f"{measure} .* has not settled"):
+                self.clock_figures(**{measure: outside})
+
+    def test_clock_phases(self):
+        _, rise, fall, closes = self.clock_timing.window_times(1)
+        self.clock_figures(clock_rise_1=rise * 1.00001)
+        with self.assertRaisesRegex(compare.CompareError, "outside its phases in window 1"):
+            self.clock_figures(clock_rise_1=rise * 0.99999)
+        self.clock_figures(clock_fall_1=closes * 0.99999)
+        with self.assertRaisesRegex(compare.CompareError, "outside its phases in window 1"):
+            self.clock_figures(clock_fall_1=closes * 1.00001)
+        with self.assertRaisesRegex(compare.CompareError, "outside its phases in window 1"):
+            self.clock_figures(clock_fall_1=fall * 0.99999)
+
+    def test_clock_delay_inside_high_phase(self):
+        _, _, fall, _ = self.clock_timing.window_times(2)
+        high = fall - self.clock_raw["clock_rise_2"]
+        self.clock_figures(delay_2=high * 0.999)
+        with self.assertRaisesRegex(compare.CompareError, "delay_2 .* outside the clock's high phase"):
+            self.clock_figures(delay_2=high * 1.001)
+        with self.assertRaisesRegex(compare.CompareError, "delay_1 .* outside the clock's high phase"):
+            self.clock_figures(delay_1=-1e-15)
+
+    def test_flag_peak_bound(self):
+        vdd = self.corner.vdd
+        self.clock_figures(error_max_3=vdd / 2 - 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, "ERROR rose .* in window 3"):
+            self.clock_figures(error_max_3=vdd / 2 + 1e-6)
+
+    def test_clock_charge_sign(self):
+        with self.assertRaisesRegex(compare.CompareError, "clock charge .* wrong sign"):
+            self.clock_figures(cin_rise=1e-18)
+        with self.assertRaisesRegex(compare.CompareError, "clock charge .* wrong sign"):
+            self.clock_figures(cin_fall=-1e-18)
+
+    def test_clock_energy_takes_out_each_phase(self):
+        opens, _, _, closes = self.clock_timing.window_times(3)
+        base = self.clock_figures()["energy_static"]
+        shifted = self.clock_figures(static_high_3=self.clock_raw["static_high_3"] + 1e-9)
+        high = self.clock_raw["clock_fall_3"] - self.clock_raw["clock_rise_3"]
+        self.assertAlmostEqual((shifted["energy_static"] - base) / (self.corner.vdd * 1e-9 * high), 1.0, places=6)
+
+    # bounds of the leakage bench
+
+    def test_leakage_hold_bounds(self):
+        vdd = self.corner.vdd
+        limit = compare.SETTLED * vdd
+        self.leakage_figures(level_4=vdd - limit + 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, r"Q = .* in CLK=0 D=0 Q=1 does not hold"):
+            self.leakage_figures(level_4=vdd - limit - 1e-6)
+        self.leakage_figures(level_3=limit - 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, r"Q = .* in CLK=0 D=1 Q=0 does not hold"):
+            self.leakage_figures(level_3=limit + 1e-6)
+        self.leakage_figures(error_1=limit - 1e-6)
+        with self.assertRaisesRegex(compare.CompareError, r"ERROR = .* in CLK=1 D=1 Q=1 is not low"):
+            self.leakage_figures(error_1=limit + 1e-6)
+
+    def test_leakage_settle_bound(self):
+        late = self.leakage_raw["leak_2_supply_late"]
+        for factor, fails in ((1 - 0.99 * compare.LEAK_SETTLED, False), (1 - 1.01 * compare.LEAK_SETTLED, True),
+                              (1 + 0.99 * compare.LEAK_SETTLED, False), (1 + 1.01 * compare.LEAK_SETTLED, True)):
+            # clock and D are low in state 2, so the supply alone delivers its power
+            changes = {"leak_2_supply_early": late * factor}
+            if fails:
+                with self.assertRaisesRegex(compare.CompareError, "CLK=0 D=0 Q=0 moved"):
+                    self.leakage_figures(**changes)
+            else:
+                self.leakage_figures(**changes)
+
+    def test_leakage_counts_inputs_held_high(self):
+        vdd = self.corner.vdd
+        base = self.leakage_figures()
+        extra = 1e-12
+        changed = self.leakage_figures(
+            leak_1_clock_early=self.leakage_raw["leak_1_clock_early"] - extra,
+            leak_1_clock_late=self.leakage_raw["leak_1_clock_late"] - extra,
+            leak_2_clock_early=self.leakage_raw["leak_2_clock_early"] - extra,
+            leak_2_clock_late=self.leakage_raw["leak_2_clock_late"] - extra)
+        self.assertAlmostEqual((changed[(1, 1, 1)] - base[(1, 1, 1)]) / (vdd * extra), 1.0, places=6)
+        self.assertEqual(changed[(0, 0, 0)], base[(0, 0, 0)])
+
+    def test_leakage_without_power_fails(self):
+        changes = {f"leak_5_supply_{sample}": 1e-12 for sample, _ in compare.LEAK_SAMPLES}
+        with self.assertRaisesRegex(compare.CompareError, "no power delivered to the cell in CLK=0 D=1 Q=1"):
+            self.leakage_figures(**changes)
+
+    # failing latches and garbled inputs
+
+    def test_latch_that_ignores_its_clock_fails(self):
+        with self.assertRaisesRegex(compare.CompareError, "out_low_1 .* has not settled"):
+            compare.latch_clock(ideal("ideal_open_latch"), self.corner, self.folder / "open")
+
+    def test_false_error_fails(self):
+        latch = ideal("ideal_false_error_latch", ("ERROR",))
+        with self.assertRaisesRegex(compare.CompareError, "ERROR .* not low|ERROR rose"):
+            compare.latch_clock(latch, self.corner, self.folder / "false_clock")
+        with self.assertRaisesRegex(compare.CompareError, r"ERROR = .* in CLK=1 D=0 Q=0 is not low"):
+            compare.latch_leakage(latch, self.corner, self.folder / "false_leakage")
+
+    def test_misnamed_clock_pin_fails(self):
+        with self.assertRaisesRegex(compare.CompareError, "ports D G Q VDD VSS .* expected CLK D Q VDD VSS"):
+            ideal("ideal_misnamed_latch").ports
+
+    def test_flag_that_the_netlist_lacks_fails(self):
+        with self.assertRaisesRegex(compare.CompareError, "expected CLK D ERROR Q VDD VSS"):
+            ideal("ideal_latch", ("ERROR",)).ports
+
+    def test_missing_latch_netlist_fails(self):
+        latch = compare.Latch("ideal_latch", CASES / "no_such_latch.spice", compare.KIT_LEF, "CLK")
+        with self.assertRaisesRegex(compare.CompareError, "no_such_latch.spice is missing"):
+            compare.latch_data_body(latch, self.corner)
+
+    def test_garbled_measure_fails(self):
+        with self.assertRaisesRegex(ngspice.SimulationError, "delay_1 = 1.2e-10s is not a number"):
+            ngspice.values("delay_1 = 1.2e-10s\n")
+
+    def test_missing_clock_measure_fails(self):
+        names = compare.clock_measure_names(self.flagged)
+        found = {name: [value] for name, value in self.clock_raw.items() if name != "error_max_2"}
+        with self.assertRaisesRegex(compare.CompareError, "error_max_2 printed 0 times"):
+            compare.single(found, names, "case")
+
+
+class LatchPicks(unittest.TestCase):
+
+    def test_worst_edge_in_both_orders(self):
+        for rise, fall, edge in ((2.0, 1.0, "rise"), (1.0, 2.0, "fall")):
+            summary = compare.latch_summary({"delay_rise": rise, "delay_fall": fall})
+            self.assertEqual((summary["edge"], summary["worst"], summary["rise"], summary["fall"]), (edge, 2.0, rise, fall))
+
+    def test_worst_leakage_state_in_both_orders(self):
+        for high, low in (((0, 0, 1), (0, 0, 0)), ((0, 0, 0), (0, 0, 1))):
+            summary = compare.leakage_summary({high: 4e-12, low: 1e-12})
+            self.assertEqual(summary["state"], high)
+            self.assertAlmostEqual(summary["mean"], 2.5e-12)
+
+    def test_clock_waveforms_follow_the_windows(self):
+        timing = compare.ClockTiming(1e-9, 2e-9, 80e-9)
+        clock, data = compare.clock_waveforms(timing, 1.2)
+        clock_points = [tuple(map(float, pair.split())) for pair in re.findall(r"\S+ \S+", clock[4:-1])]
+        data_points = [tuple(map(float, pair.split())) for pair in re.findall(r"\S+ \S+", data[4:-1])]
+        self.assertEqual(len(clock_points), 1 + 4 * (len(compare.CLOCK_WINDOWS) + 1))
+        # D rises where the rising window opens, falls where the falling one opens
+        self.assertEqual(data_points, [(0.0, 0.0), (82e-9, 0.0), (83e-9, 1.2), (162e-9, 1.2), (163e-9, 0.0)])
+        for index in range(len(compare.CLOCK_WINDOWS) + 1):
+            _, rise, fall, _ = timing.window_times(index)
+            self.assertIn((float(compare.seconds(rise)), 0.0), clock_points)
+            self.assertIn((float(compare.seconds(fall)), 1.2), clock_points)
+
+    def test_leakage_waveforms_write_then_hold(self):
+        for state in compare.LATCH_STATES:
+            clock, data = compare.latch_leakage_waveforms(state, 1e-9, 1.2)
+            clock_levels = [float(pair.split()[1]) for pair in re.findall(r"\S+ \S+", clock[4:-1])]
+            data_levels = [float(pair.split()[1]) for pair in re.findall(r"\S+ \S+", data[4:-1])]
+            self.assertEqual(max(clock_levels), 1.2, state)
+            self.assertEqual(clock_levels[-1], 1.2 * state[0], state)
+            self.assertEqual((data_levels[0], data_levels[-1]), (1.2 * state[2], 1.2 * state[1]), state)
 
 
 if __name__ == "__main__":

@@ -1323,7 +1323,7 @@ def latch_benches(latches):
         f"at the operating point and the TED latch's K is precharged, and the copies around the cell under "
         f"test are clocked from 1 unit on. Q of the cell under test drives the D inputs of {FANOUT} copies, "
         f"each loaded by {FANOUT} more, and the cell under test has a supply of its own.\n")
-    add(f"In the D-to-Q bench every copy is transparent, and D reaches the cell under test through three "
+    add(f"In the D-to-Q bench every copy is transparent when D switches, and D reaches the cell under test through three "
         f"copies as in the FO4 bench, with the same side loads. The clock of the cell under test rises at "
         f"{DATA_CLOCK_UNITS} units, after the chain has settled, and the first D edge comes at {LEAD_UNITS} "
         f"units. Each D edge has a window of {WINDOW_UNITS} units, over which the energy is integrated.\n")
@@ -1343,16 +1343,16 @@ def latch_benches(latches):
         f"Each state is written by operating the latch: the clock rises at {LEAK_RISE_UNITS} units with D at "
         f"the stored value, falls at {LEAK_FALL_UNITS} units in the opaque states, and D then moves to its "
         f"held level at {LEAK_DATA_UNITS} units. The static power is sampled at "
-        f"{LEAK_SAMPLES[0][1]:g} s and {LEAK_SAMPLES[1][1]:g} s, with a time step that may grow over the hold "
-        f"and gear integration, and the two samples must agree within {LEAK_SETTLED:.0%}, because isolated "
-        f"nodes settle by leakage alone. Q must hold its level within {SETTLED:.0%} of the supply in every "
+        f"{LEAK_SAMPLES[0][1]:g} s and {LEAK_SAMPLES[1][1]:g} s. The hold is integrated by the gear method with "
+        f"a time step that may grow, and the two samples must agree within {LEAK_SETTLED:.0%}, because "
+        f"isolated nodes settle by leakage alone. Q must hold its level within {SETTLED:.0%} of the supply in every "
         f"state. The mean is taken over the {len(LATCH_STATES)} states with equal weight.\n")
     for latch in flagged:
         flags = ", ".join(latch.flags)
         add(f"The {flags} output of ``{latch.name}``, which the kit's latch lacks, is left open in every bench, "
-            f"so it carries only its own wiring capacitance. In the leakage bench and in the CLK-to-Q bench it "
-            f"must be low, because no D edge arrives while CLKd is high. In the CLK-to-Q bench it must stay below "
-            f"half VDD over every window and be low where the clock source starts to fall, else the script stops. "
+            f"so it carries only its own wiring capacitance. It must be low in every state of the leakage bench. "
+            f"In the CLK-to-Q bench, where no D edge arrives while CLKd is high, it must stay below half VDD over "
+            f"every window and be low where the clock source starts to fall, else the script stops. "
             f"In the D-to-Q bench the clock is high long before the first D edge, so every D edge is a late edge "
             f"for the detector. The "
             f"level of {flags} at the first D edge and at the end of each window is given with the energies, "
@@ -1381,7 +1381,8 @@ def latch_results(latches, results, reported):
         return results[(kind, cell.name, name, vdd, "")]
 
     add(heading("8. Latches", "="))
-    add("The latches are compared below with the benches of Section 2.2.\n")
+    add("The latches are compared below with the benches of Section 2.2. Because the load is four of the "
+        "cell's own D inputs, the two latches drive different loads, which are given in fF in the energy table.\n")
     for number, (name, vdd, title) in enumerate(reported, start=1):
         scale, unit = (1e9, "ns") if vdd < 0.5 else (1e12, "ps")
         add(heading(f"8.{number} Delay, {title}", "-"))
@@ -1610,7 +1611,8 @@ def plot(series, record, path):
     canvas.text((left + right) // 2, bottom + 34, "VDD (V)", anchor="centre")
     canvas.text(left, 16, "FO4 delay (ns), tt, 25 C", anchor="left")
 
-    # series and legend
+    # series and legend, the longest name ending inside the canvas
+    legend_x = min(right - 205, width - 8 - max(len(name) for name, _, _, _ in series) * 12)
     for index, (name, colour, dashed, values) in enumerate(series):
         corners = [position(vdd, delay) for vdd, delay in sorted(values)]
         for start, end in zip(corners, corners[1:]):
@@ -1618,8 +1620,8 @@ def plot(series, record, path):
         for x, y in corners:
             canvas.dot(x, y, colour, 6)
         legend_y = top + 12 + index * 22
-        canvas.line((right - 250, legend_y + 6), (right - 215, legend_y + 6), colour, 2, 6 if dashed else 0)
-        canvas.text(right - 205, legend_y, name, colour)
+        canvas.line((legend_x - 45, legend_y + 6), (legend_x - 10, legend_y + 6), colour, 2, 6 if dashed else 0)
+        canvas.text(legend_x, legend_y, name, colour)
 
     canvas.text(width - 10, height - 14, f"char/compare.py, {record['date']}, {record['commit']}",
                 (90, 90, 90), 1, "right")

@@ -612,6 +612,20 @@ def latch_tree(name, cell, net, count, rank, clock):
     return lines
 
 
+def latch_chain(cell):
+    """Source-shaping copy, the stage before the driver at fanout four, and the driver onto n2."""
+    return [latch_instance("shape", cell, "vdd", "in", "stage", "n0"),
+            latch_instance("pre", cell, "vdd", "n0", "stage", "n1"),
+            *latch_tree("preside", cell, "n1", FANOUT - 1, 1, "stage"),
+            latch_instance("driver", cell, "vdd", "n1", "stage", "n2")]
+
+
+def latch_run(cell, corner, folder, title, body, names):
+    """Every named measure of one latch bench, run on the cell's netlist."""
+    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
+    return single(ngspice.values(log), names, title)
+
+
 def flag_levels(raw, cell, names, vdd, where):
     """Each flag sample as 0 or 1; a level off both rails by more than SETTLED stops the run."""
     levels = {}
@@ -660,10 +674,7 @@ def latch_data_body(cell, corner):
         f"vcin cin 0 {ramp}",
         "",
         "* chain of transparent latches, each stage at fanout four",
-        latch_instance("shape", cell, "vdd", "in", "stage", "n0"),
-        latch_instance("pre", cell, "vdd", "n0", "stage", "n1"),
-        *latch_tree("preside", cell, "n1", FANOUT - 1, 1, "stage"),
-        latch_instance("driver", cell, "vdd", "n1", "stage", "n2"),
+        *latch_chain(cell),
         *latch_tree("side", cell, "n2", FANOUT - 1, 1, "stage"),
         latch_instance("dut", cell, "vdut", "n2", "clk", "y"),
         *latch_tree("load", cell, "y", FANOUT, 1, "stage"),
@@ -683,9 +694,8 @@ def latch_data_run(cell, corner, folder):
     """Measures of the D-to-Q bench, its timing and its title."""
     body, timing = latch_data_body(cell, corner)
     title = f"latch d to q {cell.name} {corner.name} {corner.vdd:.2f} V"
-    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
     names = [*FO4_MEASURES, *[f"{flag.lower()}_{name}" for flag in cell.flags for name in FLAG_SAMPLES]]
-    return single(ngspice.values(log), names, title), timing, title
+    return latch_run(cell, corner, folder, title, body, names), timing, title
 
 
 def latch_data(cell, corner, folder):
@@ -807,10 +817,7 @@ def latch_clock_body(cell, corner):
         f"vdata d 0 {data}",
         "",
         "* clock chain of transparent latches, the driver at fanout four on clock pins",
-        latch_instance("shape", cell, "vdd", "in", "stage", "n0"),
-        latch_instance("pre", cell, "vdd", "n0", "stage", "n1"),
-        *latch_tree("preside", cell, "n1", FANOUT - 1, 1, "stage"),
-        latch_instance("driver", cell, "vdd", "n1", "stage", "n2"),
+        *latch_chain(cell),
         *[latch_instance(f"side{index}", cell, "vdd", "0", "n2", f"side{index}_q") for index in range(1, FANOUT)],
         "",
         "* cell under test and its load of four D inputs",
@@ -877,8 +884,7 @@ def latch_clock_run(cell, corner, folder):
     """Measures of the CLK-to-Q bench, its timing and its title."""
     body, timing = latch_clock_body(cell, corner)
     title = f"latch clock to q {cell.name} {corner.name} {corner.vdd:.2f} V"
-    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + body, folder)
-    return single(ngspice.values(log), clock_measure_names(cell), title), timing, title
+    return latch_run(cell, corner, folder, title, body, clock_measure_names(cell)), timing, title
 
 
 def latch_clock(cell, corner, folder):
@@ -978,8 +984,7 @@ def latch_leakage_figures(raw, cell, vdd, where):
 def latch_leakage_run(cell, corner, folder):
     """Measures of the leakage bench and its title."""
     title = f"latch leakage {cell.name} {corner.name} {corner.vdd:.2f} V"
-    log = ngspice.run(title, ngspice.header(corner, [cell.netlist]) + latch_leakage_body(cell, corner), folder)
-    return single(ngspice.values(log), latch_leakage_names(cell), title), title
+    return latch_run(cell, corner, folder, title, latch_leakage_body(cell, corner), latch_leakage_names(cell)), title
 
 
 def latch_leakage(cell, corner, folder):

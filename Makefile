@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
+.PHONY: all setup packages tools cells views fault-drc $(FAULT_DRC) extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -64,6 +64,27 @@ views: cells
 
 extract: cells
 	signoff extract $(CONFIG)
+
+# Every planted fault drawn on a copy and run through the kit's DRC. The
+# copy takes the tools as built (-o tools), because cmake refuses a cache
+# made for another source path, and the other cells' views as built.
+FAULT_WORK    := $(BUILD)/fault_drc
+FAULT_PATCHES := $(wildcard tests/faults/*.patch)
+FAULT_DRC     := $(patsubst tests/faults/%.patch,fault-drc-%,$(FAULT_PATCHES))
+
+fault-drc: $(FAULT_DRC)
+
+$(FAULT_DRC): fault-drc-%: cells
+	@copy=$(FAULT_WORK)/$*; \
+	rm -rf $$copy && mkdir -p $$copy/$(BUILD) && \
+	tar --exclude=./$(BUILD) --exclude=./.git -cf - . | tar -xf - -C $$copy && \
+	cp -r $(BUILD)/gds $(BUILD)/lef $$copy/$(BUILD)/ || exit 1; \
+	patch -s -p1 -d $$copy < tests/faults/$*.patch || { echo "$*: patch does not apply"; exit 1; }; \
+	$(MAKE) --no-print-directory -C $$copy -o tools cells TOOLS=$(CURDIR)/$(TOOLS) CELLS=usted_tedl_1 \
+	  > $$copy/cells.log 2>&1 || { tail -n 20 $$copy/cells.log; echo "$*: cell not drawn"; exit 1; }; \
+	(cd $$copy && signoff run $(CONFIG) --only drc) > $$copy/drc.log 2>&1; \
+	grep -q '^PASS  drc' $$copy/drc.log || { grep -E '^ +fail' $$copy/drc.log; echo "$*: DRC not clean"; exit 1; }; \
+	echo "$*: DRC clean"
 
 # ----------------------------------------------------------------------------
 # Liberty

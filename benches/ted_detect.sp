@@ -210,6 +210,8 @@ set setup_rise = 0
 set setup_fall = 0
 set gap_rise = 0
 set gap_fall = 0
+set gap_rise_s = 0
+set gap_fall_s = 0
 
 foreach sense 1 0
   if $sense eq 1
@@ -319,9 +321,11 @@ foreach sense 1 0
   if $sense eq 1
     let gap = $gap_end/$dq_rise_s
     set gap_rise = "$&gap"
+    set gap_rise_s = $gap_end
   else
     let gap = $gap_end/$dq_fall_s
     set gap_fall = "$&gap"
+    set gap_fall_s = $gap_end
   end
 end
 
@@ -330,7 +334,8 @@ let setup_fall_clk_ns = max($setup_rise, $setup_fall)*1e9
 let setup_rise_d_ns = $setup_rise*1e9
 let setup_fall_d_ns = $setup_fall*1e9
 let flag_gap = max($gap_rise, $gap_fall)
-print no_error_setup_ns setup_fall_clk_ns setup_rise_d_ns setup_fall_d_ns flag_gap
+let flag_gap_ns = max($gap_rise_s, $gap_fall_s)*1e9
+print no_error_setup_ns setup_fall_clk_ns setup_rise_d_ns setup_fall_d_ns flag_gap flag_gap_ns
 
 * ----------------------------------------------------------------------------
 * Strobed sequence
@@ -394,6 +399,39 @@ repeat 17
 end
 let period_ns = 2*$phase_s*1e9
 print strobes missed_errors false_errors clear_faults q_errors period_ns
+
+* K's droop while CLKd is high, over the cycles that must raise no ERROR:
+* D static, or its edge in CLK low at least d before rising CLK (1.5d in
+* cycles 8 and 12). CLK high lasts 3d. CLKd counts as high above 90% of
+* VDD, because each of its edges couples a step into K that the time step
+* would otherwise sample at random. Each measure starts from a value that K
+* cannot take, so that one that fails cannot leave an earlier cycle's figure.
+compose quiet values 0 1 0 0 0 0 1 0 1 0 1 0 1 1 0 0 1
+let k_least = vdd_level
+let cycle = 0
+repeat 17
+  if quiet[cycle]
+    let count = cycle + 1
+    let clkd_up = -1
+    let clkd_down = -1
+    let k_min = -1000
+    meas tran clkd_up when v(xdut.clkd)=$&high_level rise=$&count
+    meas tran clkd_down when v(xdut.clkd)=$&high_level fall=$&count
+    if (clkd_up lt 0) | (clkd_down le clkd_up)
+      echo "error: CLKd high not found in quiet cycle $&cycle"
+      quit 1
+    end
+    meas tran k_min min v(xdut.k) from=$&clkd_up to=$&clkd_down
+    if k_min lt -999
+      echo "error: no K minimum in quiet cycle $&cycle"
+      quit 1
+    end
+    let k_least = min(k_least, k_min)
+  end
+  let cycle = cycle + 1
+end
+let k_droop_pct = 100*(vdd_level - k_least)/vdd_level
+print k_droop_pct
 .endc
 
 .end

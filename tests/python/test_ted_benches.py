@@ -2,6 +2,7 @@
 # test_ted_benches.py    TED latch benches on stand-in latches
 # ----------------------------------------------------------------------------
 
+import math
 import os
 import re
 import shutil
@@ -14,6 +15,9 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "char"))
 
 import ngspice  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "tests" / "python"))
+import k_droop_reading  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ted"
 SCHEMATIC = ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.cdl"
@@ -39,7 +43,21 @@ RUNS = {
     "hold_schematic":      ("ted_hold.sp", "schematic"),
     "hold_error_low":      ("ted_hold.sp", "error_low.sp"),
     "hold_error_high":     ("ted_hold.sp", "error_high.sp"),
+    "detect_droop_inside": ("ted_detect.sp", "behave_droop_inside.sp"),
+    "detect_droop_past":   ("ted_detect.sp", "behave_droop_past.sp"),
+    "detect_no_k":         ("ted_detect.sp", "no_k.sp"),
+    "hold_droop_inside":   ("ted_hold.sp", "behave_droop_inside.sp"),
+    "hold_droop_past":     ("ted_hold.sp", "behave_droop_past.sp"),
+    "hold_no_k":           ("ted_hold.sp", "no_k.sp"),
+    "detect_hot":          ("ted_detect.sp", "extracted"),
 }
+
+# runs at another point than tt, 25 C and 1.2 V, as (section, temperature, VDD)
+POINTS = {"detect_hot": ("mos_fs", 125, 0.35)}
+
+# runs whose strobed sequence is also written out for a second reading
+WAVES = {"detect_droop_inside", "detect_hot"}
+WAVE_VECTORS = ("d", "clk", "clkd", "k")
 
 # ngspice's own errors, the bench's echo and failed measures; the operating
 # point listing prints the node 'error' with a bare number, which is no error
@@ -62,10 +80,16 @@ def schematic_netlist(target):
     return target
 
 
-def deck(bench, netlist):
+def deck(bench, netlist, point=("mos_tt", 25, 1.2), wave=None):
     lines = (ROOT / "benches" / bench).read_text().splitlines()
-    header = [f".lib {ngspice.MODELS} mos_tt", ".temp 25", ".param vdd=1.2", f".include {netlist}"]
+    section, temp, vdd = point
+    header = [f".lib {ngspice.MODELS} {section}", f".temp {temp}", f".param vdd={vdd}", f".include {netlist}"]
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    if wave:
+        # the sequence's transient is the deck's last
+        last = max(i for i, line in enumerate(body) if line.strip().startswith("tran "))
+        probes = "v(d) v(clk) v(xdut.clkd) v(xdut.k)"
+        body.insert(last + 1, f"wrdata {wave} {probes}")
     return lines[0], "\n".join(header + body)
 
 
@@ -90,7 +114,8 @@ def simulate(name):
         path = EXTRACTED
     else:
         path = CASES / netlist
-    title, body = deck(bench, path)
+    wave = folder / name / "sequence.txt" if name in WAVES else None
+    title, body = deck(bench, path, POINTS.get(name, ("mos_tt", 25, 1.2)), wave)
     code, log = ngspice.launch(title, body, folder / name)
     return name, Run(code, log)
 
@@ -364,6 +389,94 @@ class HoldCounts(BenchCase):
         run = self.valid("hold_error_low")
         self.assertEqual(run.figures["strobes"], 0)
         self.assertEqual(run.figures["false_errors"], 0)
+
+
+# ----------------------------------------------------------------------------
+# Droop of K
+# ----------------------------------------------------------------------------
+
+class DroopStandIn(BenchCase):
+    """
+    The droop stand-ins pull K towards VDD*(1-bh_droop) while CLKd is high
+    and PULSE low, through 10 fF/30 ps, against the keeper's 10 fF * 0.05 *
+    ln(2/0.95)/(1.05 * 40 ps). K settles where the two currents cancel, at a
+    droop of bh_droop * 0.974104: 9.800% for 0.1006 and 10.199% for 0.1047.
+    Their error cycles discharge K to VSS, so a counted error cycle would
+    read near 100%.
+    """
+
+    SETTINGS = {"inside": 0.1006, "past": 0.1047}
+
+    def held(self, case):
+        keeper = 0.05 * math.log(2 / 0.95) / (1.05 * 40e-12)
+        pull = 1 / 30e-12
+        return 100 * self.SETTINGS[case] * pull / (pull + keeper)
+
+    def check(self, bench, case):
+        run = self.valid(f"{bench}_droop_{case}")
+        self.assertAlmostEqual(run.figures["k_droop_pct"], self.held(case), delta=0.02)
+        return run.figures["k_droop_pct"]
+
+    def test_detect_inside(self):
+        self.assertLess(self.check("detect", "inside"), 10)
+
+    def test_detect_past(self):
+        self.assertGreater(self.check("detect", "past"), 10)
+
+    def test_hold_inside(self):
+        self.assertLess(self.check("hold", "inside"), 10)
+
+    def test_hold_past(self):
+        self.assertGreater(self.check("hold", "past"), 10)
+
+    def test_counts_unchanged(self):
+        for name in ("detect_droop_inside", "detect_droop_past"):
+            self.assertEqual(self.counts(self.valid(name)), {"strobes": 55, "missed_errors": 0, "false_errors": 0,
+                                                             "clear_faults": 0, "q_errors": 0}, name)
+
+    def test_error_and_search_cycles_not_counted(self):
+        # cycle 0 raises ERROR, and cycle 3 takes D at the searched no-error
+        # arrival, where K dips towards inverter 6's threshold by design;
+        # either, counted, would put the inside case past the bound
+        self.valid("detect_droop_inside")
+        traces = k_droop_reading.read_columns(folder / "detect_droop_inside" / "sequence.txt", WAVE_VECTORS)
+        windows = k_droop_reading.windows(traces, 1.2)
+        self.assertEqual(len(windows), 17)
+        self.assertEqual([i for i, w in enumerate(windows) if w.quiet], [1, 6, 8, 10, 12, 13, 16])
+        droop = [100 * (1.2 - w.k_least) / 1.2 for w in windows]
+        self.assertGreater(droop[0], 50)
+        self.assertGreater(droop[3], 10)
+
+
+class DroopVoid(BenchCase):
+    """A latch without net k has no K to probe, which voids both benches."""
+
+    def test_detect(self):
+        run = results["detect_no_k"]
+        self.assertTrue(run.void)
+        self.assertNotIn("k_droop_pct", run.figures)
+
+    def test_hold(self):
+        run = results["hold_no_k"]
+        self.assertTrue(run.void)
+        self.assertNotIn("k_droop_pct", run.figures)
+
+
+class DroopSecondReading(BenchCase):
+    """
+    The extracted latch at fs, 125 C and 0.35 V, where leakage moves K most:
+    the bench's figure against a reading of the same waveform that finds the
+    quiet cycles from D's own edges. A window of CLK high in place of CLKd
+    high, or an error cycle counted, moves the figure by a quarter or more.
+    """
+
+    def test_agrees(self):
+        self.assertTrue(EXTRACTED.exists(), f"{EXTRACTED} is missing; run make extract")
+        run = self.valid("detect_hot")
+        traces = k_droop_reading.read_columns(folder / "detect_hot" / "sequence.txt", WAVE_VECTORS)
+        second = k_droop_reading.droop_pct(traces, 0.35)
+        self.assertGreater(second, 1)
+        self.assertAlmostEqual(run.figures["k_droop_pct"], second, delta=0.02 * second)
 
 
 if __name__ == "__main__":

@@ -5,12 +5,16 @@
 * The including deck sets bh_delay (CLK to CLKd), bh_start (D edge to PULSE),
 * bh_width (PULSE), bh_discharge (PULSE to K, both at half VDD) and bh_dq
 * (D to Q while CLK is high). Every delay is measured between half-VDD
-* crossings, because each threshold below sits at half VDD.
+* crossings, because each threshold below sits at half VDD. A bh_droop above
+* zero pulls K to VDD*(1-bh_droop) while CLKd is high and PULSE low. Its time
+* constant is 30 ps, well above the benches' time step, because a stiffer
+* pull rings under the trapezoidal rule and reads as a deeper droop.
 
 .param bh_keep = 0.05
 .param bh_cap = 10f
 .param bh_gdis = {bh_cap*ln(2/(1-bh_keep))/((1+bh_keep)*bh_discharge)}
 .param bh_gpre = {bh_cap/1p}
+.param bh_gdroop = {bh_droop > 0 ? bh_cap/30p : 0}
 .func  sw(a, b) {0.5*(1+tanh(60*(a/b-0.5)))}
 
 .subckt usted_tedl_1 D CLK Q ERROR VDD VSS
@@ -38,6 +42,8 @@ ck      k      VSS  {bh_cap}
 bk      k      VSS  i = sw(v(clkd,VSS), v(VDD,VSS))*sw(v(pulse,VSS), v(VDD,VSS))*bh_gdis*v(k,VSS)
 +                       + sw(v(clkd,VSS), v(VDD,VSS))*bh_keep*bh_gdis*(v(k,VSS)-v(VDD,VSS)*sw(v(k,VSS), v(VDD,VSS)))
 +                       + (1-sw(v(clkd,VSS), v(VDD,VSS)))*bh_gpre*(v(k,VSS)-v(VDD,VSS))
++                       + sw(v(clkd,VSS), v(VDD,VSS))*(1-sw(v(pulse,VSS), v(VDD,VSS)))*sw(v(k,VSS), v(VDD,VSS))
++                         *bh_gdroop*(v(k,VSS)-v(VDD,VSS)*(1-bh_droop))
 berror  ERROR  VSS  v = v(VDD,VSS)*(1-sw(v(k,VSS), v(VDD,VSS)))
 
 * latch, transparent while CLK is high, then the D to Q delay

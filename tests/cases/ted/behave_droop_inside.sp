@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* behave_droop_inside.sp    behavioural latch, K held 9.8% below VDD
+* ----------------------------------------------------------------------------
+
+.param bh_delay = 300p
+.param bh_start = 60p
+.param bh_width = 90p
+.param bh_discharge = 40p
+.param bh_dq = 100p
+.param bh_droop = 0.1006
+.include behave.sp

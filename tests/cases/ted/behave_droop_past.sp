@@ -1,0 +1,11 @@
+* ----------------------------------------------------------------------------
+* behave_droop_past.sp    behavioural latch, K held 10.2% below VDD
+* ----------------------------------------------------------------------------
+
+.param bh_delay = 300p
+.param bh_start = 60p
+.param bh_width = 90p
+.param bh_discharge = 40p
+.param bh_dq = 100p
+.param bh_droop = 0.1047
+.include behave.sp

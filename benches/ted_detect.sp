@@ -139,6 +139,7 @@ let rise_at = $phase_s
 let first = rise_at + $phase_s/2
 let second = rise_at + 2*$phase_s + $phase_s/2
 let stop = rise_at + 4*$phase_s
+set calibration_rise = "$&rise_at"
 alterparam search_rise = $&rise_at
 alterparam first_edge = $&first
 alterparam second_edge = $&second
@@ -154,16 +155,27 @@ meas tran start_rise trig v(d) val=$&half rise=1 targ v(xdut.pulse) val=$&half r
 meas tran start_fall trig v(d) val=$&half fall=1 targ v(xdut.pulse) val=$&half rise=2
 meas tran width_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.pulse) val=$&half fall=1
 meas tran width_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.pulse) val=$&half fall=2
-meas tran discharge_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.k) val=$&half fall=1
-meas tran discharge_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.k) val=$&half fall=2
+meas tran k_precharged find v(xdut.k) at=$calibration_rise
 * a calibration measure that failed voids the run
 let measured = 0
 let measured = 1 + 0*(clkd_delay_rise + clkd_delay_fall + dq_rise + dq_fall + start_rise + start_fall
-+ + width_rise + width_fall + discharge_rise + discharge_fall)
++ + width_rise + width_fall + k_precharged)
 if measured eq 0
   echo "error: a calibration measure failed"
   quit 1
 end
+if k_precharged lt half
+  echo "error: K is not precharged before the calibration's first CLK edge"
+  quit 1
+end
+
+* A stack too weak to discharge K leaves t_dis unmeasured but the run goes
+* on, because the strobed sequence then counts the missed errors.
+let discharge_rise = -1
+let discharge_fall = -1
+meas tran discharge_rise trig v(xdut.pulse) val=$&half rise=1 targ v(xdut.k) val=$&half fall=1
+meas tran discharge_fall trig v(xdut.pulse) val=$&half rise=2 targ v(xdut.k) val=$&half fall=2
+let discharged = (discharge_rise gt 0) & (discharge_fall gt 0)
 let clkd_worst = max(clkd_delay_rise, clkd_delay_fall)
 let clkd_least = min(clkd_delay_rise, clkd_delay_fall)
 set clkd_s = "$&clkd_least"
@@ -172,7 +184,6 @@ set dq_fall_s = "$&dq_fall"
 let start_worst = max(start_rise, start_fall)
 let end_worst = max(start_rise + width_rise, start_fall + width_fall)
 let width_least = min(width_rise, width_fall)
-let discharge_worst = max(discharge_rise, discharge_fall)
 let d_ns = clkd_least*1e9
 let d_worst_ns = clkd_worst*1e9
 let dq_rise_ns = dq_rise*1e9
@@ -180,8 +191,13 @@ let dq_fall_ns = dq_fall*1e9
 let t_start_ns = start_worst*1e9
 let pulse_end_ns = end_worst*1e9
 let w_ns = width_least*1e9
-let t_dis_ns = discharge_worst*1e9
-print d_ns d_worst_ns dq_rise_ns dq_fall_ns t_start_ns pulse_end_ns w_ns t_dis_ns
+print d_ns d_worst_ns dq_rise_ns dq_fall_ns t_start_ns pulse_end_ns w_ns
+if discharged
+  let t_dis_ns = max(discharge_rise, discharge_fall)*1e9
+  print t_dis_ns
+else
+  echo "note: K did not fall to half VDD in the calibration, so t_dis_ns is not printed"
+end
 
 * Single-cycle searches: CLK rises a quarter phase in and falls a phase
 * later. The cell starts precharged, because CLK is low at the operating
@@ -404,19 +420,23 @@ print strobes missed_errors false_errors clear_faults q_errors period_ns
 * D static, or its edge in CLK low at least d before rising CLK (1.5d in
 * cycles 8 and 12). CLK high lasts 3d. CLKd counts as high above 90% of
 * VDD, because each of its edges couples a step into K that the time step
-* would otherwise sample at random. Each measure starts from a value that K
-* cannot take, so that one that fails cannot leave an earlier cycle's figure.
+* would otherwise sample at random. The window is found from each cycle's
+* own CLK edges and never by counting crossings, because a discharge of K
+* kicks CLKd below 90% through the stack. Each measure starts from a value
+* that K cannot take, so that one that fails cannot leave an earlier
+* cycle's figure.
 compose quiet values 0 1 0 0 0 0 1 0 1 0 1 0 1 1 0 0 1
 let k_least = vdd_level
 let cycle = 0
 repeat 17
   if quiet[cycle]
-    let count = cycle + 1
+    let rise_at = $start_s + 2*cycle*$phase_s
+    let fall_at = rise_at + $phase_s
     let clkd_up = -1
     let clkd_down = -1
     let k_min = -1000
-    meas tran clkd_up when v(xdut.clkd)=$&high_level rise=$&count
-    meas tran clkd_down when v(xdut.clkd)=$&high_level fall=$&count
+    meas tran clkd_up when v(xdut.clkd)=$&high_level rise=1 td=$&rise_at
+    meas tran clkd_down when v(xdut.clkd)=$&high_level fall=1 td=$&fall_at
     if (clkd_up lt 0) | (clkd_down le clkd_up)
       echo "error: CLKd high not found in quiet cycle $&cycle"
       quit 1

@@ -146,25 +146,27 @@ end
 let strobes = strobes*alive
 print strobes false_errors
 
-* K's droop while CLKd is high over both long watch phases, CLKd's second
-* and third high; CLK high lasts 300d. CLKd counts as high above 90% of
+* K's droop while CLKd is high over both long watch phases, each found from
+* its own CLK edges; CLK high lasts 300d. CLKd counts as high above 90% of
 * VDD, as in the detection bench. Each measure starts from a value that K
 * cannot take, so that one that fails cannot leave the other phase's figure.
 let high_level = 0.9*vdd_level
 let k_least = vdd_level
-foreach count 2 3
+foreach watch 0 1
+  let rise_at = $start_s + 2*$phase_s + $watch*(4*$phase_s + $long_s)
+  let fall_at = rise_at + $long_s
   let clkd_up = -1
   let clkd_down = -1
   let k_min = -1000
-  meas tran clkd_up when v(xdut.clkd)=$&high_level rise=$count
-  meas tran clkd_down when v(xdut.clkd)=$&high_level fall=$count
+  meas tran clkd_up when v(xdut.clkd)=$&high_level rise=1 td=$&rise_at
+  meas tran clkd_down when v(xdut.clkd)=$&high_level fall=1 td=$&fall_at
   if (clkd_up lt 0) | (clkd_down le clkd_up)
-    echo "error: CLKd high not found in long watch phase $count"
+    echo "error: CLKd high not found in long watch phase $watch"
     quit 1
   end
   meas tran k_min min v(xdut.k) from=$&clkd_up to=$&clkd_down
   if k_min lt -999
-    echo "error: no K minimum in long watch phase $count"
+    echo "error: no K minimum in long watch phase $watch"
     quit 1
   end
   let k_least = min(k_least, k_min)

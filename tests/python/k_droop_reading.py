@@ -64,28 +64,37 @@ def least_between(times, values, start, stop):
 
 
 def windows(traces, vdd):
-    """Every CLKd high (above 90% of VDD), with the CLK rise that starts it and
-    whether D is quiet from one CLK-to-CLKd delay (both at half VDD) before
-    that rise to the end of the window."""
+    """Every CLKd high (above 90% of VDD), from the first rise after each CLK
+    rise to the first fall after the next CLK fall, and whether D is quiet
+    from one CLK-to-CLKd delay (both at half VDD) before that CLK rise to the
+    end of the window."""
     half = vdd / 2
     clk_rises = crossings(*traces["clk"], half, True)
+    clk_falls = crossings(*traces["clk"], half, False)
     ups = crossings(*traces["clkd"], 0.9 * vdd, True)
     downs = crossings(*traces["clkd"], 0.9 * vdd, False)
     half_ups = crossings(*traces["clkd"], half, True)
     data_edges = crossings(*traces["d"], half, True) + crossings(*traces["d"], half, False)
-    if not ups or len(downs) < len(ups) or len(half_ups) != len(ups):
-        raise ReadingError("CLKd does not rise and fall in every cycle")
+
+    def first_after(times, start):
+        later = [t for t in times if t > start]
+        if not later:
+            raise ReadingError(f"CLKd does not cross after {start:g} s")
+        return later[0]
 
     found = []
     delays = []
-    for up, down, half_up in zip(ups, downs, half_ups):
+    for rise in clk_rises:
+        falls = [t for t in clk_falls if t > rise]
+        if not falls:
+            break
+        up, down = first_after(ups, rise), first_after(downs, falls[0])
         if down <= up:
             raise ReadingError("CLKd falls before it rises")
-        before = [t for t in clk_rises if t <= half_up]
-        if not before:
-            raise ReadingError("CLKd rises before CLK")
-        delays.append(half_up - before[-1])
-        found.append([before[-1], up, down])
+        delays.append(first_after(half_ups, rise) - rise)
+        found.append((rise, up, down))
+    if not found:
+        raise ReadingError("no CLK cycle")
     delay = min(delays)
     result = []
     for clk_rise, up, down in found:

@@ -206,6 +206,7 @@ test:
 	@$(call timed,cells,$(MAKE) --no-print-directory cells)
 	@$(call timed,lib,$(MAKE) --no-print-directory verilog)
 	@$(call timed,block,$(MAKE) --no-print-directory block)
+	@$(call timed,faultdrc,$(MAKE) --no-print-directory -k -j $(JOBS) fault-drc)
 	@$(call timed,ctest,ctest --test-dir $(TOOLS) --output-on-failure -j $(JOBS))
 	@$(call timed,signoff,signoff run $(CONFIG) | tee $(BUILD)/signoff.txt; \
 	  $(MAKE) --no-print-directory pending; \

@@ -14,7 +14,7 @@ the Debian packages that are missing and builds the C++ tools (`make setup`
 does only that).
 
     make           # the library's views: GDS, LEF, extracted netlists, Liberty, Verilog
-    make test      # views, phase block, ctest (C++ and Python tests), signoff run
+    make test      # views, phase block, patched latches' DRC, ctest, signoff run
 
 `make test` ends with `signoff run signoff/usted.toml` and then prints every
 row of `signoff/pending`. It then checks that the run's Monte Carlo samples
@@ -46,6 +46,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `tools` | `build/tools/usted-cell` and the tests |
 | `cells` | `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell |
 | `views` | copies the built LEF into `lef/` for committing |
+| `fault-drc` | every patch of `tests/faults/` drawn on a copy in `build/fault_drc/` and run through `signoff run --only drc`; each must be clean |
 | `extract` | `build/extracted/CELL.spice` from `signoff extract` |
 | (none) | `all`: set-up, then `cells`, `extract`, `lib` and `verilog` |
 | `lib` | `build/lib/usted_tt_1p20V_25C.lib` and `usted_ss_1p08V_125C.lib` from `char/characterise.py` |

@@ -2,6 +2,7 @@
 // route.cpp    grid router on poly, Metal1 and Metal2
 // ----------------------------------------------------------------------------
 #include "route/route.h"
+#include "route/own_check.h"
 
 #include <algorithm>
 #include <cmath>
@@ -995,12 +996,158 @@ std::vector<WideRun> wide_spacing(const std::vector<Placed>& placed, const Rules
     return found;
 }
 
+// ----------------------------------------------------------------------------
+// Own width and space after the fill
+// ----------------------------------------------------------------------------
+// The closing fill works along the axes, so it can leave a neck where two
+// pieces of a net overlap by less than the width, and it never closes a gap
+// across a diagonal. Each pair of sides that the kit's deck would flag is
+// covered by a patch of the net's own layer, the patch that leaves the
+// fewest such pairs and, among those, the smallest. A patch must keep the
+// spacing to every other net and the cell's edges, and leave no Metal1 run
+// closer than M1.e. Patches are bounded by count, so a cell that does not
+// come clean is refused.
+constexpr int own_patches = 8;
+
+struct OwnRules {
+    int level;
+    const char* layer;
+    const char* width;
+    const char* space;
+};
+
+bool touches(const Rect& a, const Rect& b) {
+    return a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1;
+}
+
+// pairs whose nearest parts lie within reach of the area, counted on the
+// net's rectangles cut to a window twice that far around it
+int pairs_near(const std::vector<Rect>& rects, const Rect& area, Coord width, Coord space) {
+    const Coord reach = std::max(width, space);
+    const Rect window = grow(area, 3 * reach, 3 * reach);
+    std::vector<Rect> cut;
+    for (const auto& r : rects) {
+        const Rect part{std::max(r.x0, window.x0), std::max(r.y0, window.y0), std::min(r.x1, window.x1),
+                        std::min(r.y1, window.y1)};
+        if (!part.empty()) cut.push_back(part);
+    }
+    int count = 0;
+    for (const auto& pair : side_pairs(cut, width, space)) count += touches(pair.near, grow(area, reach, reach));
+    return count;
+}
+
+// patches that cover the pair's nearest parts, at least the width on each
+// side, with edges where the net's sides nearby lie or a width from them
+std::vector<Rect> own_candidates(const std::vector<Rect>& rects, const SidePair& pair, Coord width, Coord space) {
+    const Rect area = grow(pair.near, width + space, width + space);
+    std::set<Coord> xs{pair.near.x0, pair.near.x1}, ys{pair.near.y0, pair.near.y1};
+    for (const auto& side : {pair.first, pair.second}) (side.upright ? xs : ys).insert(side.at);
+    for (auto* axis : {&xs, &ys}) {
+        std::set<Coord> spread;
+        for (Coord v : *axis) spread.insert({v - width, v + width});
+        axis->insert(spread.begin(), spread.end());
+    }
+    for (const auto& side : outline(rects)) {
+        const Rect line = side.upright ? Rect{side.at, side.from, side.at, side.to}
+                                       : Rect{side.from, side.at, side.to, side.at};
+        if (!touches(line, area)) continue;
+        (side.upright ? xs : ys).insert(side.at);
+        (side.upright ? ys : xs).insert({side.from, side.to});
+    }
+    auto spans = [&](const std::set<Coord>& axis, Coord low, Coord high, Coord from, Coord to) {
+        std::vector<std::pair<Coord, Coord>> found;
+        for (Coord a : axis)
+            for (Coord b : axis)
+                if (a >= low && b <= high && a <= from && b >= to && b - a >= width) found.push_back({a, b});
+        return found;
+    };
+    std::vector<Rect> candidates;
+    for (const auto& [x0, x1] : spans(xs, area.x0, area.x1, pair.near.x0, pair.near.x1))
+        for (const auto& [y0, y1] : spans(ys, area.y0, area.y1, pair.near.y0, pair.near.y1))
+            candidates.push_back({x0, y0, x1, y1});
+    return candidates;
+}
+
+std::optional<Placed> own_patch(const Board& board, const std::vector<Rect>& rects, const SidePair& pair,
+                                const std::string& net, const OwnRules& layer, const Rules& r) {
+    const Coord width = r.nm(layer.width), space = r.nm(layer.space);
+    const Rect area = grow(pair.near, width + space, width + space);
+    const int before = pairs_near(rects, area, width, space);
+    const size_t total = side_pairs(rects, width, space).size();
+
+    struct Scored {
+        int pairs;
+        Coord area;
+        Rect rect;
+    };
+    std::vector<Scored> scored;
+    for (const auto& rect : own_candidates(rects, pair, width, space)) {
+        std::set<std::string> nets;
+        board.conflicts({{Board::layer(layer.level), rect, net}, false, false}, false, nets);
+        if (!nets.empty()) continue;
+        std::vector<Rect> trial = rects;
+        trial.push_back(rect);
+        const int after = pairs_near(trial, area, width, space);
+        if (after < before) scored.push_back({after, rect.width() * rect.height(), rect});
+    }
+    std::stable_sort(scored.begin(), scored.end(), [](const Scored& a, const Scored& b) {
+        return std::tie(a.pairs, a.area) < std::tie(b.pairs, b.area);
+    });
+
+    // the local count is checked against the whole net and the M1.e runs
+    for (const auto& candidate : scored) {
+        std::vector<Rect> trial = rects;
+        trial.push_back(candidate.rect);
+        if (side_pairs(trial, width, space).size() >= total) continue;
+        Placed patch{{Board::layer(layer.level), candidate.rect, net}, false, false};
+        if (layer.level == Metal1) {
+            std::vector<Placed> placed = board.placed();
+            placed.push_back(patch);
+            if (!wide_spacing(placed, r).empty()) continue;
+        }
+        return patch;
+    }
+    return std::nullopt;
+}
+
+void mend_own_rules(Board& board, const Rules& r) {
+    const OwnRules layers[] = {{Poly, "GatPoly", "Gat.a", "Gat.b"},
+                               {Metal1, "Metal1", "M1.a", "M1.b"},
+                               {Metal2, "Metal2", "M2.a", "M2.b"}};
+    for (const auto& layer : layers) {
+        const Coord width = r.nm(layer.width), space = r.nm(layer.space);
+        std::map<std::string, std::vector<Rect>> by_net;
+        for (const auto& s : board.placed())
+            if (s.shape.layer == Board::layer(layer.level) && !is_reserved(s.shape.net))
+                by_net[s.shape.net].push_back(s.shape.rect);
+        for (auto& [net, rects] : by_net) {
+            for (int patches = 0;; ++patches) {
+                const std::vector<SidePair> pairs = side_pairs(rects, width, space);
+                if (pairs.empty()) break;
+                std::optional<Placed> patch;
+                if (patches < own_patches)
+                    for (const auto& pair : pairs)
+                        if ((patch = own_patch(board, rects, pair, net, layer, r))) break;
+                if (!patch) {
+                    const SidePair& first = pairs.front();
+                    const OwnViolation violation{net, layer.layer, first.width ? layer.width : layer.space,
+                                                 first.width, first.near};
+                    throw RouteError(net, describe(violation) + " cannot be mended");
+                }
+                board.commit({*patch});
+                rects.push_back(patch->shape.rect);
+            }
+        }
+    }
+}
+
 // gaps, areas and cut spacing of a board whose nets are all routed
 Routed finish(Board& board, const Placement& placement, const Rules& rules, int rip_ups) {
     try {
         fill_gaps(board, rules);
         fix_areas(board, rules);
         fill_gaps(board, rules);
+        mend_own_rules(board, rules);
     } catch (const RouteError& error) {
         throw with_partial(error, board);
     }

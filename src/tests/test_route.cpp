@@ -5,11 +5,20 @@
 #include <boost/test/included/unit_test.hpp>
 
 #include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <fstream>
+#include <random>
+#include <sstream>
 #include <string>
+#include <unistd.h>
 
+#include "route/own_check.h"
 #include "route/route.h"
 
 using namespace usted;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -291,6 +300,242 @@ BOOST_AUTO_TEST_CASE(notch_beside_a_wire_follows_the_same_limit) {
 }
 
 // ----------------------------------------------------------------------------
+// A net's own width and space
+// ----------------------------------------------------------------------------
+namespace {
+
+struct OwnLayer {
+    int level;
+    GdsLayer layer;
+    const char* width;
+    const char* space;
+};
+
+const OwnLayer own_layers[] = {{Poly, kit::GatPoly, "Gat.a", "Gat.b"},
+                               {Metal1, kit::Metal1, "M1.a", "M1.b"},
+                               {Metal2, kit::Metal2, "M2.a", "M2.b"}};
+
+std::vector<Shape> of_net_a(const OwnLayer& layer, const std::vector<Rect>& rects) {
+    std::vector<Shape> shapes;
+    for (const auto& rect : rects) shapes.push_back({layer.layer, rect, "A"});
+    return shapes;
+}
+
+// Fixed shapes of net A and one terminal on the first node, so that only
+// the fill and the patches are drawn. Shapes of net Z may be added.
+Routed own_shapes(const OwnLayer& layer, const std::vector<Rect>& rects, const Rules& r,
+                  const std::vector<Rect>& others = {}) {
+    Placement p = open_board(4, 4);
+    p.shapes = of_net_a(layer, rects);
+    for (const auto& rect : others) p.shapes.push_back({layer.layer, rect, "Z"});
+    p.terminals = {{"A", "first", {{layer.level, 0, 0}}}};
+    p.nets = {"A"};
+    return route(p, r);
+}
+
+// the routed shapes with the fixed ones, checked as the deck would
+std::vector<OwnViolation> after_routing(const OwnLayer& layer, const std::vector<Rect>& rects, const Routed& routed,
+                                        const Rules& r) {
+    std::vector<Shape> all = of_net_a(layer, rects);
+    all.insert(all.end(), routed.shapes.begin(), routed.shapes.end());
+    return own_violations(all, r);
+}
+
+// Expects one kind of violation on net A before routing, and none after,
+// with at least one shape added on the layer.
+void check_mended(const OwnLayer& layer, const std::vector<Rect>& rects, const std::string& rule,
+                  const std::string& label) {
+    const Rules r = rules();
+    const auto before = own_violations(of_net_a(layer, rects), r);
+    BOOST_TEST(!before.empty(), label);
+    for (const auto& v : before) BOOST_TEST(v.rule == rule, label << ": " << describe(v));
+    Routed routed;
+    try {
+        routed = own_shapes(layer, rects, r);
+    } catch (const RouteError& e) {
+        BOOST_ERROR(label << ": " << e.what());
+        return;
+    }
+    BOOST_TEST(!routed.shapes.empty(), label);
+    for (const auto& s : routed.shapes) {
+        BOOST_TEST(s.net == "A", label);
+        BOOST_TEST((s.layer == layer.layer), label);
+    }
+    for (const auto& v : after_routing(layer, rects, routed, r)) BOOST_ERROR(label << ": " << describe(v));
+}
+
+// Expects no violation and nothing drawn.
+void check_untouched(const OwnLayer& layer, const std::vector<Rect>& rects, const std::string& label) {
+    const Rules r = rules();
+    for (const auto& v : own_violations(of_net_a(layer, rects), r)) BOOST_ERROR(label << ": " << describe(v));
+    Routed routed;
+    try {
+        routed = own_shapes(layer, rects, r);
+    } catch (const RouteError& e) {
+        BOOST_ERROR(label << ": " << e.what());
+        return;
+    }
+    BOOST_TEST(routed.shapes.empty(), label);
+}
+
+std::string layer_label(const OwnLayer& layer, const std::string& what) {
+    return std::string(layer.width) + "/" + layer.space + ": " + what;
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(own_width_one_step_under_is_patched) {
+    const Rules r = rules();
+    for (const auto& layer : own_layers) {
+        const Coord width = r.nm(layer.width);
+        check_mended(layer, {{400, 400, 400 + width - r.grid(), 1200}}, layer.width, layer_label(layer, "under"));
+        check_untouched(layer, {{400, 400, 400 + width, 1200}}, layer_label(layer, "at the rule"));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(own_space_and_notch_one_step_under_are_filled) {
+    const Rules r = rules();
+    for (const auto& layer : own_layers) {
+        for (const Coord less : {r.grid(), Coord(0)}) {
+            const Coord gap = r.nm(layer.space) - less;
+            const std::vector<Rect> apart = {{400, 400, 700, 1000}, {700 + gap, 400, 1000 + gap, 1000}};
+            const std::vector<Rect> notch = {{400, 400, 1000 + gap, 600},
+                                             {400, 600, 700, 1200},
+                                             {700 + gap, 600, 1000 + gap, 1200}};
+            if (less) {
+                check_mended(layer, apart, layer.space, layer_label(layer, "space under"));
+                check_mended(layer, notch, layer.space, layer_label(layer, "notch under"));
+            } else {
+                check_untouched(layer, apart, layer_label(layer, "space at the rule"));
+                check_untouched(layer, notch, layer_label(layer, "notch at the rule"));
+            }
+        }
+    }
+}
+
+BOOST_AUTO_TEST_CASE(own_corners_across_a_diagonal_are_patched) {
+    // corner offsets on the 5 nm grid just under the spacing and the next
+    // ones at or past it: 179.0 and 180.3 nm for 0.18 um, 208.1 and 211.0 nm
+    // for 0.21 um
+    struct Offsets {
+        Coord under_x, under_y, legal_x, legal_y;
+    };
+    const Rules r = rules();
+    for (const auto& layer : own_layers) {
+        const Coord space = r.nm(layer.space);
+        const Offsets o = space == 180 ? Offsets{105, 145, 100, 150} : Offsets{120, 170, 125, 170};
+        BOOST_REQUIRE(std::hypot(double(o.under_x), double(o.under_y)) < double(space));
+        BOOST_REQUIRE(std::hypot(double(o.under_x), double(o.under_y)) > double(space - r.grid()));
+        BOOST_REQUIRE(std::hypot(double(o.legal_x), double(o.legal_y)) >= double(space));
+        auto corners = [](Coord dx, Coord dy) {
+            return std::vector<Rect>{{300, 300, 700, 700}, {700 + dx, 700 + dy, 1100 + dx, 1100 + dy}};
+        };
+        check_mended(layer, corners(o.under_x, o.under_y), layer.space, layer_label(layer, "diagonal under"));
+        check_untouched(layer, corners(o.legal_x, o.legal_y), layer_label(layer, "diagonal at the rule"));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(neck_left_by_the_fill_is_widened) {
+    // two pieces 5 nm under the spacing apart that overlap by 20 nm: the
+    // closing fill joins them with a neck 20 nm wide, which is then widened
+    const Rules r = rules();
+    for (const auto& layer : own_layers) {
+        const Coord gap = r.nm(layer.space) - r.grid();
+        const std::vector<Rect> pieces = {{300, 300, 700, 700}, {680, 700 + gap, 1080, 1100 + gap}};
+        check_mended(layer, pieces, layer.space, layer_label(layer, "neck"));
+    }
+}
+
+BOOST_AUTO_TEST_CASE(own_break_without_room_for_a_patch_is_refused) {
+    // the corners of A lie 178 nm apart across the diagonal; Z keeps M1.b
+    // from both of them but not from any patch that covers the gap
+    const OwnLayer& metal1 = own_layers[1];
+    const std::vector<Rect> corners = {{400, 400, 700, 700}, {810, 840, 1110, 1140}};
+    const std::vector<Rect> beside = {{890, 520, 990, 620}};
+    const Rules r = rules();
+    try {
+        own_shapes(metal1, corners, r, beside);
+        BOOST_ERROR("routed with A's corners under M1.b");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "A");
+        BOOST_TEST(std::string(e.what()) == "net A: Metal1 space under M1.b at (0.755, 0.770) um cannot be mended");
+    }
+
+    // without Z the same corners are patched
+    check_mended(metal1, corners, "M1.b", "without Z");
+}
+
+namespace {
+
+std::string quote(const std::string& text) {
+    std::string out = "'";
+    for (char c : text) out += c == '\'' ? std::string("'\\''") : std::string(1, c);
+    return out + "'";
+}
+
+}  // namespace
+
+BOOST_AUTO_TEST_CASE(own_check_finds_what_the_kit_deck_finds) {
+    // random rectangles on the grid, each set measured here and by the
+    // deck's checks in KLayout; a set must be clean or dirty under both
+    const Rules r = rules();
+    std::mt19937 random(20240611);
+    auto draw = [&](Coord steps) { return Coord(random() % std::uint32_t(steps)) * r.grid(); };
+    struct Case {
+        Coord width, space;
+        std::vector<Rect> rects;
+    };
+    std::vector<Case> cases;
+    for (int k = 0; k < 4000; ++k) {
+        const OwnLayer& layer = own_layers[size_t(k) % 3];
+        Case c{r.nm(layer.width), r.nm(layer.space), {}};
+        const int count = 1 + int(random() % 8);
+        for (int i = 0; i < count; ++i) {
+            const Coord x = draw(120), y = draw(120);
+            c.rects.push_back({x, y, x + r.grid() + draw(80), y + r.grid() + draw(80)});
+        }
+        cases.push_back(c);
+    }
+
+    const fs::path path = fs::temp_directory_path() / ("usted_deck_pairs_" + std::to_string(::getpid()) + ".txt");
+    {
+        std::ofstream out(path);
+        for (const auto& c : cases) {
+            out << c.width << " " << c.space;
+            for (const auto& rect : c.rects) out << " " << rect.x0 << " " << rect.y0 << " " << rect.x1 << " " << rect.y1;
+            out << "\n";
+        }
+    }
+    const std::string command =
+        quote(USTED_PYTHON) + " " + quote(root + "/tests/python/deck_pairs.py") + " " + quote(path.string());
+    FILE* pipe = ::popen(command.c_str(), "r");
+    BOOST_REQUIRE(pipe);
+    std::string text;
+    char buffer[4096];
+    for (size_t n; (n = std::fread(buffer, 1, sizeof buffer, pipe)) > 0;) text.append(buffer, n);
+    const int status = ::pclose(pipe);
+    fs::remove(path);
+    BOOST_REQUIRE_MESSAGE(status == 0, "deck_pairs failed: " << command);
+
+    std::istringstream lines(text);
+    int mismatches = 0;
+    for (const auto& c : cases) {
+        int deck_width = -1, deck_space = -1;
+        lines >> deck_width >> deck_space;
+        BOOST_REQUIRE(deck_width >= 0);
+        int width = 0, space = 0;
+        for (const auto& pair : side_pairs(c.rects, c.width, c.space)) ++(pair.width ? width : space);
+        if ((width > 0) == (deck_width > 0) && (space > 0) == (deck_space > 0)) continue;
+        if (++mismatches > 5) continue;
+        std::ostringstream shown;
+        for (const auto& rect : c.rects) shown << " (" << rect.x0 << " " << rect.y0 << " " << rect.x1 << " " << rect.y1 << ")";
+        BOOST_ERROR("limits " << c.width << "/" << c.space << ", rectangles" << shown.str() << ": width " << width
+                              << " space " << space << " here, " << deck_width << " " << deck_space << " by the deck");
+    }
+    BOOST_TEST(mismatches == 0);
+}
+
+// ----------------------------------------------------------------------------
 // A net's own cuts
 // ----------------------------------------------------------------------------
 namespace {
@@ -330,8 +575,20 @@ void check_own_vias_apart(bool from_pocket) {
     const Rules r = rules();
     Placement p = diagonal_vias(from_pocket);
 
-    // with V1.b at 0.21 um the diagonal pair is legal and is the cheapest
-    Routed loose = route(p, r.with("V1.b", 0.21));
+    // With V1.b at 0.21 um the diagonal pair keeps its cut spacing, but its
+    // Metal1 pads lie 0.139 um apart across the diagonal, under M1.b, and the
+    // reserved squares leave no room for a patch between them.
+    try {
+        route(p, r.with("V1.b", 0.21));
+        BOOST_ERROR("diagonal vias routed with their pads under M1.b");
+    } catch (const RouteError& e) {
+        BOOST_TEST(e.net == "X");
+        BOOST_TEST(std::string(e.what()).find("Metal1 space under M1.b at (0.670, 0.670) um") != std::string::npos,
+                   e.what());
+    }
+
+    // with M1.b lowered to that distance as well, the diagonal pair is the cheapest
+    Routed loose = route(p, r.with("V1.b", 0.21).with("M1.b", 0.135));
     const auto loose_vias = cuts_of(loose, kit::Via1);
     BOOST_REQUIRE(loose_vias.size() == 2u);
     BOOST_TEST(closest(loose_vias) < double(r.nm("V1.b")));

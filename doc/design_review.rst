@@ -574,3 +574,23 @@ below with its repair and the test that now covers it.
        all 36 points, the no-error arrival lies after rising CLK at every
        point and the widest flag gap is 1.54 (fs, -40 C, 0.35 V).
      - Rows no_false_error and flag_gap of ``signoff run``.
+   * - 9
+     - A net's own Metal1 and Metal2 could break the kit's width and space
+       rules. The closing fill left a neck 20 nm wide where two pieces of a
+       net overlapped by 20 nm, and it never closes two corners of one net
+       that face each other across a diagonal. The library cells were clean,
+       but three planted latch faults drew with M1.a, M1.b and M2.b errors
+       (``make fault-drc``).
+     - After the fill, each net's poly, Metal1 and Metal2 is checked against
+       Gat.a, Gat.b, M1.a, M1.b, M2.a and M2.b as the deck measures them, on
+       facing sides with the Euclidean metric. A break is covered by a patch
+       of the net's own layer that keeps the spacing to every other net, or
+       the cell is refused with the net, layer, rule and place. The five
+       library cells come out byte for byte as before, and every planted
+       latch is DRC clean.
+     - ``own_width_one_step_under_is_patched``,
+       ``own_space_and_notch_one_step_under_are_filled``,
+       ``own_corners_across_a_diagonal_are_patched``,
+       ``neck_left_by_the_fill_is_widened``,
+       ``own_break_without_room_for_a_patch_is_refused`` and
+       ``own_check_finds_what_the_kit_deck_finds``.

@@ -37,9 +37,12 @@ struct Routed {
 };
 
 // Routes every net of the placement, by rip-up and reroute and then by
-// negotiation. A cell that cannot be routed, or whose wiring breaks a rule
-// checked afterwards, throws RouteError naming a net, with the wiring drawn so
-// far in its partial shapes. No Routed is returned for it.
+// negotiation. After the fill, each net's own poly, Metal1 and Metal2 is
+// checked for width and space as the kit's deck measures them, and patched
+// where a patch keeps every other rule. A cell that cannot be routed, or
+// whose wiring breaks a rule checked afterwards, throws RouteError naming a
+// net, with the wiring drawn so far in its partial shapes. No Routed is
+// returned for it.
 Routed route(const Placement& placement, const Rules& rules, const RouteOptions& options = {});
 
 // Throws RouteError, naming the routed cut's net, when a routed cut lies

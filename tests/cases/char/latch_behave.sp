@@ -9,4 +9,5 @@
 .param bh_width = 90p
 .param bh_discharge = 40p
 .param bh_dq = 100p
+.param bh_droop = 0
 .include ../ted/behave.sp

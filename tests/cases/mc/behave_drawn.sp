@@ -11,4 +11,5 @@
 .param bh_width = {90p*(1 + 0.4*bh_draw)}
 .param bh_discharge = 40p
 .param bh_dq = 100p
+.param bh_droop = 0
 .include ../ted/behave.sp

@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views fault-drc $(FAULT_DRC) extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
+.PHONY: all setup packages tools cells views fault-drc fault-points $(FAULT_DRC) $(FAULT_RUNS) extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -85,6 +85,23 @@ $(FAULT_DRC): fault-drc-%: cells
 	(cd $$copy && signoff run $(CONFIG) --only drc) > $$copy/drc.log 2>&1; \
 	grep -q '^PASS  drc' $$copy/drc.log || { grep -E '^ +fail' $$copy/drc.log; echo "$*: DRC not clean"; exit 1; }; \
 	echo "$*: DRC clean"
+
+# Each patched latch of fault-drc extracted and run at the points where the
+# faults show (fs 125 C and sf -40 C at 0.35 V, tt 25 C at 1.2 V), outside CI
+FAULT_POINTS := fs:125:0.35:ted_detect fs:125:0.35:ted_hold sf:-40:0.35:ted_detect tt:25:1.2:ted_detect
+FAULT_RUNS   := $(patsubst tests/faults/%.patch,fault-points-%,$(FAULT_PATCHES))
+
+fault-points: $(FAULT_RUNS)
+
+$(FAULT_RUNS): fault-points-%: fault-drc-%
+	@copy=$(FAULT_WORK)/$*; \
+	(cd $$copy && signoff extract $(CONFIG) > extract.log 2>&1) || { echo "$*: extraction failed"; exit 1; }; \
+	for point in $(FAULT_POINTS); do \
+	  IFS=: read corner temp vdd bench <<< "$$point"; \
+	  (cd $$copy && signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$vdd --at temp=$$temp \
+	    -j 1 --out build/points) > $$copy/points.log 2>&1; \
+	  grep -E '^row (k_droop|hold_k_droop|hold_low|no_false_error|detect_late_cold),' $$copy/points.log | sed "s/^/$*: /"; \
+	done
 
 # ----------------------------------------------------------------------------
 # Liberty

@@ -47,6 +47,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `cells` | `build/gds/CELL.gds` and `build/lef/CELL.lef` for every cell |
 | `views` | copies the built LEF into `lef/` for committing |
 | `fault-drc` | every patch of `tests/faults/` drawn on a copy in `build/fault_drc/` and run through `signoff run --only drc`; each must be clean |
+| `fault-points` | each patched latch of `fault-drc` extracted and run where the faults show, outside CI |
 | `extract` | `build/extracted/CELL.spice` from `signoff extract` |
 | (none) | `all`: set-up, then `cells`, `extract`, `lib` and `verilog` |
 | `lib` | `build/lib/usted_tt_1p20V_25C.lib` and `usted_ss_1p08V_125C.lib` from `char/characterise.py` |

@@ -17,7 +17,7 @@ export FLOW_HOME  ?= /opt/orfs/flow
 timed = start=$$(date +%s); $(2); status=$$?; \
         echo "step $(1): $$(( $$(date +%s) - start )) s"; exit $$status
 
-.PHONY: all setup packages tools cells views fault-drc $(FAULT_DRC) extract lib verilog lib-views block compare stack-keeper window ted-table mc-failures mismatch-probe signoff pending test clean
+.PHONY: all setup packages tools cells views fault-drc $(FAULT_DRC) extract lib verilog lib-views block compare stack-keeper window inv6-dc ted-table mc-failures mismatch-probe signoff pending test clean
 
 # ----------------------------------------------------------------------------
 # Views of the library
@@ -163,6 +163,28 @@ stack-keeper:
 	  printf '%s %4s C %4s V: ' $$corner $$temp $$supply; \
 	  (cd $(BUILD)/stack_keeper && PDK=ihp-sg13g2 ngspice -b deck.sp 2>&1) | \
 	    awk '/^[a-z_]+ = /{printf "%s = %.3g  ", $$1, $$3} END{print ""}'; \
+	done
+
+# ----------------------------------------------------------------------------
+# TED latch inverter 6 threshold
+# ----------------------------------------------------------------------------
+
+# one DC sweep a point (corner:temperature) at 0.35 V; a point without a
+# threshold stops the target
+INV6_POINTS := tt:-40 tt:25 tt:125 ss:-40 ss:25 ss:125 fs:-40 fs:25 fs:125 sf:-40 sf:25 sf:125
+
+inv6-dc:
+	@mkdir -p $(BUILD)/inv6_dc && cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BUILD)/inv6_dc/
+	@for point in $(INV6_POINTS); do \
+	  corner=$$(echo $$point | cut -d: -f1); temp=$$(echo $$point | cut -d: -f2); \
+	  { head -n 1 benches/inv6_dc.sp; \
+	    echo ".lib $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_$$corner"; \
+	    echo ".temp $$temp"; echo ".param vdd=0.35"; tail -n +2 benches/inv6_dc.sp; } \
+	    > $(BUILD)/inv6_dc/deck.sp; \
+	  vm=$$(cd $(BUILD)/inv6_dc && PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b deck.sp 2>&1 | \
+	        awk '$$1 == "vm" && $$2 == "=" && $$3 ~ /^[-+0-9.eE]+$$/ { print $$3 }'); \
+	  [ -n "$$vm" ] || { echo "$$corner $$temp C: no threshold"; exit 1; }; \
+	  printf '%s %4s C 0.35 V: vm = %.4f V\n' $$corner $$temp $$vm; \
 	done
 
 # ----------------------------------------------------------------------------

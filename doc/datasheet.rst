@@ -137,11 +137,12 @@ Three choices differ from the plan's mapping (USTED architecture, Section
   strong device below threshold, so it pulls the inverter's threshold down.
   In a probe run of the first schematic (not kept), with 0.47/0.50 the
   stack drew K down to 0.10 V at 0.35 V, tt, and ERROR stayed below 0.05 V.
-  With 0.15/0.13 the threshold lies between 0.16 V (fs, -40 C) and 0.26 V
-  (sf, 125 C) at 0.35 V (DC sweeps of the inverter alone), and a small dip
-  of K sets ERROR. The drawn latch has 0.15/0.16, which clears ERROR in
-  time at sf, -40 C after extraction (Section 6.2); the DC sweeps were not
-  repeated at that length.
+  At the drawn 0.15/0.16 the threshold lies between 0.154 V (fs, -40 C)
+  and 0.247 V (sf, 125 C) at 0.35 V, so a small dip of K sets ERROR. These
+  are DC sweeps of the inverter alone at tt, ss, fs and sf and at -40, 25
+  and 125 C, run by ``make inv6-dc`` at commit 6a820fe. The NMOS was first
+  drawn at 0.13 um (0.16 to 0.26 V), and 0.16 um was chosen because it
+  clears ERROR in time at sf, -40 C after extraction (Section 6.2).
 - The pulse comes from an AOI22 on x and yd and their complements y1 and
   y5, rather than from the library's xor, whose two inputs pass through one
   and two stages. Both D edges then pass the same number of stages. At the

@@ -574,3 +574,105 @@ below with its repair and the test that now covers it.
        all 36 points, the no-error arrival lies after rising CLK at every
        point and the widest flag gap is 1.54 (fs, -40 C, 0.35 V).
      - Rows no_false_error and flag_gap of ``signoff run``.
+
+7. Review of the revision after the first drawn TED latch
+---------------------------------------------------------
+
+The first drawn latch met every detection and hold row after extraction,
+but not its Monte Carlo rows, and two planted faults were caught by no row.
+The revision that followed (the flag gap in FO4 delays, two droop rows for
+K, the faults mapped to them and a CI budget for releases 0.2 and 0.3) was
+reviewed in the USTED design review, part "Review of the revision after the
+first drawn TED latch". Its five findings are serious, and each fix is in
+the architecture and the locked specification. The fault runs under the
+new entries are reported separately and are not given here.
+
+The table below gives one row per finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-20
+     - An edge at rising CLK is flagged in a Monte Carlo sample exactly
+       when that sample's flag gap falls to zero, so the gap is the on-time
+       edge's only margin. A bound of 2.25 FO4 delays was tighter than the
+       former bound at all 36 points and worked against the Monte Carlo
+       rows, which the first drawn latch did not meet.
+     - serious
+     - The row keeps its unit, D-to-Q delays of the latch in the same run,
+       and its bound of 2. The Monte Carlo rows come first, and where no
+       design meets both, flag_gap stays pending with the figures of three
+       candidates (Section 5.1).
+     - Rows ``mc_tt``, ``mc_skew``, ``mc_cold`` and ``flag_gap`` of
+       ``signoff run``, with the pending rows ``usted:spec:mc_*``. The
+       datasheet (Section 6.3) gives the gap in ns and in FO4 delays of
+       usted_inv_1 as well, from the stretch row ``fo4_ns``
+       (``benches/inv_fo4.sp``) and ``char/ted_table.py``.
+       ``test_inv_fo4.py`` holds the FO4 bench to a second deck, and
+       ``test_ted_table.py`` (class ``FlagGapInFO4``) stops the tables on a
+       missing, void or garbled FO4 run.
+   * - DR-21
+     - FO4 of usted_inv_1 as the unit measures another cell. With its NMOS
+       at L = 0.26 um its FO4 at 0.35 V falls from 28.2 to 15.2 ns, and the
+       unchanged latch's 1.73 FO4 would read about 3.2. The FO4 definition
+       alone (rise, fall or mean, input slew) moved the three failing
+       points by about 1%, their whole margin.
+     - serious
+     - The FO4 unit is dropped from the row (DR-20). FO4 is given beside
+       it in the datasheet as a figure that gates nothing, defined as the
+       mean of rise and fall at half VDD with an FO4 edge at the input.
+     - As DR-20. The row stays in D-to-Q delays, so no row rests on the
+       inverter's size.
+   * - DR-22
+     - The droop rows were loosely defined. The flag-gap searches leave K
+       near inverter 6's threshold by design and would fail every latch, a
+       window of CLK high misses the last d of the watch phase, the level
+       from which K falls was not stated, and the droop grows with the
+       watch phase. The plan also claimed that the bound keeps mismatch from
+       raising a false ERROR, which the Monte Carlo failures contradict.
+     - serious
+     - K's fall is taken below VDD while CLKd is high, over the strobed
+       sequence's cycles with D static or with D edges in CLK low at least
+       d before rising CLK, and never over the searches. Each bench states
+       its CLK high as a multiple of d. The claim on mismatch is dropped.
+     - Rows ``k_droop``, ``k_droop_hot`` and ``hold_k_droop``.
+       ``benches/ted_detect.sp`` prints ``k_droop_pct`` over cycles 1, 6,
+       8, 10, 12, 13 and 16 of the strobed sequence with CLK high of 3 d,
+       and ``benches/ted_hold.sp`` over its two long watch phases of 300 d.
+       CLKd counts as high above 90% of VDD, which leaves out the steps
+       that its edges couple into K. ``test_ted_benches.py``, classes
+       ``DroopStandIn``, ``DroopVoid`` and ``DroopSecondReading``.
+   * - DR-23
+     - The gate-swap patch leaves PULSE on the 0.5 um device, which leaks
+       about 12 times more per um while off, so leakage at one point shows
+       it, not charge sharing. Its entry named a bench that the
+       specification does not name, and the keeper and short-MN2 faults
+       were credited to a strobe count, which drops whenever a run dies.
+     - serious
+     - Each fault is judged at one point by a row of the detection bench,
+       never by a strobe count. A second patch swaps only the order of the
+       stack's devices and is expected to stay a listed miss. The keeper
+       fault is judged by mc_skew alone (Section 8).
+     - The ``[[fault]]`` entries: ``stack_gates_swapped``,
+       ``pulse_pulldown_long_l`` and ``stack_order_swapped`` name
+       ``spec:k_droop_hot``, ``clk_pulldown_short_l`` names
+       ``spec:detect_late_cold`` and ``keeper_tg_removed`` names
+       ``spec:mc_skew`` alone. No entry names a strobe count. Pending rows
+       ``usted:faults:*`` and ``brief:fault:clk_pulldown_short_l``.
+   * - DR-24
+     - The step budgets added up to exactly 60 minutes with no reserve, the
+       release 0.1 target was in no step, the tests step was already over
+       its budget, and release 0.2 would add about 4 minutes to a sign-off
+       step with 2 minutes left.
+     - serious
+     - Section 10 splits a budget of 38 minutes for release 0.1 by step,
+       states what releases 0.2 and 0.3 may add, keeps 3 minutes in
+       reserve and names the savings.
+     - The step times that ``.ci/run`` prints on every run, and the open
+       issue on CI time.

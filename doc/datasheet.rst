@@ -284,9 +284,10 @@ The bench places D edges at three arrival times, found by searches in each
 run. The no-error arrival and the setup to falling CLK carry a margin of
 a tenth of the CLK-to-CLKd delay, because the keeper makes each boundary
 sharp and the cycles before an edge move it. The figures at tt, 25 C and
-at the worst point of each supply are given below in ns, the worst being
-the most negative no-error arrival, the longest setup and the widest flag
-gap of the 12 points of that supply.
+at the worst point of each supply are given below, the worst being the
+most negative no-error arrival, the longest setup and the widest flag gap
+of the 12 points of that supply. Arrival times are in ns, and the flag gap
+is in D-to-Q delays of the latch, the unit of row flag_gap.
 
 =====  ==========  =========  ================  ===============  =================  ==============
 VDD    netlist     no-error   setup             flag gap         worst no-error     worst gap
@@ -303,6 +304,35 @@ The no-error arrival lies after rising CLK at every point, as the bound of
 Section 5.1 asks. The longest setup to falling CLK lies at ss, -40 C at the
 two lower supplies (schematic 67.3 and 8970 ns, extracted 81.2 and
 10700 ns) and at ss, 125 C at 1.20 V (0.391 and 0.461 ns).
+
+The D-to-Q delay of the latch moves with corner and supply far more than
+a gate delay does, so the flag gap of the extracted latch is also given
+below in ns and in FO4 delays of usted_inv_1 at the same point. The FO4
+delay is the mean of the rise and fall delays at half VDD of a usted_inv_1
+driven by another and loaded by four inputs, from the stretch row fo4_ns
+(``benches/inv_fo4.sp``). The widest gap of each supply is taken in FO4
+delays over the 12 points of that supply.
+
+=====  ===============  =========  =========  ==========  =========
+VDD    point            gap (D-Q)  gap (ns)   FO4 (ns)    gap (FO4)
+=====  ===============  =========  =========  ==========  =========
+1.20   tt, 25 C         1.45       0.152      0.0791      1.92
+1.20   ss, 25 C         1.42       0.188      0.0969      1.95
+0.50   tt, 25 C         0.91       2.98       1.59        1.88
+0.50   sf, -40 C        1.10       6.58       3.18        2.07
+0.35   tt, 25 C         0.64       36.7       22.5        1.63
+0.35   sf, -40 C        1.21       378        191         1.98
+=====  ===============  =========  =========  ==========  =========
+
+Over all 36 points the gap lies between 0.136 ns (tt, -40 C, 1.20 V) and
+3600 ns (ss, -40 C, 0.35 V), and between 1.54 FO4 (ss, -40 C, 0.35 V) and
+2.07 FO4 (sf, -40 C, 0.50 V). In D-to-Q delays it lies between 0.52 (ss,
+-40 C, 0.35 V) and 1.54 (fs, -40 C, 0.35 V). The spread is a factor of
+1.35 in FO4 delays against 2.96 in D-to-Q delays. These figures come from
+``signoff sim signoff/usted.toml inv_fo4 ted_detect -j 2 --out
+build/sim_gap`` on the extracted netlists at commit 382242e. In that run
+every detection row is met at all 36 points, and the gap in D-to-Q delays
+agrees with the table above.
 
 The first condition of the architecture's timing window (Section 5.1), d
 greater than the later pulse end, is not met at 6 of the 36 points on the

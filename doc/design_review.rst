@@ -679,12 +679,16 @@ The table below gives one row per finding.
        never by a strobe count. A second patch swaps only the order of the
        stack's devices and is expected to stay a listed miss. The keeper
        fault is judged by mc_skew alone (Section 8).
-     - The ``[[fault]]`` entries: ``stack_gates_swapped``,
-       ``pulse_pulldown_long_l`` and ``stack_order_swapped`` name
-       ``spec:k_droop_hot``, ``clk_pulldown_short_l`` names
-       ``spec:detect_late_cold`` and ``keeper_tg_removed`` names
-       ``spec:mc_skew`` alone. No entry names a strobe count. Pending rows
-       ``usted:faults:*`` and ``brief:fault:clk_pulldown_short_l``.
+     - The ``[[fault]]`` entries: ``stack_gates_swapped`` and
+       ``pulse_pulldown_long_l`` name ``spec:k_droop_hot``,
+       ``clk_pulldown_short_l`` names ``spec:detect_late_cold`` and
+       ``keeper_tg_removed`` names ``spec:mc_skew`` alone. No entry names a
+       strobe count. The patch ``stack_order_swapped`` is drawn by ``make
+       fault-drc`` and run by ``make fault-points``, but it has no entry,
+       because no row catches it and the locked pending list holds no
+       faults row for it (``plan:fault:stack_order_swapped``). Pending rows
+       ``usted:faults:keeper_tg_removed`` and
+       ``brief:fault:clk_pulldown_short_l``.
    * - DR-24
      - The step budgets added up to exactly 60 minutes with no reserve, the
        release 0.1 target was in no step, the tests step was already over

@@ -2,7 +2,7 @@
 // test_cell.cpp    whole cells through placement and routing
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE cell
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <filesystem>
 #include <fstream>

@@ -2,7 +2,7 @@
 // test_gds.cpp    GDSII writer, read back with the KLayout Python module
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE gds
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <algorithm>
 #include <cstdio>

@@ -2,7 +2,7 @@
 // test_lef.cpp    LEF macro writer
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE lef
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <algorithm>
 #include <filesystem>

@@ -2,7 +2,7 @@
 // test_route.cpp    grid router
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE route
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <algorithm>
 #include <cmath>

@@ -2,7 +2,7 @@
 // test_rules.cpp    rule-value file reader
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE rules
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <cstdint>
 #include <cstdlib>

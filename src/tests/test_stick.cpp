@@ -2,7 +2,7 @@
 // test_stick.cpp    stick parser and placer
 // ----------------------------------------------------------------------------
 #define BOOST_TEST_MODULE stick
-#include <boost/test/included/unit_test.hpp>
+#include <boost/test/unit_test.hpp>
 
 #include <cmath>
 #include <cstdio>

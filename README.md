@@ -101,3 +101,8 @@ share that diffusion region. Two further statements serve large cells.
 fails by negotiation, in which every net is rerouted each round and may
 cross others at a price that grows from round to round. Both are limited
 by counts, and a cell that does not route is refused with the net named.
+After the gap fill, each net's poly, Metal1 and Metal2 is held to the
+kit's width and space rules against itself (Gat.a, Gat.b, M1.a, M1.b,
+M2.a, M2.b), corners across a diagonal included. A break is covered by a
+patch of the net's own layer where one fits, and otherwise the cell is
+refused with the net, layer, rule and place.

@@ -263,9 +263,33 @@ no_false_error    at most 0     0                   0
 clears_in_low     at most 0     0                   0
 q_follows_d       at most 0     0                   0
 flag_gap          at most 2     1.76 (fs, -40 C)    1.54 (fs, -40 C)
+k_droop           at most 10%   not run             4.15% (fs, 125 C)
+k_droop_hot       at most 10%   not run             4.15% (fs, 125 C)
+detect_late_cold  at most 0     not run             0 (sf, -40 C)
 hold_strobes      at least 8    22                  22
 hold_low          at most 0     0                   0
+hold_k_droop      at most 10%   not run             4.83% (fs, 125 C)
 ================  ============  ==================  ====================================
+
+K is held only by the keeper while CLKd is high, so both benches print
+``k_droop_pct``, the largest fall of K below VDD while CLKd is high, as a
+share of VDD. The detection bench takes it over the cycles of its strobed
+sequence that must raise no ERROR, those with D static (cycles 1, 6, 10,
+13 and 16) and those whose D edge lies in CLK low 1.5d before rising CLK
+(cycles 8 and 12). The searches for the arrival times run in transients of
+their own and are never counted, and neither are the cycles with D at
+rising CLK or at the no-error arrival, where K dips towards inverter 6's
+threshold by design. The hold bench takes it over its two long watch
+phases. CLK high lasts 3d in the detection bench and 300d in the hold
+bench, where d is the CLK-to-CLKd delay found in the bench's own run.
+CLKd counts as high above 90% of VDD, and each window is found from its
+own cycle's CLK edges. Each edge of CLKd couples a step into K through
+MP1, and at half VDD the falling step read up to 2.4% of VDD deeper at fs,
+125 C, 0.35 V, by an amount that followed the time step. The droop is
+largest at fs and 125 C, where the stack leaks most, and K does not fall
+below VDD at all at 1.20 V. The droop figures come from the CI run of
+f694a29 (``signoff run signoff/usted.toml`` on two cores), the other
+extracted figures from the runs that Section 6.3 names.
 
 Every row is met after extraction. Two changes of the drawn latch made it
 so. Inverter 0 first drove the latch as well, and x ran back over the

@@ -421,8 +421,8 @@ print strobes missed_errors false_errors clear_faults q_errors period_ns
 * cycles 8 and 12). CLK high lasts 3d. CLKd counts as high above 90% of
 * VDD, because each of its edges couples a step into K that the time step
 * would otherwise sample at random. The window is found from each cycle's
-* own CLK edges and never by counting crossings, because a discharge of K
-* kicks CLKd below 90% through the stack. Each measure starts from a value
+* own CLK edges and never by counting crossings, because on a patched latch
+* CLKd crossed 90% more than once a cycle while K discharged. Each measure starts from a value
 * that K cannot take, so that one that fails cannot leave an earlier
 * cycle's figure.
 compose quiet values 0 1 0 0 0 0 1 0 1 0 1 0 1 1 0 0 1

@@ -50,10 +50,8 @@ class Run:
 
 def simulate(name):
     deck, netlist = RUNS[name]
-    lines = deck.read_text().splitlines()
-    header = [f".lib {ngspice.MODELS} mos_tt", ".temp 25", ".param vdd=1.2", f".include {netlist}"]
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    code, log = ngspice.launch(lines[0], "\n".join(header + body), folder / name)
+    title, body = ngspice.deck_parts(deck)
+    code, log = ngspice.launch(title, ngspice.header(ngspice.CORNERS["tt"], [netlist]) + body, folder / name)
     return name, Run(code, log)
 
 

@@ -19,8 +19,9 @@ LATCHES = {"usted_tedl_1": ("D", "CLK", "Q", "ERROR")}
 # clock edge, in ns. An arc that has not settled runs again with the next.
 OWN_NS = (1.0, 4.0)
 
-# Pessimistic output resistances in kohm for the settling windows. ERROR
-# falls through inverter 6's narrow NMOS, about five times weaker than Q.
+# Pessimistic output resistances in kohm for the settling windows. ERROR's
+# fall waits on the precharge of K and on inverter 6's narrow NMOS before
+# its output stage moves, so its window is taken five times Q's.
 Q_KOHM = 8.0
 ERROR_KOHM = 40.0
 

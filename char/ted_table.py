@@ -17,9 +17,7 @@ import textfile
 ROOT = ngspice.ROOT
 SPEC = ROOT / "build" / "signoff" / "usted" / "spec"
 OUT = {"schematic": ROOT / "doc" / "ted_schematic.rst", "layout": ROOT / "doc" / "ted_extracted.rst"}
-TITLE = {"schematic": ("TED latch on its schematic",
-                       "on the latch's schematic (the configuration listing the latch as a ``[[cell]]`` with "
-                       "``layout = \"\"``)"),
+TITLE = {"schematic": ("TED latch on its schematic", "on the latch's schematic"),
          "layout": ("TED latch after extraction", "on the netlist extracted from the latch's layout")}
 
 CORNERS = ("tt", "ss", "fs", "sf")
@@ -102,7 +100,7 @@ def document(detect, hold, fo4, record, netlist="layout"):
              f"{record['commit']}.\n",
              f"{title}\n{'#' * len(title)}\n",
              "The figures below come from the detection and hold benches of usted_tedl_1 and the FO4 bench "
-             f"of usted_inv_1, run by ``signoff run signoff/usted.toml`` {where} at every corner, "
+             f"of usted_inv_1, run by ``{record['command']}`` {where} at every corner, "
              "temperature and supply of the specification. Times are in ns. Section 4 names the run.\n",
              "1. Timing window\n================\n",
              "The timing window of the architecture's Section 5.1 is given below: d is the smaller of the "
@@ -149,7 +147,7 @@ def document(detect, hold, fo4, record, netlist="layout"):
     parts.append(table(["corner", "C", "VDD", "strobes", "false errors"], rows))
     parts.append("4. Run\n======\n")
     parts.append("This document was generated from the run below.\n")
-    parts.append(table(["item", "value"], [["command", "signoff run signoff/usted.toml"],
+    parts.append(table(["item", "value"], [["command", record["command"]],
                                            ["runs", str(record["source"])], ["commit", record["commit"]],
                                            ["date", record["date"]]]))
     return "\n".join(parts)
@@ -161,10 +159,10 @@ def commit():
     return done.stdout.strip().replace("'", "") or "unknown"
 
 
-def record(spec):
+def record(spec, command):
     date = subprocess.run(["date", "-u"], capture_output=True, text=True).stdout.strip()
     return {"source": spec.relative_to(ROOT) if spec.is_relative_to(ROOT) else spec, "date": date,
-            "commit": commit()}
+            "commit": commit(), "command": command}
 
 
 def main(arguments=None):
@@ -173,6 +171,7 @@ def main(arguments=None):
     parser.add_argument("--netlist", choices=sorted(OUT), default="layout",
                         help="what the run simulated: the schematic or the extracted layout")
     parser.add_argument("--out", help="default: doc/ted_extracted.rst or doc/ted_schematic.rst")
+    parser.add_argument("--command", default="signoff run signoff/usted.toml", help="the command that made the runs")
     options = parser.parse_args(arguments)
     out = Path(options.out) if options.out else OUT[options.netlist]
     spec = Path(options.spec)
@@ -180,7 +179,7 @@ def main(arguments=None):
         detect = read_bench(spec / "ted_detect", DETECT)
         hold = read_bench(spec / "ted_hold", HOLD)
         fo4 = read_bench(spec / "inv_fo4", FO4)
-        text = document(detect, hold, fo4, record(spec), options.netlist)
+        text = document(detect, hold, fo4, record(spec, options.command), options.netlist)
     except TableError as error:
         print(f"ted_table: {error}", file=sys.stderr)
         return 1

@@ -102,6 +102,15 @@ class Document(unittest.TestCase):
         gap_rows = [row for row in rows if len(row) == 7]
         self.assertEqual(gap_rows, [["sf", "-40", "0.35", "125", "0.70", "300", "2.40"]])
 
+    def test_command_named(self):
+        out = self.folder / "table.rst"
+        command = "signoff sim signoff/usted.toml ted_detect ted_hold inv_fo4 --schematic"
+        self.assertEqual(ted_table.main(["--spec", str(CASES / "good"), "--out", str(out), "--netlist",
+                                         "schematic", "--command", command]), 0)
+        text = out.read_text()
+        self.assertIn(f"run by ``{command}`` on the latch's schematic", text)
+        self.assertIn(f"command  {command}", text)
+
     def test_script_stops_on_bad_runs(self):
         for case in ("garbled", "fo4_missing", "fo4_void", "fo4_garbled"):
             out = self.folder / f"{case}.rst"

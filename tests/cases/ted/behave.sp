@@ -2,19 +2,23 @@
 * behave.sp    behavioural TED latch with set delays
 * ----------------------------------------------------------------------------
 
-* The including deck sets bh_delay (CLK to CLKd), bh_start (D edge to PULSE),
-* bh_width (PULSE), bh_discharge (PULSE to K, both at half VDD) and bh_dq
-* (D to Q while CLK is high). Every delay is measured between half-VDD
-* crossings, because each threshold below sits at half VDD. A bh_droop above
-* zero pulls K to VDD*(1-bh_droop) while CLKd is high and PULSE low. Its time
-* constant is 30 ps, well above the benches' time step, because a stiffer
-* pull rings under the trapezoidal rule and reads as a deeper droop.
+* The including deck sets bh_delay (CLK to CLKd), bh_start_rise and
+* bh_start_fall (rising and falling D edge to PULSE), bh_width (PULSE),
+* bh_discharge (PULSE to K, both at half VDD) and bh_dq (D to Q while CLK is
+* high). Every delay is measured between half-VDD crossings, because each
+* threshold below sits at half VDD. A bh_droop above zero pulls K to
+* VDD*(1-bh_droop) while CLKd is high and PULSE low. Its time constant is
+* 30 ps, well above the benches' time step, because a stiffer pull rings under
+* the trapezoidal rule and reads as a deeper droop. ERROR and Q are driven
+* through bh_error_res and bh_q_res, so that a load on either pin gives an RC
+* edge.
 
 .param bh_keep = 0.05
 .param bh_cap = 10f
 .param bh_gdis = {bh_cap*ln(2/(1-bh_keep))/((1+bh_keep)*bh_discharge)}
 .param bh_gpre = {bh_cap/1p}
 .param bh_gdroop = {bh_droop > 0 ? bh_cap/30p : 0}
+.param bh_rise_later = {bh_start_rise >= bh_start_fall ? 1 : 0}
 .func  sw(a, b) {0.5*(1+tanh(60*(a/b-0.5)))}
 
 .subckt usted_tedl_1 D CLK Q ERROR VDD VSS
@@ -26,10 +30,17 @@ rclk    clkl   VSS  50
 bclkd   clkd   VSS  v = v(VDD,VSS)*sw(v(clkl,VSS), v(VDD,VSS))
 bclkdb  clkdb  VSS  v = v(VDD,VSS)-v(clkd,VSS)
 
-* pulse from two delayed copies of D
+* pulse from delayed copies of D, one line a sense. The edge with the longer
+* start must wait for both lines, so x is their AND when rising D is the later
+* and their OR when falling D is.
 bdin    din    VSS  v = v(D,VSS)
-tstart  din    VSS  x     VSS  z0=50 td={bh_start}
-rstart  x      VSS  50
+trise   din    VSS  xr    VSS  z0=50 td={bh_start_rise}
+rrise   xr     VSS  50
+tfall   din    VSS  xf    VSS  z0=50 td={bh_start_fall}
+rfall   xf     VSS  50
+bx      x      VSS  v = v(VDD,VSS)*(bh_rise_later*sw(v(xr,VSS), v(VDD,VSS))*sw(v(xf,VSS), v(VDD,VSS))
++                       + (1-bh_rise_later)*(sw(v(xr,VSS), v(VDD,VSS))+sw(v(xf,VSS), v(VDD,VSS))
++                       - sw(v(xr,VSS), v(VDD,VSS))*sw(v(xf,VSS), v(VDD,VSS))))
 bxin    xin    VSS  v = v(x,VSS)
 tend    xin    VSS  y     VSS  z0=50 td={bh_width}
 rend    y      VSS  50
@@ -44,14 +55,17 @@ bk      k      VSS  i = sw(v(clkd,VSS), v(VDD,VSS))*sw(v(pulse,VSS), v(VDD,VSS))
 +                       + (1-sw(v(clkd,VSS), v(VDD,VSS)))*bh_gpre*(v(k,VSS)-v(VDD,VSS))
 +                       + sw(v(clkd,VSS), v(VDD,VSS))*(1-sw(v(pulse,VSS), v(VDD,VSS)))*sw(v(k,VSS), v(VDD,VSS))
 +                         *bh_gdroop*(v(k,VSS)-v(VDD,VSS)*(1-bh_droop))
-berror  ERROR  VSS  v = v(VDD,VSS)*(1-sw(v(k,VSS), v(VDD,VSS)))
+berror  eo     VSS  v = v(VDD,VSS)*(1-sw(v(k,VSS), v(VDD,VSS)))
+rerror  eo     ERROR  {bh_error_res}
 
-* latch, transparent while CLK is high, then the D to Q delay
+* latch, transparent while CLK is high, then the D to Q delay. The store
+* leaks to D rather than to VSS, so that Q starts at D's level as in the cell.
 cm      m      VSS  1f
-rm      m      VSS  1T
+rm      m      D    1T
 bm      m      VSS  i = sw(v(CLK,VSS), v(VDD,VSS))*1m*(v(m,VSS)-v(D,VSS))
 bmin    min    VSS  v = v(m,VSS)
 tq      min    VSS  ql    VSS  z0=50 td={bh_dq}
 rq      ql     VSS  50
-bq      Q      VSS  v = v(VDD,VSS)*sw(v(ql,VSS), v(VDD,VSS))
+bq      qo     VSS  v = v(VDD,VSS)*sw(v(ql,VSS), v(VDD,VSS))
+rqout   qo     Q      {bh_q_res}
 .ends

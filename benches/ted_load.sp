@@ -116,7 +116,8 @@ alterparam edge = $&edge_length
 
 * Setup to falling CLK without the extra loads: the latest D edge whose
 * ERROR is above 90% of VDD at falling CLK and whose new level Q holds at
-* the end, found by seven halvings from 2.5 d before falling CLK
+* the end, found by seven halvings from 2.5 d before falling CLK, which
+* must pass
 set setup_rise = 0
 set setup_fall = 0
 foreach sense 1 0
@@ -130,6 +131,16 @@ foreach sense 1 0
   let good = 2.5*$clkd_s
   set good = "$&good"
   set bad = 0
+  let arrival_time = $fall_s - $good
+  alterparam arrival = $&arrival_time
+  reset
+  tran $step_s $stop_s
+  meas tran error_at_fall find v(error) at=$fall_s
+  meas tran q_end find v(q) at=$judge_s
+  if (error_at_fall le high_level) | ((q_end gt half) ne $sense)
+    echo "error: the setup search fails at its passing bound, 2.5 d before falling CLK"
+    quit 1
+  end
   repeat 7
     let try = ($good + $bad)/2
     set try_s = "$&try"

@@ -30,6 +30,7 @@ RUNS = {
     "load_rise":   ("behave_load_rise.sp", ROW_CELLS),
     "load_fall":   ("behave_load_fall.sp", ROW_CELLS),
     "no_clkd":     ("no_clkd.sp",          ROW_CELLS),
+    "error_low":   ("error_low.sp",        ROW_CELLS),
     "no_netlist":  ("absent",              ROW_CELLS),
     "truncated":   ("truncated",           ROW_CELLS),
     "no_xor":      ("behave_load_rise.sp", ("usted_inv_1",)),
@@ -346,6 +347,11 @@ class LoadVoid(LoadCase):
     def test_no_clkd(self):
         run = self.check_void("no_clkd")
         self.assertIn("error: CLKd never rose within the last window", run.log)
+        self.assertNotIn("setup_ns", run.figures)
+
+    def test_error_never_set(self):
+        run = self.check_void("error_low")
+        self.assertIn("error: the setup search fails at its passing bound", run.log)
         self.assertNotIn("setup_ns", run.figures)
 
     def test_no_netlist(self):

@@ -65,13 +65,13 @@ MP10C  clkdb  ck10   VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 MN11C  clkd   clkdb  VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MP11C  clkd   clkdb  VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
-* latch, transparent while CLK is high
+* latch, transparent while CLK is high; the storage loop is m, qi and qb
 MNT1   xl     CLK    m     VSS  sg13_lv_nmos  w=0.47u l=0.13u
 MPT1   xl     clkb   m     VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNQ    Q      m      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
-MPQ    Q      m      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNF    qb     Q      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
-MPF    qb     Q      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
+MNQI   qi     m      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
+MPQI   qi     m      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
+MNF    qb     qi     VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
+MPF    qb     qi     VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
 MNT2   qb     clkb   m     VSS  sg13_lv_nmos  w=0.15u l=0.13u
 MPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
 
@@ -85,18 +85,28 @@ MNK2a  kma    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 MNK1b  kmb    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
 MNK2b  kmb    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 
-* inverter 6 drives ERROR; a weak NMOS raises its threshold, so that a
-* small dip of K sets ERROR. At 0.13 um it left ERROR above half VDD at the
-* end of the CLK low after an error cycle in the extracted cell (sf, -40 C,
-* 0.35 V); 0.16 um clears it in time.
-MNE    ERROR  k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.16u
-MPE    ERROR  k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+* inverter 6 drives e, the error state; a weak NMOS raises its threshold,
+* so that a small dip of K sets it. At 0.13 um it left ERROR above half
+* VDD at the end of the CLK low after an error cycle in the extracted cell
+* (sf, -40 C, 0.35 V); 0.16 um clears it in time.
+MNE    e      k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.16u
+MPE    e      k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * keeper inverter 5, stacked, back to K through a TG open while CLKd is high
-MNKA   kb     ERROR  kn    VSS  sg13_lv_nmos  w=0.15u l=0.13u
-MNKB   kn     ERROR  VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
-MPKA   kb     ERROR  kp    VDD  sg13_lv_pmos  w=0.15u l=0.50u
-MPKB   kp     ERROR  VDD   VDD  sg13_lv_pmos  w=0.15u l=0.50u
+MNKA   kb     e      kn    VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MNKB   kn     e      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.13u
+MPKA   kb     e      kp    VDD  sg13_lv_pmos  w=0.15u l=0.50u
+MPKB   kp     e      VDD   VDD  sg13_lv_pmos  w=0.15u l=0.50u
 MNTK   kb     clkd   k     VSS  sg13_lv_nmos  w=0.15u l=0.13u
 MPTK   kb     clkdb  k     VDD  sg13_lv_pmos  w=0.15u l=0.13u
+
+* output stages, so that neither pin is a node of a loop. ERROR's stage
+* is three times the row inverter, because the error is held only until
+* CLKd has fallen, and 0.2 pF must reach 90% of VDD in that time.
+MNQ    Q      m      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
+MPQ    Q      m      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
+MNEA   eb     e      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
+MPEA   eb     e      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
+MNEB   ERROR  eb     VSS   VSS  sg13_lv_nmos  w=1.41u l=0.20u
+MPEB   ERROR  eb     VDD   VDD  sg13_lv_pmos  w=3.36u l=0.13u
 .ENDS

@@ -312,7 +312,7 @@ BOOST_AUTO_TEST_CASE(latch_with_a_net_left_out_is_refused) {
     const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
     std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_missing_net.stk"), tedl + ".cdl",
                                 "usted_tedl_1", {"usted_clkdly_1"});
-    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 47), e);
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 63), e);
     BOOST_TEST(has(e, "unknown net 'pulse'"), e);
 }
 
@@ -320,7 +320,7 @@ BOOST_AUTO_TEST_CASE(latch_with_a_device_on_the_wrong_diffusion_is_refused) {
     const std::string tedl = root + "/cells/usted_tedl_1/usted_tedl_1";
     std::string e = write_error(root + "/rules/sg13g2.rules", case_path("stick/tedl_wrong_diffusion.stk"),
                                 tedl + ".cdl", "usted_tedl_1", {"usted_clkdly_1"});
-    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 70), e);
+    BOOST_TEST(starts(e, "cells/usted_tedl_1/usted_tedl_1.stk", 86), e);
     BOOST_TEST(has(e, "MPX2b on n diffusion, but MPX2 is a PMOS (usted_tedl_1.cdl:37)"), e);
 }
 

@@ -102,10 +102,13 @@ MPTK   kb     clkdb  k     VDD  sg13_lv_pmos  w=0.15u l=0.13u
 
 * output stages, so that neither pin is a node of a loop. ERROR's stage
 * is three times the row inverter, because the error is held only until
-* CLKd has fallen, and 0.2 pF must reach 90% of VDD in that time.
+* CLKd has fallen, and 0.2 pF must reach 90% of VDD in that time. The
+* inverter before it is skewed to pull eb down fast, because ERROR's rise
+* sets the setup to falling CLK; with 0.15 um there, the setup at tt,
+* 1.2 V was 24% longer on the schematic.
 MNQ    Q      m      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MPQ    Q      m      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
-MNEA   eb     e      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.20u
+MNEA   eb     e      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.20u
 MPEA   eb     e      VDD   VDD  sg13_lv_pmos  w=0.36u l=0.13u
 MNEB   ERROR  eb     VSS   VSS  sg13_lv_nmos  w=1.41u l=0.20u
 MPEB   ERROR  eb     VDD   VDD  sg13_lv_pmos  w=3.36u l=0.13u

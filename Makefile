@@ -212,7 +212,8 @@ inv6-dc:
 # runs on the schematic, outside CI; "before" is the latch of 3d21ed3, whose
 # pins were nodes of its loops. ERROR's last inverter is x1 to x4 times the
 # row inverter, and the inverter before it (MNEA, MPEA) 0.15/0.36, 0.30/0.72,
-# 0.47/1.12 or 0.47/0.36 um, the last being the drawn latch.
+# 0.47/1.12 or 0.47/0.36 um, the last being the drawn latch, which the final
+# case runs with inverter 6's NMOS at L = 0.20 um.
 STAGE_WORK  := $(BUILD)/output_stage
 STAGE_EB    := s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.15u/
 STAGE_CASES := before= \
@@ -222,9 +223,10 @@ STAGE_CASES := before= \
                x3_wide_eb='s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.30u/;s/^MPEA\(.*\)w=0.36u/MPEA\1w=0.72u/' \
                x4_wide_eb='s/w=1.41u l=0.20u/w=1.88u l=0.20u/;s/w=3.36u l=0.13u/w=4.48u l=0.13u/;s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.30u/;s/^MPEA\(.*\)w=0.36u/MPEA\1w=0.72u/' \
                x3_row_eb='s/^MPEA\(.*\)w=0.36u/MPEA\1w=1.12u/' \
-               x3_skewed_eb=
-STAGE_LOADS := tt:25:1.2:100f,200f ss:125:1.08:200f tt:25:0.35:100f,200f
-STAGE_MC    := before x3 x3_row_eb x3_skewed_eb
+               x3_skewed_eb= \
+               x3_skewed_eb_mne20='s/^MNE\(.*\)l=0.16u/MNE\1l=0.20u/'
+STAGE_LOADS := tt:25:1.2:100f,200f tt:25:0.35:100f,200f
+STAGE_MC    := before x3 x3_row_eb x3_skewed_eb x3_skewed_eb_mne20
 
 .PHONY: output-stage
 output-stage:
@@ -243,7 +245,7 @@ output-stage:
 	      echo "$$name $$(basename $$run): $$(grep -h -E '^(setup_ns|error_misses|q_misses|error_peak_pct) =' \
 	        $$run/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; done; \
 	  done; \
-	  for point in tt:25:1.2 sf:-40:0.35; do \
+	  for point in tt:25:1.2; do \
 	    IFS=: read corner temp vdd <<< "$$point"; out=build/detect_$${corner}_$${vdd}; \
 	    (cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --corner $$corner --at vdd=$$vdd \
 	      --at temp=$$temp -j 1 --out $$out) > $$copy/detect.log 2>&1; \

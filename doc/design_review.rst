@@ -700,3 +700,24 @@ The table below gives one row per finding.
        reserve and names the savings.
      - The step times that ``.ci/run`` prints on every run, and the open
        issue on CI time.
+
+8. Faults found after the drawn latch
+-------------------------------------
+
+Faults found in the drawn latch after its reviews are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 32 23
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-25
+     - Q and ERROR were nodes of the latch's own loops, so 0.2 pF lost late
+       edges.
+     - serious
+     - Output stages drive both pins, ERROR's three times the row inverter.
+     - Rows ``error_load`` and ``q_load`` of ``benches/ted_load.sp``.

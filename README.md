@@ -59,7 +59,8 @@ The Makefile has one target per step. The table below lists those built so far.
 | `k-leak` | `doc/k_leak.rst`, leakage at K and detection margin of the extracted TED latch |
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
 | `inv6-dc` | switching threshold of the TED latch's inverter 6 at 0.35 V, at every corner and -40, 25 and 125 C |
-| `ted-table` | `doc/ted_extracted.rst` from the last `signoff run` (`char/ted_table.py --netlist schematic` writes `doc/ted_schematic.rst`) |
+| `output-stage` | the TED latch's output stage candidates run on copies of its schematic in `build/output_stage/`, outside CI (`doc/output_stage.rst` gives their figures) |
+| `ted-table` | `doc/ted_extracted.rst` from the last `signoff run` (`char/ted_table.py --netlist schematic` writes `doc/ted_schematic.rst`, and `--command` names the command that made the runs) |
 | `window` | the timing-window check of the last `signoff run` (`char/window.py`) |
 | `mc-failures` | every failing or void Monte Carlo sample of the last `signoff run`, by seed (`char/mc_failures.py`) |
 | `mismatch-probe` | threshold spread of the last `signoff run`'s samples against the kit's mismatch parameters (`char/mismatch_probe.py`) |

@@ -208,7 +208,7 @@ inv6-dc:
 # TED latch output stage candidates
 # ----------------------------------------------------------------------------
 
-# Each candidate edits the latch's schematic in a copy (NAME=sed script) and
+# Each candidate edits the latch's schematic in a copy (sed script edit_NAME) and
 # runs on the schematic, outside CI; "before" is the latch of 3d21ed3, whose
 # pins were nodes of its loops. ERROR's last inverter is x1 to x4 times the
 # row inverter, and the inverter before it (MNEA, MPEA) 0.15/0.36, 0.30/0.72,
@@ -216,48 +216,48 @@ inv6-dc:
 # case runs with inverter 6's NMOS at L = 0.20 um.
 STAGE_WORK  := $(BUILD)/output_stage
 STAGE_EB    := s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.15u/
-STAGE_CASES := before= \
-               x1='s/w=1.41u l=0.20u/w=0.47u l=0.20u/;s/w=3.36u l=0.13u/w=1.12u l=0.13u/;$(STAGE_EB)' \
-               x2='s/w=1.41u l=0.20u/w=0.94u l=0.20u/;s/w=3.36u l=0.13u/w=2.24u l=0.13u/;$(STAGE_EB)' \
-               x3='$(STAGE_EB)' \
-               x3_wide_eb='s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.30u/;s/^MPEA\(.*\)w=0.36u/MPEA\1w=0.72u/' \
-               x4_wide_eb='s/w=1.41u l=0.20u/w=1.88u l=0.20u/;s/w=3.36u l=0.13u/w=4.48u l=0.13u/;s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.30u/;s/^MPEA\(.*\)w=0.36u/MPEA\1w=0.72u/' \
-               x3_row_eb='s/^MPEA\(.*\)w=0.36u/MPEA\1w=1.12u/' \
-               x3_skewed_eb= \
-               x3_skewed_eb_mne20='s/^MNE\(.*\)l=0.16u/MNE\1l=0.20u/'
-STAGE_LOADS := tt:25:1.2:100f,200f tt:25:0.35:100f,200f
+STAGE_WIDE  := s/^MNEA\(.*\)w=0.47u/MNEA\1w=0.30u/;s/^MPEA\(.*\)w=0.36u/MPEA\1w=0.72u/
+STAGE_CASES := before x1 x2 x3 x3_wide_eb x4_wide_eb x3_row_eb x3_skewed_eb x3_skewed_eb_mne20
 STAGE_MC    := before x3 x3_row_eb x3_skewed_eb x3_skewed_eb_mne20
+STAGE_LOADS := tt:25:1.2:100f,200f tt:25:0.35:100f,200f
 
-.PHONY: output-stage
-output-stage:
-	@rm -rf $(STAGE_WORK)
-	@for case in $(STAGE_CASES); do \
-	  name=$${case%%=*}; edit=$${case#*=}; copy=$(STAGE_WORK)/$$name; \
-	  mkdir -p $$copy && tar --exclude=./$(BUILD) --exclude=./.git -cf - . | tar -xf - -C $$copy; \
-	  if [ $$name = before ]; then \
-	    git show 3d21ed3:cells/usted_tedl_1/usted_tedl_1.cdl > $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; \
-	  elif [ -n "$$edit" ]; then sed -i "$$edit" $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; fi; \
-	  for point in $(STAGE_LOADS); do \
-	    IFS=: read corner temp vdd loads <<< "$$point"; out=build/load_$${corner}_$${vdd}; \
-	    (cd $$copy && signoff sim $(CONFIG) ted_load --schematic --corner $$corner --at vdd=$$vdd \
-	      --at temp=$$temp --at error_load=$$loads -j $(JOBS) --out $$out) > $$copy/load.log 2>&1; \
-	    for run in $$copy/$$out/spec/ted_load/*; do \
-	      echo "$$name $$(basename $$run): $$(grep -h -E '^(setup_ns|error_misses|q_misses|error_peak_pct) =' \
-	        $$run/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; done; \
-	  done; \
-	  for point in tt:25:1.2; do \
-	    IFS=: read corner temp vdd <<< "$$point"; out=build/detect_$${corner}_$${vdd}; \
-	    (cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --corner $$corner --at vdd=$$vdd \
-	      --at temp=$$temp -j 1 --out $$out) > $$copy/detect.log 2>&1; \
-	    echo "$$name $$corner $$temp C $$vdd V: $$(grep -h -E '^(setup_fall_clk_ns|false_errors|clear_faults) =' \
-	      $$copy/$$out/spec/ted_detect/*/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; \
-	  done; \
-	  if echo " $(STAGE_MC) " | grep -q " $$name "; then \
-	    (cd $$copy && signoff sim $(CONFIG) ted_mc --schematic --corner sf --at vdd=0.35 --at temp=-40 \
-	      -j $(JOBS) --out build/mc_cold) > $$copy/mc.log 2>&1; \
-	    echo "$$name sf -40 C 0.35 V: mc_cold $$(grep -l '^correct = 1' $$copy/build/mc_cold/spec/ted_mc/*/run.log | wc -l) of 50 correct"; \
-	  fi; \
-	done
+edit_x1                 := s/w=1.41u l=0.20u/w=0.47u l=0.20u/;s/w=3.36u l=0.13u/w=1.12u l=0.13u/;$(STAGE_EB)
+edit_x2                 := s/w=1.41u l=0.20u/w=0.94u l=0.20u/;s/w=3.36u l=0.13u/w=2.24u l=0.13u/;$(STAGE_EB)
+edit_x3                 := $(STAGE_EB)
+edit_x3_wide_eb         := $(STAGE_WIDE)
+edit_x4_wide_eb         := s/w=1.41u l=0.20u/w=1.88u l=0.20u/;s/w=3.36u l=0.13u/w=4.48u l=0.13u/;$(STAGE_WIDE)
+edit_x3_row_eb          := s/^MPEA\(.*\)w=0.36u/MPEA\1w=1.12u/
+edit_x3_skewed_eb       :=
+edit_x3_skewed_eb_mne20 := s/^MNE\(.*\)l=0.16u/MNE\1l=0.20u/
+
+.PHONY: output-stage $(addprefix output-stage-,$(STAGE_CASES))
+output-stage: $(addprefix output-stage-,$(STAGE_CASES))
+	@cat $(foreach case,$(STAGE_CASES),$(STAGE_WORK)/$(case)/figures.txt)
+
+$(addprefix output-stage-,$(STAGE_CASES)): output-stage-%:
+	@copy=$(STAGE_WORK)/$*; rm -rf $$copy && mkdir -p $$copy && \
+	tar --exclude=./$(BUILD) --exclude=./.git -cf - . | tar -xf - -C $$copy; \
+	if [ $* = before ]; then \
+	  git show 3d21ed3:cells/usted_tedl_1/usted_tedl_1.cdl > $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; \
+	elif [ -n '$(edit_$*)' ]; then sed -i '$(edit_$*)' $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; fi; \
+	for point in $(STAGE_LOADS); do \
+	  IFS=: read corner temp vdd loads <<< "$$point"; out=build/load_$${corner}_$${vdd}; \
+	  (cd $$copy && signoff sim $(CONFIG) ted_load --schematic --corner $$corner --at vdd=$$vdd \
+	    --at temp=$$temp --at error_load=$$loads -j 1 --out $$out) > $$copy/load.log 2>&1; \
+	  for run in $$copy/$$out/spec/ted_load/*; do \
+	    echo "$* $$(basename $$run): $$(grep -h -E '^(setup_ns|error_misses|q_misses|error_peak_pct) =' \
+	      $$run/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; done; \
+	done > $$copy/figures.txt; \
+	(cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --corner tt --at vdd=1.2 --at temp=25 \
+	  -j 1 --out build/detect) > $$copy/detect.log 2>&1; \
+	echo "$* tt 25 C 1.2 V: $$(grep -h -E '^(setup_fall_clk_ns|false_errors|clear_faults) =' \
+	  $$copy/build/detect/spec/ted_detect/*/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')" >> $$copy/figures.txt; \
+	if echo " $(STAGE_MC) " | grep -q " $* "; then \
+	  (cd $$copy && signoff sim $(CONFIG) ted_mc --schematic --corner sf --at vdd=0.35 --at temp=-40 \
+	    -j 1 --out build/mc_cold) > $$copy/mc.log 2>&1; \
+	  echo "$* sf -40 C 0.35 V: mc_cold $$(grep -l '^correct = 1' $$copy/build/mc_cold/spec/ted_mc/*/run.log | wc -l) of 50 correct" \
+	    >> $$copy/figures.txt; \
+	fi
 
 # ----------------------------------------------------------------------------
 # Comparison with the kit

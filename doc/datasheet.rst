@@ -298,8 +298,8 @@ before it clears, and with 0.2 pF on Q when Q does not hold the new level
 100% of VDD at all three points after extraction and 99.5% or more on the
 schematic. ERROR is held only until CLKd has fallen, so the drive of its
 last inverter sets the load it can lift in time. With the row inverter
-there, ERROR missed edges from 150 fF at 1.20 V and from 100 fF at 0.35 V,
-and with twice it at 0.2 pF and 0.35 V. The candidates and their figures
+there, ERROR missed edges with 200 fF at 1.20 V and with 100 fF at
+0.35 V, and with twice it with 0.2 pF at 0.35 V. The candidates and their figures
 are in "TED latch output stage".
 
 K is held only by the keeper while CLKd is high, so both benches print

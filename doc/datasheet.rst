@@ -187,9 +187,11 @@ extracted latch at 0.35 V is at least 3.38 (fs, 25 C).
 ------------
 
 usted_tedl_1 is a positive latch with a transition detector. Q follows D
-while CLK is high. ERROR rises when D changes while the delayed clock CLKd
-is high, stays high for the rest of that phase and clears after CLKd has
-fallen. The Verilog model holds a delayed clock and a sticky ERROR state.
+while CLK is high. ERROR rises for every D edge from the end of the flag
+gap after rising CLK to the setup to falling CLK (Section 6.3), stays high
+for the rest of that phase and clears after the delayed clock CLKd has
+fallen. An edge after the hold to falling CLK (Section 6.5) raises no
+ERROR, although CLKd is still high. The Verilog model holds a delayed clock and a sticky ERROR state.
 Its delayed clock follows CLK by the earlier no-error arrival of the tt
 Liberty (Section 6.5), and its specify block holds the Liberty's delays,
 setup and hold, all written by ``char/specify.py``. The ports are listed
@@ -283,6 +285,13 @@ load_strobes      exactly 48    48                  48
 error_load        at most 0     0                   0
 q_load            at most 0     0                   0
 ================  ============  ==================  ====================================
+
+The detection, hold and Monte Carlo benches drive D and CLK from ideal
+linear ramps lasting d/12, where d is the CLK-to-CLKd delay that each run
+measures for itself (at tt and 25 C after extraction, 0.663 ns at 0.50 V
+and 9.42 ns at 0.35 V). The rows at 0.50 and 0.35 V hold for these edges.
+The Liberty's limit on the transition of D and CLK, 1.3 ns, applies only
+at 1.20 and 1.08 V.
 
 The load bench (``benches/ted_load.sp``) puts the largest load that both
 Liberty files allow, 0.2 pF, on one output at a time. CLK reaches the

@@ -27,8 +27,8 @@ TT = ngspice.CORNERS["tt"]
 
 def stand_in(folder, **values):
     """A behavioural latch netlist with its bh_ parameters, as in latch_behave.sp."""
-    params = {"bh_delay": "300p", "bh_start": "60p", "bh_width": "90p", "bh_discharge": "40p", "bh_dq": "100p",
-              "bh_droop": "0"}
+    params = {"bh_delay": "300p", "bh_start_rise": "60p", "bh_start_fall": "60p", "bh_width": "90p",
+              "bh_discharge": "40p", "bh_dq": "100p", "bh_droop": "0", "bh_error_res": "1", "bh_q_res": "1"}
     params.update(values)
     path = Path(folder) / "stand_in.sp"
     path.write_text("* stand-in latch\n" + "".join(f".param {name} = {value}\n" for name, value in params.items())

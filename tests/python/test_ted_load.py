@@ -164,7 +164,9 @@ class Hand:
 
         g = t_D + t_start + t_dis + 2 R_E C_in ln 10
 
-    or up to one search step (2.5 d/128) and EDGE later. The latest probe
+    or up to one search step (2.5 d/128) and EDGE later, and up to EDGE
+    earlier, because the stand-in's delay lines carry D's own ramp from the
+    XOR rather than a step. The latest probe
     takes D 1.05 g before falling CLK, so ERROR's source is high for
 
         T = d + t_C + 1.05 g - (t_D + t_start + t_dis)
@@ -190,7 +192,7 @@ class Hand:
         resistance = self.settings["bh_error_res"]
         low = (self.data[sense] + self.start[sense] + self.settings["bh_discharge"]
                + 2 * resistance * INPUT * math.log(10))
-        return low, low + EDGE + SEARCH * self.d
+        return low - EDGE, low + EDGE + SEARCH * self.d
 
     def held(self, sense, setup):
         arrival = self.data[sense] + self.start[sense] + self.settings["bh_discharge"]

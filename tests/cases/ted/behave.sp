@@ -31,16 +31,15 @@ bclkd   clkd   VSS  v = v(VDD,VSS)*sw(v(clkl,VSS), v(VDD,VSS))
 bclkdb  clkdb  VSS  v = v(VDD,VSS)-v(clkd,VSS)
 
 * pulse from delayed copies of D, one line a sense. The edge with the longer
-* start must wait for both lines, so x is their AND when rising D is the later
-* and their OR when falling D is.
+* start must wait for both lines, so x is the lower of the two when rising D
+* is the later and the higher when falling D is; with equal starts x is D
+* delayed, ramp and all.
 bdin    din    VSS  v = v(D,VSS)
 trise   din    VSS  xr    VSS  z0=50 td={bh_start_rise}
 rrise   xr     VSS  50
 tfall   din    VSS  xf    VSS  z0=50 td={bh_start_fall}
 rfall   xf     VSS  50
-bx      x      VSS  v = v(VDD,VSS)*(bh_rise_later*sw(v(xr,VSS), v(VDD,VSS))*sw(v(xf,VSS), v(VDD,VSS))
-+                       + (1-bh_rise_later)*(sw(v(xr,VSS), v(VDD,VSS))+sw(v(xf,VSS), v(VDD,VSS))
-+                       - sw(v(xr,VSS), v(VDD,VSS))*sw(v(xf,VSS), v(VDD,VSS))))
+bx      x      VSS  v = bh_rise_later*min(v(xr,VSS), v(xf,VSS)) + (1-bh_rise_later)*max(v(xr,VSS), v(xf,VSS))
 bxin    xin    VSS  v = v(x,VSS)
 tend    xin    VSS  y     VSS  z0=50 td={bh_width}
 rend    y      VSS  50

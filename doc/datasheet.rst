@@ -191,11 +191,11 @@ while CLK is high. ERROR rises for every D edge from the end of the flag
 gap after rising CLK to the setup to falling CLK (Section 6.3), stays high
 for the rest of that phase and clears after the delayed clock CLKd has
 fallen. An edge after the hold to falling CLK (Section 6.5) raises no
-ERROR, although CLKd is still high. The Verilog model holds a delayed clock and a sticky ERROR state.
-Its delayed clock follows CLK by the earlier no-error arrival of the tt
-Liberty (Section 6.5), and its specify block holds the Liberty's delays,
-setup and hold, all written by ``char/specify.py``. The ports are listed
-below.
+ERROR, although CLKd is still high. The Verilog model holds a delayed
+clock and a sticky ERROR state. Its delayed clock follows CLK by the
+earlier no-error arrival of the tt Liberty (Section 6.5), and its specify
+block holds the Liberty's delays, setup and hold, all written by
+``char/specify.py``. The ports are listed below.
 
 =======  =========  ==============================================
 port     direction  function

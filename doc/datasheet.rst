@@ -288,8 +288,9 @@ q_load            at most 0     0                   0
 
 The detection, hold and Monte Carlo benches drive D and CLK from ideal
 linear ramps lasting d/12, where d is the CLK-to-CLKd delay that each run
-measures for itself (at tt and 25 C after extraction, 0.663 ns at 0.50 V
-and 9.42 ns at 0.35 V). The rows at 0.50 and 0.35 V hold for these edges.
+measures for itself. At tt and 25 C after extraction the ramps last
+0.663 ns at 0.50 V and 9.42 ns at 0.35 V. The rows at 0.50 and 0.35 V
+hold for these edges.
 The Liberty's limit on the transition of D and CLK, 1.3 ns, applies only
 at 1.20 and 1.08 V.
 
@@ -308,8 +309,8 @@ before it clears, and with 0.2 pF on Q when Q does not hold the new level
 schematic. ERROR is held only until CLKd has fallen, so the drive of its
 last inverter sets the load it can lift in time. With the row inverter
 there, ERROR missed edges with 200 fF at 1.20 V and with 100 fF at
-0.35 V, and with twice it with 0.2 pF at 0.35 V. The candidates and their figures
-are in "TED latch output stage".
+0.35 V, and with twice it with 0.2 pF at 0.35 V. The candidates and
+their figures are in "TED latch output stage".
 
 K is held only by the keeper while CLKd is high, so both benches print
 ``k_droop_pct``, the largest fall of K below VDD while CLKd is high, as a
@@ -548,6 +549,9 @@ setup, CLK fall      setup_falling  Q takes the new value and ERROR is above 90%
 hold, CLK fall       hold_falling   Q keeps its value and ERROR stays below 10% of VDD
 no-error, CLK rise   setup_rising   ERROR stays below 10% of VDD (negative: D may follow rising CLK)
 ===================  =============  ===============================================================
+
+Q and ERROR carry a max_capacitance of 0.2 pF in both files, the load
+that the load rows of Section 6.2 put on each.
 
 The figures of the committed Liberty files are given below, delays at a
 slew of 0.16 ns and a load of 18 fF, in ns, capacitances in fF and

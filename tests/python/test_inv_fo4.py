@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import ngspice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests" / "python"))
+from bench_run import Run  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "inv_fo4"
 EXTRACTED = ROOT / "build" / "extracted" / "usted_inv_1.spice"
 WORKERS = min(int(os.environ.get("JOBS", os.cpu_count() or 1)), os.cpu_count() or 1)
@@ -36,23 +39,11 @@ folder = None
 # Runs
 # ----------------------------------------------------------------------------
 
-class Run:
-    def __init__(self, code, log):
-        self.code = code
-        self.log = log
-        self.errors = [line.strip() for line in log.splitlines() if VOID.search(line)]
-        self.figures = {name: values[-1] for name, values in ngspice.values(log).items()}
-
-    @property
-    def void(self):
-        return self.code != 0 or bool(self.errors)
-
-
 def simulate(name):
     deck, netlist = RUNS[name]
     title, body = ngspice.deck_parts(deck)
     code, log = ngspice.launch(title, ngspice.header(ngspice.CORNERS["tt"], [netlist]) + body, folder / name)
-    return name, Run(code, log)
+    return name, Run(code, log, VOID)
 
 
 def setUpModule():

@@ -18,6 +18,7 @@ import ngspice  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "python"))
 import k_droop_reading  # noqa: E402
+from bench_run import Run  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "ted"
 SCHEMATIC = ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.cdl"
@@ -93,18 +94,6 @@ def deck(bench, netlist, point=("mos_tt", 25, 1.2), wave=None):
     return lines[0], "\n".join(header + body)
 
 
-class Run:
-    def __init__(self, code, log):
-        self.code = code
-        self.log = log
-        self.errors = [line.strip() for line in log.splitlines() if VOID.search(line)]
-        self.figures = {name: values[-1] for name, values in ngspice.values(log).items()}
-
-    @property
-    def void(self):
-        return self.code != 0 or bool(self.errors)
-
-
 def simulate(name):
     bench, netlist = RUNS[name]
     if netlist == "schematic":
@@ -117,7 +106,7 @@ def simulate(name):
     wave = folder / name / "sequence.txt" if name in WAVES else None
     title, body = deck(bench, path, POINTS.get(name, ("mos_tt", 25, 1.2)), wave)
     code, log = ngspice.launch(title, body, folder / name)
-    return name, Run(code, log)
+    return name, Run(code, log, VOID)
 
 
 def setUpModule():

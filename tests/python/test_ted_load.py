@@ -16,6 +16,9 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import ngspice  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "tests" / "python"))
+from bench_run import Run  # noqa: E402
+
 BENCH = ROOT / "benches" / "ted_load.sp"
 CASES = ROOT / "tests" / "cases" / "ted"
 SCHEMATIC = ROOT / "cells" / "usted_tedl_1" / "usted_tedl_1.cdl"
@@ -86,27 +89,15 @@ def x_lines(source, target):
 
 
 def deck(latch, cells, place, timed=False):
-    lines = BENCH.read_text().splitlines()
+    title, text = ngspice.deck_parts(BENCH)
     includes = [latch] + [x_lines(ROOT / "cells" / cell / f"{cell}.cdl", place / f"{cell}.sp") for cell in cells]
     header = [f".lib {ngspice.MODELS} mos_tt", ".temp 25", ".param vdd=1.2"]
     header += [f".include {path}" for path in includes]
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    body = text.splitlines()
     if timed:
         last = max(i for i, line in enumerate(body) if line.strip().lower() == ".endc")
         body[last:last] = ROW_DELAYS.splitlines()
-    return lines[0], "\n".join(header + body)
-
-
-class Run:
-    def __init__(self, code, log):
-        self.code = code
-        self.log = log
-        self.errors = [line.strip() for line in log.splitlines() if VOID.search(line)]
-        self.figures = {name: values[-1] for name, values in ngspice.values(log).items()}
-
-    @property
-    def void(self):
-        return self.code != 0 or bool(self.errors)
+    return title, "\n".join(header + body)
 
 
 def simulate(name):
@@ -124,7 +115,7 @@ def simulate(name):
         latch = CASES / netlist
     title, body = deck(latch, cells, place, name in TIMED)
     code, log = ngspice.launch(title, body, place)
-    return name, Run(code, log)
+    return name, Run(code, log, VOID)
 
 
 def setUpModule():

@@ -103,8 +103,8 @@ if $found eq 0
   quit 1
 end
 
-* CLK high lasts 5 d plus D's ramp, so that the earliest probe's ramp starts
-* after rising CLK. Q is judged and ERROR taken up to 10 d after falling
+* CLK high lasts 5 d plus two of D's ramps, so that the earliest probe's
+* ramp starts after rising CLK. Q is judged and ERROR taken up to 10 d after falling
 * CLK. The source edges of CLK take d/12 and the time step d/40.
 let rise_time = $clkd_s
 let fall_time = rise_time + 5*$clkd_s + 2*d_ramp_s

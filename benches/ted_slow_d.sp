@@ -10,8 +10,9 @@ USTED TED latch D edges at the Liberty's largest transition
 * ----------------------------------------------------------------------------
 
 * The Liberty's setup to falling CLK of each sense for D at its largest
-* transition, in seconds, from the row. The defaults are no setup, and the
-* run is void without one.
+* transition, in seconds, from the row, whose .param lines the sign-off
+* command writes after the deck's own; ngspice takes the last definition.
+* The defaults are no setup, and the run is void without one.
 .param setup_rise = -1
 .param setup_fall = -1
 .csparam setup_rise_s = {setup_rise}

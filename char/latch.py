@@ -2,6 +2,7 @@
 # latch.py    TED latch arcs, constraints, leakage and Liberty
 # ----------------------------------------------------------------------------
 
+import math
 import re
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -33,15 +34,45 @@ FIXED_SLEW = 0.035
 HIGH_LEVEL = 0.9
 LOW_LEVEL = 0.1
 
-# Constraints are found at one slew of D and CLK and one load on Q and on
-# ERROR, that of a row cell's input and a short wire, because ERROR's rise
-# to 90% of VDD slows with its load.
-CONSTRAINT_SLEW = 0.075
+# Each constraint is a table over the 20% to 80% time of one pin, from
+# the smallest to the largest transition that the files allow, taken with
+# the other pin at the transition where the constraint is longest, so that
+# it holds over every transition of both. The setups to falling and to
+# rising CLK grow as D's transition grows and are longest with CLK's
+# smallest; the hold grows as CLK's grows and is longest with D's smallest
+# (the study "TED latch constraints against the transitions of D and CLK"
+# gives the searches over both). All hold one
+# load on Q and on ERROR: that of a row cell's input and a short wire,
+# because ERROR's rise to 90% of VDD slows with its load.
+CONSTRAINT_SLEWS = (0.015, 0.32, 1.3)
 CONSTRAINT_LOAD = 0.0035
+TABLE_PIN = {"setup": "data", "hold": "clock", "quiet": "data"}
 
 # Constraint searches: a coarse sweep, then halvings of its failing step
 COARSE_POINTS = 8
 HALVINGS = 8
+
+# Every table entry after the first is searched from a bracket about the
+# value that its neighbours predict: halvings down to HINT_RESOLUTION_NS,
+# and a trial of any end of the bracket that no halving tried. A bracket
+# that does not hold the boundary fails, and the entry is searched again
+# from the full sweep. The bracket's half-width is
+# - next to one searched entry: half the change of the ramp between the
+#   two transitions, and HINT_MARGIN_NS, as far as an edge's start moves;
+# - after two entries in a line: from the last entry to the straight line
+#   through both, and HINT_MARGIN_NS beyond each;
+# - inside the table: the sum of the two neighbours less their common
+#   neighbour, HINT_PLANE_NS and HINT_PLANE_SHARE of the two changes.
+# The falling D's table follows the rising D's, which is searched first:
+# - its first entry: the rising D's, and HINT_SENSE_NS;
+# - along an edge: the last entry moved as the rising D's table moves
+#   there, HINT_PLANE_NS and HINT_SENSE_SHARE of that move.
+HINT_RESOLUTION_NS = 0.002
+HINT_MARGIN_NS = 0.01
+HINT_PLANE_NS = 0.004
+HINT_PLANE_SHARE = 0.02
+HINT_SENSE_NS = 0.12
+HINT_SENSE_SHARE = 0.25
 
 
 # The latch's runs hold long quiet stretches between edges, so the time step
@@ -50,6 +81,16 @@ HALVINGS = 8
 # and slews by under 2.5% at tt, at a third of the run time.
 OPTIONS = ".options reltol=1e-4 trtol=1"
 LARGEST_STEP_NS = 0.05
+
+# At loads up to SMALL_LOAD_PF the output node holds less charge than
+# ngspice's default charge tolerance (1e-14 C), so the truncation error
+# does not bound the step across the output's edge and steps of 50 ps
+# lengthen its slew: by 6.6% at 1 fF, 1.3 ns, tt. Those points run in decks
+# of their own with a charge tolerance of 1e-16 C, which held every slew
+# there within 0.4% of runs with steps of at most 1 ps, at twice the run time.
+SMALL_LOAD_PF = 0.0035
+SMALL_OPTIONS = ".options reltol=1e-4 trtol=1 chgtol=1e-16"
+ARC_PARTS = ("small", "large")
 
 
 def tran_line(step, stop):
@@ -273,10 +314,15 @@ def measures(window, vdd, k):
     return lines
 
 
-def arc_deck(latch, kind, corner, points, own):
+def part_points(points, part):
+    """The grid points of one part of an arc's runs: those at the small loads, or the others."""
+    return [point for point in points if (point[1] <= SMALL_LOAD_PF) == (part == "small")]
+
+
+def arc_deck(latch, kind, corner, points, own, options=OPTIONS):
     sequences = [KINDS[kind](latch, slew, load, own) for slew, load in points]
     shape = sequences[0]
-    lines = [ngspice.header(corner, [latch.netlist]), OPTIONS, "v_vdd vdd 0 {vdd}", "v_vss vss 0 0",
+    lines = [ngspice.header(corner, [latch.netlist]), options, "v_vdd vdd 0 {vdd}", "v_vss vss 0 0",
              ".param load=1f"]
     for pin in latch.inputs:
         lines += [f".param t_{pin.lower()}{j}={j}n" for j in range(1, len(shape.points[pin]))]
@@ -294,9 +340,9 @@ def arc_deck(latch, kind, corner, points, own):
     return "\n".join(lines), sequences
 
 
-def simulate_arc(latch, kind, corner, points, runs, own):
-    folder = Path(runs) / corner.name / latch.name / kind
-    deck, sequences = arc_deck(latch, kind, corner, points, own)
+def simulate_arc(latch, kind, corner, points, runs, own, part="large"):
+    folder = Path(runs) / corner.name / latch.name / f"{kind}_{part}"
+    deck, sequences = arc_deck(latch, kind, corner, points, own, SMALL_OPTIONS if part == "small" else OPTIONS)
     where = f"{latch.name} {kind} arcs at {corner.name}"
     try:
         log = ngspice.run(f"{latch.name} {kind} {corner.name}", deck, folder)
@@ -328,9 +374,9 @@ def unsettled(sequences, results, vdd):
     return None
 
 
-def simulate_settled(latch, kind, corner, points, runs):
+def simulate_settled(latch, kind, corner, points, runs, part="large"):
     for own in OWN_NS:
-        sequences, results = simulate_arc(latch, kind, corner, points, runs, own)
+        sequences, results = simulate_arc(latch, kind, corner, points, runs, own, part)
         late = unsettled(sequences, results, corner.vdd)
         if late is None:
             return sequences, results
@@ -350,18 +396,19 @@ def simulate_settled(latch, kind, corner, points, runs):
 CONSTRAINTS = ("setup", "hold", "quiet")
 
 
-def constraint_sequence(latch, which, sense, own, slew, load):
+def constraint_sequence(latch, which, sense, own, data_slew, clock_slew, load):
     """Times in ns of one cycle: the clock edge the D edge is placed against,
     and the latest end of the cycle. D starts at the other level from sense."""
-    ramp = slew * RAMP_PER_SLEW
+    ramp = clock_slew * RAMP_PER_SLEW
+    data_ramp = data_slew * RAMP_PER_SLEW
     fall = settle(own, load, ERROR_KOHM)
     quiet = settle(own, load, Q_KOHM)
-    high = 4 * own
+    high = 4 * own + data_ramp
     first_fall = START_NS
-    rise = first_fall + ramp + own + fall
+    rise = first_fall + ramp + own + fall + data_ramp
     clock_fall = rise + ramp + high
-    end = clock_fall + ramp + 2 * own + max(quiet, fall)
-    return {"rise": rise, "fall": clock_fall, "end": end, "ramp": ramp, "high": high}
+    end = clock_fall + ramp + 2 * own + max(quiet, fall) + data_ramp
+    return {"rise": rise, "fall": clock_fall, "end": end, "ramp": ramp, "data_ramp": data_ramp, "high": high}
 
 
 def bounds(which, times, own):
@@ -385,7 +432,7 @@ def trial_lines(latch, which, sense, times, vdd):
     against = times["fall"] if which in ("setup", "hold") else times["rise"]
     crossing = against + ramp / 2
     q, error = node(latch.output), node(latch.error)
-    lines = [f"let start_at = ({crossing:.6g} + $arrival - {ramp / 2:.6g})*1e-9",
+    lines = [f"let start_at = ({crossing:.6g} + $arrival - {times['data_ramp'] / 2:.6g})*1e-9",
              "alterparam t_edge = $&start_at", "reset", tran_line(times["step"], times["end"] + TAIL_NS),
              f"meas tran q_end find v({q}) at={times['end']:.6g}n"]
     if which == "setup":
@@ -405,9 +452,11 @@ def verdict(lines, indent):
     return [pad + line for line in lines]
 
 
-def constraint_deck(latch, which, sense, corner, own, slew, load):
-    times = constraint_sequence(latch, which, sense, own, slew, load)
-    times["step"] = step_of(slew, load)
+def constraint_deck(latch, which, sense, corner, own, data_slew, clock_slew, load, hint=None):
+    """The search deck of one entry; hint is a (passing, failing) bracket of arrivals, or None for the
+    full sweep."""
+    times = constraint_sequence(latch, which, sense, own, data_slew, clock_slew, load)
+    times["step"] = step_of(min(data_slew, clock_slew), load)
     ramp = times["ramp"]
     start = 1 - sense
     clock = [(0, 1), (START_NS, 1), (START_NS + ramp, 0), (times["rise"], 0), (times["rise"] + ramp, 1),
@@ -420,12 +469,14 @@ def constraint_deck(latch, which, sense, corner, own, slew, load):
              f"v_{latch.clock.lower()} {node(latch.clock)} 0 pwl({clock_words})",
              f".param t_edge={START_NS * 1e-9:.6g}",
              f"v_{latch.data.lower()} {node(latch.data)} 0 pwl(0 {{{start}*vdd}} {{t_edge}} {{{start}*vdd}}"
-             f" {{t_edge+{ramp * 1e-9:.6g}}} {{{sense}*vdd}})",
+             f" {{t_edge+{times['data_ramp'] * 1e-9:.6g}}} {{{sense}*vdd}})",
              instance(latch),
              f"c_q {node(latch.output)} 0 {load:.6g}p", f"c_error {node(latch.error)} 0 {load:.6g}p",
-             ".control",
-             "* the passing side must pass",
-             f"set good = {good:.6g}", f"set bad = {bad:.6g}", f"set arrival = {good:.6g}"]
+             ".control"]
+    if hint is not None:
+        return "\n".join(lines + hinted_lines(name, trial, *hint) + [".endc"])
+    lines += ["* the passing side must pass",
+              f"set good = {good:.6g}", f"set bad = {bad:.6g}", f"set arrival = {good:.6g}"]
     lines += trial
     lines += ["if ok eq 0", f"  echo \"error: {name} fails at its passing bound\"", "  quit 1", "end",
               "* coarse sweep towards the failing side",
@@ -446,15 +497,48 @@ def constraint_deck(latch, which, sense, corner, own, slew, load):
     return "\n".join(lines)
 
 
-def simulate_constraint(latch, which, sense, corner, runs, slew, load):
+def halvings_for(width):
+    """Halvings that take a bracket of this width in ns to HINT_RESOLUTION_NS or less."""
+    return max(1, math.ceil(math.log2(abs(width) / HINT_RESOLUTION_NS)))
+
+
+def hinted_lines(name, trial, good, bad):
+    """Halvings of the bracket from good (passing) to bad (failing); an end that no halving moved is
+    tried last, and a bracket without the boundary fails the run."""
+    lines = ["* halvings of the bracket that the neighbours predict",
+             f"set good = {good:.6g}", f"set bad = {bad:.6g}", "set good_tried = 0", "set bad_tried = 0",
+             f"repeat {halvings_for(bad - good)}", "  let next = ($good + $bad)/2", "  set arrival = \"$&next\""]
+    lines += verdict(trial, 2)
+    lines += ["  if ok", "    set good = \"$arrival\"", "    set good_tried = 1", "  else",
+              "    set bad = \"$arrival\"", "    set bad_tried = 1", "  end", "end",
+              "* an end that no halving tried is tried now",
+              "if $good_tried eq 0", "  set arrival = \"$good\""]
+    lines += verdict(trial, 2)
+    lines += ["  if ok eq 0", f"    echo \"error: {name} fails at its passing bound\"", "    quit 1", "  end",
+              "end", "if $bad_tried eq 0", "  set arrival = \"$bad\""]
+    lines += verdict(trial, 2)
+    lines += ["  if ok", f"    echo \"error: {name} passes at its failing bound\"", "    quit 1", "  end", "end",
+              f"echo \"{name} = $good\"", f"echo \"{name}_bad = $bad\""]
+    return lines
+
+
+def entry_name(which, sense, data_slew, clock_slew):
+    return f"{which}_{'rise' if sense else 'fall'}_d{data_slew:g}_c{clock_slew:g}"
+
+
+def simulate_constraint(latch, which, sense, corner, runs, data_slew, clock_slew, load, hint=None):
+    """(passing, failing) arrival in ns after the clock edge's 50% crossing, from the hinted bracket
+    where one is given and holds the boundary, else from the full sweep."""
     name = f"{which}_{'rise' if sense else 'fall'}"
-    where = f"{latch.name} {name} at {corner.name}"
+    where = f"{latch.name} {name} at {corner.name}, D {data_slew:g} ns, CLK {clock_slew:g} ns"
+    folder = Path(runs) / corner.name / latch.name / entry_name(which, sense, data_slew, clock_slew)
+    attempts = ([(OWN_NS[0], hint)] if hint is not None else []) + [(own, None) for own in OWN_NS]
     last = None
-    for own in OWN_NS:
-        folder = Path(runs) / corner.name / latch.name / name
+    for k, (own, bracket) in enumerate(attempts):
         try:
             log = ngspice.run(f"{latch.name} {name} {corner.name}",
-                              constraint_deck(latch, which, sense, corner, own, slew, load), folder)
+                              constraint_deck(latch, which, sense, corner, own, data_slew, clock_slew, load,
+                                              bracket), folder / f"try{k}")
         except SimulationError as error:
             last = error
             continue
@@ -464,6 +548,57 @@ def simulate_constraint(latch, which, sense, corner, runs, slew, load):
                 raise LatchError(f"{where}: the search printed {len(found.get(key, []))} values of {key}")
         return found[name][0], found[f"{name}_bad"][0]
     raise LatchError(f"{where}: {last}")
+
+
+def ramp_of(slew):
+    return slew * RAMP_PER_SLEW
+
+
+def predicted(found, i, j, data_slews, clock_slews, reference=None):
+    """(centre, half-width) in ns of the bracket for entry (i, j) from the entries found before it and
+    from the other sense's table, if given as reference; None for a first entry without one."""
+    if (i, j) == (0, 0):
+        return None if reference is None else (reference[(0, 0)], HINT_SENSE_NS)
+    if i and j:
+        corner = found[(i - 1, j - 1)]
+        along_d, along_c = found[(i - 1, j)] - corner, found[(i, j - 1)] - corner
+        return corner + along_d + along_c, HINT_PLANE_NS + HINT_PLANE_SHARE * (abs(along_d) + abs(along_c))
+    # on an edge of the table: the entries before this one in its line
+    if reference is not None:
+        before = (i - 1, 0) if i else (0, j - 1)
+        move = reference[(i, j)] - reference[before]
+        return found[before] + move, HINT_PLANE_NS + HINT_SENSE_SHARE * abs(move)
+    if i:
+        line = [(data_slews[k], found[(k, 0)]) for k in range(i)]
+        slew = data_slews[i]
+    else:
+        line = [(clock_slews[k], found[(0, k)]) for k in range(j)]
+        slew = clock_slews[j]
+    last_slew, last = line[-1]
+    if len(line) == 1:
+        return last, abs(ramp_of(slew) - ramp_of(last_slew)) / 2 + HINT_MARGIN_NS
+    before_slew, before = line[-2]
+    straight = last + (last - before) * (slew - last_slew) / (last_slew - before_slew)
+    return (last + straight) / 2, abs(straight - last) / 2 + HINT_MARGIN_NS
+
+
+def simulate_table(latch, which, sense, corner, runs, data_slews, clock_slews, load, reference=None):
+    """{(i, j): (passing, failing)} over D's transitions (i) and CLK's (j), in the order of the rows;
+    reference is the other sense's table of passing arrivals, {(i, j): ns}, or None."""
+    good, bad = bounds(which, {"high": 4 * OWN_NS[0]}, OWN_NS[0])
+    toward_fail = 1 if bad > good else -1
+    found, results = {}, {}
+    for i, data_slew in enumerate(data_slews):
+        for j, clock_slew in enumerate(clock_slews):
+            guess = predicted(found, i, j, data_slews, clock_slews, reference)
+            hint = None
+            if guess is not None:
+                centre, half = guess
+                hint = (centre - toward_fail * half, centre + toward_fail * half)
+            results[(i, j)] = simulate_constraint(latch, which, sense, corner, runs, data_slew, clock_slew,
+                                                  load, hint)
+            found[(i, j)] = results[(i, j)][0]
+    return results
 
 
 # ----------------------------------------------------------------------------
@@ -630,12 +765,27 @@ def reduce(latch, corner, grid, arcs, static):
 # Liberty
 # ----------------------------------------------------------------------------
 
-def constraint_group(related, kind, rise, fall, indent=6):
+# Liberty's name of the transition that each kind of table runs over
+TEMPLATE_VARIABLES = {"data": "constrained_pin_transition", "clock": "related_pin_transition"}
+
+
+def constraint_template(pin):
+    return f"usted_constraint_{'d' if pin == 'data' else 'clk'}_{len(CONSTRAINT_SLEWS)}"
+
+
+def constraint_table(way, pin, values, indent):
+    """A constraint table over one pin's transitions."""
     pad = " " * indent
-    return [f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : {kind};",
-            f"{pad}  rise_constraint (scalar) {{", f'{pad}    values ("{number(rise)}");', f"{pad}  }}",
-            f"{pad}  fall_constraint (scalar) {{", f'{pad}    values ("{number(fall)}");', f"{pad}  }}",
-            f"{pad}}}"]
+    slews = ", ".join(number(s) for s in CONSTRAINT_SLEWS)
+    return [f"{pad}{way} ({constraint_template(pin)}) {{", f'{pad}  index_1 ("{slews}");',
+            f'{pad}  values ("{", ".join(number(v) for v in values)}");', f"{pad}}}"]
+
+
+def constraint_group(related, kind, pin, rise, fall, indent=6):
+    pad = " " * indent
+    return ([f"{pad}timing () {{", f'{pad}  related_pin : "{related}";', f"{pad}  timing_type : {kind};"]
+            + constraint_table("rise_constraint", pin, rise, indent + 2)
+            + constraint_table("fall_constraint", pin, fall, indent + 2) + [f"{pad}}}"])
 
 
 def passive_power(values, grid, when=None, indent=6):
@@ -698,7 +848,7 @@ def cell_text(latch, grid, leakage, tables, capacitance, pins, constraints):
               f"      fall_capacitance : {number(fall)};"]
     for kind, key in (("setup_falling", "setup"), ("hold_falling", "hold"), ("setup_rising", "quiet")):
         rise, fall = constraints[key]
-        lines += constraint_group(clock, kind, rise, fall)
+        lines += constraint_group(clock, kind, TABLE_PIN[key], rise, fall)
     lines += passive_power(pins[data], grid, f"!{clock}")
     lines.append("    }")
 
@@ -749,10 +899,9 @@ def cell_text(latch, grid, leakage, tables, capacitance, pins, constraints):
 
 def jobs(latch):
     """Independent ngspice runs of one latch, for the characteriser's pool."""
-    found = [("latch_leakage", latch, None)]
-    found += [("latch_arc", latch, kind) for kind in KINDS]
-    found += [("latch_constraint", latch, (which, sense)) for which in CONSTRAINTS for sense in (1, 0)]
-    return found
+    found = [("latch_constraint", latch, which) for which in ("hold", "quiet", "setup")]
+    found += [("latch_arc", latch, (kind, part)) for kind in KINDS for part in ARC_PARTS]
+    return found + [("latch_leakage", latch, None)]
 
 
 def work(job, corner, grid, runs):
@@ -760,21 +909,52 @@ def work(job, corner, grid, runs):
     if kind == "latch_leakage":
         return simulate_leakage(latch, corner, runs)
     if kind == "latch_arc":
-        return simulate_settled(latch, what, corner, grid.points(), runs)
-    return simulate_constraint(latch, *what, corner, runs, CONSTRAINT_SLEW, CONSTRAINT_LOAD)
+        arc, part = what
+        points = part_points(grid.points(), part)
+        return simulate_settled(latch, arc, corner, points, runs, part) if points else ([], [])
+    return simulate_constraint_tables(latch, what, corner, runs)
+
+
+def simulate_constraint_tables(latch, which, corner, runs):
+    """{sense: table} of one constraint: the rising D's table, then the falling D's from it."""
+    slews = constraint_slews(which)
+    rise = simulate_table(latch, which, 1, corner, runs, *slews, CONSTRAINT_LOAD)
+    reference = {key: value[0] for key, value in rise.items()}
+    return {1: rise, 0: simulate_table(latch, which, 0, corner, runs, *slews, CONSTRAINT_LOAD, reference)}
+
+
+def constraint_slews(which):
+    """D's and CLK's transitions of a constraint's table: over D's with CLK's smallest, or over CLK's
+    with D's smallest."""
+    if TABLE_PIN[which] == "data":
+        return CONSTRAINT_SLEWS, CONSTRAINT_SLEWS[:1]
+    return CONSTRAINT_SLEWS[:1], CONSTRAINT_SLEWS
+
+
+def joined(grid, parts):
+    """(sequences, results) over the whole grid, in its order, from {part: (sequences, results)}."""
+    by_point = {}
+    for part, (sequences, results) in parts.items():
+        for point, sequence, result in zip(part_points(grid.points(), part), sequences, results):
+            by_point[point] = (sequence, result)
+    ordered = [by_point[point] for point in grid.points()]
+    return [sequence for sequence, _ in ordered], [result for _, result in ordered]
 
 
 def liberty_lines(latch, corner, grid, done):
     """The latch's cell group from its finished jobs, as {job: result}."""
     supply, leakage = done[("latch_leakage", latch, None)]
     static = sum(supply.values()) / len(supply)
-    arcs = {kind: done[("latch_arc", latch, kind)] for kind in KINDS}
+    arcs = {kind: joined(grid, {part: done[("latch_arc", latch, (kind, part))] for part in ARC_PARTS})
+            for kind in KINDS}
     tables, capacitance, pins = reduce(latch, corner, grid, arcs, static)
     constraints = {}
     for which in CONSTRAINTS:
-        rise, fall = (done[("latch_constraint", latch, (which, sense))][0] for sense in (1, 0))
+        data_slews, clock_slews = constraint_slews(which)
         # setup times count before the clock edge; the searches give arrivals after it
-        if which in ("setup", "quiet"):
-            rise, fall = -rise, -fall
-        constraints[which] = (rise, fall)
+        way = -1 if which in ("setup", "quiet") else 1
+        found = done[("latch_constraint", latch, which)]
+        constraints[which] = tuple(
+            [way * found[sense][(i, j)][0] for i in range(len(data_slews)) for j in range(len(clock_slews))]
+            for sense in (1, 0))
     return cell_text(latch, grid, leakage, tables, capacitance, pins, constraints)

@@ -63,26 +63,37 @@ def path_delays(cell, source):
     return found
 
 
-def scalar(group, source):
+def constraint_rows(group, source):
+    """A constraint group's values as rows over index_1, each over index_2 where it has one; a scalar
+    group is one row of one value."""
     values = liberty.numbers(group.complex.get("values", [[]])[0], source)
-    if len(values) != 1:
-        raise SpecifyError(f"{source}: a constraint holds {len(values)} values, not one")
-    return values[0]
+    firsts = liberty.numbers(group.complex.get("index_1", [[]])[0], source) or [None]
+    seconds = liberty.numbers(group.complex.get("index_2", [[]])[0], source) or [None]
+    if not values or len(values) != len(firsts) * len(seconds):
+        raise SpecifyError(f"{source}: a constraint holds {len(values)} values for "
+                           f"{len(firsts)} by {len(seconds)} index points")
+    return [values[k * len(seconds):(k + 1) * len(seconds)] for k in range(len(firsts))]
 
 
 def constraints(cell, source):
-    """(timing type, pin, clock): the larger of the rise and fall constraint."""
+    """(timing type, pin, clock): [rise rows, fall rows] of its constraint tables."""
     found = {}
     for pin, related, _, _, timing in liberty.timing_arcs(cell):
         kind = timing.attributes.get("timing_type")
         if kind not in CHECKS:
             continue
-        values = [scalar(group, f"{source} {cell.names[0]} {pin} {kind}")
+        tables = [constraint_rows(group, f"{source} {cell.names[0]} {pin} {kind}")
                   for way in ("rise_constraint", "fall_constraint") for group in timing.children(way)]
-        if not values:
+        if not tables:
             raise SpecifyError(f"{source}: {cell.names[0]} {pin} {kind} has no constraint")
-        found[(kind, pin, related)] = max(values)
+        found[(kind, pin, related)] = tables
     return found
+
+
+def longest(tables):
+    """The largest entry of a check's tables: a Verilog timing check then refuses every edge that one
+    of the Liberty's entries refuses."""
+    return max(value for rows in tables for row in rows for value in row)
 
 
 def block(cell, library, source):
@@ -93,8 +104,9 @@ def block(cell, library, source):
              "    specify"]
     for (related, output), (rise, fall) in delays.items():
         lines.append(f"        ({related} => {output}) = ({rise[0]:.3f}, {fall[0]:.3f});")
-    for (kind, pin, clock), value in constraints(cell, source).items():
+    for (kind, pin, clock), tables in constraints(cell, source).items():
         check, edge = CHECKS[kind]
+        value = longest(tables)
         if value < 0:
             continue
         terms = (pin, f"{edge} {clock}") if check == "$setup" else (f"{edge} {clock}", pin)
@@ -105,8 +117,10 @@ def block(cell, library, source):
 
 def parameters(cell, source):
     """The latch model's delayed clock: the earlier no-error arrival after rising CLK of the two D edges,
-    which is the larger setup to rising CLK."""
-    arrivals = [-value for (kind, _, _), value in constraints(cell, source).items() if kind == "setup_rising"]
+    which is the larger setup to rising CLK, at the tables' first entry. The model's edges take no
+    time, and the first entry is that of the smallest transitions of D and CLK."""
+    arrivals = [-max(rows[0][0] for rows in tables)
+                for (kind, _, _), tables in constraints(cell, source).items() if kind == "setup_rising"]
     if not arrivals:
         return None
     return f"    {PARAMETERS}\n    parameter real CLKD_NS = {max(arrivals):.3f};\n    {PARAMETERS_END}\n"

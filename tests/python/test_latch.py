@@ -2,10 +2,12 @@
 # test_latch.py    TED latch constraint searches and its Liberty
 # ----------------------------------------------------------------------------
 
+import re
 import shutil
 import sys
 import tempfile
 import unittest
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -40,6 +42,10 @@ def stand_in(folder, **values):
 # Searches on the behavioural latch
 # ----------------------------------------------------------------------------
 
+# the transitions of D and CLK at which the stand-in's hand values below hold
+SLEW = 0.075
+
+
 class ConstraintSearches(unittest.TestCase):
     """Hand values of the stand-in (CLKd 300 ps after CLK, PULSE 60 ps to
     150 ps after D, K at half VDD 40 ps into PULSE, ERROR at 90% of VDD when
@@ -61,11 +67,15 @@ class ConstraintSearches(unittest.TestCase):
     def tearDown(self):
         shutil.rmtree(self.folder, ignore_errors=True)
 
-    def search(self, which, sense, cell):
-        good, bad = latch.simulate_constraint(cell, which, sense, TT, self.folder / "runs",
-                                              latch.CONSTRAINT_SLEW, latch.CONSTRAINT_LOAD)
+    def search(self, which, sense, cell, hint=None):
+        good, bad = latch.simulate_constraint(cell, which, sense, TT, self.folder / "runs", SLEW, SLEW,
+                                              latch.CONSTRAINT_LOAD, hint)
         self.assertNotEqual(good, bad)
         return good
+
+    def tries(self, which, sense):
+        entry = latch.entry_name(which, sense, SLEW, SLEW)
+        return sorted(path.name for path in (self.folder / "runs" / "tt" / "usted_tedl_1" / entry).iterdir())
 
     def test_setup_to_falling_clk(self):
         cell = stand_in(self.folder)
@@ -105,6 +115,27 @@ class ConstraintSearches(unittest.TestCase):
         with self.assertRaisesRegex(LatchError, "fails at its passing bound"):
             self.search("hold", 1, stand_in(self.folder, bh_delay="12n"))
 
+    def test_bracket_that_holds_the_boundary(self):
+        # the setup boundary lies near -0.102 ns; the bracket's search ends
+        # within HINT_RESOLUTION_NS of it, in the first run
+        full = self.search("setup", 1, stand_in(self.folder))
+        shutil.rmtree(self.folder / "runs")
+        hinted = self.search("setup", 1, stand_in(self.folder), hint=(-0.13, -0.09))
+        self.assertAlmostEqual(hinted, full, delta=latch.HINT_RESOLUTION_NS + 0.001)
+        self.assertEqual(self.tries("setup", 1), ["try0"])
+
+    def test_bracket_past_the_boundary_on_either_side_falls_back(self):
+        # passing end fails (both ends on the failing side), then failing end
+        # passes (both on the passing side): each run stops, and the full
+        # sweep of the next run finds the boundary
+        for hint in ((-0.06, -0.03), (-0.2, -0.15)):
+            with self.subTest(hint=hint):
+                if (self.folder / "runs").exists():
+                    shutil.rmtree(self.folder / "runs")
+                found = self.search("setup", 1, stand_in(self.folder), hint=hint)
+                self.assertAlmostEqual(-found, 0.102, delta=0.006)
+                self.assertEqual(self.tries("setup", 1), ["try0", "try1"])
+
     def test_garbled_netlist_fails(self):
         path = self.folder / "garbled.sp"
         path.write_text("* garbled\n.subckt usted_tedl_1 D CLK Q ERROR VDD VSS\nr1 D\n.ends\n")
@@ -116,6 +147,63 @@ class ConstraintSearches(unittest.TestCase):
         cell = Latch("usted_tedl_1", "D", "CLK", "Q", "ERROR", PORTS, self.folder / "none.sp", 1.0)
         with self.assertRaises(Exception):
             self.search("setup", 1, cell)
+
+
+class Brackets(unittest.TestCase):
+    """The brackets that the neighbours of a table entry predict, against
+    hand values; slews 0.015, 0.32 and 1.3 ns are ramps of 0.025, 0.5333
+    and 2.1667 ns."""
+
+    SLEWS = (0.015, 0.32, 1.3)
+
+    def predicted(self, found, i, j, reference=None):
+        return latch.predicted(found, i, j, self.SLEWS, self.SLEWS, reference)
+
+    def test_first_entry(self):
+        self.assertIsNone(self.predicted({}, 0, 0))
+        centre, half = self.predicted({}, 0, 0, {(0, 0): -0.3})
+        self.assertAlmostEqual(centre, -0.3)
+        self.assertAlmostEqual(half, latch.HINT_SENSE_NS)
+
+    def test_second_entry_of_a_line(self):
+        # half the ramp's change, (0.5333 - 0.025) / 2, and the margin
+        for i, j in ((1, 0), (0, 1)):
+            with self.subTest(i=i, j=j):
+                centre, half = self.predicted({(0, 0): 0.25}, i, j)
+                self.assertAlmostEqual(centre, 0.25)
+                self.assertAlmostEqual(half, 0.25417 + latch.HINT_MARGIN_NS, delta=1e-5)
+
+    def test_third_entry_of_a_line(self):
+        # the line through 0.2 at 0.015 and 0.3 at 0.32 reaches 0.6213 at
+        # 1.3; the bracket runs from 0.3 to it and the margin beyond each end
+        for rising in (True, False):
+            with self.subTest(rising=rising):
+                sign = 1 if rising else -1
+                found = {(0, 0): sign * 0.2, (1, 0): sign * 0.3}
+                centre, half = self.predicted(found, 2, 0)
+                self.assertAlmostEqual(centre, sign * (0.3 + 0.6213) / 2, delta=1e-4)
+                self.assertAlmostEqual(half, (0.6213 - 0.3) / 2 + latch.HINT_MARGIN_NS, delta=1e-4)
+
+    def test_inside_the_table(self):
+        # 0.3 + (0.5 - 0.3) + (0.35 - 0.3), with the changes 0.2 and 0.05
+        found = {(0, 0): 0.3, (1, 0): 0.5, (0, 1): 0.35}
+        centre, half = self.predicted(found, 1, 1)
+        self.assertAlmostEqual(centre, 0.55)
+        self.assertAlmostEqual(half, latch.HINT_PLANE_NS + latch.HINT_PLANE_SHARE * 0.25)
+
+    def test_edge_from_the_other_sense(self):
+        # the rising D's table moves by -0.1 from (0, 0) to (1, 0)
+        reference = {(0, 0): -0.27, (1, 0): -0.37}
+        centre, half = self.predicted({(0, 0): -0.35}, 1, 0, reference)
+        self.assertAlmostEqual(centre, -0.45)
+        self.assertAlmostEqual(half, latch.HINT_PLANE_NS + latch.HINT_SENSE_SHARE * 0.1)
+
+    def test_halvings(self):
+        # 8 ps halves twice to 2 ps; just over 8 ps needs a third
+        self.assertEqual(latch.halvings_for(0.008), 2)
+        self.assertEqual(latch.halvings_for(0.0081), 3)
+        self.assertEqual(latch.halvings_for(-0.0081), 3)
+        self.assertEqual(latch.halvings_for(0.001), 1)
 
 
 # ----------------------------------------------------------------------------
@@ -132,43 +220,73 @@ def cell_group(corner):
     return found
 
 
+def constraint_entries(group, source):
+    """{(D's transition, CLK's transition): ns} of one constraint table; a
+    table over D's transition alone gives None for CLK's."""
+    data = liberty.numbers(group.complex["index_1"][0], source)
+    index_2 = group.complex.get("index_2")
+    clock = liberty.numbers(index_2[0], source) if index_2 else [None]
+    values = liberty.numbers(group.complex["values"][0], source)
+    if len(values) != len(data) * len(clock):
+        raise AssertionError(f"{source}: {len(values)} values for {len(data)} by {len(clock)} index points")
+    return {(d, c): values[i * len(clock) + j] for i, d in enumerate(data) for j, c in enumerate(clock)}
+
+
 def constraints(corner):
-    """{(timing type, sense): ns} of pin D against CLK."""
-    values = {}
+    """{(timing type, sense): {(D's, CLK's transition): ns}} of pin D against CLK."""
+    tables = {}
     pin = cell_group(corner).child("pin", "D")
     for timing in pin.children("timing"):
         kind = timing.attributes["timing_type"]
         for way, sense in (("rise_constraint", 1), ("fall_constraint", 0)):
-            (value,) = liberty.numbers(timing.children(way)[0].complex["values"][0], kind)
-            values[(kind, sense)] = value
-    return values
+            tables[(kind, sense)] = constraint_entries(timing.children(way)[0], f"{corner} {kind} {way}")
+    return tables
 
 
-def trial_deck(corner, kind, sense, arrivals):
-    """One cycle per arrival of D (ns after the clock edge's 50% crossing):
-    CLK falls, rises and falls again; returns the deck and the edge times."""
+# Where each constraint is checked, as (D's, CLK's) transitions in ns: at
+# the smallest transitions, and where the study of the constraints over the
+# transitions found it longest; the setup to falling CLK, a table over D's
+# transition alone, also at the largest of CLK's.
+FAST, SLOW = latch.CONSTRAINT_SLEWS[0], latch.CONSTRAINT_SLEWS[-1]
+CHECKED = {"setup_falling": ((FAST, FAST), (SLOW, FAST), (SLOW, SLOW)),
+           "hold_falling": ((FAST, FAST), (FAST, SLOW)),
+           "setup_rising": ((FAST, FAST), (SLOW, FAST))}
+
+
+def entry(table, data_slew, clock_slew):
+    key = (data_slew, clock_slew) if (data_slew, clock_slew) in table else (data_slew, None)
+    if key not in table:
+        raise AssertionError(f"no entry at D {data_slew} ns, CLK {clock_slew} ns")
+    return table[key]
+
+
+def trial_deck(corner, kind, sense, arrivals, data_slew, clock_slew):
+    """One cycle per arrival of D's 50% crossing (ns after the clock edge's
+    50% crossing): CLK falls, rises and falls again; returns the deck."""
     vdd = corner.vdd
-    ramp = latch.CONSTRAINT_SLEW / 0.6
+    ramp, data_ramp = clock_slew / 0.6, data_slew / 0.6
     load = latch.CONSTRAINT_LOAD
-    # the first CLK low precharges K and clears ERROR from the operating point
+    # the first CLK low precharges K and clears ERROR from the operating
+    # point; each phase is lengthened by the ramps that fall in it
     high, low = (2.0, 1.5) if corner.name == "tt" else (3.0, 3.0)
-    rise, fall = low, low + high
-    end = fall + 3.0
+    rise = 0.1 + ramp + low + data_ramp
+    fall = rise + ramp + high + data_ramp
+    end = fall + ramp + 3.0 + data_ramp
     against = (rise if kind == "setup_rising" else fall) + ramp / 2
     start, new = 1 - sense, sense
     lines = [f".lib {ngspice.MODELS} {corner.section}", f".temp {corner.temp}", f".param vdd={vdd}",
              f".include {EXTRACTED}", "vsupply vdd 0 {vdd}", "vground vss 0 0",
-             f"vclock clk 0 pwl(0 {vdd} 0.1n {vdd} {0.1 + ramp:.6g}n 0 {rise}n 0 {rise + ramp:.6g}n {vdd}"
-             f" {fall}n {vdd} {fall + ramp:.6g}n 0)",
+             f"vclock clk 0 pwl(0 {vdd} 0.1n {vdd} {0.1 + ramp:.6g}n 0 {rise:.6g}n 0 {rise + ramp:.6g}n {vdd}"
+             f" {fall:.6g}n {vdd} {fall + ramp:.6g}n 0)",
              ".param at=1n",
-             f"vdata d 0 pwl(0 {start * vdd} {{at}} {start * vdd} {{at+{ramp * 1e-9:.6g}}} {new * vdd})",
+             f"vdata d 0 pwl(0 {start * vdd} {{at}} {start * vdd} {{at+{data_ramp * 1e-9:.6g}}} {new * vdd})",
              "xdut d clk q error vdd vss usted_tedl_1",
              f"cq q 0 {load}p", f"cerror error 0 {load}p", ".control"]
     for k, arrival in enumerate(arrivals):
-        lines += [f"alterparam at={against + arrival - ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2}n",
+        lines += [f"alterparam at={against + arrival - data_ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2:.6g}n",
                   f"meas tran error_at_{k} find v(error) at={fall + ramp / 2:.6g}n",
-                  f"meas tran peak_{k} max v(error) from={against - 0.2:.6g}n to={end}n",
-                  f"meas tran q_{k} find v(q) at={end}n"]
+                  f"meas tran peak_{k} max v(error) from={rise:.6g}n to={end:.6g}n",
+                  f"meas tran q_{k} find v(q) at={end:.6g}n"]
     # quit before batch mode runs the circuit once more on its own
     lines += ["quit 0", ".endc"]
     return "\n".join(lines)
@@ -189,9 +307,25 @@ def passes(corner, kind, sense, found, k):
 SLACK = 0.002
 
 
+def trial(corner, kind, sense, value, data_slew, clock_slew, folder):
+    """(passes at the value, passes just past it) of one constraint entry."""
+    past = max(0.02 * abs(value), 0.005)
+    # arrival of D after the clock edge at the bound, and just past it
+    if kind == "hold_falling":
+        arrivals = (value + SLACK, value - past)
+    else:
+        arrivals = (-value - SLACK, -value + past)
+    deck = trial_deck(corner, kind, sense, arrivals, data_slew, clock_slew)
+    log = ngspice.run(f"usted_tedl_1 {kind} check", deck, folder)
+    found = ngspice.values(log)
+    return passes(corner, kind, sense, found, 0), passes(corner, kind, sense, found, 1)
+
+
 class LibertyConstraints(unittest.TestCase):
-    """Each constraint of the built Liberty holds at its value, less 2 ps of
-    numerical slack, and fails just past it, by 2% or 5 ps, whichever is more."""
+    """Each constraint of the built Liberty holds at its entries for the
+    smallest transitions and where it is longest, less 2 ps of numerical
+    slack, and fails just past them, by 2% or 5 ps, whichever is more. The
+    decks run two at a time."""
 
     def setUp(self):
         if not EXTRACTED.exists():
@@ -203,26 +337,93 @@ class LibertyConstraints(unittest.TestCase):
 
     def check(self, corner_name):
         corner = ngspice.CORNERS[corner_name]
-        for (kind, sense), value in constraints(corner_name).items():
-            with self.subTest(corner=corner_name, kind=kind, sense=sense):
-                past = max(0.02 * abs(value), 0.005)
-                # arrival of D after the clock edge at the bound, and just past it
-                if kind == "hold_falling":
-                    arrivals = (value + SLACK, value - past)
-                else:
-                    arrivals = (-value - SLACK, -value + past)
-                deck = trial_deck(corner, kind, sense, arrivals)
-                log = ngspice.run(f"usted_tedl_1 {kind} check", deck,
-                                  self.folder / f"{corner_name}_{kind}_{sense}")
-                found = ngspice.values(log)
-                self.assertTrue(passes(corner, kind, sense, found, 0), f"{kind} fails at {value} ns")
-                self.assertFalse(passes(corner, kind, sense, found, 1), f"{kind} still holds {past:.3g} ns past")
+        cases = []
+        for (kind, sense), table in constraints(corner_name).items():
+            for data_slew, clock_slew in CHECKED[kind]:
+                value = entry(table, data_slew, clock_slew)
+                folder = self.folder / f"{corner_name}_{kind}_{sense}_d{data_slew:g}_c{clock_slew:g}"
+                cases.append(((kind, sense, data_slew, clock_slew, value),
+                              (corner, kind, sense, value, data_slew, clock_slew, folder)))
+        self.assertEqual(len(cases), 14)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            outcomes = list(pool.map(lambda case: trial(*case[1]), cases))
+        for (kind, sense, data_slew, clock_slew, value), (at_value, past_value) in zip(
+                [case[0] for case in cases], outcomes):
+            with self.subTest(corner=corner_name, kind=kind, sense=sense, data=data_slew, clock=clock_slew):
+                self.assertTrue(at_value, f"{kind} fails at {value} ns")
+                self.assertFalse(past_value, f"{kind} still holds just past {value} ns")
 
     def test_typical(self):
         self.check("tt")
 
     def test_slow(self):
         self.check("ss")
+
+
+class SmallLoadSlews(unittest.TestCase):
+    """D-to-Q slews of the extracted latch at 1 fF, from the characteriser's
+    own deck at the smallest and largest slew of D, move by under 1% when
+    the print step and the largest time step are quartered. The same deck
+    with the options of the larger loads moves by over 1%, which shows that
+    the case sees the step."""
+
+    POINTS = [(0.015, 0.001), (1.3, 0.001)]
+
+    def setUp(self):
+        if not EXTRACTED.exists():
+            raise AssertionError(f"{EXTRACTED} is missing; run 'make extract' first")
+        self.folder = Path(tempfile.mkdtemp(prefix="test_latch_slew_"))
+
+    def tearDown(self):
+        shutil.rmtree(self.folder, ignore_errors=True)
+
+    def slews(self, options, quarter):
+        cell = latch.load_latch("usted_tedl_1")
+        deck, _ = latch.arc_deck(cell, "dq", TT, self.POINTS, latch.OWN_NS[0], options)
+        if quarter:
+            deck = quartered(deck)
+        name = f"{'small' if options == latch.SMALL_OPTIONS else 'large'}_{'quarter' if quarter else 'step'}"
+        found = ngspice.values(ngspice.run("usted_tedl_1 dq slews", deck, self.folder / name))
+        slews = {key: values[0] for key, values in found.items() if key.startswith("slew_")}
+        # two Q edges of D at each point
+        self.assertEqual(len(slews), 2 * len(self.POINTS))
+        return slews
+
+    def moves(self, options):
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            step, quarter = pool.map(lambda q: self.slews(options, q), (False, True))
+        return {key: abs(quarter[key] / step[key] - 1) for key in step}
+
+    def test_small_load_deck_converges(self):
+        self.assertEqual(latch.part_points(self.POINTS, "small"), self.POINTS)
+        for key, move in self.moves(latch.SMALL_OPTIONS).items():
+            with self.subTest(measure=key):
+                self.assertLess(move, 0.01)
+
+    def test_options_of_the_larger_loads_do_not(self):
+        self.assertGreater(max(self.moves(latch.OPTIONS).values()), 0.01)
+
+    def test_deck_without_tran_lines_is_refused(self):
+        with self.assertRaisesRegex(AssertionError, "no tran line"):
+            quartered("* no analysis\n.end\n")
+
+
+TRAN = re.compile(r"^tran (\S+)n (\S+)n 0 (\S+)n$")
+
+
+def quartered(deck):
+    """The deck with every tran line's print step and largest step quartered."""
+    lines, count = [], 0
+    for line in deck.splitlines():
+        match = TRAN.match(line)
+        if match:
+            step, stop, largest = (float(value) for value in match.groups())
+            line = f"tran {step / 4:.6g}n {stop:.6g}n 0 {largest / 4:.6g}n"
+            count += 1
+        lines.append(line)
+    if not count:
+        raise AssertionError("the deck holds no tran line")
+    return "\n".join(lines)
 
 
 class DataToQ(unittest.TestCase):

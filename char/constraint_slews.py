@@ -57,10 +57,31 @@ def slews(word):
     return found
 
 
-def entry(latch, corner, which, sense, data_slew, clock_slew, runs):
-    good, _ = latches.simulate_constraint(latch, which, sense, corner, runs, data_slew, clock_slew,
-                                          latches.CONSTRAINT_LOAD)
+def entry(latch, corner, which, sense, data_slew, clock_slew, runs, load=None):
+    load = latches.CONSTRAINT_LOAD if load is None else load
+    good, _ = latches.simulate_constraint(latch, which, sense, corner, Path(runs) / f"load_{load:g}", data_slew,
+                                          clock_slew, load)
     return -good if which in ("setup", "quiet") else good
+
+
+def longest_point(which):
+    """(D's, CLK's) transition where a constraint is longest: both ends of the Liberty's index."""
+    slews = latches.CONSTRAINT_SLEWS
+    return (slews[-1], slews[0]) if latches.TABLE_PIN[which] == "data" else (slews[0], slews[-1])
+
+
+def loads_text(corner, found, loads):
+    """One table of the constraints at their longest point against the load on Q and ERROR."""
+    width = 10
+    rule = " ".join(["=" * 21, "=" * 5] + ["=" * width] * len(loads))
+    lines = [f"Constraints at their longest transitions against the load on Q and ERROR, {corner}, ns", "",
+             rule, " ".join([f"{'constraint':<21}", f"{'D':<5}"] + [f"{1000 * c:<{width}g}" for c in loads]),
+             rule]
+    for (which, sense), values in found.items():
+        lines.append(" ".join([f"{NAMES[which]:<21}", f"{'rise' if sense else 'fall':<5}"]
+                              + [f"{values[c]:<{width}.4f}" for c in loads]))
+    return "\n".join(lines + [rule, "", "Loads are in fF, each on Q and on ERROR; D and CLK are at the "
+                              "transitions where the table is taken and longest.", ""])
 
 
 def table_text(title, data_slews, clock_slews, values):
@@ -150,8 +171,10 @@ def document(command, sections):
              "TED latch constraints against the transitions of D and CLK",
              "##########################################################", "",
              "Each figure is a full search of the latch characteriser (coarse sweep and halvings, no bracket",
-             "from neighbours) on the extracted latch at one transition of D and one of CLK, with 3.5 fF on",
-             "Q and ERROR, in ns as the Liberty gives it: the setups before the clock edge, the hold after",
+             "from neighbours) on the extracted latch at one transition of D and one of CLK, with "
+             f"{1000 * latches.CONSTRAINT_LOAD:g} fF on",
+             "Q and ERROR, the Liberty's load, in ns as the Liberty gives it: the setups before the clock "
+             "edge, the hold after",
              "it. Rows are D's 20% to 80% time, columns CLK's. The candidates below are read from the same",
              "figures: a scalar at 0.075 ns on D and CLK, a scalar where the constraint is longest, a",
              "table at the Liberty's index points over one pin's transition with the other pin's smallest",
@@ -170,6 +193,8 @@ def main(arguments=None):
     parser.add_argument("--clock-slews", type=slews, required=True, help="CLK's 20%% to 80%% times, ns")
     parser.add_argument("--which", nargs="+", choices=KINDS, default=list(KINDS))
     parser.add_argument("--workers", type=int, default=1)
+    parser.add_argument("--loads", type=slews, default=(),
+                        help="loads on Q and ERROR, pF, for the constraints at their longest transitions")
     parser.add_argument("--runs", default=str(RUNS))
     parser.add_argument("--out", help="write the study as an RST document here; else print the tables")
     options = parser.parse_args(arguments)
@@ -181,12 +206,15 @@ def main(arguments=None):
     except CharacterisationError as error:
         print(f"constraint_slews: {error}", file=sys.stderr)
         return 2
-    cases = list(itertools.product(options.corners, options.which, (1, 0), options.data_slews,
-                                   options.clock_slews))
+    cases = [(corner, which, sense, data_slew, clock_slew, None) for corner, which, sense, data_slew, clock_slew
+             in itertools.product(options.corners, options.which, (1, 0), options.data_slews, options.clock_slews)]
+    cases += [(corner, which, sense, *longest_point(which), load) for corner, which, sense, load
+              in itertools.product(options.corners, options.which, (1, 0), options.loads)]
 
     def work(case):
-        corner, which, sense, data_slew, clock_slew = case
-        return entry(latch, CORNERS[corner], which, sense, data_slew, clock_slew, Path(options.runs) / "study")
+        corner, which, sense, data_slew, clock_slew, load = case
+        return entry(latch, CORNERS[corner], which, sense, data_slew, clock_slew, Path(options.runs) / "study",
+                     load)
 
     try:
         found = dict(zip(cases, ngspice.pool_map(work, cases, options.workers)))
@@ -199,13 +227,18 @@ def main(arguments=None):
             results, text = {}, []
             for which in options.which:
                 for sense in (1, 0):
-                    values = {(d, c): found[(corner, which, sense, d, c)]
+                    values = {(d, c): found[(corner, which, sense, d, c, None)]
                               for d in options.data_slews for c in options.clock_slews}
                     results[(which, sense)] = values
                     title = f"{NAMES[which]}, {'rising' if sense else 'falling'} D, {corner}, ns"
                     text.append(table_text(title, options.data_slews, options.clock_slews, values))
             if options.out:
                 text.append(candidates_text(corner, results, options.data_slews, options.clock_slews))
+            if options.loads:
+                by_load = {(which, sense): {load: found[(corner, which, sense, *longest_point(which), load)]
+                                            for load in options.loads}
+                           for which in options.which for sense in (1, 0)}
+                text.append(loads_text(corner, by_load, options.loads))
             sections.append((f"Corner {corner}", "\n".join(text)))
         if options.out:
             command = "python3 char/constraint_slews.py " + " ".join(

@@ -41,11 +41,12 @@ LOW_LEVEL = 0.1
 # rising CLK grow as D's transition grows and are longest with CLK's
 # smallest; the hold grows as CLK's grows and is longest with D's smallest
 # (the study "TED latch constraints against the transitions of D and CLK"
-# gives the searches over both). All hold one
-# load on Q and on ERROR: that of a row cell's input and a short wire,
-# because ERROR's rise to 90% of VDD slows with its load.
+# gives the searches over both). All hold one load on Q and on ERROR, that
+# of two row cell inputs and a short wire: the setup grows with ERROR's
+# load, because ERROR's rise to 90% of VDD slows, while the hold and the
+# setup to rising CLK do not move with it (same study).
 CONSTRAINT_SLEWS = (0.015, 0.32, 1.3)
-CONSTRAINT_LOAD = 0.0035
+CONSTRAINT_LOAD = 0.008
 TABLE_PIN = {"setup": "data", "hold": "clock", "quiet": "data"}
 
 # Constraint searches: a coarse sweep, then halvings of its failing step

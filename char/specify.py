@@ -105,6 +105,10 @@ def block(cell, library, source):
     for (related, output), (rise, fall) in delays.items():
         lines.append(f"        ({related} => {output}) = ({rise[0]:.3f}, {fall[0]:.3f});")
     for (kind, pin, clock), tables in constraints(cell, source).items():
+        # the setup to rising CLK is the no-error setup, which the model's
+        # delayed clock stands for (parameters below), so it is no timing check
+        if kind == "setup_rising":
+            continue
         check, edge = CHECKS[kind]
         value = longest(tables)
         if value < 0:
@@ -118,7 +122,7 @@ def block(cell, library, source):
 def parameters(cell, source):
     """The latch model's delayed clock: the earlier no-error arrival after rising CLK of the two D edges,
     which is the larger setup to rising CLK, at the tables' first entry. The model's edges take no
-    time, and the first entry is that of the smallest transitions of D and CLK."""
+    time, and the first entry is that of D's smallest transition, with CLK's smallest."""
     arrivals = [-max(rows[0][0] for rows in tables)
                 for (kind, _, _), tables in constraints(cell, source).items() if kind == "setup_rising"]
     if not arrivals:

@@ -530,9 +530,17 @@ class Specify(unittest.TestCase):
 
 
 class LatchSpecify(unittest.TestCase):
-    """The latch's model from tedl_only.lib, whose D constraints are setup
-    0.249163 (rise) and 0.330077 (fall), hold 0.268694 and 0.190569, and
-    setup to rising CLK -0.131975 and -0.0929132 ns."""
+    """The latch's model from tedl_only.lib, whose D constraints are tables
+    over 0.015, 0.32 and 1.3 ns: setup 0.272538, 0.372632, 0.504082 (rise)
+    and 0.351288, 0.44594, 0.575086 (fall), hold 0.263114, 0.350825,
+    0.459904 and 0.186239, 0.27395, 0.37912, and setup to rising CLK
+    -0.147754, -0.0424999, 0.111206 and -0.108379, -0.0125978, 0.117243 ns."""
+
+    SETUP_RISE = 'values ("0.272538, 0.372632, 0.504082")'
+    SETUP_FALL = 'values ("0.351288, 0.44594, 0.575086")'
+    HOLD_RISE = 'values ("0.263114, 0.350825, 0.459904")'
+    QUIET_RISE = 'values ("-0.147754, -0.0424999, 0.111206")'
+    QUIET_FALL = 'values ("-0.108379, -0.0125978, 0.117243")'
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="specify_latch_"))
@@ -549,28 +557,36 @@ class LatchSpecify(unittest.TestCase):
         specify.write(self.library, self.folder)
         return self.model.read_text()
 
+    def replaced(self, *pairs):
+        text = (CASES / "tedl_only.lib").read_text()
+        for old, new in pairs:
+            self.assertEqual(text.count(old), 1, old)
+            text = text.replace(old, new)
+        self.library.write_text(text)
+
     def test_paths_checks_and_delayed_clock(self):
+        # the largest entry of each check, and the no-error arrival of the
+        # first entries, the smallest transitions: the larger of 0.148, 0.108
         text = self.written()
-        for line in ("(D => Q) = (0.211, 0.219);", "(CLK => Q) = (0.186, 0.239);",
-                     "(D => ERROR) = (0.370, 0.370);", "(CLK => ERROR) = (0.910, 0.910);",
-                     "$setup(D, negedge CLK, 0.330);", "$hold(negedge CLK, D, 0.269);",
-                     "parameter real CLKD_NS = 0.093;"):
+        for line in ("(D => Q) = (0.215, 0.220);", "(CLK => Q) = (0.192, 0.241);",
+                     "(D => ERROR) = (0.403, 0.403);", "(CLK => ERROR) = (0.929, 0.929);",
+                     "$setup(D, negedge CLK, 0.575);", "$hold(negedge CLK, D, 0.460);",
+                     "parameter real CLKD_NS = 0.108;"):
             with self.subTest(line=line):
                 self.assertEqual(text.count(line), 1)
+        # the no-error setup is the delayed clock, not a timing check
         self.assertNotIn("posedge CLK", text)
         self.assertEqual(text, self.written())
 
     def test_larger_constraint_of_either_order(self):
-        text = self.library.read_text()
-        for rise, fall in (("0.4", "0.3"), ("0.3", "0.4")):
+        for rise, fall in (("0.4, 0.7, 0.5", "0.3, 0.6, 0.65"), ("0.3, 0.6, 0.65", "0.4, 0.7, 0.5")):
             with self.subTest(rise=rise, fall=fall):
-                self.library.write_text(text.replace('values ("0.249163")', f'values ("{rise}")')
-                                        .replace('values ("0.330077")', f'values ("{fall}")'))
-                self.assertIn("$setup(D, negedge CLK, 0.400);", self.written())
-        for rise, fall, arrival in (("-0.05", "-0.2", "0.050"), ("-0.2", "-0.05", "0.050")):
+                self.replaced((self.SETUP_RISE, f'values ("{rise}")'), (self.SETUP_FALL, f'values ("{fall}")'))
+                self.assertIn("$setup(D, negedge CLK, 0.700);", self.written())
+        for rise, fall, arrival in (("-0.05, 0.1, 0.2", "-0.2, 0.3, 0.4", "0.050"),
+                                    ("-0.2, 0.3, 0.4", "-0.05, 0.1, 0.2", "0.050")):
             with self.subTest(rise=rise, fall=fall):
-                self.library.write_text(text.replace('values ("-0.131975")', f'values ("{rise}")')
-                                        .replace('values ("-0.0929132")', f'values ("{fall}")'))
+                self.replaced((self.QUIET_RISE, f'values ("{rise}")'), (self.QUIET_FALL, f'values ("{fall}")'))
                 self.assertIn(f"parameter real CLKD_NS = {arrival};", self.written())
 
     def test_model_without_parameter_block_is_refused(self):
@@ -590,8 +606,8 @@ class LatchSpecify(unittest.TestCase):
             self.written()
 
     def test_garbled_constraint_is_refused(self):
-        self.library.write_text(self.library.read_text().replace('values ("0.268694")', 'values ("0.2, 0.3")'))
-        with self.assertRaisesRegex(specify.SpecifyError, "holds 2 values, not one"):
+        self.replaced((self.HOLD_RISE, 'values ("0.2, 0.3")'))
+        with self.assertRaisesRegex(specify.SpecifyError, "holds 2 values for 3 by 1 index points"):
             self.written()
 
 

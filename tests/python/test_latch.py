@@ -210,43 +210,56 @@ class Brackets(unittest.TestCase):
 # The built Liberty against a deck of this test's own
 # ----------------------------------------------------------------------------
 
-def cell_group(corner):
+def library(corner):
     path = LIBRARIES[corner]
     if not path.exists():
         raise AssertionError(f"{path} is missing; run 'make lib' first")
-    found = liberty.read(path).child("cell", "usted_tedl_1")
+    return liberty.read(path)
+
+
+def cell_group(corner):
+    found = library(corner).child("cell", "usted_tedl_1")
     if found is None:
-        raise AssertionError(f"{path} has no cell usted_tedl_1")
+        raise AssertionError(f"{LIBRARIES[corner]} has no cell usted_tedl_1")
     return found
 
 
-def constraint_entries(group, source):
-    """{(D's transition, CLK's transition): ns} of one constraint table; a
-    table over D's transition alone gives None for CLK's."""
-    data = liberty.numbers(group.complex["index_1"][0], source)
-    index_2 = group.complex.get("index_2")
-    clock = liberty.numbers(index_2[0], source) if index_2 else [None]
+def constraint_entries(group, variables, source):
+    """{(D's transition, CLK's transition): ns} of one constraint table over
+    one pin's transition; the other pin's is None."""
+    template = group.names[0] if group.names else None
+    if template not in variables:
+        raise AssertionError(f"{source}: template {template} is not a table over one transition")
+    index = liberty.numbers(group.complex["index_1"][0], source)
     values = liberty.numbers(group.complex["values"][0], source)
-    if len(values) != len(data) * len(clock):
-        raise AssertionError(f"{source}: {len(values)} values for {len(data)} by {len(clock)} index points")
-    return {(d, c): values[i * len(clock) + j] for i, d in enumerate(data) for j, c in enumerate(clock)}
+    if len(values) != len(index):
+        raise AssertionError(f"{source}: {len(values)} values for {len(index)} index points")
+    over = variables[template]
+    if over == "constrained_pin_transition":
+        return {(slew, None): value for slew, value in zip(index, values)}
+    if over == "related_pin_transition":
+        return {(None, slew): value for slew, value in zip(index, values)}
+    raise AssertionError(f"{source}: template {template} runs over {over}")
 
 
 def constraints(corner):
     """{(timing type, sense): {(D's, CLK's transition): ns}} of pin D against CLK."""
+    variables = {template.names[0]: template.attributes.get("variable_1")
+                 for template in library(corner).children("lu_table_template")}
     tables = {}
     pin = cell_group(corner).child("pin", "D")
     for timing in pin.children("timing"):
         kind = timing.attributes["timing_type"]
         for way, sense in (("rise_constraint", 1), ("fall_constraint", 0)):
-            tables[(kind, sense)] = constraint_entries(timing.children(way)[0], f"{corner} {kind} {way}")
+            tables[(kind, sense)] = constraint_entries(timing.children(way)[0], variables,
+                                                       f"{corner} {kind} {way}")
     return tables
 
 
 # Where each constraint is checked, as (D's, CLK's) transitions in ns: at
-# the smallest transitions, and where the study of the constraints over the
-# transitions found it longest; the setup to falling CLK, a table over D's
-# transition alone, also at the largest of CLK's.
+# both ends of its table, with the other pin at the smallest transition,
+# where the table is taken; the setup to falling CLK, which does not move
+# with CLK's transition, also with CLK at its largest.
 FAST, SLOW = latch.CONSTRAINT_SLEWS[0], latch.CONSTRAINT_SLEWS[-1]
 CHECKED = {"setup_falling": ((FAST, FAST), (SLOW, FAST), (SLOW, SLOW)),
            "hold_falling": ((FAST, FAST), (FAST, SLOW)),
@@ -254,10 +267,11 @@ CHECKED = {"setup_falling": ((FAST, FAST), (SLOW, FAST), (SLOW, SLOW)),
 
 
 def entry(table, data_slew, clock_slew):
-    key = (data_slew, clock_slew) if (data_slew, clock_slew) in table else (data_slew, None)
-    if key not in table:
-        raise AssertionError(f"no entry at D {data_slew} ns, CLK {clock_slew} ns")
-    return table[key]
+    """The table's value for these transitions: a table over D's holds for any CLK's, and the reverse."""
+    for key in ((data_slew, None), (None, clock_slew)):
+        if key in table:
+            return table[key]
+    raise AssertionError(f"no entry at D {data_slew} ns, CLK {clock_slew} ns")
 
 
 def trial_deck(corner, kind, sense, arrivals, data_slew, clock_slew):

@@ -17,8 +17,10 @@
  * hold is the earliest D edge after falling CLK for which Q keeps its value
  * and ERROR stays below 10%; the setup to rising CLK is the latest D edge
  * that raises no ERROR (negative: D may arrive that long after rising CLK).
- * They are scalar, found at a slew of 0.075 ns on D and CLK and a
- * load of 0.0035 pF on Q and ERROR, the passing side of a bisection.
+ * The setups are tables over D's transition, taken with CLK's smallest, and
+ * the hold a table over CLK's, taken with D's smallest, where each is
+ * longest, so that they hold over every transition of both pins. They hold
+ * a load of 0.0035 pF on Q and ERROR and are the passing side of a bisection.
  * The latch's D and CLK carry the energy of an edge that switches no
  * output, D's while CLK is low. Q's energy from D is that of the whole D
  * edge with ERROR already set; ERROR's from D, Q's from CLK and ERROR's
@@ -76,31 +78,39 @@ library (usted_tt_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
   }
+  lu_table_template (usted_constraint_d_3) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.015, 0.32, 1.3");
+  }
+  lu_table_template (usted_constraint_clk_3) {
+    variable_1 : related_pin_transition;
+    index_1 ("0.015, 0.32, 1.3");
+  }
   cell (usted_tedl_1) {
-    area : 156.038;
-    cell_leakage_power : 2165.41;
+    area : 170.554;
+    cell_leakage_power : 2519.98;
     leakage_power () {
-      value : 2042.38;
+      value : 2406.15;
       when : "!D&!CLK&!Q";
     }
     leakage_power () {
-      value : 2098.42;
+      value : 2462.19;
       when : "D&!CLK&!Q";
     }
     leakage_power () {
-      value : 2367.43;
+      value : 2712.93;
       when : "D&CLK&Q";
     }
     leakage_power () {
-      value : 1999.43;
+      value : 2344.73;
       when : "D&!CLK&Q";
     }
     leakage_power () {
-      value : 2071.69;
+      value : 2416.97;
       when : "!D&!CLK&Q";
     }
     leakage_power () {
-      value : 2413.15;
+      value : 2776.92;
       when : "!D&CLK&!Q";
     }
     pg_pin (VDD) {
@@ -127,48 +137,54 @@ library (usted_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 1.3;
-      capacitance : 0.00871025;
-      rise_capacitance : 0.00869417;
-      fall_capacitance : 0.00872633;
+      capacitance : 0.00934517;
+      rise_capacitance : 0.00935575;
+      fall_capacitance : 0.00933458;
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (scalar) {
-          values ("0.249163");
+        rise_constraint (usted_constraint_d_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("0.272538, 0.372632, 0.504082");
         }
-        fall_constraint (scalar) {
-          values ("0.330077");
+        fall_constraint (usted_constraint_d_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("0.351288, 0.44594, 0.575086");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (scalar) {
-          values ("0.268694");
+        rise_constraint (usted_constraint_clk_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("0.263114, 0.350825, 0.459904");
         }
-        fall_constraint (scalar) {
-          values ("0.190569");
+        fall_constraint (usted_constraint_clk_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("0.186239, 0.27395, 0.37912");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (scalar) {
-          values ("-0.131975");
+        rise_constraint (usted_constraint_d_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("-0.147754, -0.0424999, 0.111206");
         }
-        fall_constraint (scalar) {
-          values ("-0.0929132");
+        fall_constraint (usted_constraint_d_3) {
+          index_1 ("0.015, 0.32, 1.3");
+          values ("-0.108379, -0.0125978, 0.117243");
         }
       }
       internal_power () {
         when : "!CLK";
         rise_power (passive_energy_template_7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
-          values ("0.0484496, 0.0481545, 0.0479779, 0.0480323, 0.0488582, 0.051475, 0.057455");
+          values ("0.0470957, 0.046849, 0.04664, 0.0467313, 0.0475849, 0.0501355, 0.0560393");
         }
         fall_power (passive_energy_template_7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
-          values ("0.0636415, 0.0632373, 0.0632154, 0.0634705, 0.0643867, 0.0668236, 0.0724868");
+          values ("0.0641349, 0.0638617, 0.0637027, 0.0639289, 0.0648871, 0.0674234, 0.0731232");
         }
       }
     }
@@ -178,17 +194,17 @@ library (usted_tt_1p20V_25C) {
       related_power_pin : VDD;
       related_ground_pin : VSS;
       max_transition : 1.3;
-      capacitance : 0.00483618;
-      rise_capacitance : 0.00511188;
-      fall_capacitance : 0.00456049;
+      capacitance : 0.00479964;
+      rise_capacitance : 0.00509224;
+      fall_capacitance : 0.00450704;
       internal_power () {
         rise_power (passive_energy_template_7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
-          values ("0.0509603, 0.0508187, 0.050989, 0.0508975, 0.0515227, 0.0524818, 0.0552773");
+          values ("0.0518792, 0.0517403, 0.0516308, 0.0516788, 0.052085, 0.0532764, 0.0560869");
         }
         fall_power (passive_energy_template_7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
-          values ("0.0499334, 0.0497653, 0.0497306, 0.0499023, 0.0504669, 0.0516387, 0.054722");
+          values ("0.0515521, 0.0513978, 0.0512834, 0.0513643, 0.051844, 0.0531881, 0.0561961");
         }
       }
     }
@@ -206,52 +222,52 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0988837, 0.10945, 0.125596, 0.156156, 0.217989, 0.356091, 0.659109", \
-            "0.106334, 0.117012, 0.132929, 0.16366, 0.225611, 0.363656, 0.666663", \
-            "0.122744, 0.133116, 0.149125, 0.179613, 0.24161, 0.379684, 0.682643", \
-            "0.153675, 0.164413, 0.180555, 0.211037, 0.273118, 0.411365, 0.714089", \
-            "0.197567, 0.209485, 0.226386, 0.257859, 0.320346, 0.458453, 0.761406", \
-            "0.256625, 0.270299, 0.289395, 0.322971, 0.386688, 0.525443, 0.828459", \
-            "0.329822, 0.347378, 0.370027, 0.407877, 0.474429, 0.613609, 0.916907" \
+            "0.0974373, 0.110207, 0.127795, 0.159532, 0.220437, 0.358403, 0.661295", \
+            "0.105187, 0.117944, 0.135329, 0.16706, 0.22802, 0.365851, 0.668844", \
+            "0.120951, 0.133677, 0.150924, 0.182883, 0.243944, 0.381814, 0.685112", \
+            "0.152897, 0.165619, 0.182818, 0.214863, 0.275682, 0.413947, 0.716681", \
+            "0.197281, 0.211343, 0.22999, 0.262787, 0.324237, 0.46224, 0.765387", \
+            "0.256913, 0.273393, 0.294894, 0.330155, 0.392853, 0.531454, 0.834625", \
+            "0.332162, 0.352238, 0.377946, 0.417915, 0.483375, 0.622457, 0.925951" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0302571, 0.0386711, 0.0546496, 0.0915371, 0.176225, 0.373657, 0.812462", \
-            "0.030531, 0.0386821, 0.0545954, 0.0915726, 0.176233, 0.373512, 0.812333", \
-            "0.0297677, 0.0384034, 0.0548619, 0.0915523, 0.176224, 0.37359, 0.812458", \
-            "0.0304755, 0.0391089, 0.0551629, 0.0917546, 0.176302, 0.373833, 0.812513", \
-            "0.0361365, 0.0437695, 0.0592778, 0.0943868, 0.177339, 0.373711, 0.812554", \
-            "0.0448469, 0.05199, 0.067112, 0.100513, 0.180715, 0.374896, 0.812948", \
-            "0.0581777, 0.0663559, 0.0804865, 0.112121, 0.187487, 0.377631, 0.814236" \
+            "0.024842, 0.0350257, 0.0521953, 0.0869, 0.170214, 0.370064, 0.809724", \
+            "0.0248009, 0.0350597, 0.0523063, 0.0870693, 0.170139, 0.369633, 0.809712", \
+            "0.0248627, 0.0350969, 0.0524124, 0.0871102, 0.170177, 0.370098, 0.809322", \
+            "0.0255343, 0.0356081, 0.0527387, 0.0873274, 0.170283, 0.369915, 0.809403", \
+            "0.0301011, 0.0400938, 0.0568814, 0.0898871, 0.171209, 0.370704, 0.809846", \
+            "0.0379059, 0.0484635, 0.0652504, 0.0963116, 0.174583, 0.372137, 0.810218", \
+            "0.0502783, 0.0621566, 0.0791466, 0.107581, 0.181055, 0.374516, 0.811516" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0924256, 0.105365, 0.125425, 0.165452, 0.249455, 0.438278, 0.853078", \
-            "0.100747, 0.113529, 0.133555, 0.173638, 0.257637, 0.44656, 0.861005", \
-            "0.11696, 0.129776, 0.149777, 0.189808, 0.273788, 0.4628, 0.877559", \
-            "0.14601, 0.15854, 0.17889, 0.219001, 0.30304, 0.492132, 0.906859", \
-            "0.185936, 0.199878, 0.220936, 0.261656, 0.345958, 0.534909, 0.949806", \
-            "0.241293, 0.256926, 0.28, 0.322266, 0.407342, 0.596569, 1.01133", \
-            "0.310314, 0.329832, 0.356727, 0.402949, 0.489602, 0.678778, 1.09379" \
+            "0.08897, 0.104009, 0.125431, 0.166036, 0.24926, 0.438102, 0.852894", \
+            "0.0970185, 0.112048, 0.133625, 0.173969, 0.257423, 0.446376, 0.860972", \
+            "0.11289, 0.127858, 0.149855, 0.19029, 0.27358, 0.462459, 0.877327", \
+            "0.1428, 0.157868, 0.179368, 0.219589, 0.303228, 0.492212, 0.907003", \
+            "0.183263, 0.199711, 0.222404, 0.263831, 0.347271, 0.536208, 0.951233", \
+            "0.23899, 0.257998, 0.283236, 0.32628, 0.410682, 0.600001, 1.01472", \
+            "0.309515, 0.332577, 0.36244, 0.409275, 0.495747, 0.685122, 1.1002" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0327515, 0.0441075, 0.065547, 0.114774, 0.226731, 0.484675, 1.05376", \
-            "0.0324514, 0.0442828, 0.0655476, 0.114821, 0.226732, 0.484196, 1.0541", \
-            "0.0327957, 0.0444497, 0.0655638, 0.114873, 0.226804, 0.484234, 1.05397", \
-            "0.0346357, 0.0448683, 0.0662246, 0.115104, 0.226677, 0.484137, 1.05372", \
-            "0.0387919, 0.0492342, 0.0697101, 0.117257, 0.227539, 0.48434, 1.05407", \
-            "0.0460373, 0.0576668, 0.0771454, 0.12221, 0.229703, 0.485598, 1.05382", \
-            "0.0608588, 0.0712045, 0.0908534, 0.132825, 0.235393, 0.487082, 1.05513" \
+            "0.0262028, 0.0393225, 0.0613135, 0.108083, 0.218914, 0.479373, 1.04883", \
+            "0.0261911, 0.0393368, 0.0613312, 0.107953, 0.21885, 0.478995, 1.04891", \
+            "0.0262301, 0.0394164, 0.0611736, 0.108012, 0.219048, 0.479284, 1.0489", \
+            "0.0273691, 0.0402073, 0.0618351, 0.108225, 0.219007, 0.479254, 1.04899", \
+            "0.0314165, 0.0444628, 0.0652522, 0.110597, 0.219923, 0.479428, 1.04909", \
+            "0.038903, 0.0525218, 0.0727686, 0.115513, 0.22236, 0.479529, 1.04921", \
+            "0.0511048, 0.0664897, 0.086494, 0.125941, 0.227423, 0.481852, 1.05016" \
           );
         }
       }
@@ -263,52 +279,52 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0745481, 0.0849873, 0.100583, 0.130685, 0.192506, 0.330481, 0.633281", \
-            "0.0819569, 0.0923494, 0.107909, 0.138051, 0.199872, 0.337858, 0.640828", \
-            "0.098287, 0.108597, 0.124116, 0.154267, 0.21615, 0.354171, 0.657156", \
-            "0.129471, 0.140217, 0.155624, 0.185853, 0.247819, 0.385921, 0.688932", \
-            "0.17082, 0.18272, 0.199316, 0.230329, 0.292874, 0.430881, 0.733783", \
-            "0.22306, 0.237536, 0.256711, 0.289588, 0.352427, 0.490873, 0.793878", \
-            "0.280124, 0.298119, 0.321856, 0.359703, 0.424627, 0.56243, 0.865335" \
+            "0.0740666, 0.0864046, 0.103631, 0.134971, 0.195725, 0.333567, 0.636613", \
+            "0.0819849, 0.0943041, 0.111252, 0.142625, 0.203445, 0.341255, 0.644302", \
+            "0.0982849, 0.110522, 0.127455, 0.158792, 0.219591, 0.357457, 0.660516", \
+            "0.131187, 0.143632, 0.160286, 0.191762, 0.252831, 0.39078, 0.69383", \
+            "0.174489, 0.189006, 0.207453, 0.240143, 0.301669, 0.439587, 0.742703", \
+            "0.229546, 0.247572, 0.270164, 0.306018, 0.368522, 0.506994, 0.810021", \
+            "0.290989, 0.313512, 0.342144, 0.384652, 0.450447, 0.588588, 0.891606" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0268278, 0.0363717, 0.0529869, 0.0905466, 0.175781, 0.37351, 0.812456", \
-            "0.0268976, 0.0363367, 0.0530654, 0.0905343, 0.175783, 0.373665, 0.812316", \
-            "0.0269932, 0.0364472, 0.0529797, 0.0905438, 0.17578, 0.373653, 0.812286", \
-            "0.0293536, 0.0380431, 0.0539738, 0.0910367, 0.175927, 0.37358, 0.812196", \
-            "0.0365978, 0.0438332, 0.058879, 0.0942316, 0.177452, 0.373528, 0.812102", \
-            "0.0483693, 0.055927, 0.0692004, 0.100813, 0.18058, 0.375592, 0.813198", \
-            "0.0657635, 0.0741186, 0.0877023, 0.115293, 0.187576, 0.377203, 0.81492" \
+            "0.0226921, 0.0330777, 0.0504483, 0.0861395, 0.169797, 0.3695, 0.809347", \
+            "0.0227038, 0.0330982, 0.0505643, 0.0861155, 0.169792, 0.369444, 0.809354", \
+            "0.022703, 0.0331474, 0.0505955, 0.0861586, 0.169799, 0.36945, 0.809394", \
+            "0.0247243, 0.0344986, 0.051393, 0.0865244, 0.169909, 0.369425, 0.809566", \
+            "0.0317307, 0.0413008, 0.0571431, 0.0901477, 0.1715, 0.370608, 0.80984", \
+            "0.0430246, 0.0539362, 0.0692707, 0.0984172, 0.175392, 0.372456, 0.810467", \
+            "0.0594511, 0.0726107, 0.0891601, 0.115468, 0.184082, 0.375059, 0.8117" \
           );
         }
         cell_fall (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.10753, 0.120498, 0.140536, 0.180626, 0.264577, 0.453605, 0.868433", \
-            "0.115423, 0.12839, 0.148434, 0.188518, 0.272506, 0.461454, 0.876254", \
-            "0.132693, 0.145867, 0.165794, 0.205918, 0.289945, 0.478922, 0.893663", \
-            "0.166122, 0.179075, 0.199244, 0.23915, 0.323187, 0.512134, 0.926966", \
-            "0.208529, 0.221446, 0.241414, 0.281154, 0.36505, 0.55399, 0.96894", \
-            "0.262937, 0.276209, 0.296496, 0.336533, 0.420207, 0.608556, 1.02349", \
-            "0.330314, 0.34414, 0.364934, 0.405504, 0.489553, 0.678115, 1.09211" \
+            "0.10451, 0.119628, 0.141399, 0.181861, 0.265158, 0.454134, 0.869015", \
+            "0.112611, 0.127729, 0.149344, 0.189701, 0.272965, 0.462049, 0.876965", \
+            "0.129816, 0.144934, 0.166767, 0.20719, 0.290355, 0.479307, 0.894208", \
+            "0.163854, 0.178956, 0.200347, 0.240643, 0.324247, 0.513042, 0.92809", \
+            "0.207255, 0.222372, 0.243651, 0.283835, 0.367084, 0.55599, 0.971002", \
+            "0.262671, 0.278229, 0.299989, 0.340459, 0.423527, 0.611888, 1.02685", \
+            "0.331353, 0.347869, 0.370385, 0.411363, 0.494846, 0.683397, 1.09744" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0328173, 0.0449687, 0.0662341, 0.115025, 0.226576, 0.484756, 1.05396", \
-            "0.0327457, 0.0448588, 0.0660504, 0.115027, 0.22658, 0.484764, 1.054", \
-            "0.0327584, 0.0445384, 0.0659927, 0.114969, 0.226578, 0.484774, 1.05392", \
-            "0.0325594, 0.0446803, 0.0659722, 0.115024, 0.226546, 0.484557, 1.05407", \
-            "0.033321, 0.0450141, 0.0659926, 0.114729, 0.22641, 0.484693, 1.05371", \
-            "0.0347927, 0.0466023, 0.0672968, 0.115443, 0.225922, 0.483963, 1.05373", \
-            "0.0384591, 0.0493043, 0.0694668, 0.116977, 0.227019, 0.483745, 1.05308" \
+            "0.0273059, 0.0402685, 0.061689, 0.108177, 0.218899, 0.479264, 1.04887", \
+            "0.0272749, 0.0402323, 0.06163, 0.108181, 0.218918, 0.479361, 1.04883", \
+            "0.0271444, 0.0401378, 0.0615626, 0.108162, 0.218906, 0.479306, 1.04883", \
+            "0.027092, 0.0400937, 0.0615109, 0.108159, 0.218945, 0.479362, 1.04879", \
+            "0.0275329, 0.040327, 0.0615739, 0.108023, 0.218788, 0.479354, 1.04895", \
+            "0.0293035, 0.0418719, 0.0627024, 0.10859, 0.218334, 0.478584, 1.04903", \
+            "0.0328542, 0.0450012, 0.0652058, 0.110147, 0.21933, 0.478374, 1.04817" \
           );
         }
       }
@@ -318,26 +334,26 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0549162, 0.0549558, 0.0551655, 0.0553747, 0.0556217, 0.0559167, 0.0566483", \
-            "0.0546225, 0.0547154, 0.0549454, 0.0551788, 0.0554136, 0.055727, 0.0564095", \
-            "0.0545209, 0.0546549, 0.0547422, 0.055028, 0.0552681, 0.0555576, 0.0563181", \
-            "0.0545412, 0.0548053, 0.0549855, 0.0552505, 0.0555692, 0.0557973, 0.0564438", \
-            "0.0553415, 0.0554952, 0.0554901, 0.0556268, 0.0558732, 0.0561688, 0.0569149", \
-            "0.0578156, 0.0577894, 0.0578695, 0.0578943, 0.0580855, 0.0583816, 0.0591685", \
-            "0.0634725, 0.0633238, 0.0632777, 0.0633807, 0.0635024, 0.0638033, 0.064589" \
+            "0.0554281, 0.0555025, 0.0557638, 0.0558572, 0.0561031, 0.0561115, 0.0563181", \
+            "0.0552106, 0.0552974, 0.0555407, 0.0556477, 0.0557734, 0.0559398, 0.056078", \
+            "0.0549769, 0.0550492, 0.0552537, 0.0554411, 0.0556173, 0.0557488, 0.0559722", \
+            "0.0550015, 0.0550376, 0.0554652, 0.0557067, 0.055937, 0.0559309, 0.0560391", \
+            "0.0558033, 0.055785, 0.0560567, 0.0561418, 0.0562678, 0.0564126, 0.0565988", \
+            "0.0583067, 0.0582185, 0.0584061, 0.0584809, 0.0585409, 0.0585749, 0.0588367", \
+            "0.0642091, 0.0640142, 0.0640853, 0.0639925, 0.0639517, 0.0640706, 0.0642184" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0759415, 0.0760779, 0.0762323, 0.0763252, 0.0764953, 0.0769081, 0.0778516", \
-            "0.0757251, 0.0758613, 0.0759836, 0.0761237, 0.076371, 0.0768951, 0.0777076", \
-            "0.0755971, 0.0756231, 0.0757749, 0.0759701, 0.0762619, 0.0765788, 0.0774617", \
-            "0.0758191, 0.0758692, 0.0760002, 0.0761698, 0.076411, 0.0768396, 0.0776445", \
-            "0.0765334, 0.0765455, 0.0766815, 0.0767511, 0.0770246, 0.0773893, 0.0783836", \
-            "0.0789196, 0.0789676, 0.0789391, 0.0790545, 0.079277, 0.0796709, 0.0805896", \
-            "0.0845629, 0.0844757, 0.0844768, 0.0844747, 0.0846286, 0.0850208, 0.0860098" \
+            "0.0766015, 0.0766804, 0.076878, 0.0769263, 0.0769499, 0.0772256, 0.0771123", \
+            "0.0763597, 0.0764321, 0.0766142, 0.0766072, 0.0768547, 0.0769403, 0.0770025", \
+            "0.0761683, 0.0762247, 0.0763919, 0.0765674, 0.0766569, 0.0767257, 0.076852", \
+            "0.0763043, 0.0763424, 0.076633, 0.0768207, 0.0768685, 0.0768584, 0.0769829", \
+            "0.0771702, 0.0771624, 0.077255, 0.0774296, 0.0774518, 0.0775168, 0.077676", \
+            "0.0796293, 0.07957, 0.0796285, 0.0796254, 0.0796737, 0.079814, 0.0798876", \
+            "0.085393, 0.0852423, 0.0852904, 0.0852011, 0.0851561, 0.0852915, 0.0853513" \
           );
         }
       }
@@ -347,26 +363,26 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.00668303, 0.00693886, 0.00698905, 0.00722012, 0.0073583, 0.00757777, 0.00828498", \
-            "0.00658859, 0.00680854, 0.00693709, 0.00706256, 0.00702362, 0.00752929, 0.00830994", \
-            "0.00636587, 0.0068671, 0.00688297, 0.0070586, 0.00722186, 0.00756721, 0.00813702", \
-            "0.00660995, 0.00665782, 0.00680209, 0.00694016, 0.00704594, 0.00727933, 0.00805554", \
-            "0.00662399, 0.00662998, 0.00672685, 0.00689, 0.0072791, 0.00722101, 0.00800346", \
-            "0.00716111, 0.00711286, 0.00712777, 0.00724136, 0.00739478, 0.00765493, 0.00841398", \
-            "0.00813767, 0.00803614, 0.00795985, 0.00800048, 0.00814202, 0.00843421, 0.00913146" \
+            "0.00752233, 0.00761888, 0.00802479, 0.00784853, 0.00797361, 0.00809119, 0.00822809", \
+            "0.00750217, 0.00759356, 0.00788907, 0.00801365, 0.00802377, 0.00798823, 0.00830153", \
+            "0.00745729, 0.00753704, 0.00759999, 0.00776405, 0.00797577, 0.00784351, 0.00810257", \
+            "0.00746377, 0.00749816, 0.00755859, 0.00770429, 0.00783081, 0.00788695, 0.00813929", \
+            "0.00768037, 0.00765176, 0.00770643, 0.00772433, 0.00790665, 0.00786475, 0.00806441", \
+            "0.00828433, 0.00815912, 0.00814035, 0.00813257, 0.00816753, 0.00820675, 0.00844001", \
+            "0.00958825, 0.00930704, 0.00890799, 0.00876977, 0.00878757, 0.00892987, 0.00895013" \
           );
         }
         fall_power (energy_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0104956, 0.0104327, 0.0106262, 0.0108159, 0.0107818, 0.011079, 0.0119132", \
-            "0.010358, 0.010457, 0.0104836, 0.0105934, 0.0105256, 0.011198, 0.0119829", \
-            "0.0102779, 0.0106703, 0.0106746, 0.0107982, 0.0109219, 0.0114, 0.0121085", \
-            "0.0106463, 0.0106761, 0.010747, 0.010907, 0.0111408, 0.0116021, 0.0122817", \
-            "0.0107464, 0.0106605, 0.0108965, 0.0110058, 0.0113483, 0.0114648, 0.0123291", \
-            "0.0113386, 0.0114293, 0.0115016, 0.0116181, 0.0117773, 0.0121861, 0.0129904", \
-            "0.0120898, 0.0121254, 0.0121754, 0.0123145, 0.0125439, 0.0128578, 0.0137745" \
+            "0.0112143, 0.0112291, 0.01129, 0.0113112, 0.0114893, 0.011575, 0.0115233", \
+            "0.0112677, 0.0112843, 0.0112977, 0.0117866, 0.0116113, 0.0116043, 0.0116668", \
+            "0.0113848, 0.0114129, 0.0114487, 0.0114748, 0.0116943, 0.011639, 0.0116859", \
+            "0.0115707, 0.0115956, 0.0115912, 0.0117784, 0.0117482, 0.0118909, 0.0118514", \
+            "0.011811, 0.0118333, 0.0117369, 0.0118974, 0.0120782, 0.0121422, 0.0121197", \
+            "0.0122571, 0.0122682, 0.0123585, 0.0124256, 0.0124363, 0.0124885, 0.0125278", \
+            "0.01309, 0.0130746, 0.0128311, 0.0128802, 0.0130193, 0.013012, 0.0130491" \
           );
         }
       }
@@ -386,26 +402,26 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.25352, 0.264981, 0.282338, 0.314779, 0.375169, 0.506129, 0.860181", \
-            "0.261548, 0.273154, 0.290554, 0.323017, 0.383444, 0.514303, 0.868482", \
-            "0.278244, 0.2896, 0.306907, 0.339282, 0.399742, 0.530565, 0.884968", \
-            "0.308978, 0.320322, 0.33767, 0.370134, 0.430386, 0.561229, 0.915447", \
-            "0.349654, 0.361064, 0.378465, 0.410927, 0.471436, 0.602169, 0.956299", \
-            "0.406513, 0.4179, 0.43522, 0.467678, 0.527987, 0.658543, 1.01126", \
-            "0.479595, 0.490769, 0.508067, 0.540571, 0.60102, 0.731342, 1.08101" \
+            "0.324243, 0.328937, 0.335965, 0.348237, 0.371035, 0.4186, 0.520666", \
+            "0.332378, 0.337069, 0.344138, 0.356376, 0.379222, 0.426795, 0.528767", \
+            "0.348925, 0.353619, 0.360885, 0.373183, 0.395864, 0.443428, 0.545327", \
+            "0.379604, 0.384294, 0.390973, 0.403281, 0.425995, 0.473696, 0.575791", \
+            "0.420236, 0.424923, 0.431338, 0.443659, 0.466468, 0.513973, 0.615924", \
+            "0.476124, 0.480804, 0.487476, 0.499772, 0.522483, 0.570105, 0.67203", \
+            "0.548445, 0.553119, 0.559373, 0.571663, 0.594367, 0.642006, 0.744205" \
           );
         }
         rise_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.036457, 0.046191, 0.0632562, 0.0997208, 0.179462, 0.380836, 0.930509", \
-            "0.035842, 0.0461084, 0.063321, 0.0995349, 0.179433, 0.380264, 0.930411", \
-            "0.0357901, 0.0462037, 0.0633147, 0.0998109, 0.179675, 0.380723, 0.930529", \
-            "0.0362869, 0.0461232, 0.0632676, 0.0997408, 0.179748, 0.380937, 0.930402", \
-            "0.0361803, 0.0462984, 0.0634329, 0.0998106, 0.179625, 0.380579, 0.930237", \
-            "0.036304, 0.0461687, 0.0633232, 0.100232, 0.180048, 0.380304, 0.928034", \
-            "0.0364248, 0.0458406, 0.063365, 0.100424, 0.180663, 0.379483, 0.921608" \
+            "0.0197116, 0.0228158, 0.0283504, 0.0402273, 0.067657, 0.133224, 0.279649", \
+            "0.0196937, 0.0228211, 0.0284928, 0.0402683, 0.0676918, 0.13323, 0.279656", \
+            "0.0197131, 0.0228159, 0.0285519, 0.0402747, 0.0676917, 0.133237, 0.279654", \
+            "0.0196957, 0.0228222, 0.0283378, 0.0402676, 0.0676392, 0.133241, 0.279545", \
+            "0.019708, 0.0228493, 0.0285116, 0.0402241, 0.067636, 0.133232, 0.279641", \
+            "0.0196898, 0.0228401, 0.0283381, 0.0402616, 0.0675933, 0.132126, 0.279497", \
+            "0.0196883, 0.0228374, 0.0283504, 0.0402697, 0.0676671, 0.133214, 0.279554" \
           );
         }
       }
@@ -417,26 +433,26 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.68184, 0.712607, 0.761262, 0.857314, 1.05501, 1.4954, 2.45969", \
-            "0.690159, 0.720658, 0.769186, 0.865442, 1.06315, 1.50354, 2.4678", \
-            "0.706447, 0.737229, 0.785829, 0.881777, 1.07955, 1.51998, 2.48431", \
-            "0.734235, 0.765202, 0.813578, 0.909885, 1.10757, 1.54777, 2.51249", \
-            "0.769581, 0.80037, 0.848895, 0.945061, 1.14292, 1.58307, 2.54763", \
-            "0.817937, 0.848093, 0.896563, 0.992825, 1.19051, 1.63076, 2.59523", \
-            "0.877688, 0.908263, 0.956836, 1.05292, 1.25061, 1.69099, 2.65544" \
+            "0.833897, 0.841714, 0.85582, 0.876408, 0.912207, 0.980728, 1.12099", \
+            "0.842086, 0.849899, 0.864168, 0.884757, 0.920455, 0.989023, 1.12945", \
+            "0.858545, 0.866364, 0.880422, 0.900927, 0.936808, 1.00534, 1.14581", \
+            "0.886751, 0.894565, 0.908272, 0.929174, 0.964843, 1.03315, 1.17398", \
+            "0.922358, 0.930173, 0.944012, 0.964616, 1.00033, 1.06873, 1.20952", \
+            "0.970573, 0.978383, 0.991908, 1.01251, 1.04824, 1.11664, 1.25757", \
+            "1.03083, 1.03866, 1.05262, 1.07322, 1.10877, 1.17748, 1.3179" \
           );
         }
         fall_transition (delay_template_7x7) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.103051, 0.129628, 0.177854, 0.287903, 0.539654, 1.12616, 2.42622", \
-            "0.10305, 0.129621, 0.177841, 0.287937, 0.539661, 1.12616, 2.42622", \
-            "0.103055, 0.129625, 0.177858, 0.287914, 0.539657, 1.12616, 2.42622", \
-            "0.103053, 0.129641, 0.178527, 0.288031, 0.539655, 1.12616, 2.42622", \
-            "0.103001, 0.129658, 0.177864, 0.287787, 0.539679, 1.12616, 2.42623", \
-            "0.105242, 0.130578, 0.178541, 0.288613, 0.53956, 1.12602, 2.42631", \
-            "0.102765, 0.129683, 0.177984, 0.287665, 0.539658, 1.12604, 2.42633" \
+            "0.0383622, 0.0436394, 0.0525181, 0.0691101, 0.10331, 0.183633, 0.370115", \
+            "0.0383619, 0.0436379, 0.0525381, 0.0689489, 0.103312, 0.183813, 0.370124", \
+            "0.0383639, 0.0436378, 0.052529, 0.0689491, 0.103192, 0.183802, 0.370079", \
+            "0.0383622, 0.0436372, 0.0525827, 0.0689458, 0.103317, 0.183728, 0.370125", \
+            "0.0383702, 0.0436383, 0.0524657, 0.0691209, 0.103326, 0.183836, 0.370004", \
+            "0.0383632, 0.0436383, 0.0524747, 0.069035, 0.10329, 0.183824, 0.370064", \
+            "0.0383644, 0.0436389, 0.0526315, 0.0688802, 0.103244, 0.18384, 0.370164" \
           );
         }
       }
@@ -446,13 +462,13 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.00957455, 0.00973702, 0.00996481, 0.0101172, 0.010539, 0.0110923, 0.0121919", \
-            "0.00963587, 0.00968794, 0.0100001, 0.0102721, 0.010504, 0.0110731, 0.0120711", \
-            "0.00950831, 0.00973702, 0.00996277, 0.0101997, 0.010428, 0.010948, 0.0120758", \
-            "0.00940955, 0.00976222, 0.00993517, 0.0102088, 0.0102958, 0.0109564, 0.0119488", \
-            "0.00971039, 0.00974206, 0.00967621, 0.00986768, 0.0103, 0.01074, 0.011957", \
-            "0.00937175, 0.00945766, 0.00964753, 0.00991748, 0.0101947, 0.0106954, 0.0117598", \
-            "0.00932207, 0.00945478, 0.00959173, 0.00986624, 0.0101377, 0.0106301, 0.0117178" \
+            "0.0211167, 0.0212034, 0.0215058, 0.0218068, 0.0221353, 0.0226203, 0.0224213", \
+            "0.0211025, 0.0211872, 0.0214756, 0.0217713, 0.0221315, 0.0225392, 0.0224227", \
+            "0.0210732, 0.0211578, 0.0214306, 0.0217818, 0.0220814, 0.022489, 0.0224138", \
+            "0.0210232, 0.02111, 0.0213863, 0.0215256, 0.0219362, 0.0223281, 0.0222485", \
+            "0.0209643, 0.0210356, 0.0213628, 0.0216182, 0.0220109, 0.0223317, 0.022243", \
+            "0.020895, 0.0209727, 0.0212181, 0.0215, 0.0219005, 0.0222733, 0.0220798", \
+            "0.0208537, 0.0209258, 0.0211527, 0.0214257, 0.0218123, 0.0221331, 0.0220978" \
           );
         }
       }
@@ -462,13 +478,13 @@ library (usted_tt_1p20V_25C) {
           index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
           index_2 ("0.001, 0.0035, 0.008, 0.018, 0.04, 0.09, 0.2");
           values ( \
-            "0.0117407, 0.0118362, 0.0120417, 0.0120134, 0.0120083, 0.0122588, 0.012486", \
-            "0.0118968, 0.0118611, 0.0118785, 0.0120021, 0.0121479, 0.0122654, 0.0125273", \
-            "0.0117967, 0.0118832, 0.0118734, 0.0119864, 0.0121228, 0.0123446, 0.0125641", \
-            "0.0117569, 0.0118431, 0.0118305, 0.0119505, 0.0120551, 0.0123665, 0.0125879", \
-            "0.0117195, 0.0116755, 0.0118112, 0.0119432, 0.0121404, 0.0121981, 0.0125244", \
-            "0.0116819, 0.011722, 0.0117716, 0.0119901, 0.0120187, 0.0123003, 0.0124533", \
-            "0.0116472, 0.0117332, 0.0117825, 0.0120188, 0.0120101, 0.0122001, 0.012453" \
+            "0.0241424, 0.023918, 0.0239235, 0.0238877, 0.0241025, 0.0244538, 0.0246555", \
+            "0.0241356, 0.023912, 0.0239077, 0.0239254, 0.0241766, 0.0243892, 0.0246446", \
+            "0.0241301, 0.0239034, 0.0239164, 0.0237999, 0.0241361, 0.0243279, 0.0246215", \
+            "0.0241192, 0.0238988, 0.0238536, 0.0238264, 0.0240845, 0.024349, 0.0245337", \
+            "0.0241114, 0.0238826, 0.0238351, 0.0238552, 0.0240056, 0.0242787, 0.0244195", \
+            "0.0240883, 0.023859, 0.023763, 0.0238173, 0.0240862, 0.0242803, 0.024474", \
+            "0.0240866, 0.0238566, 0.0237932, 0.0238102, 0.0240155, 0.0242636, 0.0244706" \
           );
         }
       }

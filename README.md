@@ -55,6 +55,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `lib-views` | copies the built Liberty into `lib/` and the built models into `cells/` |
 | `compare` | `doc/compare.rst` and `doc/compare_delay.png`, USTED cells against the kit's |
 | `block` | the phase block through OpenROAD-flow-scripts, in `build/block/` |
+| `constraint-slews` | `doc/constraint_slews.rst`, the TED latch's constraints searched over D's and CLK's transitions, and the ways to tabulate them |
 | `length-study` | `doc/length_study.rst`, the kit's LV devices against gate length |
 | `k-leak` | `doc/k_leak.rst`, leakage at K and detection margin of the extracted TED latch |
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |

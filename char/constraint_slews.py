@@ -13,7 +13,7 @@ Liberty gives them: setup times before the clock edge, the hold after it,
 so that the longest constraint is always the largest value.
 
 The candidates are compared over every point of the grid:
-- a scalar at 0.075 ns on D and CLK, as the files gave before;
+- a scalar at 0.075 ns on D and CLK;
 - a scalar taken where the constraint is longest;
 - a table at the Liberty's index points (latch.CONSTRAINT_SLEWS) over one
   pin's transition, taken at the other pin's smallest (latch.TABLE_PIN),
@@ -58,9 +58,10 @@ def slews(word):
 
 
 def entry(latch, corner, which, sense, data_slew, clock_slew, runs, load=None):
+    """One full search, in a run folder of its own: the grid's at the Liberty's load, or one of the loads."""
+    folder = Path(runs) / ("grid" if load is None else f"load_{load:g}")
     load = latches.CONSTRAINT_LOAD if load is None else load
-    good, _ = latches.simulate_constraint(latch, which, sense, corner, Path(runs) / f"load_{load:g}", data_slew,
-                                          clock_slew, load)
+    good, _ = latches.simulate_constraint(latch, which, sense, corner, folder, data_slew, clock_slew, load)
     return -good if which in ("setup", "quiet") else good
 
 

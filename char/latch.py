@@ -34,8 +34,9 @@ FIXED_SLEW = 0.035
 HIGH_LEVEL = 0.9
 LOW_LEVEL = 0.1
 
-# Each constraint is a table over the 20% to 80% time of one pin, from
-# the smallest to the largest transition that the files allow, taken with
+# Each constraint is a table over the 20% to 80% time of one pin, at five
+# transitions from the smallest to the largest that the files allow, closer
+# where the constraint bends most (at small transitions), taken with
 # the other pin at the transition where the constraint is longest, so that
 # it holds over every transition of both. The setups to falling and to
 # rising CLK grow as D's transition grows and are longest with CLK's
@@ -45,7 +46,7 @@ LOW_LEVEL = 0.1
 # of two row cell inputs and a short wire: the setup grows with ERROR's
 # load, because ERROR's rise to 90% of VDD slows, while the hold and the
 # setup to rising CLK do not move with it (same study).
-CONSTRAINT_SLEWS = (0.015, 0.32, 1.3)
+CONSTRAINT_SLEWS = (0.015, 0.075, 0.32, 0.65, 1.3)
 CONSTRAINT_LOAD = 0.008
 TABLE_PIN = {"setup": "data", "hold": "clock", "quiet": "data"}
 

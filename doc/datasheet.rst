@@ -312,6 +312,21 @@ there, ERROR missed edges with 200 fF at 1.20 V and with 100 fF at
 0.35 V, and with twice it with 0.2 pF at 0.35 V. The candidates and
 their figures are in "TED latch output stage".
 
+The slow D bench (``benches/ted_slow_d.sp``) drives D with ideal ramps of
+1.3 ns from 20% to 80%, the Liberty's max_transition, and CLK through two
+usted_inv_1; Q drives four usted_inv_1 inputs and ERROR two. Each row
+gives the setups to falling CLK of its corner's Liberty file at that
+transition. D's 50% point is placed at that setup before falling CLK at the
+latch's pin and at four more points, each a quarter of D's ramp earlier,
+for both senses. An edge misses at Q when Q does not hold the new level 10d
+after falling CLK, and at ERROR when ERROR is not above 90% of VDD at
+falling CLK. The rows ``slow_d_strobes``, ``slow_d_q`` and
+``slow_d_error`` run at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. On the
+extracted latch, in runs of ``signoff sim signoff/usted.toml ted_slow_d``
+with each row's setups at LIBCOMMIT, all 10 edges at each corner are
+taken by Q and raise ERROR; for the edge at the setup ERROR stood at 91.4%
+of VDD (tt) and 92.4% (ss) at falling CLK.
+
 K is held only by the keeper while CLKd is high, so both benches print
 ``k_droop_pct``, the largest fall of K below VDD while CLKd is high, as a
 share of VDD. The detection bench takes it over the cycles of its strobed
@@ -537,10 +552,22 @@ CLK-to-ERROR arc on falling CLK for its fall. The tables of D to Q are
 taken with ERROR already set, and those of D to ERROR from the first D
 edge of a watch phase, the worse of the two D edges.
 
-Three scalar constraints of D are given, each for both D edges, found by a
-coarse sweep of eight arrivals and eight halvings of the step in which the
-cell first fails. They are taken at a slew of 0.075 ns on D and CLK and a
-load of 3.5 fF on Q and ERROR, and they are defined below.
+Three constraints of D are given, each for both D edges and each a table
+over one pin's transition at 0.015, 0.32 and 1.3 ns, the smallest and the
+largest that the files allow and one between. The setups to falling and to
+rising CLK run over D's transition with CLK at 0.015 ns, and the hold over
+CLK's with D at 0.015 ns. Full searches over both transitions at tt and ss
+find each constraint longest at that transition of the other pin, so each
+table holds over every transition of both pins (the study "TED latch
+constraints against the transitions of D and CLK", ``make
+constraint-slews``). The first entry of a table is found by a coarse sweep
+of eight arrivals and eight halvings of the step in which the cell first
+fails, and each later entry by halvings to 2 ps of a bracket that the
+entries before it predict, or by the full sweep where that bracket does not
+hold the boundary. All are taken with 8 fF on Q and on ERROR, two row
+inputs and a wire: the setup to falling CLK grows with ERROR's load, and
+the hold and the setup to rising CLK do not move with it (same study). They
+are defined below.
 
 ===================  =============  ===============================================================
 constraint           Liberty        passing side of the boundary
@@ -551,39 +578,51 @@ no-error, CLK rise   setup_rising   ERROR stays below 10% of VDD (negative: D ma
 ===================  =============  ===============================================================
 
 Q and ERROR carry a max_capacitance of 0.2 pF in both files, the load
-that the load rows of Section 6.2 put on each.
+that the load rows of Section 6.2 put on each. The arc points at loads up
+to 3.5 fF run with a charge tolerance of 1e-16 C, because ngspice's default
+of 1e-14 C exceeds the output's charge there and lets the time step grow
+across the output's edge. ``SmallLoadSlews`` in
+``tests/python/test_latch.py`` holds the D-to-Q slews at 1 fF within 1%
+when the print step and the largest step are quartered.
 
 The figures of the committed Liberty files are given below, delays at a
-slew of 0.16 ns and a load of 18 fF, in ns, capacitances in fF and
-leakage in pW. Where two figures are given, the first is for a rising and
-the second for a falling D, or for the rising and falling output.
+slew of 0.16 ns and a load of 18 fF, constraints at both ends of their
+tables, in ns, capacitances in fF and leakage in pW. Where two figures are
+given, the first is for a rising and the second for a falling D, or for the
+rising and falling output.
 
-===============  ==============  ==============
-figure           tt, 1.20 V      ss, 1.08 V
-===============  ==============  ==============
-D to Q           0.215, 0.220    0.322, 0.331
-CLK to Q         0.192, 0.241    0.279, 0.362
-D to ERROR       0.403           0.639
-CLK to ERROR     0.929           1.499
-setup            0.297, 0.375    0.478, 0.602
-hold             0.265, 0.186    0.422, 0.298
-no-error         -0.147, -0.107  -0.245, -0.182
-D, CLK           9.35, 4.80      9.09, 4.64
-leakage, mean    2520            14018
-===============  ==============  ==============
+=================  ==============  ==============
+figure             tt, 1.20 V      ss, 1.08 V
+=================  ==============  ==============
+D to Q             0.215, 0.220    0.322, 0.331
+CLK to Q           0.192, 0.241    0.279, 0.362
+D to ERROR         0.403           0.639
+CLK to ERROR       0.929           1.499
+setup, D 0.015     0.285, 0.362    0.472, 0.595
+setup, D 1.3       0.517, 0.587    0.794, 0.907
+hold, CLK 0.015    0.263, 0.186    0.419, 0.298
+hold, CLK 1.3      0.460, 0.379    0.699, 0.572
+no-error, D 0.015  -0.148, -0.108  -0.246, -0.184
+no-error, D 1.3    0.111, 0.117    0.106, 0.126
+D, CLK             9.35, 4.80      9.09, 4.64
+leakage, mean      2520            14018
+=================  ==============  ==============
 
 Every figure was read from the Liberty files that ``make lib`` wrote and
-that were committed at aa2f24b. The sign-off command's ``rebuilt`` check
+that were committed at LIBCOMMIT. The sign-off command's ``rebuilt`` check
 holds them equal to a fresh run in every CI run. The hold is longer than the latch needs
 for Q, because an edge soon after falling CLK still meets CLKd high and
 would raise ERROR in the CLK low, where it is captured. The arcs check of
-the sign-off command passes every delay, slew, capacitance, energy,
-leakage, hold and no-error item of the latch. It judges the setup to
-falling CLK by Q alone and finds Q still right 30% short of the Liberty's
-figure, so those four items stay open in a ``tool:`` row of
+the sign-off command, run on these files with ``signoff run --only arcs``,
+passes every delay, slew, capacitance, energy, leakage, hold and no-error
+item of the latch and three of its four setup items. It judges the setup to
+falling CLK by Q alone, and for a falling D at ss finds Q still right 30%
+short of the table's entry, so that item stays open in a ``tool:`` row of
 ``signoff/pending``. The project's own test (``tests/python/test_latch.py``)
-holds the extracted latch to each constraint of both files at its value
-and fails it 2% or 5 ps past it, in a deck of its own.
+holds the extracted latch to each constraint of both files at both ends of
+its table, and the setup to falling CLK also with CLK at 1.3 ns, and fails
+it 2% or 5 ps past the entry, in a deck of its own. The slow D rows of
+Section 6.2 run D edges of 1.3 ns at the table's entry for that transition.
 
 
 6.6 Planted faults

@@ -721,3 +721,9 @@ Faults found in the drawn latch after its reviews are listed below.
      - serious
      - Output stages drive both pins, ERROR's three times the row inverter.
      - Rows ``error_load`` and ``q_load`` of ``benches/ted_load.sp``.
+   * - DR-26
+     - Scalar constraints at 0.075 ns: a 1.3 ns D met the setup but Q
+       missed it. 1 fF slews ran 6% long.
+     - minor
+     - Tables over D's or CLK's transition; chgtol 1e-16 at small loads.
+     - Rows ``slow_d_*``; ``test_latch.py``.

@@ -531,13 +531,13 @@ class Specify(unittest.TestCase):
 
 class LatchSpecify(unittest.TestCase):
     """The latch's model from tedl_only.lib, whose D constraints are tables
-    over 0.015, 0.32 and 1.3 ns: setup 0.272538, 0.372632, 0.504082 (rise)
-    and 0.351288, 0.44594, 0.575086 (fall), hold 0.263114, 0.350825,
+    over 0.015, 0.32 and 1.3 ns: setup 0.285156, 0.384218, 0.516937 (rise)
+    and 0.362031, 0.457496, 0.58673 (fall), hold 0.263114, 0.350825,
     0.459904 and 0.186239, 0.27395, 0.37912, and setup to rising CLK
     -0.147754, -0.0424999, 0.111206 and -0.108379, -0.0125978, 0.117243 ns."""
 
-    SETUP_RISE = 'values ("0.272538, 0.372632, 0.504082")'
-    SETUP_FALL = 'values ("0.351288, 0.44594, 0.575086")'
+    SETUP_RISE = 'values ("0.285156, 0.384218, 0.516937")'
+    SETUP_FALL = 'values ("0.362031, 0.457496, 0.58673")'
     HOLD_RISE = 'values ("0.263114, 0.350825, 0.459904")'
     QUIET_RISE = 'values ("-0.147754, -0.0424999, 0.111206")'
     QUIET_FALL = 'values ("-0.108379, -0.0125978, 0.117243")'
@@ -570,7 +570,7 @@ class LatchSpecify(unittest.TestCase):
         text = self.written()
         for line in ("(D => Q) = (0.215, 0.220);", "(CLK => Q) = (0.192, 0.241);",
                      "(D => ERROR) = (0.403, 0.403);", "(CLK => ERROR) = (0.929, 0.929);",
-                     "$setup(D, negedge CLK, 0.575);", "$hold(negedge CLK, D, 0.460);",
+                     "$setup(D, negedge CLK, 0.587);", "$hold(negedge CLK, D, 0.460);",
                      "parameter real CLKD_NS = 0.108;"):
             with self.subTest(line=line):
                 self.assertEqual(text.count(line), 1)

@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "char"))
 import constraint_slews as study  # noqa: E402
 
 INDEX = (0.015, 0.32, 1.3)
-DATA = (0.015, 0.075, 0.32, 1.3)
-CLOCK = (0.015, 0.075, 0.32, 1.3)
+DATA = (0.015, 0.075, 0.32, 0.65, 1.3)
+CLOCK = (0.015, 0.075, 0.32, 0.65, 1.3)
 
 
 def plane(a, b, c):
@@ -74,6 +74,12 @@ class Candidates(unittest.TestCase):
         with self.assertRaisesRegex(study.StudyError, "lacks the transitions 0.32"):
             study.candidates("setup", {(d, k): 0.0 for d in (0.015, 0.075, 1.3) for k in CLOCK},
                              (0.015, 0.075, 1.3), CLOCK)
+
+    def test_longest_points(self):
+        # the setups are taken with D at its largest transition, the hold with CLK at its largest
+        self.assertEqual(study.longest_point("setup"), (1.3, 0.015))
+        self.assertEqual(study.longest_point("quiet"), (1.3, 0.015))
+        self.assertEqual(study.longest_point("hold"), (0.015, 1.3))
 
     def test_garbled_transitions_are_refused(self):
         for word in ("0.1,x", "0,0.3", ""):

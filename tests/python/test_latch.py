@@ -136,6 +136,24 @@ class ConstraintSearches(unittest.TestCase):
                 self.assertAlmostEqual(-found, 0.102, delta=0.006)
                 self.assertEqual(self.tries("setup", 1), ["try0", "try1"])
 
+    def test_table_from_brackets(self):
+        # the stand-in's setup does not move with D's transition, so each
+        # entry after the first, and the falling D's first from the rising
+        # D's, is found from its bracket in one run
+        cell, runs = stand_in(self.folder), self.folder / "runs"
+        slews = (SLEW, 0.32)
+        rise = latch.simulate_table(cell, "setup", 1, TT, runs, slews, (SLEW,), latch.CONSTRAINT_LOAD)
+        fall = latch.simulate_table(cell, "setup", 0, TT, runs, slews, (SLEW,), latch.CONSTRAINT_LOAD,
+                                    {key: value[0] for key, value in rise.items()})
+        for sense, table in ((1, rise), (0, fall)):
+            self.assertEqual(sorted(table), [(0, 0), (1, 0)])
+            for (i, _), (good, _) in table.items():
+                with self.subTest(sense=sense, entry=i):
+                    self.assertAlmostEqual(-good, 0.102, delta=0.006)
+                    if (sense, i) != (1, 0):
+                        folder = runs / "tt" / "usted_tedl_1" / latch.entry_name("setup", sense, slews[i], SLEW)
+                        self.assertEqual(sorted(path.name for path in folder.iterdir()), ["try0"])
+
     def test_garbled_netlist_fails(self):
         path = self.folder / "garbled.sp"
         path.write_text("* garbled\n.subckt usted_tedl_1 D CLK Q ERROR VDD VSS\nr1 D\n.ends\n")
@@ -297,7 +315,7 @@ def trial_deck(corner, kind, sense, arrivals, data_slew, clock_slew):
              "xdut d clk q error vdd vss usted_tedl_1",
              f"cq q 0 {load}p", f"cerror error 0 {load}p", ".control"]
     for k, arrival in enumerate(arrivals):
-        lines += [f"alterparam at={against + arrival - data_ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2:.6g}n",
+        lines += [f"alterparam at={against + arrival - data_ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2:.6g}n 0 10p",
                   f"meas tran error_at_{k} find v(error) at={fall + ramp / 2:.6g}n",
                   f"meas tran peak_{k} max v(error) from={rise:.6g}n to={end:.6g}n",
                   f"meas tran q_{k} find v(q) at={end:.6g}n"]
@@ -315,9 +333,10 @@ def passes(corner, kind, sense, found, k):
     return found[f"peak_{k}"][0] < 0.1 * vdd
 
 
-# This deck steps time by 2 ps, where the characteriser leaves the step to
-# the truncation error, and ERROR's peak near the no-error arrival grows by
-# about 12 mV per ps, so the bound is tried 2 ps to its passing side.
+# This deck takes ngspice's default tolerances and steps of at most 10 ps,
+# where the characteriser takes tighter tolerances and steps of up to 50 ps,
+# and ERROR's peak near the no-error arrival grows by about 12 mV per ps,
+# so the bound is tried 2 ps to its passing side.
 SLACK = 0.002
 
 

@@ -20,7 +20,7 @@
  * The setups are tables over D's transition, taken with CLK's smallest, and
  * the hold a table over CLK's, taken with D's smallest, where each is
  * longest, so that they hold over every transition of both pins. They hold
- * a load of 0.0035 pF on Q and ERROR and are the passing side of a bisection.
+ * a load of 0.008 pF on Q and ERROR and are the passing side of a bisection.
  * The latch's D and CLK carry the energy of an edge that switches no
  * output, D's while CLK is low. Q's energy from D is that of the whole D
  * edge with ERROR already set; ERROR's from D, Q's from CLK and ERROR's
@@ -145,11 +145,11 @@ library (usted_tt_1p20V_25C) {
         timing_type : setup_falling;
         rise_constraint (usted_constraint_d_3) {
           index_1 ("0.015, 0.32, 1.3");
-          values ("0.272538, 0.372632, 0.504082");
+          values ("0.285156, 0.384218, 0.516937");
         }
         fall_constraint (usted_constraint_d_3) {
           index_1 ("0.015, 0.32, 1.3");
-          values ("0.351288, 0.44594, 0.575086");
+          values ("0.362031, 0.457496, 0.58673");
         }
       }
       timing () {

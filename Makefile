@@ -270,12 +270,12 @@ compare: extract
 # TED latch constraints against D's and CLK's transitions
 # ----------------------------------------------------------------------------
 
-# full searches over both transitions at tt and ss, about 30 minutes on 4
+# full searches over both transitions at tt and ss, about 35 minutes on 4
 # cores; needs build/extracted and build/lef, outside CI
 .PHONY: constraint-slews
 constraint-slews: extract
 	python3 char/constraint_slews.py --corners tt ss --data-slews 0.015,0.075,0.16,0.32,0.65,1.3 \
-	  --clock-slews 0.015,0.075,0.32,1.3 --loads 0.0035,0.008,0.018 --workers $(JOBS) --out doc/constraint_slews.rst
+	  --clock-slews 0.015,0.075,0.16,0.32,0.65,1.3 --loads 0.0035,0.008,0.018 --workers $(JOBS) --out doc/constraint_slews.rst
 
 # ----------------------------------------------------------------------------
 # Length study of the LV devices

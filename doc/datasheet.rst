@@ -324,8 +324,8 @@ falling CLK. The rows ``slow_d_strobes``, ``slow_d_q`` and
 ``slow_d_error`` run at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. On the
 extracted latch, in runs of ``signoff sim signoff/usted.toml ted_slow_d``
 with each row's setups at LIBCOMMIT, all 10 edges at each corner are
-taken by Q and raise ERROR; for the edge at the setup ERROR stood at 91.4%
-of VDD (tt) and 92.4% (ss) at falling CLK.
+taken by Q and raise ERROR; for the edge at the setup ERROR stood at 91.3%
+of VDD (tt) and 92.3% (ss) at falling CLK.
 
 K is held only by the keeper while CLKd is high, so both benches print
 ``k_droop_pct``, the largest fall of K below VDD while CLKd is high, as a
@@ -553,8 +553,8 @@ taken with ERROR already set, and those of D to ERROR from the first D
 edge of a watch phase, the worse of the two D edges.
 
 Three constraints of D are given, each for both D edges and each a table
-over one pin's transition at 0.015, 0.32 and 1.3 ns, the smallest and the
-largest that the files allow and one between. The setups to falling and to
+over one pin's transition at 0.015, 0.075, 0.32, 0.65 and 1.3 ns, from the
+smallest to the largest that the files allow. The setups to falling and to
 rising CLK run over D's transition with CLK at 0.015 ns, and the hold over
 CLK's with D at 0.015 ns. Full searches over both transitions at tt and ss
 find each constraint longest at that transition of the other pin, so each
@@ -614,11 +614,10 @@ holds them equal to a fresh run in every CI run. The hold is longer than the lat
 for Q, because an edge soon after falling CLK still meets CLKd high and
 would raise ERROR in the CLK low, where it is captured. The arcs check of
 the sign-off command, run on these files with ``signoff run --only arcs``,
-passes every delay, slew, capacitance, energy, leakage, hold and no-error
-item of the latch and three of its four setup items. It judges the setup to
-falling CLK by Q alone, and for a falling D at ss finds Q still right 30%
-short of the table's entry, so that item stays open in a ``tool:`` row of
-``signoff/pending``. The project's own test (``tests/python/test_latch.py``)
+passes every delay, slew, capacitance, energy, leakage, setup, hold and
+no-error item of the latch, each constraint at one entry of its table. It
+judges the setup to falling CLK by Q alone, without ERROR's part of that
+setup. The project's own test (``tests/python/test_latch.py``)
 holds the extracted latch to each constraint of both files at both ends of
 its table, and the setup to falling CLK also with CLK at 1.3 ns, and fails
 it 2% or 5 ps past the entry, in a deck of its own. The slow D rows of

@@ -44,7 +44,7 @@ module usted_tedl_1 (D, CLK, Q, ERROR);
         (D => ERROR) = (0.403, 0.403);
         (CLK => ERROR) = (0.929, 0.929);
         $setup(D, negedge CLK, 0.587);
-        $hold(negedge CLK, D, 0.460);
+        $hold(negedge CLK, D, 0.459);
     endspecify
     // end of generated specify block
 endmodule

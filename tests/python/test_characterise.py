@@ -531,16 +531,16 @@ class Specify(unittest.TestCase):
 
 class LatchSpecify(unittest.TestCase):
     """The latch's model from tedl_only.lib, whose D constraints are tables
-    over 0.015, 0.32 and 1.3 ns: setup 0.285156, 0.384218, 0.516937 (rise)
-    and 0.362031, 0.457496, 0.58673 (fall), hold 0.263114, 0.350825,
-    0.459904 and 0.186239, 0.27395, 0.37912, and setup to rising CLK
-    -0.147754, -0.0424999, 0.111206 and -0.108379, -0.0125978, 0.117243 ns."""
+    over 0.015, 0.075, 0.32, 0.65 and 1.3 ns: setup 0.285156 ... 0.516381
+    (rise) and 0.362031 ... 0.586586 (fall), hold 0.263114 ... 0.45939 and
+    0.186239 ... 0.378799, and setup to rising CLK -0.147754 ... 0.110437
+    and -0.108379 ... 0.116757 ns."""
 
-    SETUP_RISE = 'values ("0.285156, 0.384218, 0.516937")'
-    SETUP_FALL = 'values ("0.362031, 0.457496, 0.58673")'
-    HOLD_RISE = 'values ("0.263114, 0.350825, 0.459904")'
-    QUIET_RISE = 'values ("-0.147754, -0.0424999, 0.111206")'
-    QUIET_FALL = 'values ("-0.108379, -0.0125978, 0.117243")'
+    SETUP_RISE = 'values ("0.285156, 0.307656, 0.38331, 0.443783, 0.516381")'
+    SETUP_FALL = 'values ("0.362031, 0.386937, 0.458294, 0.513988, 0.586586")'
+    HOLD_RISE = 'values ("0.263114, 0.287489, 0.352196, 0.399122, 0.45939")'
+    QUIET_RISE = 'values ("-0.147754, -0.125254, -0.0426074, 0.0243378, 0.110437")'
+    QUIET_FALL = 'values ("-0.108379, -0.0834727, -0.0131569, 0.0434201, 0.116757")'
 
     def setUp(self):
         self.folder = Path(tempfile.mkdtemp(prefix="specify_latch_"))
@@ -570,7 +570,7 @@ class LatchSpecify(unittest.TestCase):
         text = self.written()
         for line in ("(D => Q) = (0.215, 0.220);", "(CLK => Q) = (0.192, 0.241);",
                      "(D => ERROR) = (0.403, 0.403);", "(CLK => ERROR) = (0.929, 0.929);",
-                     "$setup(D, negedge CLK, 0.587);", "$hold(negedge CLK, D, 0.460);",
+                     "$setup(D, negedge CLK, 0.587);", "$hold(negedge CLK, D, 0.459);",
                      "parameter real CLKD_NS = 0.108;"):
             with self.subTest(line=line):
                 self.assertEqual(text.count(line), 1)
@@ -579,12 +579,12 @@ class LatchSpecify(unittest.TestCase):
         self.assertEqual(text, self.written())
 
     def test_larger_constraint_of_either_order(self):
-        for rise, fall in (("0.4, 0.7, 0.5", "0.3, 0.6, 0.65"), ("0.3, 0.6, 0.65", "0.4, 0.7, 0.5")):
+        for rise, fall in (("0.4, 0.7, 0.5, 0.2, 0.1", "0.3, 0.6, 0.65, 0.2, 0.1"), ("0.3, 0.6, 0.65, 0.2, 0.1", "0.4, 0.7, 0.5, 0.2, 0.1")):
             with self.subTest(rise=rise, fall=fall):
                 self.replaced((self.SETUP_RISE, f'values ("{rise}")'), (self.SETUP_FALL, f'values ("{fall}")'))
                 self.assertIn("$setup(D, negedge CLK, 0.700);", self.written())
-        for rise, fall, arrival in (("-0.05, 0.1, 0.2", "-0.2, 0.3, 0.4", "0.050"),
-                                    ("-0.2, 0.3, 0.4", "-0.05, 0.1, 0.2", "0.050")):
+        for rise, fall, arrival in (("-0.05, 0.1, 0.2, 0.3, 0.4", "-0.2, 0.3, 0.4, 0.5, 0.6", "0.050"),
+                                    ("-0.2, 0.3, 0.4, 0.5, 0.6", "-0.05, 0.1, 0.2, 0.3, 0.4", "0.050")):
             with self.subTest(rise=rise, fall=fall):
                 self.replaced((self.QUIET_RISE, f'values ("{rise}")'), (self.QUIET_FALL, f'values ("{fall}")'))
                 self.assertIn(f"parameter real CLKD_NS = {arrival};", self.written())
@@ -607,7 +607,7 @@ class LatchSpecify(unittest.TestCase):
 
     def test_garbled_constraint_is_refused(self):
         self.replaced((self.HOLD_RISE, 'values ("0.2, 0.3")'))
-        with self.assertRaisesRegex(specify.SpecifyError, "holds 2 values for 3 by 1 index points"):
+        with self.assertRaisesRegex(specify.SpecifyError, "holds 2 values for 5 by 1 index points"):
             self.written()
 
 

@@ -78,13 +78,13 @@ library (usted_tt_1p20V_25C) {
     variable_1 : input_transition_time;
     index_1 ("0.015, 0.035, 0.075, 0.16, 0.32, 0.65, 1.3");
   }
-  lu_table_template (usted_constraint_d_3) {
+  lu_table_template (usted_constraint_d_5) {
     variable_1 : constrained_pin_transition;
-    index_1 ("0.015, 0.32, 1.3");
+    index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
   }
-  lu_table_template (usted_constraint_clk_3) {
+  lu_table_template (usted_constraint_clk_5) {
     variable_1 : related_pin_transition;
-    index_1 ("0.015, 0.32, 1.3");
+    index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
   }
   cell (usted_tedl_1) {
     area : 170.554;
@@ -143,37 +143,37 @@ library (usted_tt_1p20V_25C) {
       timing () {
         related_pin : "CLK";
         timing_type : setup_falling;
-        rise_constraint (usted_constraint_d_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("0.285156, 0.384218, 0.516937");
+        rise_constraint (usted_constraint_d_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("0.285156, 0.307656, 0.38331, 0.443783, 0.516381");
         }
-        fall_constraint (usted_constraint_d_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("0.362031, 0.457496, 0.58673");
+        fall_constraint (usted_constraint_d_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("0.362031, 0.386937, 0.458294, 0.513988, 0.586586");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : hold_falling;
-        rise_constraint (usted_constraint_clk_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("0.263114, 0.350825, 0.459904");
+        rise_constraint (usted_constraint_clk_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("0.263114, 0.287489, 0.352196, 0.399122, 0.45939");
         }
-        fall_constraint (usted_constraint_clk_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("0.186239, 0.27395, 0.37912");
+        fall_constraint (usted_constraint_clk_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("0.186239, 0.210614, 0.272798, 0.319723, 0.378799");
         }
       }
       timing () {
         related_pin : "CLK";
         timing_type : setup_rising;
-        rise_constraint (usted_constraint_d_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("-0.147754, -0.0424999, 0.111206");
+        rise_constraint (usted_constraint_d_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("-0.147754, -0.125254, -0.0426074, 0.0243378, 0.110437");
         }
-        fall_constraint (usted_constraint_d_3) {
-          index_1 ("0.015, 0.32, 1.3");
-          values ("-0.108379, -0.0125978, 0.117243");
+        fall_constraint (usted_constraint_d_5) {
+          index_1 ("0.015, 0.075, 0.32, 0.65, 1.3");
+          values ("-0.108379, -0.0834727, -0.0131569, 0.0434201, 0.116757");
         }
       }
       internal_power () {

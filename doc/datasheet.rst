@@ -323,7 +323,7 @@ after falling CLK, and at ERROR when ERROR is not above 90% of VDD at
 falling CLK. The rows ``slow_d_strobes``, ``slow_d_q`` and
 ``slow_d_error`` run at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. On the
 extracted latch, in runs of ``signoff sim signoff/usted.toml ted_slow_d``
-with each row's setups at LIBCOMMIT, all 10 edges at each corner are
+with each row's setups at 1ebd291, all 10 edges at each corner are
 taken by Q and raise ERROR; for the edge at the setup ERROR stood at 91.3%
 of VDD (tt) and 92.3% (ss) at falling CLK.
 
@@ -609,7 +609,7 @@ leakage, mean      2520            14018
 =================  ==============  ==============
 
 Every figure was read from the Liberty files that ``make lib`` wrote and
-that were committed at LIBCOMMIT. The sign-off command's ``rebuilt`` check
+that were committed at 1ebd291. The sign-off command's ``rebuilt`` check
 holds them equal to a fresh run in every CI run. The hold is longer than the latch needs
 for Q, because an edge soon after falling CLK still meets CLKd high and
 would raise ERROR in the CLK low, where it is captured. The arcs check of

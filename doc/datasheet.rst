@@ -564,7 +564,9 @@ constraint-slews``). The first entry of a table is found by a coarse sweep
 of eight arrivals and eight halvings of the step in which the cell first
 fails, and each later entry by halvings to 2 ps of a bracket that the
 entries before it predict, or by the full sweep where that bracket does not
-hold the boundary. All are taken with 8 fF on Q and on ERROR, two row
+hold the boundary. Read by linear interpolation, as STA reads them, the
+tables lie at most 6.3 ps (tt) and 4.4 ps (ss) below full searches at the
+study's grid, which adds 0.16 ns to the index points on both pins. All are taken with 8 fF on Q and on ERROR, two row
 inputs and a wire: the setup to falling CLK grows with ERROR's load, and
 the hold and the setup to rising CLK do not move with it (same study). They
 are defined below.

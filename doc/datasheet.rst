@@ -558,7 +558,7 @@ smallest to the largest that the files allow. The setups to falling and to
 rising CLK run over D's transition with CLK at 0.015 ns, and the hold over
 CLK's with D at 0.015 ns. Full searches over both transitions at tt and ss
 find each constraint longest at that transition of the other pin, so each
-table holds over every transition of both pins (the study "TED latch
+table holds for every transition of the other pin (the study "TED latch
 constraints against the transitions of D and CLK", ``make
 constraint-slews``). The first entry of a table is found by a coarse sweep
 of eight arrivals and eight halvings of the step in which the cell first
@@ -566,8 +566,8 @@ fails, and each later entry by halvings to 2 ps of a bracket that the
 entries before it predict, or by the full sweep where that bracket does not
 hold the boundary. Read by linear interpolation, as STA reads them, the
 tables lie at most 6.3 ps (tt) and 4.4 ps (ss) below full searches at the
-study's grid, which adds 0.16 ns to the index points on both pins. All are taken with 8 fF on Q and on ERROR, two row
-inputs and a wire: the setup to falling CLK grows with ERROR's load, and
+study's grid, which adds 0.16 ns to the index points on both pins. All are
+taken with 8 fF on Q and on ERROR, two row inputs and a wire: the setup to falling CLK grows with ERROR's load, and
 the hold and the setup to rising CLK do not move with it (same study). They
 are defined below.
 

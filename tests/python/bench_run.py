@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
-# bench_run.py    one ngspice run of a bench, as the tests read it
+# bench_run.py    one ngspice run of a bench as the tests read it, and its netlists
 # ----------------------------------------------------------------------------
+
+import re
 
 import ngspice
 
@@ -17,3 +19,9 @@ class Run:
     @property
     def void(self):
         return self.code != 0 or bool(self.errors)
+
+
+def x_lines(source, target):
+    """A CDL with every MOS line as a subcircuit instance."""
+    target.write_text(re.sub(r"(?m)^M", "XM", source.read_text()))
+    return target

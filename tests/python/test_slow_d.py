@@ -18,7 +18,7 @@ import liberty  # noqa: E402
 import ngspice  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "python"))
-from bench_run import Run  # noqa: E402
+from bench_run import Run, x_lines  # noqa: E402
 
 BENCH = ROOT / "benches" / "ted_slow_d.sp"
 CONFIG = ROOT / "signoff" / "usted.toml"
@@ -59,12 +59,6 @@ RUNS = {
 
 results = {}
 folder = None
-
-
-def x_lines(source, target):
-    """A CDL with every MOS line as a subcircuit instance."""
-    target.write_text(re.sub(r"(?m)^M", "XM", source.read_text()))
-    return target
 
 
 def simulate(name):

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "char"))
 import ngspice  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "tests" / "python"))
-from bench_run import Run  # noqa: E402
+from bench_run import Run, x_lines  # noqa: E402
 
 BENCH = ROOT / "benches" / "ted_load.sp"
 CASES = ROOT / "tests" / "cases" / "ted"
@@ -81,12 +81,6 @@ folder = None
 # ----------------------------------------------------------------------------
 # Decks and runs
 # ----------------------------------------------------------------------------
-
-def x_lines(source, target):
-    """A CDL with every MOS line as a subcircuit instance."""
-    target.write_text(re.sub(r"(?m)^M", "XM", source.read_text()))
-    return target
-
 
 def deck(latch, cells, place, timed=False):
     title, text = ngspice.deck_parts(BENCH)

@@ -19,7 +19,7 @@
  * that raises no ERROR (negative: D may arrive that long after rising CLK).
  * The setups are tables over D's transition, taken with CLK's smallest, and
  * the hold a table over CLK's, taken with D's smallest, where each is
- * longest, so that they hold over every transition of both pins. They hold
+ * longest, so that they hold for every transition of the other pin. They hold
  * a load of 0.008 pF on Q and ERROR and are the passing side of a bisection.
  * The latch's D and CLK carry the energy of an edge that switches no
  * output, D's while CLK is low. Q's energy from D is that of the whole D

@@ -35,10 +35,10 @@ HIGH_LEVEL = 0.9
 LOW_LEVEL = 0.1
 
 # Each constraint is a table over the 20% to 80% time of one pin, at five
-# transitions from the smallest to the largest that the files allow, closer
-# where the constraint bends most (at small transitions), taken with
-# the other pin at the transition where the constraint is longest, so that
-# it holds over every transition of both. The setups to falling and to
+# of the library's slew index points from the smallest to the largest
+# transition that the files allow, taken with the other pin at the
+# transition where the constraint is longest, so that it holds for every
+# transition of the other pin. The setups to falling and to
 # rising CLK grow as D's transition grows and are longest with CLK's
 # smallest; the hold grows as CLK's grows and is longest with D's smallest
 # (the study "TED latch constraints against the transitions of D and CLK"

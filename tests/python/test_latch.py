@@ -315,7 +315,8 @@ def trial_deck(corner, kind, sense, arrivals, data_slew, clock_slew):
              "xdut d clk q error vdd vss usted_tedl_1",
              f"cq q 0 {load}p", f"cerror error 0 {load}p", ".control"]
     for k, arrival in enumerate(arrivals):
-        lines += [f"alterparam at={against + arrival - data_ramp / 2:.6g}n", "reset", f"tran 2p {end + 0.2:.6g}n 0 10p",
+        lines += [f"alterparam at={against + arrival - data_ramp / 2:.6g}n", "reset",
+                  f"tran 2p {end + 0.2:.6g}n 0 10p",
                   f"meas tran error_at_{k} find v(error) at={fall + ramp / 2:.6g}n",
                   f"meas tran peak_{k} max v(error) from={rise:.6g}n to={end:.6g}n",
                   f"meas tran q_{k} find v(q) at={end:.6g}n"]

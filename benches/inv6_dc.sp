@@ -11,7 +11,7 @@ vsupply  vdd  0  {vdd}
 vinput   k    0  0
 
 * inverter 6 at its drawn sizes, K in and ERROR out
-XMNE  error  k  0    0    sg13_lv_nmos  w=0.15u l=0.16u
+XMNE  error  k  0    0    sg13_lv_nmos  w=0.47u l=0.16u
 XMPE  error  k  vdd  vdd  sg13_lv_pmos  w=1.12u l=0.13u
 
 * ----------------------------------------------------------------------------

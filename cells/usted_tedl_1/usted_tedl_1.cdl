@@ -79,17 +79,20 @@ MPT2   qb     CLK    m     VDD  sg13_lv_pmos  w=0.36u l=0.13u
 * 0.20 um holds the stack six times the keeper at sf and -40 C. The stack
 * is drawn as two equal stacks of half width side by side (a and b), whose
 * middle nodes are not joined; by symmetry they carry the same voltage.
-MPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.30u l=0.30u
+* MP1 at 0.60 um recharges K early in CLK low, which the end of the error
+* waits on.
+MPK    k      clkd   VDD   VDD  sg13_lv_pmos  w=0.60u l=0.30u
 MNK1a  kma    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
 MNK2a  kma    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 MNK1b  kmb    pulse  k     VSS  sg13_lv_nmos  w=0.50u l=0.20u
 MNK2b  kmb    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 
-* inverter 6 drives e, the error state; a weak NMOS raises its threshold,
-* so that a small dip of K sets it. At 0.13 um it left ERROR above half
-* VDD at the end of the CLK low after an error cycle in the extracted cell
-* (sf, -40 C, 0.35 V); 0.16 um clears it in time.
-MNE    e      k      VSS   VSS  sg13_lv_nmos  w=0.15u l=0.16u
+* inverter 6 drives e, the error state. Its NMOS at the row's width pulls
+* e down soon after MP1 has recharged K, so that under mismatch ERROR ends
+* its error inside CLK low at sf, -40 C, 0.35 V, where a minimum-width NMOS
+* left e above a third of VDD in some samples ("TED latch error end under
+* mismatch").
+MNE    e      k      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.16u
 MPE    e      k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
 * keeper inverter 5, stacked, back to K through a TG open while CLKd is high

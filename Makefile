@@ -260,6 +260,99 @@ $(addprefix output-stage-,$(STAGE_CASES)): output-stage-%:
 	fi
 
 # ----------------------------------------------------------------------------
+# TED latch error end under mismatch
+# ----------------------------------------------------------------------------
+
+# Each candidate edits the latch of c33024d (inverter 6's NMOS 0.15/0.16 um,
+# MP1 0.30/0.30 um, the eb inverter's PMOS 0.36 um) in a copy of the project,
+# with the sed scripts end_cdl_NAME on its schematic and end_stk_NAME on its
+# stick file, and runs ted_mc at the three Monte Carlo rows' points with
+# their 50 seeds, on the schematic. The cases of END_DRAWN are also drawn,
+# checked (drc and lvs), extracted and run on the extracted netlist, and
+# those of END_DETECT run the detection bench at 0.35 V on the schematic.
+# "before" is the latch of 3d21ed3, before its output stages. Outside CI;
+# needs git and build/tools.
+END_WORK   := $(BUILD)/error_end
+END_BASE   := c33024d
+END_CASES  := before base mne30 mne47 mne30_l20 eb112 mne30_eb112 mne30_mp60 mne47_eb112 mne47_mp60 mne47_eb112_mp60
+END_DRAWN  := mne30 mne30_mp60 mne47 mne47_mp60 mne47_eb112_mp60
+END_DETECT := base mne47_eb112 mne47_mp60 mne47_eb112_mp60
+END_MC     := tt:25 fs:25 sf:-40
+
+END_N30C := s/^MNE \(.*\)w=0.15u/MNE \1w=0.30u/
+END_N47C := s/^MNE \(.*\)w=0.15u/MNE \1w=0.47u/
+END_L20C := s/^MNE \(.*\)l=0.16u/MNE \1l=0.20u/
+END_EBC  := s/^MPEA\(.*\)w=0.36u/MPEA\1w=1.12u/
+END_MPC  := s/^MPK \(.*\)w=0.30u/MPK \1w=0.60u/
+END_N30S := s/^\(device  MNE    22   n     k      \)0.15/\10.30/
+END_N47S := s/^\(device  MNE    22   n     k      \)0.15/\10.47/
+END_EBS  := s/^\(device  MPEA   21   p     e      \)0.36/\11.12/
+END_MPS  := s/^\(device  MPK    27   p     clkd   \)0.30/\10.60/
+
+end_cdl_mne30            := $(END_N30C)
+end_cdl_mne47            := $(END_N47C)
+end_cdl_mne30_l20        := $(END_N30C);$(END_L20C)
+end_cdl_eb112            := $(END_EBC)
+end_cdl_mne30_eb112      := $(END_N30C);$(END_EBC)
+end_cdl_mne30_mp60       := $(END_N30C);$(END_MPC)
+end_cdl_mne47_eb112      := $(END_N47C);$(END_EBC)
+end_cdl_mne47_mp60       := $(END_N47C);$(END_MPC)
+end_cdl_mne47_eb112_mp60 := $(END_N47C);$(END_EBC);$(END_MPC)
+end_stk_mne30            := $(END_N30S)
+end_stk_mne47            := $(END_N47S)
+end_stk_mne30_mp60       := $(END_N30S);$(END_MPS)
+end_stk_mne47_mp60       := $(END_N47S);$(END_MPS)
+end_stk_mne47_eb112_mp60 := $(END_N47S);$(END_EBS);$(END_MPS)
+
+# ted_mc at the rows' points on the copy's netlist ($2: --schematic or
+# nothing), one line a point with the correct samples and the failing seeds
+define end_mc
+	for point in $(END_MC); do \
+	  corner=$${point%%:*}; temp=$${point##*:}; out=build/mc_$1_$$corner; \
+	  (cd $$copy && signoff sim $(CONFIG) ted_mc $2 --corner $$corner --at vdd=0.35 --at temp=$$temp \
+	    -j 1 --out $$out) > $$copy/mc.log 2>&1; \
+	  logs=$$(ls -d $$copy/$$out/spec/ted_mc/*_sample_*); \
+	  echo "$* $1 $$corner $$temp C 0.35 V: $$(grep -l '^correct = 1' $$copy/$$out/spec/ted_mc/*/run.log | wc -l) of \
+	    $$(echo $$logs | wc -w) correct; failing seeds: $$(for run in $$logs; do \
+	    grep -q '^correct = 1' $$run/run.log || echo $${run##*_sample_}; done | sort -n | tr '\n' ' ')" \
+	    >> $$copy/figures.txt; \
+	done
+endef
+
+.PHONY: error-end $(addprefix error-end-,$(END_CASES))
+error-end: $(addprefix error-end-,$(END_CASES))
+	@cat $(foreach case,$(END_CASES),$(END_WORK)/$(case)/figures.txt)
+
+$(addprefix error-end-,$(END_CASES)): error-end-%:
+	@copy=$(END_WORK)/$*; rm -rf $$copy && mkdir -p $$copy/$(BUILD) && \
+	tar --exclude=./$(BUILD) --exclude=./.git -cf - . | tar -xf - -C $$copy; : > $$copy/figures.txt; \
+	if [ $* = before ]; then \
+	  git show 3d21ed3:cells/usted_tedl_1/usted_tedl_1.cdl > $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; \
+	else \
+	  git show $(END_BASE):cells/usted_tedl_1/usted_tedl_1.cdl > $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; \
+	  git show $(END_BASE):cells/usted_tedl_1/usted_tedl_1.stk > $$copy/cells/usted_tedl_1/usted_tedl_1.stk; \
+	  sed -i '$(end_cdl_$*)' $$copy/cells/usted_tedl_1/usted_tedl_1.cdl; \
+	  sed -i '$(end_stk_$*)' $$copy/cells/usted_tedl_1/usted_tedl_1.stk; \
+	fi; \
+	$(call end_mc,schematic,--schematic); \
+	if echo " $(END_DETECT) " | grep -q " $* "; then \
+	  (cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --at vdd=0.35 -j 1 --out build/detect) \
+	    > $$copy/detect.log 2>&1; \
+	  for run in $$copy/build/detect/spec/ted_detect/*; do \
+	    echo "$* schematic $$(basename $$run): $$(grep -h -E '^(setup_fall_clk_ns|flag_gap|missed_errors|false_errors|clear_faults) =' \
+	      $$run/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; done >> $$copy/figures.txt; \
+	fi; \
+	if echo " $(END_DRAWN) " | grep -q " $* "; then \
+	  cp -r $(BUILD)/gds $(BUILD)/lef $$copy/$(BUILD)/ && \
+	  $(MAKE) --no-print-directory -C $$copy -o tools cells TOOLS=$(CURDIR)/$(TOOLS) CELLS=usted_tedl_1 \
+	    > $$copy/cells.log 2>&1 || { echo "$*: cell not drawn"; exit 1; }; \
+	  (cd $$copy && signoff run $(CONFIG) --only drc,lvs) > $$copy/drc.log 2>&1; \
+	  grep -q '^PASS  drc' $$copy/drc.log && grep -q '^PASS  lvs' $$copy/drc.log || { echo "$*: drc or lvs fails"; exit 1; }; \
+	  (cd $$copy && signoff extract $(CONFIG)) > $$copy/extract.log 2>&1 || { echo "$*: extraction failed"; exit 1; }; \
+	  $(call end_mc,extracted,); \
+	fi
+
+# ----------------------------------------------------------------------------
 # Comparison with the kit
 # ----------------------------------------------------------------------------
 

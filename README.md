@@ -61,6 +61,7 @@ The Makefile has one target per step. The table below lists those built so far.
 | `stack-keeper` | the TED latch's stack, keeper and K leakage currents at fixed nodes |
 | `inv6-dc` | switching threshold of the TED latch's inverter 6 at 0.35 V, at every corner and -40, 25 and 125 C |
 | `output-stage` | the TED latch's output stage candidates run on copies of its schematic in `build/output_stage/`, outside CI (`doc/output_stage.rst` gives their figures) |
+| `error-end` | the TED latch's error-end candidates run on copies of the latch of c33024d in `build/error_end/`, on the schematic and for some drawn and extracted, outside CI (`doc/error_end.rst` gives their figures) |
 | `ted-table` | `doc/ted_extracted.rst` from the last `signoff run` (`char/ted_table.py --netlist schematic` writes `doc/ted_schematic.rst`, and `--command` names the command that made the runs) |
 | `window` | the timing-window check of the last `signoff run` (`char/window.py`) |
 | `mc-failures` | every failing or void Monte Carlo sample of the last `signoff run`, by seed (`char/mc_failures.py`) |

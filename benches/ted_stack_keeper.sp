@@ -31,7 +31,7 @@ XMNL1  lmid  0    kh    0    sg13_lv_nmos  w=1.00u l=0.20u
 XMNL2  lmid  vdd  0     0    sg13_lv_nmos  w=1.00u l=0.50u
 
 * leakage into K: MP1 off, CLKd high
-XMPL   kl    vdd  vdd   vdd  sg13_lv_pmos  w=0.30u l=0.30u
+XMPL   kl    vdd  vdd   vdd  sg13_lv_pmos  w=0.60u l=0.30u
 
 .control
 op

@@ -727,3 +727,9 @@ Faults found in the drawn latch after its reviews are listed below.
      - minor
      - Tables over D's or CLK's transition; chgtol 1e-16 at small loads.
      - Rows ``slow_d_*``; ``test_latch.py``.
+   * - DR-27
+     - At 0.35 V, ERROR stayed high past CLK low in up to 12 of 50 Monte
+       Carlo samples; e fell slowly through inverter 6's minimum NMOS.
+     - serious
+     - Inverter 6's NMOS and MP1 widened.
+     - Rows ``mc_*``; "TED latch error end under mismatch".

@@ -94,13 +94,18 @@ The eb inverter at 0.15/0.36 um pulls eb down slowly into the last stage,
 which lengthens the setup by half. Its NMOS at the row inverter's width
 takes back most of that, and its PMOS width leaves mc_cold unchanged,
 because the end of the error in CLK low waits mainly on inverter 6's
-narrow NMOS pulling e down. The drawn latch is x3_skewed_eb. With
-inverter 6's NMOS at 0.20 um, mc_cold rises to 38 of 50, but the hold
-bench on that schematic stopped at fs, -40 C, 0.35 V on ngspice's
-"timestep too small" (``signoff sim signoff/usted.toml ted_detect ted_hold
-ted_load inv_fo4 --schematic -j 6`` on a copy with that edit), so that
-length was not taken. The figures of the drawn latch after extraction are
-in the datasheet (Sections 6.2 and 6.4).
+narrow NMOS pulling e down. x3_skewed_eb was drawn. With inverter 6's
+NMOS at 0.20 um, mc_cold rises to 38 of 50, but the hold bench on that
+schematic stopped at fs, -40 C, 0.35 V on ngspice's "timestep too small"
+(``signoff sim signoff/usted.toml ted_detect ted_hold ted_load inv_fo4
+--schematic -j 6`` on a copy with that edit), so that length was not
+taken. The stop was the run's and not the circuit's: on a copy of c33024d
+with that edit, the same hold run stopped at node x, D's inverter, and
+ran to the end with Gear integration and with half the time step, with 22
+strobes, no false ERROR and K falling by 0.25% and 0.38% of VDD. Inverter
+6's NMOS and MP1 of the drawn latch were later widened ("TED latch error
+end under mismatch"); its figures after extraction are in the datasheet
+(Sections 6.2 and 6.4).
 
 4. Run
 ------

@@ -116,10 +116,10 @@ role                    paper        USTED
 ======================  ===========  ===========================================
 pulse-gated MN1         HVT          NMOS 1.00/0.20
 CLKd-gated MN2          LVT          NMOS 1.00/0.50
-precharge MP1           HVT          PMOS 0.30/0.30
+precharge MP1           HVT          PMOS 0.60/0.30
 keeper inverter 5       HVT          NMOS 0.15/0.13 stacked, PMOS 0.15/0.50 stacked
 keeper TG               (none)       NMOS 0.15/0.13, PMOS 0.15/0.13
-inverter 6              LVT          NMOS 0.15/0.16, PMOS 1.12/0.13
+inverter 6              LVT          NMOS 0.47/0.16, PMOS 1.12/0.13
 latch and pulse stages  (library)    NMOS 0.47/0.20, PMOS 1.12/0.13
 pulse AOI22             (XOR)        NMOS 0.47/0.20 stacked, PMOS 2.24/0.13 stacked
 delay chain             (inverters)  twelve stages, NMOS 0.47/0.20, PMOS 1.12/0.13
@@ -137,12 +137,13 @@ Three choices differ from the plan's mapping (USTED architecture, Section
   strong device below threshold, so it pulls the inverter's threshold down.
   In a probe run of the first schematic (not kept), with 0.47/0.50 the
   stack drew K down to 0.10 V at 0.35 V, tt, and ERROR stayed below 0.05 V.
-  At the drawn 0.15/0.16 the threshold lies between 0.154 V (fs, -40 C)
-  and 0.247 V (sf, 125 C) at 0.35 V, so a small dip of K sets ERROR. These
+  At the drawn 0.47/0.16 the threshold lies between 0.148 V (fs, -40 C)
+  and 0.230 V (sf, -40 C) at 0.35 V, so a small dip of K sets ERROR. These
   are DC sweeps of the inverter alone at tt, ss, fs and sf and at -40, 25
-  and 125 C, run by ``make inv6-dc`` at commit 6a820fe. The NMOS was first
-  drawn at 0.13 um (0.16 to 0.26 V), and 0.16 um was chosen because it
-  clears ERROR in time at sf, -40 C after extraction (Section 6.2).
+  and 125 C, run by ``make inv6-dc`` on the drawn sizes. Its width is the
+  row's, because with 0.15 um ERROR stayed above half VDD at the end of
+  CLK low in 12 of 50 Monte Carlo samples at sf, -40 C, 0.35 V after
+  extraction; the candidates are in "TED latch error end under mismatch".
 - The pulse comes from an AOI22 on x and yd and their complements y1 and
   y5, rather than from the library's xor, whose two inputs pass through one
   and two stages. Both D edges then pass the same number of stages. At the
@@ -159,19 +160,19 @@ leakage into K through MP1 with ERROR set and K low.
 ======  =====  =====  ==========  ===========  ==============  ==============  =============
 corner  C      VDD    stack (nA)  keeper (nA)  stack / keeper  out of K (pA)   into K (pA)
 ======  =====  =====  ==========  ===========  ==============  ==============  =============
-tt      25     0.35   376         5.33         70.5            30.8            2.36
-tt      -40    0.35   85.9        0.863        99.5            0.444           0.0504
-sf      25     0.35   176         16.2         10.9            9.32            6.78
-sf      -40    0.35   28.7        4.34         6.62            0.0938          0.163
-fs      25     0.35   700         1.78         393             77.8            0.86
-fs      125    0.35   1950        17.1         114             4920            108
-tt      25     1.20   132000      4640         28.5            66.7            2.8
-sf      -40    1.20   147000      5970         24.6            0.473           0.409
-fs      125    1.20   104000      3590         29.1            10000           137
+tt      25     0.35   376         5.33         70.5            30.8            3.94
+tt      -40    0.35   85.9        0.863        99.5            0.444           0.0847
+sf      25     0.35   176         16.2         10.9            9.32            9.98
+sf      -40    0.35   28.7        4.34         6.62            0.0938          0.232
+fs      25     0.35   700         1.78         393             77.8            1.58
+fs      125    0.35   1950        17.1         114             4920            214
+tt      25     1.20   132000      4640         28.5            66.7            4.83
+sf      -40    1.20   147000      5970         24.6            0.473           0.742
+fs      125    1.20   104000      3590         29.1            10000           276
 ======  =====  =====  ==========  ===========  ==============  ==============  =============
 
 The detector's own devices (MN1, MN2, MP1, inverter 5 and its TG, inverter
-6) take 1.18 um2 of gate area in all, of which MN1 and MN2 take 0.70 um2.
+6) take 1.33 um2 of gate area in all, of which MN1 and MN2 take 0.70 um2.
 
 The same currents of the extracted latch, with every device and junction
 at K, and its detection margin at 0.35 V are given in "TED latch leakage
@@ -432,7 +433,7 @@ The Monte Carlo rows run ``benches/ted_mc.sp`` on the extracted latch at
 cell has its own threshold, width, length and mobility shift. The deck
 measures the CLK-to-CLKd delay d of the sample in the same run and sets
 every time from it. A phase lasts 3d, edges take d/12 and the time step is
-d/20. The sequence has the ten cycles given below, with the ERROR that
+d/20, with a charge tolerance of 1e-15 C. The sequence has the ten cycles given below, with the ERROR that
 each must show at falling CLK.
 
 =====  ==================================================  ========
@@ -458,15 +459,18 @@ strobes were taken and its missed errors, false errors, clear faults and Q
 errors are all 0, and a measure that fails voids the run. The bench cannot
 afford the detection bench's search for the setup to falling CLK, so its
 late edges arrive at a fixed 1.2d before falling CLK. The detection bench
-puts that setup, with its guard, at 1.10d at fs and 25 C, 1.03d at tt and
-0.96d at sf and -40 C after extraction. On the latch before its output
-stages (commit 486882f), halving the time step gave the same verdict for
-19 samples of the three rows, among them all 15 that failed there.
+puts that setup, with its guard, at 1.14d at fs and 25 C, 1.06d at tt and
+0.99d at sf and -40 C after extraction. All 150 samples of the three rows
+gave the same verdicts when run again with half the time step and
+ngspice's default charge tolerance. With that default at the bench's own
+step, one sample of mc_cold stopped on "timestep too small" and another
+read correct against the finer run, which is why the bench sets 1e-15 C.
 
 The samples were first shown to differ as the kit's parameters predict.
 ``benches/mismatch_probe.sp`` measures the constant-current threshold
-(100 nA times W/L at 0.05 V) of two devices of each of six sizes that the
-latch uses, and the switching threshold of the extracted usted_inv_1, over
+(100 nA times W/L at 0.05 V) of two devices of each of six sizes, five of
+them the latch's (0.30/0.30 um was MP1's before it was widened), and the
+switching threshold of the extracted usted_inv_1, over
 the same 50 seeds at tt. ``char/mismatch_probe.py`` (``make mismatch-probe``)
 compares each spread with the kit's sigma, 3.9 mV um / sqrt(WL) for NMOS
 and 2.2 mV um / sqrt(WL) for PMOS. The spreads are given below in mV.
@@ -495,49 +499,43 @@ the counts from its run's log.
 =======  ======  ===========  ==============  ============================================================
 row      corner  temperature  correct of 50   failing seeds
 =======  ======  ===========  ==============  ============================================================
-mc_tt    tt      25 C         46              8, 10, 31, 45
-mc_skew  fs      25 C         49              31
-mc_cold  sf      -40 C        31              1, 3, 4, 8, 10, 11, 12, 14, 18, 19, 28, 30, 31, 32, 34, 42,
-                                              45, 47, 48
+mc_tt    tt      25 C         50              none
+mc_skew  fs      25 C         48              11, 49
+mc_cold  sf      -40 C        40              5, 8, 10, 14, 15, 16, 20, 25, 34, 43
 =======  ======  ===========  ==============  ============================================================
 
-No row is met. The failing samples show four kinds of failure, listed
-below by row with the cycles of the table above.
+mc_tt is met; mc_skew and mc_cold are not. The failing samples show four
+kinds of failure, listed below by row with the cycles of the table above.
 
 ======================================  =======================  ==================================
 failure                                 row                      seeds
 ======================================  =======================  ==================================
-ERROR above half VDD at the end of      mc_tt                    31, 45
+D edge at rising CLK raises ERROR       mc_cold                  8, 10, 14, 16, 20, 25, 43 (cycle
+                                                                 1), 34 (cycle 2)
+late edge not flagged                   mc_skew                  11, 49 (cycle 5)
+late edge not flagged                   mc_cold                  10, 15, 43 (cycle 5), 34 (cycle 8)
+ERROR above half VDD at the end of      mc_cold                  5, 14
 CLK low after every error cycle
-ERROR above half VDD at the end of      mc_skew                  31
-CLK low after every error cycle
-ERROR above half VDD at the end of      mc_cold                  1, 3, 10, 11, 12, 14, 19, 30, 31,
-CLK low after every error cycle                                  34, 42, 45
-D edge at rising CLK raises ERROR       mc_tt                    8, 10
-(cycle 1)
-D edge at rising CLK raises ERROR       mc_cold                  4, 8, 18, 32, 48, and 10, 19, 34
-(cycle 1)                                                        with the fault above
-late edge not flagged                   mc_cold                  8 (cycle 5), 10 (cycles 5 and 9),
-                                                                 31 (cycle 8)
-Q misses the late rising D (cycle 8)    mc_cold                  10, 12, 19, 28, 30, 31, 45, 47
+Q misses the late rising D (cycle 8)    mc_cold                  8, 25
 ======================================  =======================  ==================================
 
-Seeds 12, 19 and 30 also leave Q low at the end of cycle 0. In the first
-kind, K is recharged inside CLK low, but the error node e falls through
-inverter 6's narrow NMOS and then passes two output inverters, so ERROR
-is still above half VDD at the strobe. The second kind is the pulse of an
-on-time edge reaching into the watch phase, the same margin that the
-window check of Section 6.3 finds short at sf and -40 C. In the last two,
-the sample's setup to falling CLK exceeds the bench's fixed 1.2d. The
+Seed 25 also leaves Q wrong at the end of cycle 0. The first kind is the
+pulse of an on-time edge reaching into the watch phase, the margin that
+the window check of Section 6.3 finds short at sf and -40 C. In the
+second and the last, the sample's setup to falling CLK exceeds the
+bench's fixed 1.2d. In the third, K is recharged inside CLK low and e
+falls, but eb rises through the eb inverter's PMOS of 0.36 um too late
+for ERROR's last stage to pull ERROR below half VDD by the strobe. The
 figures come from the run that Section 6.2 names, read by
-``char/mc_failures.py`` and from each failing sample's log.
+``char/mc_failures.py``, and the cycles from each failing sample's deck
+run again with its inner nodes written out.
 
 Against the latch before its output stages, whose rows read 49, 48 and
-38 of 50 in the same benches, mc_skew gains one sample and mc_tt and
-mc_cold lose three and seven. On the schematic at sf, -40 C the latch
-before its output stages read 36 of 50 and the drawn one 31, and the
-inverter before ERROR's last stage at 0.47/1.12 um read 31 as well
-("TED latch output stage").
+38 of 50 in the same bench at ngspice's default charge tolerance, mc_tt
+gains one sample, mc_cold two and mc_skew is one short. Inverter 6's NMOS at 0.47 um and MP1 at 0.60 um
+took the end of the error back inside CLK low; the candidates, on the
+schematic and after extraction, are in "TED latch error end under
+mismatch".
 
 6.5 Liberty
 ~~~~~~~~~~~
@@ -639,18 +637,21 @@ row alone. ``make fault-drc`` draws every patch on a copy of its own and
 runs the kit's DRC on it, and CI requires each to be clean. ``make
 fault-points`` extracts those copies and runs the detection and hold
 benches at fs, 125 C and at sf, -40 C, both at 0.35 V, and at tt, 25 C,
-1.20 V. The figures below come from that target at ea3c0ff, with the clean
+1.20 V. The figures below come from that target at 7578f2c, with the clean
 latch's figure in parentheses from the extracted run that Section 6.2
-names, and the verdicts from the faults check of that run.
+names, and the verdicts from the faults check of that run. The keeper
+fault's mc_skew figure comes from ``signoff sim signoff/usted.toml ted_mc
+--corner fs --at vdd=0.35 --at temp=25`` on that target's copy of the
+faulty latch.
 
 =====================  ================  ========  ==============================================================
 fault                  row named         caught    figures with the fault (clean)
 =====================  ================  ========  ==============================================================
-keeper TG removed      mc_skew           no        mc_skew fails clean as well; k_droop_hot 100.2% (4.50%)
-MN2 at L = 0.13 um     detect_late_cold  yes       6 late edges missed at sf, -40 C (0); hold_k_droop 4.79% (4.72%)
-MN1 at L = 0.5 um      k_droop_hot       yes       K falls 17.11% of VDD (4.50%); hold_k_droop 25.37% (4.72%)
-D and CLKd swapped     k_droop_hot       yes       K falls 15.55% of VDD (4.50%); hold_k_droop 22.91% (4.72%)
-stack order swapped    none              no        K falls 4.32% of VDD (4.50%); hold_k_droop 4.70% (4.72%)
+keeper TG removed      mc_skew           no        mc_skew 27 of 50 (48), but it fails clean as well; k_droop_hot 3.48% (4.39%)
+MN2 at L = 0.13 um     detect_late_cold  yes       6 late edges missed at sf, -40 C (0); hold_k_droop 4.73% (4.69%)
+MN1 at L = 0.5 um      k_droop_hot       yes       K falls 16.18% of VDD (4.39%); hold_k_droop 24.84% (4.69%)
+D and CLKd swapped     k_droop_hot       yes       K falls 14.32% of VDD (4.39%); hold_k_droop 22.49% (4.69%)
+stack order swapped    none              no        K falls 4.13% of VDD (4.39%); hold_k_droop 4.65% (4.69%)
 =====================  ================  ========  ==============================================================
 
 The two faults that put a longer, leakier NMOS in the blocking position
@@ -664,12 +665,14 @@ sequence, and detect_late_cold catches that. The expected false ERROR
 stays a listed miss in ``signoff/pending``. With the stack's order swapped
 the middle node is discharged by pulses in CLK low and shares its charge
 with K when CLKd rises, but K falls less than on the clean latch at fs,
-125 C, 0.35 V, and at tt, 25 C, 1.20 V by 0.23% of VDD, where the clean
-latch's K does not fall below VDD. No row catches it, and
+125 C, 0.35 V, and not below VDD at tt, 25 C, 1.20 V, as on the clean
+latch. No row catches it, and
 the locked pending list holds no faults row for it, so the patch has no
 ``[[fault]]`` entry and its figures stand in
 ``plan:fault:stack_order_swapped``. The keeper fault fails mc_skew, as the
 specification asks, but mc_skew also fails on the clean latch (Section
-6.4), so the faults check cannot count it. At fs and 125 C the keeper
-without its TG holds K low against MP1, which raises 22 false errors in
-the detection bench.
+6.4), so the faults check cannot count it. With the fault, 22 samples
+of mc_skew leave ERROR above half VDD at the end of CLK low, because the
+keeper without its TG fights MP1 while MP1 recharges K, and one misses a
+late edge. At fs and 125 C
+the detection bench raises no false ERROR with the fault.

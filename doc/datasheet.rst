@@ -260,9 +260,10 @@ The detection rows run at tt, ss, fs and sf, at -40, 25 and 125 C, and at
 three points that they name, on the netlist that ``signoff extract``
 writes from the layout. The worst figure of each row is given below beside
 the schematic's, both at 0.35 V where a point is named. The extracted
-figures come from a run of ``signoff run signoff/usted.toml`` at aa2f24b
+figures come from a run of ``signoff run signoff/usted.toml`` at FINALRUN
 and the schematic's from ``signoff sim signoff/usted.toml ted_detect
-ted_hold inv_fo4 ted_load --schematic`` at the same commit. The whole
+ted_hold inv_fo4 ted_load --schematic`` at 7578f2c, whose schematic is
+the same. The whole
 tables, with the timing window at every point, are "TED latch after
 extraction" and "TED latch on its schematic", generated from those runs by
 ``char/ted_table.py`` (``make ted-table``).
@@ -275,13 +276,13 @@ detect_late       at most 0     0                   0
 no_false_error    at most 0     0                   0
 clears_in_low     at most 0     0                   0
 q_follows_d       at most 0     0                   0
-flag_gap          at most 2     1.77 (fs, -40 C)    1.66 (fs, -40 C)
-k_droop           at most 10%   4.81% (fs, 125 C)   4.50% (fs, 125 C)
-k_droop_hot       at most 10%   4.81% (fs, 125 C)   4.50% (fs, 125 C)
+flag_gap          at most 2     1.87 (fs, -40 C)    1.74 (fs, -40 C)
+k_droop           at most 10%   4.61% (fs, 125 C)   4.39% (fs, 125 C)
+k_droop_hot       at most 10%   4.61% (fs, 125 C)   4.39% (fs, 125 C)
 detect_late_cold  at most 0     0 (sf, -40 C)       0 (sf, -40 C)
 hold_strobes      at least 8    22                  22
 hold_low          at most 0     0                   0
-hold_k_droop      at most 10%   4.98% (fs, 125 C)   4.72% (fs, 125 C)
+hold_k_droop      at most 10%   4.89% (fs, 125 C)   4.69% (fs, 125 C)
 load_strobes      exactly 48    48                  48
 error_load        at most 0     0                   0
 q_load            at most 0     0                   0
@@ -306,8 +307,8 @@ With 0.2 pF on ERROR an edge is missed when ERROR never reaches 90% of VDD
 before it clears, and with 0.2 pF on Q when Q does not hold the new level
 10d after falling CLK. The rows run at tt, 25 C, 1.20 V, at ss, 125 C,
 1.08 V and at tt, 25 C, 0.35 V. ERROR's lowest peak over the 24 edges is
-100% of VDD at all three points after extraction and 99.5% or more on the
-schematic. ERROR is held only until CLKd has fallen, so the drive of its
+99.4% of VDD or more at all three points after extraction and 98.0% or
+more on the schematic. ERROR is held only until CLKd has fallen, so the drive of its
 last inverter sets the load it can lift in time. With the row inverter
 there, ERROR missed edges with 200 fF at 1.20 V and with 100 fF at
 0.35 V, and with twice it with 0.2 pF at 0.35 V. The candidates and
@@ -324,9 +325,9 @@ after falling CLK, and at ERROR when ERROR is not above 90% of VDD at
 falling CLK. The rows ``slow_d_strobes``, ``slow_d_q`` and
 ``slow_d_error`` run at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. On the
 extracted latch, in runs of ``signoff sim signoff/usted.toml ted_slow_d``
-with each row's setups at 1ebd291, all 10 edges at each corner are
-taken by Q and raise ERROR; for the edge at the setup ERROR stood at 91.3%
-of VDD (tt) and 92.3% (ss) at falling CLK.
+with each row's setups, in the run that names FINALRUN above, all 10 edges
+at each corner are taken by Q and raise ERROR; for the edge at the setup
+ERROR stood at 91.7% of VDD (tt) and 92.3% (ss) at falling CLK.
 
 K is held only by the keeper while CLKd is high, so both benches print
 ``k_droop_pct``, the largest fall of K below VDD while CLKd is high, as a
@@ -346,15 +347,15 @@ MP1, and at half VDD the falling step read up to 2.4% of VDD deeper at fs,
 largest at fs and 125 C, where the stack leaks most, and K does not fall
 below VDD at all at 1.20 V in the extracted run.
 
-Every row is met after extraction. Two changes of the drawn latch made it
-so. Inverter 0 first drove the latch as well, and x ran back over the
+Every row above is met after extraction. Two changes of the drawn latch
+made it so. Inverter 0 first drove the latch as well, and x ran back over the
 chain with 4 fF of wire, so each pulse started later while d stayed as it
 was. The pulse of a D edge at the no-error arrival then overlapped the rise
 of CLKd at five points at 0.35 V, and one cycle raised ERROR. The latch now
-takes D through an input inverter of its own. Inverter 6's NMOS is drawn at
-0.15/0.16 um, because at 0.13 um the extracted latch left ERROR at 0.177 V
-(half VDD is 0.175 V) at the end of the hold bench's opening CLK low at sf,
--40 C and 0.35 V.
+takes D through an input inverter of its own. Inverter 6's NMOS was first
+drawn at 0.15/0.13 um, and the extracted latch left ERROR at 0.177 V (half
+VDD is 0.175 V) at the end of the hold bench's opening CLK low at sf, -40 C
+and 0.35 V; it is now 0.47/0.16 um (Section 6.4).
 
 6.3 Arrival times
 ~~~~~~~~~~~~~~~~~
@@ -371,18 +372,18 @@ is in D-to-Q delays of the latch, the unit of row flag_gap.
 =====  ==========  =========  ================  ===============  =================  ==============
 VDD    netlist     no-error   setup             flag gap         worst no-error     worst gap
 =====  ==========  =========  ================  ===============  =================  ==============
-1.20   schematic   0.0627     0.363             1.35             0.0588 (fs, -40)   1.43 (fs, -40)
-1.20   extracted   0.0633     0.393             1.49             0.0594 (fs, -40)   1.52 (fs, 25)
-0.50   schematic   0.967      7.31              0.93             0.481 (tt, 125)    1.49 (fs, -40)
-0.50   extracted   1.29       8.24              0.91             0.504 (tt, 125)    1.43 (fs, -40)
-0.35   schematic   9.93       102.5             0.69             1.57 (tt, 125)     1.77 (fs, -40)
-0.35   extracted   10.6       116.7             0.65             1.67 (tt, 125)     1.66 (fs, -40)
+1.20   schematic   0.0765     0.375             1.56             0.0594 (fs, -40)   1.59 (fs, 25)
+1.20   extracted   0.0768     0.403             1.53             0.0596 (fs, -40)   1.57 (fs, 125)
+0.50   schematic   1.23       7.53              0.98             0.613 (tt, 125)    1.57 (fs, -40)
+0.50   extracted   1.29       8.4               0.94             0.638 (tt, 125)    1.47 (fs, -40)
+0.35   schematic   13.6       105.0             0.73             1.97 (fs, 125)     1.87 (fs, -40)
+0.35   extracted   10.5       119.0             0.64             1.67 (tt, 125)     1.74 (fs, -40)
 =====  ==========  =========  ================  ===============  =================  ==============
 
 The no-error arrival lies after rising CLK at every point, as the bound of
 Section 5.1 asks. The longest setup to falling CLK lies at ss, -40 C at the
-two lower supplies (schematic 79.9 and 10700 ns, extracted 92.3 and
-12200 ns) and at ss, 125 C at 1.20 V (0.484 and 0.532 ns).
+two lower supplies (schematic 80.5 and 11000 ns, extracted 91.9 and
+12400 ns) and at ss, 125 C at 1.20 V (0.500 and 0.545 ns).
 
 The D-to-Q delay of the latch moves with corner and supply far more than
 a gate delay does, so the flag gap of the extracted latch is also given
@@ -395,34 +396,33 @@ delays over the 12 points of that supply.
 =====  ===============  =========  =========  ==========  =========
 VDD    point            gap (D-Q)  gap (ns)   FO4 (ns)    gap (FO4)
 =====  ===============  =========  =========  ==========  =========
-1.20   tt, 25 C         1.49       0.155      0.0791      1.96
-1.20   ss, 125 C        1.47       0.210      0.105       2.00
-0.50   tt, 25 C         0.91       3.04       1.59        1.92
-0.50   sf, 25 C         1.11       3.52       1.65        2.14
-0.35   tt, 25 C         0.65       39.3       22.5        1.74
-0.35   sf, -40 C        1.37       407        191         2.13
+1.20   tt, 25 C         1.53       0.162      0.0791      2.05
+1.20   ss, 125 C        1.51       0.219      0.105       2.09
+0.50   tt, 25 C         0.94       3.17       1.59        2.00
+0.50   sf, 25 C         1.17       3.52       1.65        2.14
+0.35   tt, 25 C         0.64       39.1       22.5        1.73
+0.35   sf, -40 C        1.53       422        191         2.21
 =====  ===============  =========  =========  ==========  =========
 
-Over all 36 points the gap lies between 0.146 ns (fs, -40 C, 1.20 V) and
-3840 ns (ss, -40 C, 0.35 V), and between 1.55 FO4 (fs, -40 C, 0.35 V) and
-2.14 FO4 (sf, 25 C, 0.50 V). In D-to-Q delays it lies between 0.55 (ss,
--40 C, 0.35 V) and 1.66 (fs, -40 C, 0.35 V). The spread is a factor of
-1.38 in FO4 delays against 3.01 in D-to-Q delays. These figures come from
-the extracted run that Section 6.2 names.
+Over all 36 points the gap lies between 0.152 ns (fs, -40 C, 1.20 V) and
+3810 ns (ss, -40 C, 0.35 V), and between 1.63 FO4 (ss and fs, -40 C, 0.35
+V) and 2.21 FO4 (sf, -40 C, 0.35 V). In D-to-Q delays it lies between 0.54
+(ss, -40 C, 0.35 V) and 1.74 (fs, -40 C, 0.35 V). The spread is a factor
+of 1.36 in FO4 delays against 3.22 in D-to-Q delays. These figures come
+from the extracted run that Section 6.2 names.
 
 The first condition of the architecture's timing window (Section 5.1), d
-greater than the later pulse end, is not met at 6 of the 36 points on the
+greater than the later pulse end, is not met at 5 of the 36 points on the
 schematic and at 6 after extraction (ratio 1.00 or less in the tables),
-when every time is taken at half VDD. The ratio lies between 0.91 (sf,
--40 C, 0.35 V) and 1.14 (fs, -40 C, 0.35 V) on the schematic and between
-0.86 (sf, -40 C, 0.35 V) and 1.13 (fs, -40 C, 0.35 V) after extraction. The
-other two conditions hold everywhere: w over t_dis by at least 4.22 on the
-schematic (fs, -40 C, 0.35 V) and 3.31 after extraction (fs, -40 C,
-0.50 V), and d over t_start + t_dis by at least 1.64 and 1.54 (both at fs,
--40 C, 0.35 V). No on-time edge is flagged, because the part of the pulse
-that overlaps the watch phase is shorter than the discharge. The check is
-``char/window.py`` (``make window``), which runs outside CI, and the first
-condition stays unmet.
+when every time is taken at half VDD. The ratio lies between 0.92 (sf, -40
+C, 0.35 V) and 1.14 (fs, 25 C, 0.35 V) on the schematic and between 0.85
+(sf, -40 C, 0.35 V) and 1.13 (fs, -40 C, 0.35 V) after extraction. The
+other two conditions hold everywhere: w over t_dis by at least 4.00 on the
+schematic and 3.15 after extraction, and d over t_start + t_dis by at
+least 1.63 and 1.52 (all at fs, -40 C, 0.35 V). No on-time edge is
+flagged, because the part of the pulse that overlaps the watch phase is
+shorter than the discharge. The check is ``char/window.py`` (``make
+window``), which runs outside CI, and the first condition stays unmet.
 
 6.4 Monte Carlo
 ~~~~~~~~~~~~~~~
@@ -594,22 +594,22 @@ rising and falling output.
 =================  ==============  ==============
 figure             tt, 1.20 V      ss, 1.08 V
 =================  ==============  ==============
-D to Q             0.215, 0.220    0.322, 0.331
-CLK to Q           0.192, 0.241    0.279, 0.362
-D to ERROR         0.403           0.639
-CLK to ERROR       0.929           1.499
-setup, D 0.015     0.285, 0.362    0.472, 0.595
-setup, D 1.3       0.517, 0.587    0.794, 0.907
-hold, CLK 0.015    0.263, 0.186    0.419, 0.298
-hold, CLK 1.3      0.460, 0.379    0.699, 0.572
-no-error, D 0.015  -0.148, -0.108  -0.246, -0.184
-no-error, D 1.3    0.111, 0.117    0.106, 0.126
-D, CLK             9.35, 4.80      9.09, 4.64
-leakage, mean      2520            14018
+D to Q             0.217, 0.222    0.326, 0.333
+CLK to Q           0.192, 0.242    0.279, 0.363
+D to ERROR         0.413           0.655
+CLK to ERROR       0.791           1.258
+setup, D 0.015     0.292, 0.371    0.486, 0.610
+setup, D 1.3       0.526, 0.597    0.809, 0.923
+hold, CLK 0.015    0.249, 0.170    0.393, 0.269
+hold, CLK 1.3      0.445, 0.362    0.673, 0.542
+no-error, D 0.015  -0.155, -0.115  -0.259, -0.195
+no-error, D 1.3    0.105, 0.111    0.095, 0.116
+D, CLK             9.17, 5.02      8.91, 4.84
+leakage, mean      2548            14024
 =================  ==============  ==============
 
 Every figure was read from the Liberty files that ``make lib`` wrote and
-that were committed at 1ebd291. The sign-off command's ``rebuilt`` check
+that were committed at 5d87dd1. The sign-off command's ``rebuilt`` check
 holds them equal to a fresh run in every CI run. The hold is longer than the latch needs
 for Q, because an edge soon after falling CLK still meets CLKd high and
 would raise ERROR in the CLK low, where it is captured. The arcs check of

@@ -108,9 +108,17 @@ $(FAULT_RUNS): fault-points-%: fault-drc-%
 # ----------------------------------------------------------------------------
 LIB_CORNERS := tt ss
 
+# The corners run side by side, each with its share of the cores, so that
+# neither corner's last runs leave a core idle while the other waits; each
+# corner's output goes to build/lib_CORNER.log and is printed after both.
+LIB_WORKERS = $(shell n=$$(( $(JOBS) / $(words $(LIB_CORNERS)) )); echo $$(( n > 0 ? n : 1 )))
+
 lib: extract
-	@for corner in $(LIB_CORNERS); do \
-	  python3 char/characterise.py --corner $$corner --cells $(CELLS) --out $(BUILD)/lib || exit 1; done
+	@pids=""; for corner in $(LIB_CORNERS); do \
+	  python3 char/characterise.py --corner $$corner --cells $(CELLS) --out $(BUILD)/lib \
+	    --workers $(LIB_WORKERS) > $(BUILD)/lib_$$corner.log 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(LIB_CORNERS); do cat $(BUILD)/lib_$$corner.log; done; exit $$status
 
 # Verilog models with specify delays from the built tt Liberty
 verilog: lib

@@ -260,7 +260,7 @@ The detection rows run at tt, ss, fs and sf, at -40, 25 and 125 C, and at
 three points that they name, on the netlist that ``signoff extract``
 writes from the layout. The worst figure of each row is given below beside
 the schematic's, both at 0.35 V where a point is named. The extracted
-figures come from a run of ``signoff run signoff/usted.toml`` at FINALRUN
+figures come from a run of ``signoff run signoff/usted.toml`` at 9a97274
 and the schematic's from ``signoff sim signoff/usted.toml ted_detect
 ted_hold inv_fo4 ted_load --schematic`` at 7578f2c, whose schematic is
 the same. The whole
@@ -325,7 +325,7 @@ after falling CLK, and at ERROR when ERROR is not above 90% of VDD at
 falling CLK. The rows ``slow_d_strobes``, ``slow_d_q`` and
 ``slow_d_error`` run at tt, 25 C, 1.20 V and at ss, 125 C, 1.08 V. On the
 extracted latch, in runs of ``signoff sim signoff/usted.toml ted_slow_d``
-with each row's setups, in the run that names FINALRUN above, all 10 edges
+with each row's setups, in the run that Section 6.2 names, all 10 edges
 at each corner are taken by Q and raise ERROR; for the edge at the setup
 ERROR stood at 91.7% of VDD (tt) and 92.3% (ss) at falling CLK.
 
@@ -558,7 +558,8 @@ CLK's with D at 0.015 ns. Full searches over both transitions at tt and ss
 find each constraint longest at that transition of the other pin, so each
 table holds for every transition of the other pin (the study "TED latch
 constraints against the transitions of D and CLK", ``make
-constraint-slews``). The first entry of a table is found by a coarse sweep
+constraint-slews``, run on the latch at 6fc908b, before inverter 6's NMOS
+and MP1 were widened). The first entry of a table is found by a coarse sweep
 of eight arrivals and eight halvings of the step in which the cell first
 fails, and each later entry by halvings to 2 ps of a bracket that the
 entries before it predict, or by the full sweep where that bracket does not

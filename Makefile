@@ -278,14 +278,16 @@ $(addprefix output-stage-,$(STAGE_CASES)): output-stage-%:
 # their 50 seeds, on the schematic. The cases of END_DRAWN are also drawn,
 # checked (drc and lvs), extracted and run on the extracted netlist, and
 # those of END_DETECT run the detection bench at 0.35 V on the schematic.
-# "before" is the latch of 3d21ed3, before its output stages. Outside CI;
-# needs git and build/tools.
+# "before" is the latch of 3d21ed3, before its output stages. A drawn case
+# draws its own latch, whose GDS the copy drops. END_JOBS ngspice runs at
+# a time per case (default 1). Outside CI; needs git and build/tools.
 END_WORK   := $(BUILD)/error_end
 END_BASE   := c33024d
 END_CASES  := before base mne30 mne47 mne30_l20 eb112 mne30_eb112 mne30_mp60 mne47_eb112 mne47_mp60 mne47_eb112_mp60
 END_DRAWN  := mne30 mne30_mp60 mne47 mne47_mp60 mne47_eb112_mp60
 END_DETECT := base mne47_eb112 mne47_mp60 mne47_eb112_mp60
 END_MC     := tt:25 fs:25 sf:-40
+END_JOBS   ?= 1
 
 END_N30C := s/^MNE \(.*\)w=0.15u/MNE \1w=0.30u/
 END_N47C := s/^MNE \(.*\)w=0.15u/MNE \1w=0.47u/
@@ -318,11 +320,15 @@ define end_mc
 	for point in $(END_MC); do \
 	  corner=$${point%%:*}; temp=$${point##*:}; out=build/mc_$1_$$corner; \
 	  (cd $$copy && signoff sim $(CONFIG) ted_mc $2 --corner $$corner --at vdd=0.35 --at temp=$$temp \
-	    -j 1 --out $$out) > $$copy/mc.log 2>&1; \
+	    -j $(END_JOBS) --out $$out) > $$copy/mc.log 2>&1; \
 	  logs=$$(ls -d $$copy/$$out/spec/ted_mc/*_sample_*); \
 	  echo "$* $1 $$corner $$temp C 0.35 V: $$(grep -l '^correct = 1' $$copy/$$out/spec/ted_mc/*/run.log | wc -l) of \
 	    $$(echo $$logs | wc -w) correct; failing seeds: $$(for run in $$logs; do \
 	    grep -q '^correct = 1' $$run/run.log || echo $${run##*_sample_}; done | sort -n | tr '\n' ' ')" \
+	    >> $$copy/figures.txt; \
+	  echo "$* $1 $$corner $$temp C 0.35 V: samples with clear faults, false errors, missed errors, Q errors:\
+	    $$(for kind in clear_faults false_errors missed_errors q_errors; do for run in $$logs; do \
+	      awk -v kind=$$kind '$$1 == kind && $$2 == "=" && $$3 + 0 > 0' $$run/run.log; done | wc -l; done | tr '\n' ' ')" \
 	    >> $$copy/figures.txt; \
 	done
 endef
@@ -344,14 +350,14 @@ $(addprefix error-end-,$(END_CASES)): error-end-%:
 	fi; \
 	$(call end_mc,schematic,--schematic); \
 	if echo " $(END_DETECT) " | grep -q " $* "; then \
-	  (cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --at vdd=0.35 -j 1 --out build/detect) \
+	  (cd $$copy && signoff sim $(CONFIG) ted_detect --schematic --at vdd=0.35 -j $(END_JOBS) --out build/detect) \
 	    > $$copy/detect.log 2>&1; \
 	  for run in $$copy/build/detect/spec/ted_detect/*; do \
 	    echo "$* schematic $$(basename $$run): $$(grep -h -E '^(setup_fall_clk_ns|flag_gap|missed_errors|false_errors|clear_faults) =' \
 	      $$run/run.log | awk '{ printf "%s %.4g  ", $$1, $$3 }')"; done >> $$copy/figures.txt; \
 	fi; \
 	if echo " $(END_DRAWN) " | grep -q " $* "; then \
-	  cp -r $(BUILD)/gds $(BUILD)/lef $$copy/$(BUILD)/ && \
+	  cp -r $(BUILD)/gds $(BUILD)/lef $$copy/$(BUILD)/ && rm $$copy/$(BUILD)/gds/usted_tedl_1.gds && \
 	  $(MAKE) --no-print-directory -C $$copy -o tools cells TOOLS=$(CURDIR)/$(TOOLS) CELLS=usted_tedl_1 \
 	    > $$copy/cells.log 2>&1 || { echo "$*: cell not drawn"; exit 1; }; \
 	  (cd $$copy && signoff run $(CONFIG) --only drc,lvs) > $$copy/drc.log 2>&1; \

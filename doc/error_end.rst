@@ -63,52 +63,61 @@ its devices anew, so two drawn cases differ by their draws as well; at
 ================  ==================  ==================
 case              schematic           extracted
 ================  ==================  ==================
-before            48, 49, 36          not run
-base              48, 47, 31          46, 49, 31
-mne30             48, 48, 36          48, 48, 32
-mne47             48, 48, 39          50, 48, 34
-mne30_l20         48, 48, 37          not drawn
-eb112             48, 50, 31          not drawn
-mne30_eb112       48, 50, 34          not drawn
+before            48, 49, 35          not run
+base              47, 47, 30          not drawn here
+mne30             48, 47, 34          48, 48, 32
+mne47             49, 48, 39          49, 48, 34
+mne30_l20         48, 47, 38          not drawn
+eb112             48, 49, 28          not drawn
+mne30_eb112       48, 50, 33          not drawn
 mne30_mp60        49, 50, 36          50, 50, 34
 mne47_eb112       49, 50, 38          not drawn
 mne47_mp60        50, 50, 38          50, 48, 40
-mne47_eb112_mp60  50, 50, 38          48, 46, 37
+mne47_eb112_mp60  50, 50, 37          48, 46, 37
 ================  ==================  ==================
 
+The latch of c33024d ("base") read 46, 49 and 31 after extraction in the
+bench at ngspice's default charge tolerance (datasheet, Section 6.4, at
+that commit); the rest of this document uses the bench as it is now.
+
 The failing samples at mc_cold are given below by kind, as counts of
-samples in the order clear, false and late; a sample may fail in more
+samples in the order clear, false, late and Q; a sample may fail in more
 than one way. "clear" is ERROR above half VDD at the end of CLK low after
-the error cycles, "false" an ERROR in a cycle that must raise none, almost
-all on the D edges at rising CLK, and "late" a late edge that raised no
-ERROR by falling CLK. Q errors, in 0 to 8 samples of a case, are left out.
+the error cycles, "false" an ERROR in a cycle that must raise none,
+almost all on the D edges at rising CLK, "late" a late edge that raised
+no ERROR by falling CLK, and "Q" a wrong Q at the end of CLK low.
 
 ================  ==================  ==================
 case              schematic           extracted
 ================  ==================  ==================
-before            5, 10, 0            not run
-base              12, 13, 1           12, 11, 3
-mne30             4, 11, 1            10, 12, 4
-mne47             0, 9, 1             3, 12, 5
-mne30_mp60        4, 10, 1            10, 9, 3
-mne47_mp60        0, 9, 1             2, 7, 4
-mne47_eb112_mp60  0, 9, 3             0, 7, 4
+before            5, 12, 0, 0         not run
+base              12, 14, 1, 2        not drawn here
+mne30             4, 12, 1, 2         10, 12, 5, 3
+mne47             0, 9, 1, 2          3, 12, 5, 5
+mne30_l20         0, 11, 1, 2         not drawn
+eb112             12, 15, 2, 2        not drawn
+mne30_eb112       6, 12, 2, 2         not drawn
+mne30_mp60        4, 10, 1, 2         10, 9, 3, 2
+mne47_eb112       0, 9, 3, 2          not drawn
+mne47_mp60        0, 9, 2, 2          2, 8, 4, 2
+mne47_eb112_mp60  0, 9, 4, 2          0, 7, 4, 5
 ================  ==================  ==================
 
 Inverter 6's NMOS decides the clear faults at sf, -40 C: from 12 samples
-at 0.15 um to 4 at 0.30 um and none at 0.47 um on the schematic. The eb
-inverter's PMOS at 1.12 um removes the clear faults at fs on the
-schematic, but after extraction it loads e, so that ERROR rises later
-and late edges are missed at tt and fs. MP1 at 0.60 um removes the clear
-faults at fs with either NMOS, on the schematic and after extraction,
-and those at tt after extraction with the 0.30 um NMOS. The false errors
+at 0.15 um to 4 at 0.30 um and none at 0.47 um on the schematic, and 0.20
+um of length at 0.30 um of width does as much as 0.47 um of width. The
+eb inverter's PMOS at 1.12 um removes the clear faults at fs on the
+schematic, but after extraction it loads e, so that ERROR rises later and
+late edges are missed at tt and fs. MP1 at 0.60 um removes the clear
+faults at tt and fs after extraction, with either NMOS. The false errors
 at rising CLK are the pulse of an on-time edge reaching into the watch
 phase (datasheet, Section 6.3) and move little with these devices.
 
 The detection bench at 0.35 V on the schematic (12 points) is given
 below for four cases: the setup to falling CLK at tt, 25 C and at its
 longest (ss, -40 C), and the widest flag gap (fs, -40 C), against the row
-flag_gap's bound of 2. Every point met its detection rows.
+flag_gap's bound of 2. No point of the four cases missed an edge, raised
+a false ERROR or left ERROR high at the end of CLK low.
 
 ================  ==============  ================  ==========
 case              setup tt (ns)   setup ss, -40 C   flag gap
@@ -121,25 +130,30 @@ mne47_eb112_mp60  110.3           11500             1.87
 
 mne47_mp60 is drawn: after extraction it reads 50, 48 and 40 of 50, at
 least the latch before the output stages at mc_tt and mc_cold (49 and
-38), one short of mc_skew's 49, and the setup grows by about 3% where the eb
-inverter's PMOS would add 7.5%.
+38), one short of mc_skew's 49, and the setup grows by about 3% where the
+eb inverter's PMOS would add 7.5%. mne30_l20 was not drawn: it ends the
+error as mne47 does on the schematic, at a smaller gate.
 
 4. Run
 ------
 
-The figures come from the commands below, run on copies of the project
-at c33024d with each case's edits: the schematic's with ``--schematic``,
-the extracted ones after ``make cells``, ``signoff run signoff/usted.toml
---only drc,lvs`` (every drawn case passed) and ``signoff extract
-signoff/usted.toml`` in the copy. ``make error-end`` runs the same
-commands with one ngspice run at a time, and writes each case's figures
-to ``build/error_end/CASE/figures.txt``; its sed scripts are
-``end_cdl_CASE`` and ``end_stk_CASE`` in the Makefile.
+The figures come from ``make -j 6 error-end`` at 8ddbd76, which ran the
+schematic cases of before, base, eb112, mne30_eb112 and mne30_l20 to the
+end, and ``make -j 2 END_JOBS=4`` on the six other cases at 51ac6ae, after
+the first run had drawn its cases from the project's own latch and failed
+them on LVS. The counts by kind of the first five cases were read from
+their runs' logs with the commands that 51ac6ae adds to the target. The
+target copies the project for each case into ``build/error_end/CASE/``,
+edits the schematic and stick file of c33024d with the case's sed
+scripts (``end_cdl_CASE`` and ``end_stk_CASE`` in the Makefile), draws,
+checks (drc and lvs) and extracts the drawn cases, and writes each case's
+figures to ``build/error_end/CASE/figures.txt``.
 
 ============  ========================================================================================
 bench         command
 ============  ========================================================================================
-ted_mc        ``signoff sim signoff/usted.toml ted_mc --corner tt --at vdd=0.35 --at temp=25``, the
-              same at fs, 25 C and at sf, -40 C
+ted_mc        ``signoff sim signoff/usted.toml ted_mc --schematic --corner tt --at vdd=0.35 --at
+              temp=25``, the same at fs, 25 C and at sf, -40 C, and without ``--schematic`` on the
+              extracted netlist of a drawn case
 ted_detect    ``signoff sim signoff/usted.toml ted_detect --schematic --at vdd=0.35``
 ============  ========================================================================================

@@ -321,7 +321,8 @@ define end_mc
 	  corner=$${point%%:*}; temp=$${point##*:}; out=build/mc_$1_$$corner; \
 	  (cd $$copy && signoff sim $(CONFIG) ted_mc $2 --corner $$corner --at vdd=0.35 --at temp=$$temp \
 	    -j $(END_JOBS) --out $$out) > $$copy/mc.log 2>&1; \
-	  logs=$$(ls -d $$copy/$$out/spec/ted_mc/*_sample_*); \
+	  logs=$$(ls -d $$copy/$$out/spec/ted_mc/*_sample_* 2>/dev/null); \
+	  [ -n "$$logs" ] || { echo "$*: no ted_mc run at $$corner (see $$copy/mc.log)"; exit 1; }; \
 	  echo "$* $1 $$corner $$temp C 0.35 V: $$(grep -l '^correct = 1' $$copy/$$out/spec/ted_mc/*/run.log | wc -l) of \
 	    $$(echo $$logs | wc -w) correct; failing seeds: $$(for run in $$logs; do \
 	    grep -q '^correct = 1' $$run/run.log || echo $${run##*_sample_}; done | sort -n | tr '\n' ' ')" \

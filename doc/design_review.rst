@@ -451,8 +451,8 @@ the mapping is wrong as written in the entries below.
      - An NMOS near 0.5 um is the strong device below threshold and pulls
        the threshold down, so K must fall far before ERROR rises. In a probe
        run of the first schematic (not kept), K reached 0.10 V at 0.35 V, tt,
-       and ERROR stayed below 0.05 V. The NMOS is drawn at 0.15/0.16 um
-       (Section 6, item 6).
+       and ERROR stayed below 0.05 V. The NMOS is drawn at 0.47/0.16 um
+       (Section 6, item 6, and DR-27).
    * - MN1
      - NMOS at L = 0.13 um
      - At sf and -40 C the stack with MN1 at 2.00/0.13 um carried 2.45 times

@@ -559,13 +559,13 @@ CLK's with D at 0.015 ns. Full searches over both transitions at tt and ss
 find each constraint longest at that transition of the other pin, so each
 table holds for every transition of the other pin (the study "TED latch
 constraints against the transitions of D and CLK", ``make
-constraint-slews``, run on the latch at 6fc908b, before inverter 6's NMOS
-and MP1 were widened). The first entry of a table is found by a coarse sweep
+constraint-slews``, run at 86dd417; one grid entry at tt lies 1.5 ps above
+its table's edge, inside the searches' 2 ps). The first entry of a table is found by a coarse sweep
 of eight arrivals and eight halvings of the step in which the cell first
 fails, and each later entry by halvings to 2 ps of a bracket that the
 entries before it predict, or by the full sweep where that bracket does not
 hold the boundary. Read by linear interpolation, as STA reads them, the
-tables lie at most 6.3 ps (tt) and 4.4 ps (ss) below full searches at the
+tables lie at most 7.3 ps (tt) and 5.4 ps (ss) below full searches at the
 study's grid, which adds 0.16 ns to the index points on both pins. All are
 taken with 8 fF on Q and on ERROR, two row inputs and a wire: the setup to falling CLK grows with ERROR's load, and
 the hold and the setup to rising CLK do not move with it (same study). They

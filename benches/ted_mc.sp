@@ -6,11 +6,9 @@ USTED TED latch strobed sequence for one mismatch sample
 .csparam vdd_level = {vdd}
 
 * ngspice's default charge tolerance, 1e-14 C, exceeds the charge of the
-* latch's inner nodes at 0.35 V, so the step control passes over their
-* edges. With it, one sample of mc_cold stopped on "timestep too small" at
-* the keeper's node kp, and another read correct, where runs with half the
-* time step ran through and read correct and failing. With 1e-15 C every
-* sample of the three rows reads as with half the step.
+* latch's inner nodes at 0.35 V, so the step control can pass over their
+* edges. At 1e-15 C every sample of the three rows reads as it does with
+* half the time step.
 .option chgtol=1e-15
 
 * ----------------------------------------------------------------------------

@@ -89,9 +89,8 @@ MNK2b  kmb    clkd   VSS   VSS  sg13_lv_nmos  w=0.50u l=0.50u
 
 * inverter 6 drives e, the error state. Its NMOS at the row's width pulls
 * e down soon after MP1 has recharged K, so that under mismatch ERROR ends
-* its error inside CLK low at sf, -40 C, 0.35 V, where a minimum-width NMOS
-* left e above a third of VDD in some samples ("TED latch error end under
-* mismatch").
+* its error inside CLK low at 0.35 V in nearly every sample; the sizes
+* were chosen in "TED latch error end under mismatch".
 MNE    e      k      VSS   VSS  sg13_lv_nmos  w=0.47u l=0.16u
 MPE    e      k      VDD   VDD  sg13_lv_pmos  w=1.12u l=0.13u
 
